@@ -1,0 +1,217 @@
+Design review
+=============
+
+The table holds the faults that were found in the plan before any cell was
+drawn (rows 1 to 14) and the faults found since (rows 15 to 20). For each fault
+you will find the fix, or the reason why there is none, and the test or run
+that covers it. Where that test belongs to a later part of the work, the row
+names the test and the pending row that stands for it until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A 0.64 um drain holds two licon cuts at the kit rules (0.59 um needed)
+       but not at the drawn rules (0.65 um needed). The contact deck would ask
+       for two cuts and the margin deck would refuse them, so ibt_buf_2 and
+       ibt_mux2i_1 could never pass both.
+     - high
+     - One threshold is written by ``tech/rules.tcl`` and read by the drawing
+       library and by both decks. Device widths from 0.59 um up to 0.65 um are
+       refused.
+     - ``tests/rules.test`` cases rules-2.1 to rules-2.4 (two cuts at 0.645 um
+       and 0.65 um on diffusion, 0.665 um and 0.67 um on a poly pad) and
+       ``tests/draw.test`` cases draw-2.x, which refuse widths from 0.59 um up
+       to 0.65 um. The contact and margin decks are pending rows
+       ``release1:check:contacts`` and ``release1:check:margins``.
+   * - 2
+     - The site counts were taken from the sky130hs cells, which are drawn
+       without a margin. ibt_nand2_1 needs 1.50 um of p diffusion row in a
+       1.44 um cell, ibt_inv_4 needs 2.42 um in 2.40 um, and ibt_dlyt3_1 needs
+       at least 11 contacted gates in 8 sites that hold 7.
+     - high
+     - The drawing library derives each cell's width from its devices and the
+       drawn rules. The site counts of the plan are estimates only.
+     - ``tests/draw.test`` derived widths (ibt_inv_1 takes 3 sites, a
+       four-finger inverter 6). ``signoff`` drc and abutment run on every drawn
+       cell in CI.
+   * - 3
+     - Rail li1 0.17 um wide encloses each 0.17 um rail mcon by nothing, so the
+       margin deck would flag every rail of every cell.
+     - medium
+     - Rail li1 is 0.21 um wide, and inner li1 keeps to the band that the row
+       template gives.
+     - ``tests/template.test`` (rail li1 encloses the rail mcon by 0.02 um).
+       ``signoff`` drc in CI. The margin deck is pending row
+       ``release1:check:margins``.
+   * - 4
+     - The swap_trim faults patched the layout source and rebuilt nothing.
+       ``signoff`` copies the old GDS into the fault's copy, so LVS and the
+       bench pass there and the faults check fails.
+     - high
+     - Every fault has ``make draw CELL=NAME`` as its build, which redraws the
+       patched cell alone in Magic.
+     - ``make draw CELL=NAME`` exists and redraws one cell. The faults are
+       pending rows ``release1:fault:swap_trim_lvs`` and
+       ``release1:fault:swap_trim_monotonic``.
+   * - 5
+     - The drop_contact companion test ran ``signoff run --only drawn``, which
+       takes in the routed block. That block still holds the unpatched
+       ibt_inv_1, so the test fails on every run or needs an 8 minute reroute
+       inside a 2 minute suite.
+     - medium
+     - The test runs ``--only drc,lvs`` on the patched copy in the slow suite
+       and reads ``report.json``.
+     - Slow-suite test drop_contact_lvs, pending row
+       ``release1:test:drop_contact_lvs``.
+   * - 6
+     - The sizing loop changed a width in the layout source while the CDL kept
+       the old one. LVS then failed its 1% match and no netlist could be
+       extracted.
+     - medium
+     - Re-sized cells are new cells drawn from a width table. Their CDL is
+       written from the same table by ``effort/cdl.tcl``, which shares no code
+       with the drawing library.
+     - LVS of every re-sized cell through ``signoff extract`` in the sizing
+       run, pending row ``release2:sizing:loop``.
+   * - 7
+     - An nfet_01v8 0.36 um wide has no model bin in the combined models, and
+       Magic extracts it as special_nfet_01v8.
+     - medium
+     - The least width is 0.42 um for both device kinds. The 0.36 um nfet that
+       the kit allows in standard cells is not used.
+     - ``tests/n042.test`` draws an inverter with a 0.42 um nfet, extracts it
+       with ``signoff extract`` and simulates it in ngspice at tt.
+   * - 8
+     - The DCO ring of an ibt_nand2_1, 8 or 16 inverting stages and an
+       ibt_mux2i_1 held 10 or 18 inversions. A ring with an even count
+       latches, and the DCO would never start.
+     - high
+     - The rings have 11 or 15 stages, which gives 13 or 17 inversions. The
+       coarse select changes only while the enable is low.
+     - Bench row dco_startup at tt and ss, pending row
+       ``release3:dco:dco_startup``.
+   * - 9
+     - Rings of 8 and 16 stages cover a common range only if d(7)/d(0) is at
+       least 2. A schematic simulation of the trimmed stage gave 1.86 at tt and
+       1.76 at ss, which leaves a gap between the coarse ranges.
+     - medium
+     - Rings of 11 and 15 stages need only 15/11 = 1.36 plus one fine step.
+     - Bench row dco_overlap, pending row ``release3:dco:dco_overlap``.
+   * - 10
+     - In the flash TDC the taps alternate in edge polarity, and the flop's
+       setup time differs by about 50 ps between rising and falling D (57 ps
+       and 107 ps for the kit's dfrtp_1 at tt). The bins then alternate between
+       about -7 ps and 86 ps, a DNL of about 1.2 LSB with a negative bin.
+     - high
+     - The line has 32 stages with a flop on every second stage. Every flop
+       sees the same edge and each bin is two stages wide. The DNL budget
+       covers setup spread, clock skew and mismatch.
+     - Bench rows tdc_dnl and tdc_monotonic at tt and ss, pending rows
+       ``release3:tdc:tdc_dnl`` and ``release3:tdc:tdc_monotonic``.
+   * - 11
+     - A lone nfet switch passes the falling edge late. The step per code was
+       0.73 ps falling against 8.96 ps rising at tt (0.97 ps against 12.1 ps at
+       ss), which is below the 2 ps by which a Liberty delay may differ from
+       ngspice. The loads were also sized as k times the unit, which gives
+       weights 0, 1 and 2.
+     - high
+     - Each load is switched by a transmission gate, driven by an internal trim
+       inverter, and has weight 2^k. The unit is sized for at least 4 ps per
+       code on each edge at tt.
+     - Bench row dlyt3_monotonic on each edge, pending rows
+       ``release1:cell:ibt_dlyt3_1`` and ``release3:spec:dlyt3_monotonic``.
+   * - 12
+     - Six 7 by 7 constraint tables of the flop, with 12 bisection steps for
+       each point, need about 3,500 transients per corner at about 0.5 s. That
+       is 30 minutes or more against the 10 budgeted, and CI passes the
+       specification's 60 minute limit.
+     - high
+     - The constraint tables are 3 by 3 as in the kit's flops. Each bisection
+       starts from the neighbouring result, the driver counts and prints its
+       transients, and one driver runs for each cell in parallel.
+     - ``make test`` prints each stage's time in the CI log. The driver's
+       transient counts wait for pending row ``release1:char:driver``.
+   * - 13
+     - ``signoff extract`` writes no netlist for a cell that fails LVS. The
+       swap_trim patch fails LVS on purpose, so its monotonic bench may have
+       nothing to simulate, and a crash does not count as a catch.
+     - medium
+     - The entry is tried as planned. If ``signoff`` reports the row as not
+       run, the entry gets a 'tool:' row and the same bench runs on a Magic
+       extraction of the patched GDS in its place.
+     - ``signoff`` faults check or the stand-in bench, pending row
+       ``release1:fault:swap_trim_monotonic``.
+   * - 14
+     - The rows of release 2 and 3 items keep the pending list from emptying
+       until release 3 is done, and release 1 cannot be tagged on its own.
+     - medium
+     - No fix. The specification allows no release tag while the list holds a
+       row, and the list must name every item that is not built yet. Releases
+       1 to 3 are stages of the work. The DCO and TDC have their own sign-off
+       configurations, so the library's run judges the library alone.
+     - ``signoff/pending`` lists every unbuilt item.
+   * - 15
+     - The plan asks for two cuts on each tap of the one-site tap cell. Every
+       logic cell's nsdm and psdm reach 0.19 um across its rails, so the tap's
+       own implants must stay 0.19 um away from each rail line to keep the
+       other row's implant off the taps. The tap's p+ must also end 0.40 um
+       (nsd.2 plus margin) below y = 1.665 um to keep its corner clear of the
+       neighbouring cell's p+. With the 0.145 um implant enclosure (nsd.5b
+       plus margin) the p tap gets 0.785 um, and two stacked cuts with licon.7
+       plus margin at each end need 0.81 um.
+     - medium
+     - The p tap holds one cut and the n tap two. The n tap takes the room
+       that the p tap gives up, because the tap's n+ merges with the
+       neighbours' n+ below y = 1.665 um. This keeps the contact rule (a
+       region that cannot hold two cuts at the drawn rules holds one) but not
+       the plan's two cuts on each tap. Two cuts on both taps need the
+       template's implants to end at the rail line instead of 0.19 um beyond
+       it, and that change is left to the plan.
+     - ``signoff`` drc, lvs and abutment of ibt_tap_1 in CI, pending row
+       ``release1:cell:ibt_tap_1:ptap_cuts``.
+   * - 16
+     - The sizing loop scores a line better when a stage gives up part of its
+       trim range, and no row checks the trim of the re-sized cells.
+     - high
+     - The loop keeps each edge step at least 4 ps at tt and above 0 at ss,
+       and d(7)/d(0) no lower than the seed's. dlyt3_monotonic runs on every
+       re-sized ibt_dlyt3_s cell.
+     - Not built yet, pending rows ``release2:sizing:trim_kept`` and
+       ``release2:sizing:resized_monotonic``.
+   * - 17
+     - A short low pulse on the enable restarts the DCO while three edges are
+       still travelling in the ring.
+     - high
+     - The enable stays low for at least one loop delay of the long ring (ss,
+       code 7) after it falls and after the last change of the coarse select.
+       dco_startup adds a stop, a select change and a restart at that limit.
+     - Not built yet, pending row ``release3:dco:restart``.
+   * - 18
+     - The tdc_dnl row leaves mismatch out, although the DNL budget counts it.
+     - medium
+     - tdc_dnl runs with the kit's mismatch models over a fixed count of fixed
+       seeds at both corners and holds the worst bin to the 0.5 LSB limit.
+     - Not built yet, pending row ``release3:tdc:tdc_mismatch``.
+   * - 19
+     - Removal of RESET_B cannot be found by a clock-to-Q push-out, because in
+       that case Q must not move at all.
+     - high
+     - Removal is bisected on Q staying low, within a stated glitch limit and
+       with the latches settled at 0. Setup, hold and recovery keep the
+       push-out. One point on each side of the removal limit is tested.
+     - Not built yet, pending row ``release1:char:removal``.
+   * - 20
+     - The CI budget leaves out releases 2 and 3. Two more blocks and the TDC
+       bench take CI past 60 minutes on two cores.
+     - medium
+     - Releases 2 and 3 are budgeted before they are built. The ORFS blocks
+       run side by side with one thread each, and the sixteen TDC thresholds
+       come from one shared offset sweep instead of sixteen bisections.
+     - Not built yet, pending row ``release3:budget:ci_two_cores``.

@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+# Ibtrim test run: rebuild, unit suites, signoff, open items
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root" || exit 2
+mkdir -p build
+status=0
+
+# time one stage and remember a failure
+stage() {
+    local name=$1
+    shift
+    local start
+    start=$(date +%s)
+    echo "== stage $name"
+    "$@"
+    local code=$?
+    echo "== stage $name: exit $code in $(( $(date +%s) - start )) s"
+    return $code
+}
+
+# rebuild every cell from source
+stage draw make draw || status=1
+
+# run the unit suites and keep their closing line
+stage unit bash -c 'tclsh tests/all.tcl 2>&1 | tee build/unit.log; exit ${PIPESTATUS[0]}' || status=1
+summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/unit.log | tail -n 1)
+[ -n "$summary" ] || { summary="0 passed, 1 failed"; status=1; }
+
+# run signoff whole on what was just built
+stage signoff bash -c 'signoff run signoff/ibtrim.toml 2>&1 | tee build/signoff.log; exit ${PIPESTATUS[0]}' || status=1
+verdict=$(grep -E '^SIGNOFF ' build/signoff.log | tail -n 1)
+case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+    *) echo "signoff did not end in PASS or OPEN: ${verdict:-no verdict}"; status=1 ;;
+esac
+
+echo "== signoff/pending"
+cat signoff/pending
+echo "== signoff: ${verdict:-no verdict}"
+echo "$summary"
+exit $status

@@ -1,0 +1,49 @@
+# Ibtrim
+
+Ibtrim draws and signs off trimmable delay cells for SKY130, so that each DLL, DCO and TDC block of the clocking platform can get cells tuned to its own load. You give a cell as a list of transistors with their widths, finger counts and nets. Magic paints the layout from that list, and the library's views are written from the drawing.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | Draws every cell into `build/` (Magic, one process per cell) |
+| `make test` | Redraws every cell, runs the unit suites, runs `signoff run signoff/ibtrim.toml` on the fresh build and prints `signoff/pending` |
+| `make draw CELL=ibt_inv_1` | Redraws one cell |
+| `make views` | Draws every cell and copies the built LEF over the committed `lef/` |
+
+`make test` ends on the suites' line `N passed, N failed` and fails when a suite fails or when `signoff` ends in FAIL or ERROR.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges the library and builds nothing. Only its last line `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing check is on the pending list `signoff/pending`, which also names every cell, view, check and fault of the specification that is not built yet. No release is tagged while that list holds a row.
+
+The signoff configuration is `signoff/ibtrim.toml`. It includes the locked specification part `signoff/ibtrim.limits.toml`, which is an equal copy of the project's lock and must not be edited.
+
+## Where the views land
+
+| View | Built | Committed |
+|---|---|---|
+| Magic layout | `build/mag/CELL.mag` | never |
+| GDS | `build/gds/CELL.gds` | never |
+| LEF abstract | `build/lef/CELL.lef` | `lef/CELL.lef` |
+| Site | `build/lef/ibtrim_site.lef` | `lef/ibtrim_site.lef` |
+| Schematic | written as a source | `cdl/CELL.cdl` |
+| Verilog model | written as a source | `verilog/CELL.v` |
+| Extracted netlist | `build/extracted/CELL.spice` (`signoff extract`) | never |
+
+The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fails on a stale one. After a change to the drawing, run `make views` and commit `lef/`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `tech/` | The row template (`template.tcl`) and the kit rules that drawing uses (`rules.tcl`) |
+| `layout/` | The drawing library `draw.tcl`, the Magic driver `drawcell.tcl`, and one source `cells/CELL.tcl` a cell |
+| `cdl/`, `verilog/`, `lef/` | Schematics, Verilog models and LEF abstracts |
+| `signoff/` | The signoff configuration, the locked limits and the pending list |
+| `tests/` | tcltest suites, `cases/` (inputs the project writes) and `fixtures/` (files from elsewhere) |
+| `doc/` | The row template, the cells and the design review |
+
+## Machine
+
+The build needs Magic 8.3, ngspice 45, Netgen, KLayout 0.30 and `signoff` on the path, and `PDK_ROOT` set to a folder that holds `sky130A`. `.ci/run` installs the Debian packages that the scripts call (Tcl 8.6 and make) and then runs `make test`.

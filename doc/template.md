@@ -1,0 +1,49 @@
+# Row template
+
+Every Ibtrim cell is drawn on one row template in the style of the kit's high-speed library. Ibtrim cells never abut kit cells, so the library declares its own site `ibtunit`, 0.48 um wide and 3.33 um high. Rows are flipped every other row, and neighbouring rows share a rail. VGND runs along the bottom edge of a cell and VPWR along its top edge.
+
+The values below are held in `tech/template.tcl` (the template) and `tech/rules.tcl` (the kit rules that drawing uses, with their rule names). Drawing reads every number from these two files.
+
+## Cell width
+
+You never give a cell's width in its source. The drawing library places the devices at the drawn rules and takes the least whole number of sites that holds them while keeping the edge rule. ibt_inv_1, for example, takes 3 sites (1.44 um).
+
+## Template items
+
+| Item | Value |
+|---|---|
+| Site | `ibtunit`, 0.48 um by 3.33 um, CLASS CORE, SYMMETRY Y |
+| Cell width | the least whole number of sites that holds the devices at the drawn rules and the edge rule |
+| Rows | flipped every other row (MX), sharing rails |
+| met1 rails | 0.48 um wide over the full cell width, centred on y = 0 (VGND) and y = 3.33 um (VPWR) |
+| Rail li1 | 0.21 um wide under each rail, which encloses each rail mcon by 0.02 um |
+| Rail mcons | one per site at x = 0.24 + 0.48k um |
+| Inner li1 | li1 that is not on a rail stays between y = 0.295 um and y = 3.035 um |
+| Pin layer | li1 |
+| Pin tracks | li1 verticals at x = 0.24 + 0.48k um. Each pin spans at least two of the met1 tracks at y = 0.555 + 0.37j um (j = 0 to 6) |
+| nwell | y from 1.665 um to 3.52 um, x from -0.19 um to the cell width plus 0.19 um |
+| nsdm and psdm | nsdm from y = -0.19 um to 1.665 um and psdm from 1.665 um to 3.52 um, both over the full cell width |
+| Tap cell implants | ibt_tap_1 turns them round, with p+ from y = 0.19 um to 1.265 um and n+ from 1.265 um to 3.14 um. They stay 0.19 um inside each rail line to keep the other row's implants, which reach across the rail, off the taps, and the p+ ends nsd.2 plus the margin below y = 1.665 um to keep clear of the neighbouring cell's p+ |
+| areaid.standardc (81/4) | the cell boundary |
+| Devices | `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, L = 0.15 um |
+| Least width | 0.42 um for both device kinds. The 0.36 um nfet that the kit allows inside areaid.standardc is not used, because `nfet_01v8` has no model bin under 0.42 um and Magic extracts such a device as `special_nfet_01v8` |
+| Avoided widths | from 0.59 um up to 0.65 um (0.65 um is allowed). A region of such a width holds two cuts at the kit rules but not at the drawn rules, and the drawing library refuses these widths |
+| Drawn margin | every spacing and enclosure is drawn 0.02 um over the kit rule. Widths may sit at the kit value |
+| Cell edges | each layer keeps half its spacing rule plus 0.01 um from the left and right boundary, which keeps the full margin where cells abut in any flip |
+| Contacts | two separate cuts 0.19 um apart where the region holds two at the drawn rules (0.65 um long on diffusion, 0.67 um on a poly pad), and one cut otherwise |
+| Tap spacing | taps at most 28 um apart in each row and staggered between rows, so that no device is more than 14 um from a tap of its well. This keeps inside the kit's 15 um latch-up rule |
+
+Each cut is drawn as its own 0.17 um square, because Magic's contact arrays space cuts at the bare 0.17 um rule and would break the margin. With the tap cell's implants the n tap holds two cuts and the p tap one, as the contact rule allows.
+
+## Routing tracks
+
+Routing tracks are laid out at these pitches and offsets (um).
+
+| Layer | x pitch | x offset | y pitch | y offset |
+|---|---|---|---|---|
+| li1 | 0.48 | 0.24 | 0.48 | 0.24 |
+| met1 | 0.37 | 0.185 | 0.37 | 0.185 |
+| met2 | 0.48 | 0.24 | 0.48 | 0.24 |
+| met3 | 0.74 | 0.37 | 0.74 | 0.37 |
+| met4 | 0.96 | 0.48 | 0.96 | 0.48 |
+| met5 | 3.33 | 1.665 | 3.33 | 1.665 |
