@@ -167,9 +167,9 @@ names the test and the pending row that stands for it until it is built.
        plus margin) the p tap gets 0.785 um, and two stacked cuts with licon.7
        plus margin at each end need 0.81 um.
      - medium
-     - The p tap holds one cut and the n tap two. The n tap takes the room
-       that the p tap gives up, because the tap's n+ merges with the
-       neighbours' n+ below y = 1.665 um. This keeps the contact rule (a
+     - The p tap holds one cut and the n tap two. The tap's n+ starts at
+       y = 1.265 um, where it merges with the neighbours' n+, so only the nwell
+       enclosure bounds the n tap and it gets 1.13 um. This keeps the contact rule (a
        region that cannot hold two cuts at the drawn rules holds one) but not
        the plan's two cuts on each tap. Two cuts on both taps need the
        template's implants to end at the rail line instead of 0.19 um beyond

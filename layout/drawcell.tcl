@@ -1,8 +1,5 @@
 # Draw one Ibtrim cell in Magic
 
-# Run as: IBT_CELL=NAME [IBT_SOURCE=FILE] [IBT_BUILD=DIR] magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/drawcell.tcl
-# Magic exits 0 whatever a script does, so the result is written to BUILD/mag/NAME.status.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout draw.tcl]
 
@@ -30,7 +27,8 @@ if {$name eq ""} {
     quit -noprompt
 }
 
-# draw the cell, or say why not
+# Draw the cell, or say why not. Magic exits 0 whatever a script does, so
+# layout/draw.sh reads the result from BUILD/mag/NAME.status.
 set failed [catch {
     ibt::draw::write $name $source $build
     ibt::draw::site_lef [file join $build lef ibtrim_site.lef]

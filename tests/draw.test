@@ -15,6 +15,14 @@ device p MP0 -w 1.12 -gate A -left VPWR -right Y
     return [string map [list "cell source $path line 2: " ""] $message]
 }
 
+# the same devices with n and p exchanged
+proc swap_kinds {devices} {
+    lmap device $devices {
+        dict set device kind [expr {[dict get $device kind] eq "n" ? "p" : "n"}]
+        set device
+    }
+}
+
 # every shape of a plan on one layer
 proc layer_shapes {plan layer {net *}} {
     set result {}
@@ -40,6 +48,22 @@ test draw-1.2 {a four-finger inverter takes six sites} {
     set placed [ibt::draw::place_gates $rows]
     list [dict get $placed centres] [dict get $placed span] [dict get $placed sites]
 } {{545 1015 1485 1955} 2500 6}
+
+test draw-1.5 {a gate sits where the row that needs more room puts it, n row or p row} {
+    # a diffusion break needs 0.075 + 0.325 + 0.29 + 0.325 + 0.075 = 1.09 um between gate
+    # centres and a shared contacted region 0.47 um; the wider demand wins in either row
+    set broken [list [dict create kind n name M0 w 740 fingers 1 gate A left VGND right X] \
+        [dict create kind n name M1 w 740 fingers 1 gate B left Y right VGND]]
+    set shared [list [dict create kind p name M2 w 740 fingers 1 gate A left VPWR right X] \
+        [dict create kind p name M3 w 740 fingers 1 gate B left X right Y]]
+    set result {}
+    foreach devices [list [concat $broken $shared] [concat [swap_kinds $shared] [swap_kinds $broken]]] {
+        set rows [ibt::draw::mark_contacts [dict create n [ibt::draw::row $devices n] \
+            p [ibt::draw::row $devices p]] {A B X Y}]
+        lappend result [dict get [ibt::draw::place_gates $rows] centres]
+    }
+    set result
+} {{545 1635} {545 1635}}
 
 test draw-1.3 {the tap and fill cells take one site} {
     list [dict get [ibt::draw::plan [ibt::draw::read_source [cell ibt_tap_1]]] sites] \

@@ -1,19 +1,15 @@
 # Row template
 
-Every Ibtrim cell is drawn on one row template in the style of the kit's high-speed library. Ibtrim cells never abut kit cells, so the library declares its own site `ibtunit`, 0.48 um wide and 3.33 um high. Rows are flipped every other row, and neighbouring rows share a rail. VGND runs along the bottom edge of a cell and VPWR along its top edge.
+Every Ibtrim cell is drawn on one row template in the style of the kit's high-speed library. Ibtrim cells never abut kit cells, so the library declares its own site (`ibtunit`) and its own tracks. Rows are flipped every other row, and neighbouring rows share a rail. VGND runs along the bottom edge of a cell and VPWR along its top edge.
 
 The values below are held in `tech/template.tcl` (the template) and `tech/rules.tcl` (the kit rules that drawing uses, with their rule names). Drawing reads every number from these two files.
-
-## Cell width
-
-You never give a cell's width in its source. The drawing library places the devices at the drawn rules and takes the least whole number of sites that holds them while keeping the edge rule. ibt_inv_1, for example, takes 3 sites (1.44 um).
 
 ## Template items
 
 | Item | Value |
 |---|---|
 | Site | `ibtunit`, 0.48 um by 3.33 um, CLASS CORE, SYMMETRY Y |
-| Cell width | the least whole number of sites that holds the devices at the drawn rules and the edge rule |
+| Cell width | never given in the cell source. The drawing library places the devices at the drawn rules and takes the least whole number of sites that holds them and keeps the edge rule (ibt_inv_1 takes 3 sites) |
 | Rows | flipped every other row (MX), sharing rails |
 | met1 rails | 0.48 um wide over the full cell width, centred on y = 0 (VGND) and y = 3.33 um (VPWR) |
 | Rail li1 | 0.21 um wide under each rail, which encloses each rail mcon by 0.02 um |
@@ -31,7 +27,7 @@ You never give a cell's width in its source. The drawing library places the devi
 | Drawn margin | every spacing and enclosure is drawn 0.02 um over the kit rule. Widths may sit at the kit value |
 | Cell edges | each layer keeps half its spacing rule plus 0.01 um from the left and right boundary, which keeps the full margin where cells abut in any flip |
 | Contacts | two separate cuts 0.19 um apart where the region holds two at the drawn rules (0.65 um long on diffusion, 0.67 um on a poly pad), and one cut otherwise |
-| Tap spacing | taps at most 28 um apart in each row and staggered between rows, so that no device is more than 14 um from a tap of its well. This keeps inside the kit's 15 um latch-up rule |
+| Tap spacing | taps at most 28 um apart in each row and staggered between rows, so that no device is more than 14 um from a tap of its well. This stays inside the kit's 15 um latch-up rule |
 
 Each cut is drawn as its own 0.17 um square, because Magic's contact arrays space cuts at the bare 0.17 um rule and would break the margin. With the tap cell's implants the n tap holds two cuts and the p tap one, as the contact rule allows.
 
