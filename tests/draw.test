@@ -49,6 +49,19 @@ test draw-1.2 {a four-finger inverter takes six sites} {
     list [dict get $placed centres] [dict get $placed span] [dict get $placed sites]
 } {{545 1015 1485 1955} 2500 6}
 
+test draw-1.3 {the tap and fill cells take one site} {
+    list [dict get [ibt::draw::plan [ibt::draw::read_source [cell ibt_tap_1]]] sites] \
+        [dict get [ibt::draw::plan [ibt::draw::read_source [cell ibt_fill_1]]] sites]
+} {1 1}
+
+test draw-1.4 {an n row and a p row with different gate counts are refused} {
+    set path [case_file uneven.tcl "ports A VGND VNB VPB VPWR Y
+device n MN0 -w 0.74 -fingers 2 -gate A -left VGND -right Y
+device p MP0 -w 1.12 -gate A -left VPWR -right Y
+"]
+    error_of {ibt::draw::plan [ibt::draw::read_source $path]}
+} {the n row has 2 gates and the p row 1; the drawing library pairs them one to one}
+
 test draw-1.5 {a gate sits where the row that needs more room puts it, n row or p row} {
     # a diffusion break needs 0.075 + 0.325 + 0.29 + 0.325 + 0.075 = 1.09 um between gate
     # centres and a shared contacted region 0.47 um; the wider demand wins in either row
@@ -64,19 +77,6 @@ test draw-1.5 {a gate sits where the row that needs more room puts it, n row or 
     }
     set result
 } {{545 1635} {545 1635}}
-
-test draw-1.3 {the tap and fill cells take one site} {
-    list [dict get [ibt::draw::plan [ibt::draw::read_source [cell ibt_tap_1]]] sites] \
-        [dict get [ibt::draw::plan [ibt::draw::read_source [cell ibt_fill_1]]] sites]
-} {1 1}
-
-test draw-1.4 {an n row and a p row with different gate counts are refused} {
-    set path [case_file uneven.tcl "ports A VGND VNB VPB VPWR Y
-device n MN0 -w 0.74 -fingers 2 -gate A -left VGND -right Y
-device p MP0 -w 1.12 -gate A -left VPWR -right Y
-"]
-    error_of {ibt::draw::plan [ibt::draw::read_source $path]}
-} {the n row has 2 gates and the p row 1; the drawing library pairs them one to one}
 
 test draw-2.1 {0.42 um is the least width} {
     nwidth 0.42
