@@ -169,7 +169,7 @@ test draw-4.2 {the pins of ibt_inv_1 reach two met1 tracks on a pin track} {
         lappend result $name [expr {($x - 240) % 480}] $best
     }
     set result
-} {A 0 2 Y 0 6}
+} {A 0 2 Y 0 2}
 
 test draw-4.3 {port labels follow the ports line} {
     set plan [ibt::draw::plan [ibt::draw::read_source [cell ibt_inv_1]]]

@@ -1,0 +1,134 @@
+# Routing a net on the met1 tracks where li1 can't join it
+
+# ways to land an mcon on a met1 track from a piece of li1: a leg, a landing and the cut
+proc ibt::draw::landings {state net piece} {
+    set m [dict get $state m]
+    set w [dict get $m liwidth]
+    set c [expr {[dict get $m mconcut] / 2}]
+    set pad [expr {$c + [dict get $m mconlienc]}]
+    # the leg joins the landing to its own piece, so that piece is no obstacle here
+    set obstacles {}
+    foreach {rect own} [li_obstacles $state $net] {
+        if {$rect ne $piece} { lappend obstacles $rect $own }
+    }
+    set result {}
+    # the landing is wider than a leg, so it may also stand off to either side
+    set shift [expr {$pad - $w / 2}]
+    foreach x [legs $piece $w] {
+      foreach cx [list [expr {$x + $w / 2}] [expr {$x + $w / 2 + $shift}] [expr {$x + $w / 2 - $shift}]] {
+        foreach y [met1_tracks] {
+            set landing [list [expr {$cx - $pad}] [expr {$y - $pad}] [expr {$cx + $pad}] [expr {$y + $pad}]]
+            set rects [list $landing {*}[leg $piece $x $w [lindex $landing 1] [lindex $landing 3]]]
+            set fits 1
+            foreach rect $rects {
+                if {![li_fits $state $net $rect $obstacles]} { set fits 0; break }
+            }
+            if {$fits} {
+                set cost 0
+                foreach rect [lrange $rects 1 end] {
+                    lassign $rect x1 y1 x2 y2
+                    incr cost [expr {$y2 - $y1}]
+                }
+                lappend result [dict create x $cx y $y cost $cost li $rects \
+                    mcon [list [expr {$cx - $c}] [expr {$y - $c}] [expr {$cx + $c}] [expr {$y + $c}]]]
+            }
+        }
+      }
+    }
+    return $result
+}
+
+# met1 from one landing to another: along a track, or along one track and then across
+proc ibt::draw::met1_paths {m a b} {
+    set side [expr {[dict get $m mconcut] / 2 + [dict get $m met1enc]}]
+    set end [expr {[dict get $m mconcut] / 2 + [dict get $m met1end]}]
+    set xa [dict get $a x]
+    set ya [dict get $a y]
+    set xb [dict get $b x]
+    set yb [dict get $b y]
+    set paths {}
+    set along [list [expr {min($xa, $xb) - $end}] [expr {$ya - $side}] [expr {max($xa, $xb) + $end}] [expr {$ya + $side}]]
+    if {$ya == $yb} {
+        return [list [list $along]]
+    }
+    # the turn stands at either landing
+    foreach {turn y} [list $xb $ya $xa $yb] {
+        set flat [list [expr {min($xa, $xb) - $end}] [expr {$y - $side}] [expr {max($xa, $xb) + $end}] [expr {$y + $side}]]
+        set upright [list [expr {$turn - $side}] [expr {min($ya, $yb) - $end}] [expr {$turn + $side}] [expr {max($ya, $yb) + $end}]]
+        lappend paths [list $flat $upright]
+    }
+    return $paths
+}
+
+# a met1 rectangle keeps off other nets' met1, the cell sides and the met1 access of every pin
+proc ibt::draw::met1_fits {state net rect} {
+    set m [dict get $state m]
+    lassign $rect x1 y1 x2 y2
+    if {$x1 < [dict get $m met1edge] || $x2 > [dict get $state width] - [dict get $m met1edge]} {
+        return 0
+    }
+    foreach shape [dict get $state shapes] {
+        if {[lindex $shape 0] eq "metal1" && [lindex $shape 5] ne $net
+            && ![clear $rect [lrange $shape 1 4] [dict get $m met1space]]} {
+            return 0
+        }
+    }
+    dict for {pin place} [dict get $state pins] {
+        if {$pin eq $net} continue
+        foreach access [pin_access $m $place] {
+            if {![clear $rect $access [dict get $m met1kitspace]]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# the met1 pads by which a block router reaches a pin on its two tracks, at the kit's rules
+proc ibt::draw::pin_access {m place} {
+    lassign $place layer t y
+    set c [expr {[dict get $m mconcut] / 2}]
+    set side [expr {$c + [nm [ibt::rules::kit met1.4]]}]
+    set end [expr {$c + [nm [ibt::rules::kit met1.5]]}]
+    set result {}
+    foreach track [list $y [expr {$y + [nm $ibt::template::pin_y_pitch]}]] {
+        lappend result [list [expr {$t - $end}] [expr {$track - $side}] [expr {$t + $end}] [expr {$track + $side}]]
+    }
+    return $result
+}
+
+# join two pieces of a net through an mcon on each and met1 between them
+proc ibt::draw::met1_route {state net a b} {
+    set m [dict get $state m]
+    set candidates {}
+    foreach la [landings $state $net $a] {
+        foreach lb [landings $state $net $b] {
+            if {abs([dict get $la x] - [dict get $lb x]) < [dict get $m mconstep]
+                && [dict get $la y] != [dict get $lb y]} continue
+            foreach path [met1_paths $m $la $lb] {
+                set cost [expr {[dict get $la cost] + [dict get $lb cost]}]
+                foreach rect $path {
+                    lassign $rect x1 y1 x2 y2
+                    incr cost [expr {2 * max($x2 - $x1, $y2 - $y1)}]
+                }
+                lappend candidates [list $cost $la $lb $path]
+            }
+        }
+    }
+    foreach candidate [lsort -integer -index 0 $candidates] {
+        lassign $candidate -> la lb path
+        set fits 1
+        foreach rect $path {
+            if {![met1_fits $state $net $rect]} { set fits 0; break }
+        }
+        if {!$fits} continue
+        set shapes {}
+        foreach landing [list $la $lb] {
+            foreach rect [dict get $landing li] { lappend shapes [list li {*}$rect $net] }
+            lappend shapes [list mcon {*}[dict get $landing mcon] $net]
+        }
+        foreach rect $path { lappend shapes [list metal1 {*}$rect $net] }
+        return $shapes
+    }
+    return {}
+}

@@ -1,0 +1,151 @@
+# Gate poly and gate contact pads
+
+# poly columns, one gate net from the n row through the p row, and the runs of gates on one net
+proc ibt::draw::gate_polys {m rows centres} {
+    set half [expr {[dict get $m gate] / 2}]
+    set shapes {}
+    set runs {}
+    set previous ""
+    foreach ngate [dict get $rows n gates] pgate [dict get $rows p gates] x $centres {
+        set net [dict get $ngate net]
+        if {[dict get $pgate net] ne $net} {
+            error "gate at [um $x] is $net in the n row and [dict get $pgate net] in the p row; the drawing library draws only shared gates"
+        }
+        lappend shapes [list poly [expr {$x - $half}] [expr {[dict get $m nbottom] - [dict get $m endcap]}] \
+            [expr {$x + $half}] [expr {[dict get $m ptop] + [dict get $m endcap]}] $net]
+        # neighbouring gates on one net share a pad
+        if {$net eq $previous} {
+            lset runs end 2 [expr {$x + $half}]
+        } else {
+            lappend runs [list $net [expr {$x - $half}] [expr {$x + $half}]]
+        }
+        set previous $net
+    }
+    return [dict create shapes $shapes runs $runs]
+}
+
+# shapes of a gate pad with its cut at x y, the li1 enclosure along y or x
+proc ibt::draw::pad_shapes {m net x y gx1 gx2 along} {
+    set c [expr {[dict get $m cut] / 2}]
+    set padx [expr {$c + [dict get $m padside]}]
+    set pady [expr {$c + [dict get $m padend]}]
+    set npc [expr {$c + [dict get $m npc]}]
+    set lienc [dict get $m lienc]
+    if {$along eq "y"} {
+        set li [list [expr {$x - $c}] [expr {$y - $c - $lienc}] [expr {$x + $c}] [expr {$y + $c + $lienc}]]
+    } else {
+        set li [list [expr {$x - $c - $lienc}] [expr {$y - $c}] [expr {$x + $c + $lienc}] [expr {$y + $c}]]
+    }
+    return [dict create net $net \
+        cut [list [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]] \
+        poly [list [expr {min($x - $padx, $gx1)}] [expr {$y - $pady}] [expr {max($x + $padx, $gx2)}] [expr {$y + $pady}]] \
+        li $li npc [list [expr {$x - $npc}] [expr {$y - $npc}] [expr {$x + $npc}] [expr {$y + $npc}]]]
+}
+
+# cut positions for a run of gates: leftmost first, then nearest the middle of the band
+proc ibt::draw::pad_candidates {state run} {
+    set m [dict get $state m]
+    set band [expr {([dict get $m nbottom] + [dict get $m ptop]) / 2}]
+
+    # no cut can sit lower than the lowest n diffusion allows, nor higher than the highest p
+    set low [dict get $m ptop]
+    set high [dict get $m nbottom]
+    foreach diff [dict get $state diffs] {
+        lassign $diff kind x1 y1 x2 y2
+        if {$kind eq "n"} {
+            set low [expr {min($low, $y2 + [dict get $m padtodiff] + [dict get $m cut] / 2)}]
+        } else {
+            set high [expr {max($high, $y1 - [dict get $m padtopdiff] - [dict get $m cut] / 2)}]
+        }
+    }
+    set ys {}
+    for {set y [expr {$low / 5 * 5}]} {$y <= $high} {incr y 10} {
+        lappend ys [list [expr {abs($y - $band)}] $y]
+    }
+    set ys [lmap pair [lsort -integer -index 0 $ys] {lindex $pair 1}]
+    set candidates {}
+    for {set x 0} {$x <= [dict get $state width]} {incr x 10} {
+        foreach y $ys {
+            lappend candidates [list $x $y]
+        }
+    }
+    return $candidates
+}
+
+# Pads are placed from left to right, each as far left as the rules allow, so
+# that a run of neighbouring gates on different nets leaves room for every pad.
+proc ibt::draw::place_pad {state run} {
+    set m [dict get $state m]
+    lassign $run net gx1 gx2
+    set obstacles [pad_obstacles $state $net]
+    foreach candidate [pad_candidates $state $run] {
+        lassign $candidate x y
+        foreach along {y x} {
+            set pad [pad_shapes $m $net $x $y $gx1 $gx2 $along]
+            if {[pad_fits $state $obstacles $pad]} {
+                return $pad
+            }
+        }
+    }
+    error "no room for the gate contact of net $net"
+}
+
+# what a pad of this net must keep clear of
+proc ibt::draw::pad_obstacles {state net} {
+    set m [dict get $state m]
+    set result [dict create ndiff {} pdiff {} poly {} cut {} li {} npc [dict get $state npcs]]
+    foreach diff [dict get $state diffs] {
+        dict lappend result [lindex $diff 0]diff [lrange $diff 1 4]
+    }
+    foreach shape [dict get $state shapes] {
+        lassign $shape layer x1 y1 x2 y2 other
+        if {$layer eq "poly" && $other ne $net} { dict lappend result poly [list $x1 $y1 $x2 $y2] }
+        if {$layer in {ndc pdc pc}} { dict lappend result cut [list $x1 $y1 $x2 $y2] }
+    }
+    return $result
+}
+
+# a pad keeps its cut off diffusion, its poly off other poly and diffusion, its li1 off other li1
+proc ibt::draw::pad_fits {state obstacles pad} {
+    set m [dict get $state m]
+    set width [dict get $state width]
+    set cut [dict get $pad cut]
+    set poly [dict get $pad poly]
+    set npc [dict get $pad npc]
+    if {[lindex $poly 0] < [dict get $m polyedge] || [lindex $poly 2] > $width - [dict get $m polyedge]
+        || [lindex $npc 0] < [dict get $m npcedge] || [lindex $npc 2] > $width - [dict get $m npcedge]} {
+        return 0
+    }
+    foreach {layer space} [list ndiff padtodiff pdiff padtopdiff] {
+        foreach rect [dict get $obstacles $layer] {
+            if {![clear $cut $rect [dict get $m $space]] || ![clear $poly $rect [dict get $m polytodiff]]} {
+                return 0
+            }
+        }
+    }
+    foreach rect [dict get $obstacles poly] {
+        if {![clear $poly $rect [dict get $m polyspace]]} { return 0 }
+    }
+    foreach rect [dict get $obstacles cut] {
+        if {![clear $cut $rect [dict get $m cutspace]]} { return 0 }
+    }
+    # Magic bridges npc gaps under npc.2, so two pads' npc either merge or keep the margin
+    foreach rect [dict get $obstacles npc] {
+        if {![clear $npc $rect [dict get $m npcspace]] && [gap $npc $rect] >= [dict get $m npcmerge]} {
+            return 0
+        }
+    }
+    return [li_fits $state [dict get $pad net] [dict get $pad li]]
+}
+
+# place a pad for every run of gates and add its shapes
+proc ibt::draw::place_pads {state runs ports} {
+    foreach run $runs {
+        set net [lindex $run 0]
+        set pad [place_pad $state $run]
+        dict lappend state shapes [list poly {*}[dict get $pad poly] $net] \
+            [list pc {*}[dict get $pad cut] $net] [list li {*}[dict get $pad li] $net]
+        dict lappend state npcs [dict get $pad npc]
+    }
+    return $state
+}

@@ -1,0 +1,306 @@
+# Placing gates and diffusion
+
+# one row as gates and the diffusion regions between them
+proc ibt::draw::row {devices kind} {
+    set gates {}
+    set regions {}
+    set joins {}
+    set previous ""
+    foreach device $devices {
+        if {[dict get $device kind] ne $kind} {
+            continue
+        }
+        for {set i 0} {$i < [dict get $device fingers]} {incr i} {
+            # alternate source and drain so that fingers share diffusion
+            if {$i % 2 == 0} {
+                set left [dict get $device left]
+                set right [dict get $device right]
+            } else {
+                set left [dict get $device right]
+                set right [dict get $device left]
+            }
+            set w [dict get $device w]
+            if {$previous ne "" && [dict get [lindex $regions end] net] eq $left} {
+                # share the last region
+                set last [lindex $regions end]
+                dict set last wr $w
+                dict set last end 0
+                lset regions end $last
+                lappend joins shared
+            } else {
+                if {$previous ne ""} {
+                    lappend joins break
+                }
+                lappend regions [dict create net $left wl 0 wr $w end 1]
+            }
+            set leftregion [expr {[llength $regions] - 1}]
+            lappend regions [dict create net $right wl $w wr 0 end 1]
+            lappend gates [dict create net [dict get $device gate] w $w \
+                left $leftregion right [expr {$leftregion + 1}] device [dict get $device name]]
+            set previous $device
+        }
+    }
+    return [dict create gates $gates regions $regions joins $joins]
+}
+
+# a region needs contacts unless it is an inner node of a series stack
+proc ibt::draw::mark_contacts {rows ports} {
+    set count [dict create]
+    set gatenets {}
+    foreach kind {n p} {
+        foreach region [dict get $rows $kind regions] {
+            dict incr count [dict get $region net]
+        }
+        foreach gate [dict get $rows $kind gates] {
+            lappend gatenets [dict get $gate net]
+        }
+    }
+    foreach kind {n p} {
+        set marked {}
+        foreach region [dict get $rows $kind regions] {
+            set net [dict get $region net]
+            set contacted [expr {$net in $ports || $net in {VGND VPWR} || $net in $gatenets
+                || [dict get $count $net] > 1}]
+            dict set region contacted $contacted
+            lappend marked $region
+        }
+        dict set rows $kind regions $marked
+    }
+    return $rows
+}
+
+# length of a region along x, between gate edges or out to its diffusion end
+proc ibt::draw::region_length {region} {
+    set cut [kitrule licon.1]
+    set togate [rule licon.11]
+    if {[dict get $region end]} {
+        if {[dict get $region contacted]} {
+            return [expr {$togate + $cut + [rule licon.5c]}]
+        }
+        return [rule poly.7]
+    }
+    if {[dict get $region contacted]} {
+        set length [expr {2 * $togate + $cut}]
+    } else {
+        set length [rule poly.2]
+    }
+    # A shared region between unequal fingers steps down to the narrower width.
+    # The wide side must keep poly.7 past its gate and the step poly.4 from the
+    # narrow gate's poly, which goes on past the narrow diffusion.
+    if {[dict get $region wl] != [dict get $region wr]} {
+        set length [expr {max($length, [rule poly.7] + [rule poly.4])}]
+    }
+    return $length
+}
+
+# x of every gate centre and the cell width, from the drawn rules and any room asked in front of a gate
+proc ibt::draw::place_gates {rows {spread {}}} {
+    set gate [nm $ibt::template::gate_length]
+    set half [expr {$gate / 2}]
+    set edge [nm [ibt::rules::edge difftap.3]]
+    set space [rule difftap.3]
+    set ncount [llength [dict get $rows n gates]]
+    set pcount [llength [dict get $rows p gates]]
+    if {$ncount != $pcount} {
+        error "the n row has $ncount gates and the p row $pcount; the drawing library pairs them one to one"
+    }
+    if {$ncount == 0} {
+        error "the cell has no gate"
+    }
+
+    # each gate sits as far left as both rows allow
+    set centres {}
+    for {set i 0} {$i < $ncount} {incr i} {
+        set x 0
+        foreach kind {n p} {
+            set regions [dict get $rows $kind regions]
+            set this [lindex [dict get $rows $kind gates] $i]
+            set left [lindex $regions [dict get $this left]]
+            if {$i == 0} {
+                set need [expr {$edge + [region_length $left] + $half}]
+            } elseif {[lindex [dict get $rows $kind joins] [expr {$i - 1}]] eq "shared"} {
+                set need [expr {[lindex $centres end] + $gate + [region_length $left]}]
+            } else {
+                set before [lindex [dict get $rows $kind gates] [expr {$i - 1}]]
+                set right [lindex $regions [dict get $before right]]
+                set need [expr {[lindex $centres end] + $half + [region_length $right] \
+                    + $space + [region_length $left] + $half}]
+            }
+            if {$need > $x} {
+                set x $need
+            }
+        }
+        # room that the plan gives in front of this gate for pads and routes
+        if {$i < [llength $spread]} {
+            incr x [lindex $spread $i]
+        }
+        lappend centres $x
+    }
+
+    # the last region and the edge rule set the span
+    set span 0
+    foreach kind {n p} {
+        set last [lindex [dict get $rows $kind gates] end]
+        set right [lindex [dict get $rows $kind regions] [dict get $last right]]
+        set need [expr {[lindex $centres end] + $half + [region_length $right] + $edge}]
+        if {$need > $span} {
+            set span $need
+        }
+    }
+    set site [nm $ibt::template::site_width]
+    set sites [expr {($span + $site - 1) / $site}]
+    return [dict create centres $centres span $span sites $sites width [expr {$sites * $site}]]
+}
+
+# least whole number of sites that holds a device list
+proc ibt::draw::sites {devices {ports {}}} {
+    set rows [dict create n [row $devices n] p [row $devices p]]
+    set rows [mark_contacts $rows $ports]
+    return [dict get [place_gates $rows] sites]
+}
+
+proc ibt::draw::yspan {kind w} {
+    set m [metrics]
+    if {$kind eq "n"} {
+        return [list [dict get $m nbottom] [expr {[dict get $m nbottom] + $w}]]
+    }
+    return [list [expr {[dict get $m ptop] - $w}] [dict get $m ptop]]
+}
+
+# cut rectangles of a region; rail regions crowd their rail, the rest the middle
+proc ibt::draw::cuts {kind rail cx h} {
+    set m [metrics]
+    set cut [dict get $m cut]
+    set step [expr {$cut + [dict get $m cutspace]}]
+    set count [ibt::rules::cut_count [expr {$h / 1000.0}] diff]
+    lassign [yspan $kind $h] y1 y2
+    set end [dict get $m cutend]
+    if {($kind eq "n") == $rail} {
+        set first [expr {$y1 + $end}]
+        set direction 1
+    } else {
+        set first [expr {$y2 - $end - $cut}]
+        set direction -1
+    }
+    set rects {}
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$first + $direction * $i * $step}]
+        lappend rects [list [expr {$cx - $cut / 2}] $y [expr {$cx + $cut / 2}] [expr {$y + $cut}]]
+    }
+    return [lsort -integer -index 1 $rects]
+}
+
+
+# x span of each region of a row, from the gates on either side of it
+proc ibt::draw::region_spans {gates centres regions} {
+    set half [expr {[nm $ibt::template::gate_length] / 2}]
+    set spans {}
+    set index 0
+    foreach region $regions {
+        set before ""
+        set after ""
+        foreach gate $gates x $centres {
+            if {[dict get $gate right] == $index} { set before $x }
+            if {[dict get $gate left] == $index} { set after $x }
+        }
+        set length [region_length $region]
+        if {$before ne "" && $after ne ""} {
+            set span [list [expr {$before + $half}] [expr {$after - $half}] both]
+        } elseif {$after ne ""} {
+            set span [list [expr {$after - $half - $length}] [expr {$after - $half}] right]
+        } else {
+            set span [list [expr {$before + $half}] [expr {$before + $half + $length}] left]
+        }
+        lappend spans $span
+        incr index
+    }
+    return $spans
+}
+
+# diffusion rectangles of one region; unequal fingers step at poly.7 past the wider gate
+proc ibt::draw::region_diffusion {kind region x1 x2} {
+    set wl [dict get $region wl]
+    set wr [dict get $region wr]
+    if {$wl == 0 || $wr == 0 || $wl == $wr} {
+        lassign [yspan $kind [expr {max($wl, $wr)}]] y1 y2
+        return [list [list $x1 $y1 $x2 $y2]]
+    }
+    if {$wl > $wr} {
+        set step [expr {$x1 + [rule poly.7]}]
+    } else {
+        set step [expr {$x2 - [rule poly.7]}]
+    }
+    lassign [yspan $kind $wl] ly1 ly2
+    lassign [yspan $kind $wr] ry1 ry2
+    return [list [list $x1 $ly1 $step $ly2] [list $step $ry1 $x2 $ry2]]
+}
+
+# li1 over a column of cuts: enclosed at the ends where the band allows, else at the sides
+proc ibt::draw::column_li {m kind net rail cutrects} {
+    set lienc [dict get $m lienc]
+    set x1 [lindex $cutrects 0 0]
+    set x2 [lindex $cutrects 0 2]
+    set low [expr {[lindex $cutrects 0 1] - $lienc}]
+    set high [expr {[lindex $cutrects end 3] + $lienc}]
+    if {$net eq $rail} {
+        if {$kind eq "n"} { set low 0 } else { set high [dict get $m height] }
+        return [list $x1 $low $x2 $high]
+    }
+    if {$low >= [dict get $m innerlo] && $high <= [dict get $m innerhi]} {
+        return [list $x1 $low $x2 $high]
+    }
+    # li.5 asks the enclosure on one of two adjacent edges, so the sides will do
+    return [list [expr {$x1 - $lienc}] [lindex $cutrects 0 1] [expr {$x2 + $lienc}] [lindex $cutrects end 3]]
+}
+
+# diffusion, cuts and contact columns of both rows
+proc ibt::draw::place_diffusion {m rows centres} {
+    set half [expr {[dict get $m gate] / 2}]
+    set cuthalf [expr {[dict get $m cut] / 2}]
+    set shapes {}
+    set diffs {}
+    set columns {}
+    foreach kind {n p} {
+        set gates [dict get $rows $kind gates]
+        set regions [dict get $rows $kind regions]
+        set rail [expr {$kind eq "n" ? "VGND" : "VPWR"}]
+
+        # channel under each gate
+        foreach gate $gates x $centres {
+            set rect [list [expr {$x - $half}] {*}[yspan $kind [dict get $gate w]]]
+            set rect [list [lindex $rect 0] [lindex $rect 1] [expr {$x + $half}] [lindex $rect 2]]
+            lappend shapes [list ${kind}diff {*}$rect ""]
+            lappend diffs [list $kind {*}$rect]
+        }
+
+        # source and drain regions with their cuts
+        foreach region $regions span [region_spans $gates $centres $regions] {
+            lassign $span x1 x2 side
+            set net [dict get $region net]
+            foreach rect [region_diffusion $kind $region $x1 $x2] {
+                lappend shapes [list ${kind}diff {*}$rect $net]
+                lappend diffs [list $kind {*}$rect]
+            }
+            if {![dict get $region contacted]} {
+                continue
+            }
+            switch -- $side {
+                both  { set cx [expr {($x1 + $x2) / 2}] }
+                right { set cx [expr {$x2 - [dict get $m togate] - $cuthalf}] }
+                left  { set cx [expr {$x1 + [dict get $m togate] + $cuthalf}] }
+            }
+            set h [expr {min([dict get $region wl], [dict get $region wr])}]
+            if {$h == 0} {
+                set h [expr {max([dict get $region wl], [dict get $region wr])}]
+            }
+            set cutrects [cuts $kind [expr {$net eq $rail}] $cx $h]
+            foreach rect $cutrects {
+                lappend shapes [list ${kind}dc {*}$rect $net]
+            }
+            set li [column_li $m $kind $net $rail $cutrects]
+            lappend shapes [list li {*}$li $net]
+            lappend columns [dict create kind $kind net $net cx $cx li $li]
+        }
+    }
+    return [dict create shapes $shapes diffs $diffs columns $columns]
+}

@@ -1,0 +1,102 @@
+# Planning a cell: every shape as {layer x1 y1 x2 y2 net}, in nm
+
+# the whole plan of a logic cell
+proc ibt::draw::plan_logic {cell} {
+    set rows [mark_contacts [dict create n [row [dict get $cell devices] n] p [row [dict get $cell devices] p]] \
+        [dict get $cell ports]]
+    set tight [place_gates $rows]
+    set count [llength [dict get $tight centres]]
+    set site [nm $ibt::template::site_width]
+
+    # Gates sit as far left as the rules allow. Where that leaves no room for a
+    # pad or a route, the width left over in the last site, then one site more
+    # and then two, is tried in front of each gate in turn and shared among all.
+    set first ""
+    foreach extra [list 0 $site [expr {2 * $site}]] {
+        set spare [expr {[dict get $tight width] - [dict get $tight span] + $extra}]
+        set tries [list {}]
+        if {$count > 1} {
+            set share [expr {$spare / ($count - 1) / 5 * 5}]
+            lappend tries [list 0 {*}[lrepeat [expr {$count - 1}] $share]]
+        }
+        for {set i 0} {$i < $count} {incr i} {
+            lappend tries [lreplace [lrepeat $count 0] $i $i $spare]
+        }
+        foreach spread $tries {
+            if {![catch {plan_rows $cell $rows $spread} plan]} {
+                return $plan
+            }
+            if {$first eq ""} {
+                set first $plan
+            }
+        }
+    }
+    error $first
+}
+
+# the plan of a logic cell with its gates placed with this room in front of each
+proc ibt::draw::plan_rows {cell rows spread} {
+    set m [metrics]
+    set ports [dict get $cell ports]
+    set placed [place_gates $rows $spread]
+    set width [dict get $placed width]
+    set centres [dict get $placed centres]
+
+    # draw diffusion with its contacts, then the gate poly
+    set diffusion [place_diffusion $m $rows $centres]
+    set gates [gate_polys $m $rows $centres]
+    set state [dict create m $m width $width diffs [dict get $diffusion diffs] npcs {} pins {} \
+        shapes [concat [frame $width] [dict get $diffusion shapes] [dict get $gates shapes]]]
+
+    # Join the nets that only diffusion reaches before the gate pads take room,
+    # then contact the gates and join the rest; each port gets its pin as its net is joined.
+    set drains [lsort -unique [lmap column [dict get $diffusion columns] {dict get $column net}]]
+    set gatenets [lsort -unique [lmap run [dict get $gates runs] {lindex $run 0}]]
+    set drainonly [lmap net $drains {expr {$net in $gatenets || $net in {VGND VPWR} ? [continue] : $net}}]
+    set state [route_nets $state $drainonly $ports]
+    set state [place_pads $state [dict get $gates runs] $ports]
+    set state [route_nets $state $gatenets $ports]
+    check_spacing $state
+
+    # port labels in the order of the ports line
+    set pins [dict get $state pins]
+    foreach port $ports {
+        if {$port in {VGND VPWR VNB VPB}} {
+            continue
+        }
+        if {![dict exists $pins $port]} {
+            error "port $port has no pin drawn"
+        }
+        set direction [expr {$port in $drains ? "output" : "input"}]
+        dict set pins $port [list {*}[dict get $pins $port] $direction signal]
+    }
+    return [dict create sites [dict get $placed sites] width $width shapes [dict get $state shapes] \
+        labels [labels $ports $width $pins] hints [hints $width]]
+}
+# one label a port, numbered in port order; supplies go on rails and wells
+proc ibt::draw::labels {ports width pins} {
+    set m [metrics]
+    set height [dict get $m height]
+    # stand between the first two rail mcons
+    set x [expr {[nm $ibt::template::rail_mcon_x0] + [dict get $m cut]}]
+    dict set pins VGND [list metal1 $x 0 bidirectional ground]
+    dict set pins VPWR [list metal1 $x $height bidirectional power]
+    dict set pins VNB [list pwell $x [expr {[nm $ibt::template::nwell_bottom] / 2}] bidirectional ground]
+    dict set pins VPB [list nwell $x [expr {($height + [nm $ibt::template::nwell_top]) / 2}] bidirectional power]
+    set labels {}
+    set index 1
+    foreach port $ports {
+        lappend labels [list $port {*}[dict get $pins $port] $index]
+        incr index
+    }
+    return $labels
+}
+
+
+proc ibt::draw::plan {cell} {
+    switch -- [dict get $cell kind] {
+        tap     { return [plan_tap $cell] }
+        fill    { return [plan_fill $cell] }
+        default { return [plan_logic $cell] }
+    }
+}

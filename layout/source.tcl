@@ -1,0 +1,169 @@
+# Reading a cell source
+
+# read a cell source into a dict: kind, devices, ports, sites
+proc ibt::draw::read_source {path} {
+    if {![file readable $path]} {
+        error "cell source $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # evaluate the source in a safe interpreter that knows only the cell words
+    set worker [interp create -safe]
+    foreach word {device ports tap fill} {
+        interp alias $worker $word {} ibt::draw::source_$word
+    }
+    variable collected [dict create kind logic devices {} ports {} sites 0]
+    set command ""
+    set first 0
+    set number 0
+    set failed 0
+    foreach line [split $text \n] {
+        incr number
+        if {$command eq ""} {
+            set first $number
+        }
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        # run each whole command alone, so that an error names its line
+        set failed [catch {interp eval $worker $command} message]
+        set command ""
+        if {$failed} {
+            break
+        }
+    }
+    interp delete $worker
+    if {$failed} {
+        error "cell source $path line $first: $message"
+    }
+    if {[string trim $command] ne ""} {
+        error "cell source $path line $first: the command never ends (an open brace, bracket or quote)"
+    }
+
+    set result $collected
+    if {[dict get $result kind] eq "logic"} {
+        if {[llength [dict get $result devices]] == 0} {
+            error "cell source $path: no device, tap or fill line"
+        }
+        check_ports $path $result
+    }
+    return $result
+}
+
+proc ibt::draw::source_device {kind name args} {
+    variable collected
+    if {$kind ni {n p}} {
+        error "device $name: kind must be n or p, not '$kind'"
+    }
+    if {[llength $args] % 2} {
+        error "device $name: options must come in pairs"
+    }
+    set device [dict create kind $kind name $name fingers 1]
+    foreach {option value} $args {
+        switch -- $option {
+            -w       { dict set device w $value }
+            -fingers { dict set device fingers $value }
+            -gate    { dict set device gate $value }
+            -left    { dict set device left $value }
+            -right   { dict set device right $value }
+            default  { error "device $name: unknown option '$option'" }
+        }
+    }
+    foreach key {w gate left right} {
+        if {![dict exists $device $key]} {
+            error "device $name: -$key is missing"
+        }
+    }
+    check_width $name [dict get $device w]
+    set fingers [dict get $device fingers]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "device $name: -fingers must be a whole number from 1, not '$fingers'"
+    }
+    foreach key {gate left right} {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $device $key]]} {
+            error "device $name: -$key '[dict get $device $key]' is not a net name"
+        }
+    }
+    dict set device w [nm [dict get $device w]]
+    dict lappend collected devices $device
+    return
+}
+
+# refuse widths under the least width and in the avoided band
+proc ibt::draw::check_width {name w} {
+    if {![string is double -strict $w]} {
+        error "device $name: width '$w' is not a number"
+    }
+    set least [nm $ibt::template::least_width]
+    lassign $ibt::template::avoided_widths low high
+    if {[nm $w] < $least} {
+        error "device $name: width $w um is under the least width $ibt::template::least_width um"
+    }
+    if {[nm $w] >= [nm $low] && [nm $w] < [nm $high]} {
+        error "device $name: width $w um lies in the avoided band from $low um to $high um"
+    }
+}
+
+proc ibt::draw::source_ports {args} {
+    variable collected
+    if {[llength $args] == 0} {
+        error "ports: no port named"
+    }
+    dict set collected ports $args
+    return
+}
+
+proc ibt::draw::source_tap {args} {
+    variable collected
+    if {[llength $args]} {
+        error "tap takes no options"
+    }
+    dict set collected kind tap
+    dict set collected sites 1
+    dict set collected ports {VGND VPWR}
+    return
+}
+
+proc ibt::draw::source_fill {args} {
+    variable collected
+    set sites 1
+    foreach {option value} $args {
+        if {$option ne "-sites"} {
+            error "fill: unknown option '$option'"
+        }
+        set sites $value
+    }
+    if {![string is integer -strict $sites] || $sites < 1} {
+        error "fill: -sites must be a whole number from 1, not '$sites'"
+    }
+    dict set collected kind fill
+    dict set collected sites $sites
+    dict set collected ports {VGND VNB VPB VPWR}
+    return
+}
+
+# every port is a net of the cell, and the four supplies are there
+proc ibt::draw::check_ports {path cell} {
+    set ports [dict get $cell ports]
+    if {[llength $ports] == 0} {
+        error "cell source $path: no ports line"
+    }
+    set nets {VNB VPB}
+    foreach device [dict get $cell devices] {
+        lappend nets [dict get $device gate] [dict get $device left] [dict get $device right]
+    }
+    foreach supply {VGND VNB VPB VPWR} {
+        if {$supply ni $ports} {
+            error "cell source $path: port $supply is missing"
+        }
+    }
+    foreach port $ports {
+        if {$port ni $nets} {
+            error "cell source $path: port $port is on no device"
+        }
+    }
+}
+

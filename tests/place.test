@@ -1,0 +1,268 @@
+# Placing, contacting and routing cells
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc case {name} { file join $::root tests cases $name }
+proc cell {name} { file join $::root layout cells $name.tcl }
+
+# rows of a cell source with their contacts marked
+proc rows_of {path} {
+    set cell [ibt::draw::read_source $path]
+    set devices [dict get $cell devices]
+    ibt::draw::mark_contacts [dict create n [ibt::draw::row $devices n] p [ibt::draw::row $devices p]] \
+        [dict get $cell ports]
+}
+
+# a small plan state with these shapes and diffusion rectangles
+proc state_of {shapes {diffs {}} {width 1920}} {
+    dict create m [ibt::draw::metrics] width $width shapes $shapes diffs $diffs npcs {} pins {}
+}
+
+# shapes of a plan on a layer, for one net or all
+proc layer_shapes {plan layer {net *}} {
+    set result {}
+    foreach shape [dict get $plan shapes] {
+        if {[lindex $shape 0] eq $layer && [string match $net [lindex $shape 5]]} {
+            lappend result [lrange $shape 1 4]
+        }
+    }
+    return $result
+}
+
+test place-1.1 {a stack of two gates shares an uncontacted n region and a contacted p region} {
+    # the contacted p region sets the pitch: 0.075 + 0.17 + 0.075 + 0.15 = 0.47 um
+    set rows [rows_of [cell ibt_nand2_1]]
+    set placed [ibt::draw::place_gates $rows]
+    list [dict get $placed centres] [dict get $placed sites] \
+        [lmap region [dict get $rows n regions] {dict get $region contacted}] \
+        [lmap region [dict get $rows p regions] {dict get $region contacted}]
+} {{545 1015} 4 {1 0 1} {1 1 1}}
+
+test place-1.2 {a stack of four gates draws with cuts only on its outer n regions} {
+    # the gates fit in six sites, and their four pads take a seventh
+    set cell [ibt::draw::read_source [case stack4.tcl]]
+    set plan [ibt::draw::plan $cell]
+    list [ibt::draw::sites [dict get $cell devices] [dict get $cell ports]] [dict get $plan sites] \
+        [llength [layer_shapes $plan ndc]] [llength [layer_shapes $plan pdc]] [llength [layer_shapes $plan pc]]
+} {6 7 4 10 4}
+
+test place-1.3 {a shared region between unequal fingers is long enough for its step, in both orders} {
+    # poly.7 plus the margin is 0.27 um and poly.4 plus the margin 0.095 um
+    set result {}
+    foreach {wl wr contacted} {740 740 1 740 420 1 420 740 1 740 420 0} {
+        lappend result [ibt::draw::region_length [dict create net X wl $wl wr $wr end 0 contacted $contacted]]
+    }
+    set result
+} {320 365 365 365}
+
+test place-1.4 {the step between unequal fingers stands poly.7 from the wider gate, in both orders} {
+    list [ibt::draw::region_diffusion n [dict create wl 740 wr 420] 0 365] \
+        [ibt::draw::region_diffusion n [dict create wl 420 wr 740] 0 365]
+} {{{0 265 270 1005} {270 265 365 685}} {{0 265 95 685} {95 265 365 1005}}}
+
+test place-1.5 {a column's li1 is enclosed at its ends up to the band edge, and at its sides 5 nm past it} {
+    set m [ibt::draw::metrics]
+    # the top cut ends 0.10 um under the band edge of 3.035 um, then 5 nm over that
+    set inside [list {100 2395 270 2565} {100 2755 270 2935}]
+    set past [list {100 2400 270 2570} {100 2760 270 2940}]
+    list [ibt::draw::column_li $m p Y VPWR $inside] [ibt::draw::column_li $m p Y VPWR $past] \
+        [ibt::draw::column_li $m p VPWR VPWR $past]
+} {{100 2295 270 3035} {0 2400 370 2940} {100 2300 270 3330}}
+
+test place-1.6 {room asked in front of a gate moves it and every gate after it} {
+    set rows [rows_of [cell ibt_nand2_1]]
+    list [dict get [ibt::draw::place_gates $rows {0 100}] centres] [dict get [ibt::draw::place_gates $rows {50 0}] centres]
+} {{545 1115} {595 1065}}
+
+test place-2.1 {a pad is a cut with its poly, li1 and npc around it} {
+    set pad [ibt::draw::pad_shapes [ibt::draw::metrics] A 1000 1500 925 1075 y]
+    lmap key {cut poly li npc} {dict get $pad $key}
+} {{915 1415 1085 1585} {845 1315 1155 1685} {915 1315 1085 1685} {815 1315 1185 1685}}
+
+test place-2.2 {a pad cut keeps 0.21 um from n diffusion and 0.255 um from p diffusion, not 5 nm less} {
+    set m [ibt::draw::metrics]
+    set result {}
+    foreach {kind space} {n 205 n 210 p 250 p 255} {
+        # a diffusion rectangle this far under or over the cut at 1.415 to 1.585 um
+        if {$kind eq "n"} {
+            set diff [list n 900 1000 1100 [expr {1415 - $space}]]
+        } else {
+            set diff [list p 900 [expr {1585 + $space}] 1100 3000]
+        }
+        set state [state_of {} [list $diff]]
+        set pad [ibt::draw::pad_shapes $m A 1000 1500 1000 1000 y]
+        # keep the poly over the cut alone, so that only the cut is judged
+        dict set pad poly {915 1415 1085 1585}
+        lappend result [ibt::draw::pad_fits $state [ibt::draw::pad_obstacles $state A] $pad]
+    }
+    set result
+} {0 1 0 1}
+
+test place-2.3 {two pads' npc keep 0.29 um or come under 0.25 um, where Magic merges them} {
+    set m [ibt::draw::metrics]
+    set result {}
+    foreach space {290 285 250 245} {
+        set state [state_of {}]
+        set pad [ibt::draw::pad_shapes $m A 1000 1500 1000 1000 y]
+        set other [list [expr {1185 + $space}] 1315 [expr {1555 + $space}] 1685]
+        dict set state npcs [list $other]
+        lappend result [ibt::draw::pad_fits $state [ibt::draw::pad_obstacles $state A] $pad]
+    }
+    set result
+} {1 0 0 1}
+
+test place-2.4 {a pad with no room anywhere is refused with its net} {
+    set state [state_of {} [list {n 0 0 1920 3330}]]
+    error_of {ibt::draw::place_pad $state {A 900 1050}}
+} {no room for the gate contact of net A}
+
+test place-2.5 {neighbouring gates on one net share a pad, a net split by another gate gets two} {
+    set rows [rows_of [case ibt_mux2i_1.tcl]]
+    set placed [ibt::draw::place_gates $rows]
+    lmap run [dict get [ibt::draw::gate_polys [ibt::draw::metrics] $rows [dict get $placed centres]] runs] {lindex $run 0}
+} {S A0 Sb A1 S}
+
+test place-2.6 {a gate column with two nets is refused} -body {
+    set path [case_file split.tcl "ports A B VGND VNB VPB VPWR Y
+device n MN0 -w 0.74 -gate A -left VGND -right Y
+device p MP0 -w 1.12 -gate B -left VPWR -right Y
+"]
+    error_of {ibt::draw::plan [ibt::draw::read_source $path]}
+} -match glob -result {gate at 0.545 is A in the n row and B in the p row; *}
+
+test place-3.1 {li1 keeps 0.19 um from another net in either order, and touches or keeps it from its own} {
+    set a {500 1000 670 1500}
+    set result {}
+    foreach {other net} {{860 1000 1030 1500} B {855 1000 1025 1500} B {860 1000 1030 1500} A
+        {770 1000 940 1500} A {670 1000 840 1500} A} {
+        lappend result [ibt::draw::li_fits [state_of [list [list li {*}$other $net]]] A $a]
+    }
+    # the same pair with the new rectangle on the right
+    lappend result [ibt::draw::li_fits [state_of [list [list li {*}$a B]]] A {855 1000 1025 1500}]
+    set result
+} {1 0 1 0 1 0}
+
+test place-3.2 {inner li1 keeps to the band from 0.295 um to 3.035 um, not 5 nm past it} {
+    set state [state_of {}]
+    lmap rect {{500 295 670 600} {500 290 670 600} {500 2700 670 3035} {500 2700 670 3040}} {
+        ibt::draw::li_fits $state A $rect
+    }
+} {1 0 1 0}
+
+test place-3.3 {pieces join through touching li1, or through mcons and met1} {
+    set apart [list {li 100 100 270 500 A} {li 900 100 1070 500 A}]
+    set touching [list {li 100 100 270 500 A} {li 270 300 900 470 A} {li 900 100 1070 500 A}]
+    set lifted [list {li 100 100 270 500 A} {li 900 100 1070 500 A} {mcon 100 300 270 470 A} \
+        {mcon 900 300 1070 470 A} {metal1 50 250 1120 520 A}]
+    lmap shapes [list $apart $touching $lifted [lreverse $lifted]] {
+        llength [ibt::draw::components [state_of $shapes] A]
+    }
+} {2 1 1 1}
+
+test place-3.4 {a strap joins two columns of a net around another net's li1, or nothing where it is walled in} {
+    # B leaves room above it only, and none where it reaches the top of the band
+    set shapes [list {li 500 400 670 900 A} {li 1300 2000 1470 2500 A} {li 900 300 1100 2600 B}]
+    set route [ibt::draw::strap_route [state_of $shapes] A {500 400 670 900} {1300 2000 1470 2500}]
+    set walls [list {li 500 400 670 900 A} {li 1300 400 1470 900 A} {li 900 300 1100 3000 B}]
+    set walled [ibt::draw::strap_route [state_of $walls] A {500 400 670 900} {1300 400 1470 900}]
+    set clear 1
+    foreach rect $route {
+        set clear [expr {$clear && [ibt::draw::clear $rect {900 300 1100 2600} 190]}]
+    }
+    list [expr {[llength $route] > 0}] $clear $walled
+} {1 1 {}}
+
+test place-3.5 {a port's piece grows over a pin track and two met1 tracks} {
+    set state [ibt::draw::place_pin [state_of [list {li 300 1415 470 1785 A}]] A]
+    list [dict get $state pins A] [lindex [dict get $state shapes] end]
+} {{locali 240 1295} {li 155 1210 470 1785 A}}
+
+test place-3.6 {a pin with no track left is refused} {
+    set state [state_of [list {li 300 1415 470 1785 A} {li 0 295 1920 1200 B} {li 0 2000 1920 3035 B}]]
+    error_of {ibt::draw::place_pin $state A}
+} {pin A: no pin track reaches 2 met1 tracks}
+
+test place-3.7 {another net's met1 keeps the kit's 0.14 um from a pin's met1 access, not 5 nm less} {
+    # the access pad on track 1.295 um ends 0.115 um under it, at 1.180 um
+    set result {}
+    foreach top {1040 1045} {
+        lappend result [ibt::draw::pin_reachable [state_of [list [list metal1 0 800 1920 $top B]]] A 720 1295]
+    }
+    set result
+} {1 0}
+
+test place-3.8 {two nets' li1 closer than 0.19 um stop the plan, either way round} {
+    set result {}
+    foreach pair [list {{li 100 100 270 500 A} {li 460 100 630 500 B}} {{li 455 100 625 500 B} {li 100 100 270 500 A}}] {
+        lappend result [error_of {ibt::draw::check_spacing [state_of $pair]}]
+    }
+    set result
+} {{no error} {li of B and A come closer than 0.190 um}}
+
+test place-4.1 {met1 runs along one track, or along one and across to the other} {
+    set m [ibt::draw::metrics]
+    set a [dict create x 500 y 925]
+    list [ibt::draw::met1_paths $m $a [dict create x 1500 y 925]] \
+        [llength [ibt::draw::met1_paths $m $a [dict create x 1500 y 1665]]]
+} {{{{335 790 1665 1060}}} 2}
+
+test place-4.2 {met1 keeps 0.16 um from another net's met1 and 0.08 um from the cell sides} {
+    set state [state_of [list {metal1 0 -240 1920 240 VGND}]]
+    lmap rect {{500 400 900 670} {500 395 900 665} {80 800 900 1070} {75 800 900 1070}} {
+        ibt::draw::met1_fits $state A $rect
+    }
+} {1 0 1 0}
+
+test place-4.3 {a landing encloses its mcon in li1 by 0.02 um on every side} {
+    set landing [lindex [ibt::draw::landings [state_of [list {li 500 400 670 1100 A}]] A {500 400 670 1100}] 0]
+    lassign [dict get $landing mcon] x1 y1 x2 y2
+    lassign [lindex [dict get $landing li] 0] lx1 ly1 lx2 ly2
+    list [expr {$x1 - $lx1}] [expr {$y1 - $ly1}] [expr {$lx2 - $x2}] [expr {$ly2 - $y2}] [expr {$x2 - $x1}]
+} {20 20 20 20 170}
+
+test place-5.1 {ibt_mux2i_1 is refused: S and Sb find no crossing of the Y column (listed miss)} {
+    # The whole search takes minutes, so this tries its likeliest layout alone: one
+    # site more than the gates need, shared among the gaps between them.
+    set cell [ibt::draw::read_source [case ibt_mux2i_1.tcl]]
+    error_of {ibt::draw::plan_rows $cell [rows_of [case ibt_mux2i_1.tcl]] {0 195 195 195 195}}
+} {no li1 or met1 route joins the pieces of net S}
+
+test place-5.2 {ibt_buf_2 uses the room left in its last site for its pads and keeps five sites} {
+    set cell [ibt::draw::read_source [cell ibt_buf_2]]
+    list [ibt::draw::sites [dict get $cell devices] [dict get $cell ports]] [dict get [ibt::draw::plan $cell] sites]
+} {5 5}
+
+test place-5.3 {every pin of the drawn cells reaches two free met1 tracks on a pin track} {
+    set result {}
+    foreach name {ibt_inv_1 ibt_inv_4 ibt_buf_2 ibt_nand2_1} {
+        set plan [ibt::draw::plan [ibt::draw::read_source [cell $name]]]
+        set state [state_of [dict get $plan shapes] {} [dict get $plan width]]
+        foreach label [dict get $plan labels] {
+            lassign $label pin layer t y
+            if {$layer ne "locali"} continue
+            set reached 0
+            foreach rect [layer_shapes $plan li $pin] {
+                set reached [expr {max($reached, [ibt::draw::tracks_reached $rect $t])}]
+            }
+            lappend result $pin [expr {($t - 240) % 480}] [expr {$reached >= 2}] \
+                [ibt::draw::pin_reachable $state $pin $t $y]
+        }
+    }
+    set result
+} {A 0 1 1 Y 0 1 1 A 0 1 1 Y 0 1 1 A 0 1 1 X 0 1 1 A 0 1 1 B 0 1 1 Y 0 1 1}
+
+test place-5.4 {each net of the drawn cells is one piece} {
+    set result {}
+    foreach name {ibt_inv_4 ibt_buf_2 ibt_nand2_1} {
+        set plan [ibt::draw::plan [ibt::draw::read_source [cell $name]]]
+        set state [state_of [dict get $plan shapes] {} [dict get $plan width]]
+        foreach net {A Ab X Y B} {
+            if {[llength [layer_shapes $plan li $net]]} {
+                lappend result $name $net [llength [ibt::draw::components $state $net]]
+            }
+        }
+    }
+    set result
+} {ibt_inv_4 A 1 ibt_inv_4 Y 1 ibt_buf_2 A 1 ibt_buf_2 Ab 1 ibt_buf_2 X 1 ibt_nand2_1 A 1 ibt_nand2_1 Y 1 ibt_nand2_1 B 1}
+
+cleanupTests

@@ -1,0 +1,3 @@
+module ibt_inv_4 (input A, output Y, inout VPWR, inout VGND, inout VPB, inout VNB);
+  assign Y = ~A;
+endmodule
