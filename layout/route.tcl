@@ -192,11 +192,16 @@ proc ibt::draw::strap_route {state net a b} {
 
 # join every piece of a net's li1 into one
 proc ibt::draw::connect_net {state net} {
+    # each route joins two groups, so there are never more rounds than pieces
+    set rounds [llength [net_li $state $net]]
     while 1 {
         set rects [net_li $state $net]
         set groups [components $state $net]
         if {[llength $groups] < 2} {
             return $state
+        }
+        if {[incr rounds -1] < 0} {
+            error "net $net: its routes leave it in [llength $groups] pieces"
         }
         # try the nearest pairs between the first group and the rest
         set first [lindex $groups 0]
