@@ -139,7 +139,7 @@ proc ibt::draw::pad_fits {state obstacles pad} {
 }
 
 # place a pad for every run of gates and add its shapes
-proc ibt::draw::place_pads {state runs ports} {
+proc ibt::draw::place_pads {state runs} {
     foreach run $runs {
         set net [lindex $run 0]
         set pad [place_pad $state $run]

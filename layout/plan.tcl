@@ -54,7 +54,7 @@ proc ibt::draw::plan_rows {cell rows spread} {
     set gatenets [lsort -unique [lmap run [dict get $gates runs] {lindex $run 0}]]
     set drainonly [lmap net $drains {expr {$net in $gatenets || $net in {VGND VPWR} ? [continue] : $net}}]
     set state [route_nets $state $drainonly $ports]
-    set state [place_pads $state [dict get $gates runs] $ports]
+    set state [place_pads $state [dict get $gates runs]]
     set state [route_nets $state $gatenets $ports]
     check_spacing $state
 
