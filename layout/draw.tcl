@@ -4,8 +4,8 @@
 # Only ibt::draw::render and ibt::draw::write need Magic. Each step has its own
 # file: source (read a cell source), place (gates and diffusion), frame (rails,
 # wells, tap and fill), pads (gate contacts), route (li1 nets and pins), metal
-# (met1 where li1 can't reach), plan
-# (a whole cell), paint (Magic) and write (views).
+# (met1 where li1 can't reach), plan (a whole cell), paint (Magic) and write
+# (views).
 
 namespace eval ibt::draw {
     variable here [file dirname [file normalize [info script]]]

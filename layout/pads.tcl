@@ -42,8 +42,8 @@ proc ibt::draw::pad_shapes {m net x y gx1 gx2 along} {
         li $li npc [list [expr {$x - $npc}] [expr {$y - $npc}] [expr {$x + $npc}] [expr {$y + $npc}]]]
 }
 
-# cut positions for a run of gates: leftmost first, then nearest the middle of the band
-proc ibt::draw::pad_candidates {state run} {
+# cut positions for any pad of a cell: leftmost first, then nearest the middle of the band
+proc ibt::draw::pad_candidates {state} {
     set m [dict get $state m]
     set band [expr {([dict get $m nbottom] + [dict get $m ptop]) / 2}]
 
@@ -74,11 +74,14 @@ proc ibt::draw::pad_candidates {state run} {
 
 # Pads are placed from left to right, each as far left as the rules allow, so
 # that a run of neighbouring gates on different nets leaves room for every pad.
-proc ibt::draw::place_pad {state run} {
+proc ibt::draw::place_pad {state run {candidates ""}} {
     set m [dict get $state m]
     lassign $run net gx1 gx2
+    if {$candidates eq ""} {
+        set candidates [pad_candidates $state]
+    }
     set obstacles [pad_obstacles $state $net]
-    foreach candidate [pad_candidates $state $run] {
+    foreach candidate $candidates {
         lassign $candidate x y
         foreach along {y x} {
             set pad [pad_shapes $m $net $x $y $gx1 $gx2 $along]
@@ -140,9 +143,11 @@ proc ibt::draw::pad_fits {state obstacles pad} {
 
 # place a pad for every run of gates and add its shapes
 proc ibt::draw::place_pads {state runs} {
+    # every pad of the cell looks through the same positions
+    set candidates [pad_candidates $state]
     foreach run $runs {
         set net [lindex $run 0]
-        set pad [place_pad $state $run]
+        set pad [place_pad $state $run $candidates]
         dict lappend state shapes [list poly {*}[dict get $pad poly] $net] \
             [list pc {*}[dict get $pad cut] $net] [list li {*}[dict get $pad li] $net]
         dict lappend state npcs [dict get $pad npc]

@@ -190,7 +190,6 @@ proc ibt::draw::cuts {kind rail cx h} {
     return [lsort -integer -index 1 $rects]
 }
 
-
 # x span of each region of a row, from the gates on either side of it
 proc ibt::draw::region_spans {gates centres regions} {
     set half [expr {[nm $ibt::template::gate_length] / 2}]
@@ -267,8 +266,8 @@ proc ibt::draw::place_diffusion {m rows centres} {
 
         # channel under each gate
         foreach gate $gates x $centres {
-            set rect [list [expr {$x - $half}] {*}[yspan $kind [dict get $gate w]]]
-            set rect [list [lindex $rect 0] [lindex $rect 1] [expr {$x + $half}] [lindex $rect 2]]
+            lassign [yspan $kind [dict get $gate w]] y1 y2
+            set rect [list [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]
             lappend shapes [list ${kind}diff {*}$rect ""]
             lappend diffs [list $kind {*}$rect]
         }
