@@ -63,6 +63,7 @@ proc ibt::draw::metrics {} {
     dict set m mconcut  [kitrule ct.1]
     dict set m mconstep [expr {[kitrule ct.1] + [rule ct.2]}]
     dict set m mconlienc [rule ct.4]
+    dict set m met1width [kitrule met1.1]
     dict set m met1enc  [rule met1.4]
     dict set m met1end  [rule met1.5]
     dict set m met1space [rule met1.2]

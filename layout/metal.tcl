@@ -38,24 +38,32 @@ proc ibt::draw::landings {state net piece} {
     return $result
 }
 
-# met1 from one landing to another: along a track, or along one track and then across
+# met1 from one landing to another: along a track, or along one track and then
+# across. Each mcon has its enclosure box; between them the strap is met1.1 wide,
+# so that it leaves the neighbouring tracks to a block router's pin access.
 proc ibt::draw::met1_paths {m a b} {
     set side [expr {[dict get $m mconcut] / 2 + [dict get $m met1enc]}]
     set end [expr {[dict get $m mconcut] / 2 + [dict get $m met1end]}]
+    set half [expr {[dict get $m met1width] / 2}]
+    set boxes {}
+    foreach landing [list $a $b] {
+        set x [dict get $landing x]
+        set y [dict get $landing y]
+        lappend boxes [list [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]]
+    }
     set xa [dict get $a x]
     set ya [dict get $a y]
     set xb [dict get $b x]
     set yb [dict get $b y]
-    set paths {}
-    set along [list [expr {min($xa, $xb) - $end}] [expr {$ya - $side}] [expr {max($xa, $xb) + $end}] [expr {$ya + $side}]]
     if {$ya == $yb} {
-        return [list [list $along]]
+        return [list [list {*}$boxes [list [expr {min($xa, $xb)}] [expr {$ya - $half}] [expr {max($xa, $xb)}] [expr {$ya + $half}]]]]
     }
     # the turn stands at either landing
+    set paths {}
     foreach {turn y} [list $xb $ya $xa $yb] {
-        set flat [list [expr {min($xa, $xb) - $end}] [expr {$y - $side}] [expr {max($xa, $xb) + $end}] [expr {$y + $side}]]
-        set upright [list [expr {$turn - $side}] [expr {min($ya, $yb) - $end}] [expr {$turn + $side}] [expr {max($ya, $yb) + $end}]]
-        lappend paths [list $flat $upright]
+        set flat [list [expr {min($xa, $xb) - $half}] [expr {$y - $half}] [expr {max($xa, $xb) + $half}] [expr {$y + $half}]]
+        set upright [list [expr {$turn - $half}] [expr {min($ya, $yb) - $half}] [expr {$turn + $half}] [expr {max($ya, $yb) + $half}]]
+        lappend paths [list {*}$boxes $flat $upright]
     }
     return $paths
 }

@@ -81,8 +81,10 @@ proc ibt::draw::place_pad {state run {candidates ""}} {
         set candidates [pad_candidates $state]
     }
     set obstacles [pad_obstacles $state $net]
+    lassign [pad_window $m $obstacles $gx1 $gx2] lo hi
     foreach candidate $candidates {
         lassign $candidate x y
+        if {$x < $lo || $x > $hi} continue
         foreach along {y x} {
             set pad [pad_shapes $m $net $x $y $gx1 $gx2 $along]
             if {[pad_fits $state $obstacles $pad]} {
@@ -91,6 +93,23 @@ proc ibt::draw::place_pad {state run {candidates ""}} {
         }
     }
     error "no room for the gate contact of net $net"
+}
+
+# The cut of a pad stands between the neighbouring gate columns of other nets,
+# far enough from each for its poly to keep poly.2: the poly test of pad_fits
+# refuses every position outside, so the search skips them.
+proc ibt::draw::pad_window {m obstacles gx1 gx2} {
+    set reach [expr {[dict get $m polyspace] + [dict get $m cut] / 2 + [dict get $m padside]}]
+    set lo -1000000
+    set hi 1000000
+    foreach rect [dict get $obstacles poly] {
+        lassign $rect x1 y1 x2 y2
+        # only whole gate columns, which span every height a pad can take
+        if {$y1 > [dict get $m nbottom] || $y2 < [dict get $m ptop]} continue
+        if {$x2 <= $gx1} { set lo [expr {max($lo, $x2 + $reach)}] }
+        if {$x1 >= $gx2} { set hi [expr {min($hi, $x1 - $reach)}] }
+    }
+    return [list $lo $hi]
 }
 
 # what a pad of this net must keep clear of
@@ -105,6 +124,7 @@ proc ibt::draw::pad_obstacles {state net} {
         if {$layer eq "poly" && $other ne $net} { dict lappend result poly [list $x1 $y1 $x2 $y2] }
         if {$layer in {ndc pdc pc}} { dict lappend result cut [list $x1 $y1 $x2 $y2] }
     }
+    dict set result li [li_obstacles $state $net]
     return $result
 }
 
@@ -138,7 +158,7 @@ proc ibt::draw::pad_fits {state obstacles pad} {
             return 0
         }
     }
-    return [li_fits $state [dict get $pad net] [dict get $pad li]]
+    return [li_fits $state [dict get $pad net] [dict get $pad li] [dict get $obstacles li]]
 }
 
 # place a pad for every run of gates and add its shapes

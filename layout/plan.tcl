@@ -23,7 +23,7 @@ proc ibt::draw::plan_logic {cell} {
             lappend tries [lreplace [lrepeat $count 0] $i $i $spare]
         }
         foreach spread $tries {
-            if {![catch {plan_rows $cell $rows $spread} plan]} {
+            if {![catch {plan_orders $cell $rows $spread} plan]} {
                 return $plan
             }
             if {$first eq ""} {
@@ -34,8 +34,51 @@ proc ibt::draw::plan_logic {cell} {
     error $first
 }
 
-# the plan of a logic cell with its gates placed with this room in front of each
-proc ibt::draw::plan_rows {cell rows spread} {
+# Plan the gates placed with this spread, trying the order of routes and pins
+# again where one fails: the task that failed goes first, once each, so that
+# a net that must cross the cell, or a pin that a route walled in, gets its room
+# before the others take it.
+proc ibt::draw::plan_orders {cell rows spread} {
+    set order ""
+    set promoted {}
+    while 1 {
+        if {![catch {plan_rows $cell $rows $spread $order} plan]} {
+            return $plan
+        }
+        if {$order eq ""} {
+            set first $plan
+        }
+        set order [lindex $::errorCode 1]
+        set task [lindex $::errorCode 2]
+        if {[lindex $::errorCode 0] ne "IBTTASK" || $task in $promoted} {
+            error $first
+        }
+        lappend promoted $task
+        set i [lsearch -exact $order $task]
+        set order [linsert [lreplace $order $i $i] 0 $task]
+    }
+}
+
+# the routing tasks after the pads, as {connect NET} and {pin NET}: the pins of
+# nets that only diffusion reaches, then each gate port and its pin, then the
+# inner gate nets
+proc ibt::draw::tasks {ports drainonly gatenets} {
+    set tasks {}
+    foreach net $ports {
+        if {$net in $drainonly} { lappend tasks [list pin $net] }
+    }
+    foreach net $ports {
+        if {$net in $gatenets} { lappend tasks [list connect $net] [list pin $net] }
+    }
+    foreach net $gatenets {
+        if {$net ni $ports} { lappend tasks [list connect $net] }
+    }
+    return $tasks
+}
+
+# the plan of a logic cell with its gates placed with this room in front of
+# each, and its routing tasks in this order (the default order where empty)
+proc ibt::draw::plan_rows {cell rows spread {order ""}} {
     set m [metrics]
     set ports [dict get $cell ports]
     set placed [place_gates $rows $spread]
@@ -49,13 +92,26 @@ proc ibt::draw::plan_rows {cell rows spread} {
         shapes [concat [frame $width] [dict get $diffusion shapes] [dict get $gates shapes]]]
 
     # Join the nets that only diffusion reaches before the gate pads take room,
-    # then contact the gates and join the rest; each port gets its pin as its net is joined.
+    # then contact the gates, join the rest and give each port its pin.
     set drains [lsort -unique [lmap column [dict get $diffusion columns] {dict get $column net}]]
     set gatenets [lsort -unique [lmap run [dict get $gates runs] {lindex $run 0}]]
     set drainonly [lmap net $drains {expr {$net in $gatenets || $net in {VGND VPWR} ? [continue] : $net}}]
-    set state [route_nets $state $drainonly $ports]
+    foreach net [concat [lmap net $ports {expr {$net in $drainonly ? $net : [continue]}}] \
+            [lmap net $drainonly {expr {$net in $ports ? [continue] : $net}}]] {
+        set state [connect_net $state $net]
+    }
     set state [place_pads $state [dict get $gates runs]]
-    set state [route_nets $state $gatenets $ports]
+    if {$order eq ""} {
+        set order [tasks $ports $drainonly $gatenets]
+    }
+    foreach task $order {
+        lassign $task kind net
+        if {[catch {
+            set state [expr {$kind eq "pin" ? [place_pin $state $net] : [connect_net $state $net]}]
+        } message]} {
+            error $message "" [list IBTTASK $order $task]
+        }
+    }
     check_spacing $state
 
     # port labels in the order of the ports line
@@ -73,6 +129,7 @@ proc ibt::draw::plan_rows {cell rows spread} {
     return [dict create sites [dict get $placed sites] width $width shapes [dict get $state shapes] \
         labels [labels $ports $width $pins] hints [hints $width]]
 }
+
 # one label a port, numbered in port order; supplies go on rails and wells
 proc ibt::draw::labels {ports width pins} {
     set m [metrics]

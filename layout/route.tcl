@@ -314,19 +314,6 @@ proc ibt::draw::area {rect} {
     return [expr {($x2 - $x1) * ($y2 - $y1)}]
 }
 
-# route the given nets, ports first with their pins, then the inner nets
-proc ibt::draw::route_nets {state nets ports} {
-    set inner [lmap net $nets {expr {$net in $ports ? [continue] : $net}}]
-    set outer [lmap net $ports {expr {$net in $nets ? $net : [continue]}}]
-    foreach net [concat $outer $inner] {
-        set state [connect_net $state $net]
-        if {$net in $ports} {
-            set state [place_pin $state $net]
-        }
-    }
-    return $state
-}
-
 # no two nets' li1 or poly come closer than their drawn spacing
 proc ibt::draw::check_spacing {state} {
     set m [dict get $state m]

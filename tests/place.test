@@ -13,6 +13,14 @@ proc rows_of {path} {
         [dict get $cell ports]
 }
 
+# the plan of a drawn cell, made once for this file
+proc plan_of {name} {
+    if {![info exists ::plans($name)]} {
+        set ::plans($name) [ibt::draw::plan [ibt::draw::read_source [cell $name]]]
+    }
+    return $::plans($name)
+}
+
 # a small plan state with these shapes and diffusion rectangles
 proc state_of {shapes {diffs {}} {width 1920}} {
     dict create m [ibt::draw::metrics] width $width shapes $shapes diffs $diffs npcs {} pins {}
@@ -39,12 +47,12 @@ test place-1.1 {a stack of two gates shares an uncontacted n region and a contac
 } {{545 1015} 4 {1 0 1} {1 1 1}}
 
 test place-1.2 {a stack of four gates draws with cuts only on its outer n regions} {
-    # the gates fit in six sites, and their four pads take a seventh
+    # the gates and their four pads fit in the six sites that the gates need
     set cell [ibt::draw::read_source [case stack4.tcl]]
     set plan [ibt::draw::plan $cell]
     list [ibt::draw::sites [dict get $cell devices] [dict get $cell ports]] [dict get $plan sites] \
         [llength [layer_shapes $plan ndc]] [llength [layer_shapes $plan pdc]] [llength [layer_shapes $plan pc]]
-} {6 7 4 10 4}
+} {6 6 4 10 4}
 
 test place-1.3 {a shared region between unequal fingers is long enough for its step, in both orders} {
     # poly.7 plus the margin is 0.27 um and poly.4 plus the margin 0.095 um
@@ -117,7 +125,7 @@ test place-2.4 {a pad with no room anywhere is refused with its net} {
 } {no room for the gate contact of net A}
 
 test place-2.5 {neighbouring gates on one net share a pad, a net split by another gate gets two} {
-    set rows [rows_of [case ibt_mux2i_1.tcl]]
+    set rows [rows_of [cell ibt_mux2i_1]]
     set placed [ibt::draw::place_gates $rows]
     lmap run [dict get [ibt::draw::gate_polys [ibt::draw::metrics] $rows [dict get $placed centres]] runs] {lindex $run 0}
 } {S A0 Sb A1 S}
@@ -129,6 +137,20 @@ device p MP0 -w 1.12 -gate B -left VPWR -right Y
 "]
     error_of {ibt::draw::plan [ibt::draw::read_source $path]}
 } -match glob -result {gate at 0.545 is A in the n row and B in the p row; *}
+
+test place-2.7 {a pad's cut is looked for only where its poly keeps poly.2 from the neighbouring gate columns} {
+    # 0.23 um of spacing, 0.07 um of poly past the cut and half the cut: 0.385 um
+    # from each column; a pad's poly that is no whole column does not bound it
+    set m [ibt::draw::metrics]
+    set obstacles [dict create poly {{1500 100 1650 3230} {300 100 450 3230} {800 1400 1000 1700}}]
+    set window [ibt::draw::pad_window $m $obstacles 1000 1150]
+    set result [list $window]
+    foreach x [list [lindex $window 1] [expr {[lindex $window 1] + 5}]] {
+        set pad [ibt::draw::pad_shapes $m A $x 1500 1000 1150 y]
+        lappend result [ibt::draw::clear [dict get $pad poly] {1500 100 1650 3230} [dict get $m polyspace]]
+    }
+    set result
+} {{835 1115} 1 0}
 
 test place-3.1 {li1 keeps 0.19 um from another net in either order, and touches or keeps it from its own} {
     set a {500 1000 670 1500}
@@ -200,11 +222,13 @@ test place-3.8 {two nets' li1 closer than 0.19 um stop the plan, either way roun
 } {{no error} {li of B and A come closer than 0.190 um}}
 
 test place-4.1 {met1 runs along one track, or along one and across to the other} {
+    # each mcon has its box, 0.05 um over it at the sides and 0.08 um at the ends,
+    # and the strap between them is 0.14 um wide
     set m [ibt::draw::metrics]
     set a [dict create x 500 y 925]
-    list [ibt::draw::met1_paths $m $a [dict create x 1500 y 925]] \
-        [llength [ibt::draw::met1_paths $m $a [dict create x 1500 y 1665]]]
-} {{{{335 790 1665 1060}}} 2}
+    set turns [ibt::draw::met1_paths $m $a [dict create x 1500 y 1665]]
+    list [ibt::draw::met1_paths $m $a [dict create x 1500 y 925]] [llength $turns] [lrange [lindex $turns 0] 2 3]
+} {{{{335 790 665 1060} {1335 790 1665 1060} {500 855 1500 995}}} 2 {{430 855 1570 995} {1430 855 1570 1735}}}
 
 test place-4.2 {met1 keeps 0.16 um from another net's met1 and 0.08 um from the cell sides} {
     set state [state_of [list {metal1 0 -240 1920 240 VGND}]]
@@ -220,22 +244,36 @@ test place-4.3 {a landing encloses its mcon in li1 by 0.02 um on every side} {
     list [expr {$x1 - $lx1}] [expr {$y1 - $ly1}] [expr {$lx2 - $x2}] [expr {$ly2 - $y2}] [expr {$x2 - $x1}]
 } {20 20 20 20 170}
 
-test place-5.1 {ibt_mux2i_1 is refused: S and Sb find no crossing of the Y column (listed miss)} {
-    # The whole search takes minutes, so this tries its likeliest layout alone: one
-    # site more than the gates need, shared among the gaps between them.
-    set cell [ibt::draw::read_source [case ibt_mux2i_1.tcl]]
-    error_of {ibt::draw::plan_rows $cell [rows_of [case ibt_mux2i_1.tcl]] {0 195 195 195 195}}
-} {no li1 or met1 route joins the pieces of net S}
+test place-4.4 {a met1 strap leaves the neighbouring track to a pin's met1 access, where an mcon box would not} {
+    # the strap on 0.925 um ends 0.07 um over it, 0.185 um under the access pad on 1.295 um;
+    # a strap as tall as the mcon box would end 0.12 um under it
+    set m [ibt::draw::metrics]
+    set strap [lindex [ibt::draw::met1_paths $m [dict create x 300 y 925] [dict create x 1700 y 925]] 0 2]
+    lmap rect [list $strap {300 790 1700 1060}] {
+        ibt::draw::pin_reachable [state_of [list [list metal1 {*}$rect B]]] A 960 1295
+    }
+} {1 0}
 
-test place-5.2 {ibt_buf_2 uses the room left in its last site for its pads and keeps five sites} {
+test place-5.1 {ibt_mux2i_1 is refused in the first order of its routes and drawn after four of them go first} {
+    # one site more than the gates need, shared among the gaps between them: the
+    # search that ibt::draw::plan makes finds its layout at this spread
+    set cell [ibt::draw::read_source [cell ibt_mux2i_1]]
+    set rows [rows_of [cell ibt_mux2i_1]]
+    set first [error_of {ibt::draw::plan_rows $cell $rows {0 195 195 195 195}}]
+    list $first [dict get [ibt::draw::plan_orders $cell $rows {0 195 195 195 195}] sites]
+} {{no li1 or met1 route joins the pieces of net Sb} 8}
+
+test place-5.2 {ibt_buf_2 keeps the five sites that its devices need, with its input pin placed before the Ab route} {
     set cell [ibt::draw::read_source [cell ibt_buf_2]]
-    list [ibt::draw::sites [dict get $cell devices] [dict get $cell ports]] [dict get [ibt::draw::plan $cell] sites]
-} {5 5}
+    set rows [rows_of [cell ibt_buf_2]]
+    list [ibt::draw::sites [dict get $cell devices] [dict get $cell ports]] [dict get [plan_of ibt_buf_2] sites] \
+        [error_of {ibt::draw::plan_rows $cell $rows {}}]
+} {5 5 {no li1 or met1 route joins the pieces of net Ab}}
 
 test place-5.3 {every pin of the drawn cells reaches two free met1 tracks on a pin track} {
     set result {}
-    foreach name {ibt_inv_1 ibt_inv_4 ibt_buf_2 ibt_nand2_1} {
-        set plan [ibt::draw::plan [ibt::draw::read_source [cell $name]]]
+    foreach name {ibt_inv_1 ibt_inv_4 ibt_buf_2 ibt_nand2_1 ibt_mux2i_1} {
+        set plan [plan_of $name]
         set state [state_of [dict get $plan shapes] {} [dict get $plan width]]
         foreach label [dict get $plan labels] {
             lassign $label pin layer t y
@@ -249,20 +287,35 @@ test place-5.3 {every pin of the drawn cells reaches two free met1 tracks on a p
         }
     }
     set result
-} {A 0 1 1 Y 0 1 1 A 0 1 1 Y 0 1 1 A 0 1 1 X 0 1 1 A 0 1 1 B 0 1 1 Y 0 1 1}
+} {A 0 1 1 Y 0 1 1 A 0 1 1 Y 0 1 1 A 0 1 1 X 0 1 1 A 0 1 1 B 0 1 1 Y 0 1 1 A0 0 1 1 A1 0 1 1 S 0 1 1 Y 0 1 1}
 
 test place-5.4 {each net of the drawn cells is one piece} {
     set result {}
-    foreach name {ibt_inv_4 ibt_buf_2 ibt_nand2_1} {
-        set plan [ibt::draw::plan [ibt::draw::read_source [cell $name]]]
+    foreach name {ibt_inv_4 ibt_buf_2 ibt_nand2_1 ibt_mux2i_1} {
+        set plan [plan_of $name]
         set state [state_of [dict get $plan shapes] {} [dict get $plan width]]
-        foreach net {A Ab X Y B} {
+        foreach net {A Ab X Y B A0 A1 S Sb} {
             if {[llength [layer_shapes $plan li $net]]} {
                 lappend result $name $net [llength [ibt::draw::components $state $net]]
             }
         }
     }
     set result
-} {ibt_inv_4 A 1 ibt_inv_4 Y 1 ibt_buf_2 A 1 ibt_buf_2 Ab 1 ibt_buf_2 X 1 ibt_nand2_1 A 1 ibt_nand2_1 Y 1 ibt_nand2_1 B 1}
+} {ibt_inv_4 A 1 ibt_inv_4 Y 1 ibt_buf_2 A 1 ibt_buf_2 Ab 1 ibt_buf_2 X 1 ibt_nand2_1 A 1 ibt_nand2_1 Y 1 ibt_nand2_1 B 1 ibt_mux2i_1 Y 1 ibt_mux2i_1 A0 1 ibt_mux2i_1 A1 1 ibt_mux2i_1 S 1 ibt_mux2i_1 Sb 1}
+
+test place-5.5 {a task that fails again after going first ends the search with the first error} {
+    # at this spread pin A1 fails, goes first, and fails again three orders later
+    set cell [ibt::draw::read_source [cell ibt_mux2i_1]]
+    error_of {ibt::draw::plan_orders $cell [rows_of [cell ibt_mux2i_1]] {0 0 300 0 0}}
+} {pin A1: no pin track reaches 2 met1 tracks}
+
+test place-5.6 {a failure outside the routing tasks ends the search at once} {
+    set cell [ibt::draw::read_source [cell ibt_mux2i_1]]
+    error_of {ibt::draw::plan_orders $cell [rows_of [cell ibt_mux2i_1]] {}}
+} {no room for the gate contact of net A0}
+
+test place-5.7 {the routing tasks: pins of drain nets, then each gate port and its pin, then inner gate nets} {
+    ibt::draw::tasks {A0 A1 S VGND VNB VPB VPWR Y} {Y} {A0 A1 S Sb}
+} {{pin Y} {connect A0} {pin A0} {connect A1} {pin A1} {connect S} {pin S} {connect Sb}}
 
 cleanupTests

@@ -38,7 +38,7 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 | Folder | Contents |
 |---|---|
 | `tech/` | The row template (`template.tcl`) and the kit rules that drawing uses (`rules.tcl`) |
-| `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` contacts the gates, `route.tcl` joins nets on li1 and places pins, `metal.tcl` routes on met1 where li1 can't, `plan.tcl` plans a whole cell, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, and one source `cells/CELL.tcl` a cell |
+| `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` contacts the gates, `route.tcl` joins nets on li1 and places pins, `metal.tcl` routes on met1 where li1 can't, `plan.tcl` plans a whole cell, trying other orders of its routes and other spreads of its gates where one fails, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, and one source `cells/CELL.tcl` a cell |
 | `cdl/`, `verilog/`, `lef/` | Schematics, Verilog models and LEF abstracts |
 | `signoff/` | The signoff configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites, `cases/` (inputs the project writes) and `fixtures/` (files from elsewhere) |

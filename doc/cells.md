@@ -8,12 +8,15 @@ Each cell is drawn from its transistor list by the drawing library, which takes 
 | ibt_inv_4 | Y = !A | N 4 x 0.74, P 4 x 1.12 | 6 | 2.88 | 9.5904 | sky130_fd_sc_hd__inv_4 | 6.2560 | 1.53 |
 | ibt_buf_2 | X = A | input N 0.42 P 0.65, output N 2 x 0.74 P 2 x 1.12 | 5 | 2.40 | 7.9920 | sky130_fd_sc_hd__buf_2 | 5.0048 | 1.60 |
 | ibt_nand2_1 | Y = !(A & B) | N 2 x 0.84 in series, P 2 x 1.12 in parallel | 4 | 1.92 | 6.3936 | sky130_fd_sc_hd__nand2_1 | 3.7536 | 1.70 |
+| ibt_mux2i_1 | Y = !(S ? A1 : A0) | two clocked-inverter branches N 0.74 P 1.12, select inverter N 0.42 P 0.65 | 8 | 3.84 | 12.7872 | sky130_fd_sc_hd__mux2i_1 | 10.0096 | 1.28 |
 | ibt_tap_1 | ties nwell to VPWR and substrate to VGND | n tap with two cuts, p tap with one | 1 | 0.48 | 1.5984 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.2512 | 1.28 |
 | ibt_fill_1 | rails, wells and implants | none | 1 | 0.48 | 1.5984 | sky130_fd_sc_hd__fill_1 | 1.2512 | 1.28 |
 
-The Ibtrim areas are the figures `CELL.area_um2` of `signoff run signoff/ibtrim.toml` in the CI run (`bash .ci/run` on a fresh clone) of the commit that added ibt_inv_4, ibt_buf_2 and ibt_nand2_1. The hd areas are the SIZE lines of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` (2.30 um by 2.72 um for inv_4, 1.84 um for buf_2, 1.38 um for inv_1 and nand2_1, 0.46 um for the tap and fill cells). The ratio 1.28 of ibt_inv_1 comes wholly from the taller row and the wider site, because it has the same three tracks as sky130_fd_sc_hd__inv_1. The larger ratios of the other cells come from the drawn margin: a contacted region between two gates is 0.32 um long here, a shared region between fingers of unequal width 0.365 um, and a gate pad keeps 0.23 um of poly spacing from its neighbours, so neighbouring gates on different nets need room for their pads. Where the gates placed as far left as the rules allow leave no room for a pad or a route, the drawing library shares the width left in the last site among the gaps between gates (ibt_buf_2 is drawn that way in its five sites), and only then takes one site more.
+The Ibtrim areas are the figures `CELL.area_um2` of `signoff run signoff/ibtrim.toml` in the CI run (`bash .ci/run` on a fresh clone) of the commit that added ibt_inv_4, ibt_buf_2 and ibt_nand2_1, and for ibt_mux2i_1 of the commit that drew it; that run gave the other cells the same areas. The hd areas are the SIZE lines of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` (2.30 um by 2.72 um for inv_4, 1.84 um for buf_2, 1.38 um for inv_1 and nand2_1, 3.68 um for mux2i_1, 0.46 um for the tap and fill cells). The ratio 1.28 of ibt_inv_1 comes wholly from the taller row and the wider site, because it has the same three tracks as sky130_fd_sc_hd__inv_1. The larger ratios of the other cells come from the drawn margin: a contacted region between two gates is 0.32 um long here, a shared region between fingers of unequal width 0.365 um, and a gate pad keeps 0.23 um of poly spacing from its neighbours, so neighbouring gates on different nets need room for their pads. Where the gates placed as far left as the rules allow leave no room for a pad or a route, the drawing library first tries its routes and pins in another order (the task that failed goes first, once each), then shares the width left in the last site among the gaps between gates, and only then takes one site more. ibt_buf_2 keeps its five sites by placing the pin of A before it routes Ab.
 
-The hd cell nearest to ibt_mux2i_1 is sky130_fd_sc_hd__mux2i_1, 3.68 um by 2.72 um (10.0096 um2). ibt_mux2i_1 is not drawn yet: its schematic (`cdl/ibt_mux2i_1.cdl`) and model are written, and its device list is kept as the test case `tests/cases/ibt_mux2i_1.tcl`, which the drawing library refuses (see the pending list).
+### ibt_mux2i_1
+
+Every poly column of ibt_mux2i_1 carries one net through the n and the p row, so the order of its gates is fixed: S, A0, Sb, A1, S, with the n device of the select inverter at the left end and its p device at the right end. S reaches the first and the last column, and Sb reaches the n diffusion at the left end, the middle column and the p diffusion at the right end, so both cross the Y column between the two branches. Both cross on met1: S on the track at 1.665 um and Sb on the track at 1.295 um. Each met1 strap is 0.14 um wide (met1.1) between the boxes around its mcons, so that the tracks next to it stay free for a block router's access to the pins (at the kit's met1.2 of 0.14 um). The layout is the one that the search finds at one site more than the gates need, shared among the four gaps, after four routing orders: the pin of Y, the route of S, the pin of A0 and the route of Sb go first. The pin of A1 grows down over the n diffusion between its gate and the last S gate.
 
 ## Ports
 
@@ -23,6 +26,7 @@ The hd cell nearest to ibt_mux2i_1 is sky130_fd_sc_hd__mux2i_1, 3.68 um by 2.72 
 | ibt_inv_4 | A VGND VNB VPB VPWR Y |
 | ibt_buf_2 | A VGND VNB VPB VPWR X |
 | ibt_nand2_1 | A B VGND VNB VPB VPWR Y |
+| ibt_mux2i_1 | A0 A1 S VGND VNB VPB VPWR Y |
 | ibt_tap_1 | VGND VPWR |
 | ibt_fill_1 | VGND VNB VPB VPWR |
 
