@@ -2,7 +2,7 @@ Design review
 =============
 
 The table holds the faults that were found in the plan before any cell was
-drawn (rows 1 to 14) and the faults found since (rows 15 to 20). For each fault
+drawn (rows 1 to 14) and the faults found since (rows 15 to 21). For each fault
 you will find the fix, or the reason why there is none, and the test or run
 that covers it. Where that test belongs to a later part of the work, the row
 names the test and the pending row that stands for it until it is built.
@@ -215,3 +215,26 @@ names the test and the pending row that stands for it until it is built.
        run side by side with one thread each, and the sixteen TDC thresholds
        come from one shared offset sweep instead of sixteen bisections.
      - Not built yet, pending row ``release3:budget:ci_two_cores``.
+   * - 21
+     - Single-finger inverters of random widths, drawn by ``layout/draw.sh``
+       and judged by ``signoff``'s drawn checks: of 42 sources 15 were refused
+       and 27 drawn, and 5 drawn cells failed DRC. N 0.53 um with P 1.27 um and
+       N 0.77 um with P 1.23 um broke diff/tap.8 and nwell.1; N 1.24, 1.14 and
+       1.25 um broke diff/tap.9. N 0.69 and 0.70 um were refused for li1 past
+       the inner band, and N 1.06 with P 1.10 um and N 1.08 with P 1.21 um for
+       want of room for the gate contact. The library had no stated range.
+     - high
+     - ``tech/template.tcl`` works out, from the rules that bound them, the
+       widest n finger (1.040 um, diff/tap.9 under the nwell edge), the
+       widest p finger (1.200 um, diff/tap.8 over it) and the widest pair of
+       the cell's widest n and p finger (2.165 um, licon.14, the cut and
+       licon.9 between the rows). The library refuses a width outside them
+       with a message that names the limit. The n widths from 0.65 um to
+       0.72 um are drawn: their contact columns enclose the cuts at the sides
+       where the end enclosure would leave the band.
+     - ``tests/template.test`` cases template-1.10 and 2.1 to 2.3 (each limit
+       against the rule values worked by hand, a width 5 nm past each limit
+       refused). The sweep stage of ``make test`` (``tests/sweep.sh``): one-,
+       two- and four-finger inverters over the whole range, the nine reported
+       cases and a case 5 nm past each limit, judged by ``signoff run
+       signoff/sweep.toml --only drc,abutment,lvs,lef``.

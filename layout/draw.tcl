@@ -76,7 +76,7 @@ proc ibt::draw::metrics {} {
     dict set m innerlo  [nm $ibt::template::inner_li_bottom]
     dict set m innerhi  [nm $ibt::template::inner_li_top]
     # the n row stands on its bottom edge and the p row hangs from its top edge
-    dict set m nbottom  [expr {[dict get $m polyedge] + [dict get $m endcap]}]
+    dict set m nbottom  [nm [ibt::template::row_edge]]
     dict set m ptop     [expr {[dict get $m height] - [dict get $m nbottom]}]
     return $m
 }

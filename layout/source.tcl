@@ -49,6 +49,7 @@ proc ibt::draw::read_source {path} {
             error "cell source $path: no device, tap or fill line"
         }
         check_ports $path $result
+        check_pair $path [dict get $result devices]
     }
     return $result
 }
@@ -77,7 +78,7 @@ proc ibt::draw::source_device {kind name args} {
             error "device $name: -$key is missing"
         }
     }
-    check_width $name [dict get $device w]
+    check_width $name $kind [dict get $device w]
     set fingers [dict get $device fingers]
     if {![string is integer -strict $fingers] || $fingers < 1} {
         error "device $name: -fingers must be a whole number from 1, not '$fingers'"
@@ -92,8 +93,8 @@ proc ibt::draw::source_device {kind name args} {
     return
 }
 
-# refuse widths under the least width and in the avoided band
-proc ibt::draw::check_width {name w} {
+# refuse widths under the least width, in the avoided band and over the widest finger of the kind
+proc ibt::draw::check_width {name kind w} {
     if {![string is double -strict $w]} {
         error "device $name: width '$w' is not a number"
     }
@@ -104,6 +105,35 @@ proc ibt::draw::check_width {name w} {
     }
     if {[nm $w] >= [nm $low] && [nm $w] < [nm $high]} {
         error "device $name: width $w um lies in the avoided band from $low um to $high um"
+    }
+    set widest [ibt::template::widest_$kind]
+    set rule [dict get {n "diff/tap.9, n diffusion to nwell" p "diff/tap.8, nwell enclosure of p diffusion"} $kind]
+    if {[nm $w] > [nm $widest]} {
+        error "device $name: width $w um is over the widest $kind finger $widest um ($rule)"
+    }
+}
+
+# refuse a cell whose widest n and widest p finger leave no room for a gate contact
+proc ibt::draw::check_pair {path devices} {
+    set widest [dict create n {} p {}]
+    foreach device $devices {
+        set kind [dict get $device kind]
+        set other [dict get $widest $kind]
+        if {$other eq "" || [dict get $device w] > [dict get $other w]} {
+            dict set widest $kind $device
+        }
+    }
+    set n [dict get $widest n]
+    set p [dict get $widest p]
+    if {$n eq "" || $p eq ""} {
+        return
+    }
+    set limit [ibt::template::widest_pair]
+    set sum [expr {[dict get $n w] + [dict get $p w]}]
+    if {$sum > [nm $limit]} {
+        error "cell source $path: n [dict get $n name] [um [dict get $n w]] um and p [dict get $p name]\
+            [um [dict get $p w]] um make [um $sum] um, over the widest pair $limit um that leaves room\
+            for the gate contact (licon.14, licon.1 and licon.9)"
     }
 }
 

@@ -65,3 +65,42 @@ namespace eval ibt::template {
     variable tap_pitch_um 28.0
     variable tap_reach_um 14.0
 }
+
+# The widest fingers that a row holds at the drawn rules, in um. They follow
+# from the kit rules in tech/rules.tcl, which must be loaded before they are
+# asked for. Every width from the least width up to these, less the avoided
+# band, is drawn; a wider one is refused with the limit's name.
+
+# a value in um on the nanometre grid
+proc ibt::template::grid {value} {
+    return [format %.3f [expr {round($value * 1000) / 1000.0}]]
+}
+
+# the n row's diffusion starts this high, where its poly end keeps poly.8 past
+# it and the edge rule of poly.2 across the rail; the p row ends as far from the top
+proc ibt::template::row_edge {} {
+    return [grid [expr {[ibt::rules::edge poly.2] + [ibt::rules::drawn poly.8]}]]
+}
+
+# an n finger reaches up to diff/tap.9 (n diffusion to nwell) under the nwell edge
+proc ibt::template::widest_n {} {
+    variable nwell_bottom
+    return [grid [expr {$nwell_bottom - [ibt::rules::drawn difftap.9] - [row_edge]}]]
+}
+
+# a p finger reaches down to diff/tap.8 (nwell enclosure of p diffusion) over the nwell edge
+proc ibt::template::widest_p {} {
+    variable nwell_bottom
+    variable site_height
+    return [grid [expr {$site_height - [row_edge] - $nwell_bottom - [ibt::rules::drawn difftap.8]}]]
+}
+
+# The widest n and the widest p finger of a cell leave room between them for a
+# gate contact: licon.14 from the n diffusion, the cut, and licon.9 from the p
+# diffusion. Gate contacts stand in the one band between the rows, so this holds
+# for the cell's widest fingers wherever they stand.
+proc ibt::template::widest_pair {} {
+    variable site_height
+    return [grid [expr {$site_height - 2 * [row_edge] - [ibt::rules::drawn licon.14]
+        - [ibt::rules::kit licon.1] - [ibt::rules::drawn licon.9]}]]
+}

@@ -27,6 +27,9 @@ stage unit bash -c 'tclsh tests/all.tcl 2>&1 | tee build/unit.log; exit ${PIPEST
 summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/unit.log | tail -n 1)
 [ -n "$summary" ] || { summary="0 passed, 1 failed"; status=1; }
 
+# draw inverters over the whole width range and judge them on their own configuration
+stage sweep bash tests/sweep.sh || status=1
+
 # run signoff whole on what was just built
 stage signoff bash -c 'signoff run signoff/ibtrim.toml 2>&1 | tee build/signoff.log; exit ${PIPESTATUS[0]}' || status=1
 verdict=$(grep -E '^SIGNOFF ' build/signoff.log | tail -n 1)

@@ -58,11 +58,53 @@ test template-1.9 {the n row stands where its poly end keeps the edge rule acros
     list [dict get $m nbottom] [dict get $m ptop]
 } {265 3065}
 
-test template-1.10 {the widest n and p fingers still clear the nwell edge} {
-    set m [ibt::draw::metrics]
-    set nwell [ibt::draw::nm $ibt::template::nwell_bottom]
-    list [expr {$nwell - [ibt::draw::rule difftap.9] - [dict get $m nbottom]}] \
-        [expr {[dict get $m ptop] - $nwell - [ibt::draw::rule difftap.8]}]
-} {1040 1200}
+test template-1.10 {the widest n and p fingers and the widest pair, against the rule values worked by hand} {
+    # row edge: poly.2 / 2 + 0.01 = 0.115 and poly.8 0.13 + 0.02: 0.265 um
+    # n: nwell edge 1.665 less diff/tap.9 0.34 + 0.02 less 0.265 = 1.040 um
+    # p: 3.33 - 0.265 = 3.065 less the nwell edge 1.665 less diff/tap.8 0.18 + 0.02 = 1.200 um
+    # pair: 3.065 - 0.265 = 2.80 less licon.14 0.19 + 0.02, licon.1 0.17 and licon.9 0.235 + 0.02 = 2.165 um
+    list [ibt::template::row_edge] [ibt::template::widest_n] [ibt::template::widest_p] [ibt::template::widest_pair]
+} {0.265 1.040 1.200 2.165}
+
+# a cell source of one inverter of these widths, and what reading it says
+proc read_inverter {n p} {
+    set path [case_file inverter.tcl "ports A VGND VNB VPB VPWR Y
+device n MN0 -w $n -gate A -left VGND -right Y
+device p MP0 -w $p -gate A -left VPWR -right Y
+"]
+    set failed [catch {ibt::draw::read_source $path} message]
+    if {!$failed} {
+        return read
+    }
+    return [regsub {^cell source \S+ (line \d+: )?} $message {}]
+}
+
+test template-2.1 {a finger at the widest n and p width is read, and 5 nm over it is refused with the limit} {
+    list [read_inverter 1.04 0.42] [read_inverter 1.045 0.42] [read_inverter 0.42 1.2] [read_inverter 0.42 1.205]
+} {read {device MN0: width 1.045 um is over the widest n finger 1.040 um (diff/tap.9, n diffusion to nwell)} read {device MP0: width 1.205 um is over the widest p finger 1.200 um (diff/tap.8, nwell enclosure of p diffusion)}}
+
+test template-2.2 {fingers that make the widest pair are read, and 5 nm more is refused with the limit, either side} {
+    list [read_inverter 0.965 1.2] [read_inverter 0.97 1.2] [read_inverter 1.04 1.125] [read_inverter 1.04 1.13]
+} {read {n MN0 0.970 um and p MP0 1.200 um make 2.170 um, over the widest pair 2.165 um that leaves room for the gate contact (licon.14, licon.1 and licon.9)} read {n MN0 1.040 um and p MP0 1.130 um make 2.170 um, over the widest pair 2.165 um that leaves room for the gate contact (licon.14, licon.1 and licon.9)}}
+
+test template-2.3 {the pair is the cell's widest n and widest p device, whichever comes first} {
+    set result {}
+    foreach order {{0.42 1.0} {1.0 0.42}} {
+        set devices {}
+        foreach w $order name {MN0 MN1} {
+            lappend devices [dict create kind n name $name w [ibt::draw::nm $w]]
+        }
+        lappend devices [dict create kind p name MP0 w 1200]
+        lappend result [string range [error_of {ibt::draw::check_pair x $devices}] 15 47]
+    }
+    foreach order {{0.42 1.2} {1.2 0.42}} {
+        set devices [list [dict create kind n name MN0 w 1000]]
+        foreach w $order name {MP0 MP1} {
+            lappend devices [dict create kind p name $name w [ibt::draw::nm $w]]
+        }
+        lappend result [string range [error_of {ibt::draw::check_pair x $devices}] 15 47]
+    }
+    set result
+} {{n MN1 1.000 um and p MP0 1.200 um} {n MN0 1.000 um and p MP0 1.200 um} {n MN0 1.000 um and p MP1 1.200 um} {n MN0 1.000 um and p MP0 1.200 um}}
 
 cleanupTests

@@ -11,6 +11,8 @@ Ibtrim draws and signs off trimmable delay cells for SKY130, so that each DLL, D
 | `make draw CELL=ibt_inv_1` | Redraws one cell |
 | `make views` | Draws every cell and copies the built LEF over the committed `lef/` |
 
+`make test` also runs the width sweep (`tests/sweep.sh`): it writes inverters over the drawing library's whole width range into `build/sweep/`, draws them, checks that each case past a limit is refused with that limit's message, and judges the drawn ones with `signoff run signoff/sweep.toml --only drc,abutment,lvs,lef`. `signoff/sweep.toml` is written by `tclsh tests/sweep.tcl config`.
+
 `make test` ends on the suites' line `N passed, N failed` and fails when a suite fails or when `signoff` ends in FAIL or ERROR.
 
 ## Sign-off

@@ -31,6 +31,21 @@ The values below are held in `tech/template.tcl` (the template) and `tech/rules.
 
 Each cut is drawn as its own 0.17 um square, because Magic's contact arrays space cuts at the bare 0.17 um rule and would break the margin. With the tap cell's implants the n tap holds two cuts and the p tap one, as the contact rule allows.
 
+## Width range
+
+The drawing library draws every finger width from the least width up to the limits below, less the avoided band, and refuses any other width with a message that names the limit it breaks. `tech/template.tcl` works each limit out from the rules in `tech/rules.tcl` (`ibt::template::widest_n`, `widest_p` and `widest_pair`); the numbers here are what those give.
+
+| Limit | Value | Bound by |
+|---|---|---|
+| Row edge | 0.265 um | The n diffusion starts this high and the p diffusion ends this far under the top: half of poly.2 plus 0.01 um (0.115 um), which keeps the poly end off the cell edge, plus poly.8 with the margin (0.15 um) |
+| Widest n finger | 1.040 um | diff/tap.9 with the margin (0.36 um) between the n diffusion and the nwell edge at y = 1.665 um: 1.665 - 0.36 - 0.265 |
+| Widest p finger | 1.200 um | diff/tap.8 with the margin (0.20 um) of nwell past the p diffusion: 3.065 - 1.665 - 0.20 |
+| Widest pair | 2.165 um | The cell's widest n finger and widest p finger together. Gate contacts stand in the one band between the n and the p diffusion, and the band must hold licon.14 with the margin (0.21 um) from the n diffusion, the 0.17 um cut, and licon.9 with the margin (0.255 um) from the p diffusion: 3.065 - 0.265 - 0.635 |
+
+The rail li1 band bounds no width. A contact column whose li1, enclosed at its ends, would leave the inner li1 band is enclosed at its sides instead (li.5 allows either direction), and its cuts move up from the diffusion's edge where that keeps the column in the band; an n finger of 0.69 um is drawn that way.
+
+An inverter at both limits, N 1.04 um with P 1.20 um, is refused by the pair limit: the widest p that goes with N 1.04 um is 1.125 um, and the widest n that goes with P 1.20 um is 0.965 um. The sweep stage of `make test` (`tests/sweep.sh`) draws inverters of one, two and four fingers at every 0.1 um from 0.42 um up to each limit, at 0.65 um, and at the limit, each with the other width at 0.42 um and at the widest that the pair limit allows, together with the nine cases of the repair issue and a case 5 nm past each limit. It judges the drawn ones with `signoff run signoff/sweep.toml --only drc,abutment,lvs,lef`.
+
 ## Routing tracks
 
 Routing tracks are laid out at these pitches and offsets (um).
