@@ -2,7 +2,7 @@ Design review
 =============
 
 The table holds the faults that were found in the plan before any cell was
-drawn (rows 1 to 14) and the faults found since (rows 15 to 21). For each fault
+drawn (rows 1 to 14) and the faults found since (rows 15 to 26). For each fault
 you will find the fix, or the reason why there is none, and the test or run
 that covers it. Where that test belongs to a later part of the work, the row
 names the test and the pending row that stands for it until it is built.
@@ -216,6 +216,61 @@ names the test and the pending row that stands for it until it is built.
        come from one shared offset sweep instead of sixteen bisections.
      - Not built yet, pending row ``release3:budget:ci_two_cores``.
    * - 21
+     - ``signoff validate`` refuses an analog configuration that names only
+       the tt and ss corners: it asks for a typical corner and two different
+       process extremes. ``signoff run signoff/dco.toml`` would end in
+       SIGNOFF ERROR.
+     - high
+     - The DCO and TDC limits files hold tt, ss and ff_n40C_1v95. Each row
+       that the specification gives at tt and ss names those two corners and
+       says why.
+     - ``signoff validate`` of both limits files once they are locked. Not
+       built yet, pending row ``release3:corner:ff_n40C_1v95``.
+   * - 22
+     - A whole-TDC conversion sweep at a tenth of a bin needs about 540 ns of
+       transient. A 1,376-transistor schematic stand-in ran at about 5 s a
+       simulated nanosecond, so one corner takes 46 minutes and 16 mismatch
+       seeds take 13 CPU-hours.
+     - high
+     - Each threshold is split into the tap's arrival, the clock's arrival and
+       the flop's setup time. These come from one block transient a corner
+       and one deck of seventeen flop bisections. Mismatch is taken on the
+       cells. Both parts are compared once with a direct whole-block run.
+     - tdc_dnl and the one-point comparisons in CI. Not built yet, pending
+       row ``release3:tdc:split_thresholds``.
+   * - 23
+     - Sixteen flops give sixteen thresholds and so fifteen bins, and the last
+       tap drives a flop only. In the stand-in the last bin came out 15% short
+       (65.2 ps against 76 ps).
+     - high
+     - Seventeen flops sit on taps 2 to 34, and a 35th stage loads tap 34 as
+       every other even tap is loaded.
+     - tdc_dnl at tt and ss. Not built yet, pending row
+       ``release3:tdc:seventeen_flops``.
+   * - 24
+     - A one-site tap drawn with two cuts on each tap was clean in Magic and in
+       the kit's KLayout deck on its own, which suggested that the p tap holds
+       two. Its psdm ends 0.025 um under the abutting neighbour's psdm band,
+       well inside nsd.2, and a check of one cell alone does not see that.
+       Two cuts on a tap need 0.81 um of tap, because licon.7 asks 0.12 um of
+       tap past each cut, not the 0.65 um of diffusion.
+     - medium
+     - The contact deck uses 0.81 um as the two-cut length of a tap, with
+       cases at 0.81 um and 0.805 um.
+     - Contact deck cases. Not built yet, pending row
+       ``release1:check:contacts``.
+   * - 25
+     - ``signoff`` allows a Liberty delay to differ from ngspice by 5% or
+       2 ps, whichever is larger. At 100 ps a trim step of 4.8 ps lies inside
+       that, so tables with two ``when`` strings exchanged pass the arcs
+       check.
+     - medium
+     - ``char/trim_order.tcl`` requires every ibt_dlyt3_1 table to rise with
+       the code by at least half the measured step at every grid point. The
+       fault swap_trim_when exchanges two ``when`` strings and must fail it.
+     - trim_order tests and the fault swap_trim_when. Not built yet, pending
+       rows ``release1:check:trim_order`` and ``release1:fault:swap_trim_when``.
+   * - 26
      - Single-finger inverters of random widths, drawn by ``layout/draw.sh``
        and judged by ``signoff``'s drawn checks: of 42 sources 15 were refused
        and 27 drawn, and 5 drawn cells failed DRC. N 0.53 um with P 1.27 um and

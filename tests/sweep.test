@@ -83,12 +83,12 @@ test sweep-2.6 {the pending rows of the sweep are read, and a missing list is an
     list [sweep::pending $path] [error_of {sweep::pending [file join $::root build tests nosuch]}]
 } [list swinv_f1_n0420_p0420 "pending list [file join $::root build tests nosuch] is missing or unreadable"]
 
-test sweep-2.7 {the report passes on a listed miss, fails on a failed case and on a missing pending list} {
+test sweep-2.7 {the report passes on a listed miss, fails on a failed case and on a missing pending list} -match glob -output {*listed a*fail a*missing or unreadable*} -body {
     set build [statuses {a {FAIL no room} b OK}]
     set pending [case_file pending "sweep:draw:a  no room yet\n"]
     set cases {{a 420 420 1 draw} {b 420 420 1 draw}}
     list [sweep::report $build $pending $cases] [sweep::report $build [case_file empty ""] $cases] \
         [sweep::report $build [file join $::root build tests nosuch] $cases]
-} {0 1 1}
+} -result {0 1 1}
 
 cleanupTests

@@ -1,3 +1,8 @@
+// Written by char/verilog.tcl from the tt_025C_1v80 Liberty; do not edit.
+`timescale 1ns / 1ps
 module ibt_inv_1 (input A, output Y, inout VPWR, inout VGND, inout VPB, inout VNB);
   assign Y = ~A;
+  specify
+    (A => Y) = (0.111007, 0.0806173);
+  endspecify
 endmodule

@@ -1,3 +1,9 @@
+// Written by char/verilog.tcl from the tt_025C_1v80 Liberty; do not edit.
+`timescale 1ns / 1ps
 module ibt_nand2_1 (input A, input B, output Y, inout VPWR, inout VGND, inout VPB, inout VNB);
   assign Y = ~(A & B);
+  specify
+    (A => Y) = (0.121306, 0.0949142);
+    (B => Y) = (0.113211, 0.0961999);
+  endspecify
 endmodule

@@ -1,0 +1,51 @@
+# Cell functions and timing arcs
+
+namespace eval ibt::arcs {
+    # Each logic cell: its inputs, and for each output its Liberty function and
+    # arcs as {related_pin timing_sense when}. An arc with no when is measured
+    # at the slowest side-input state that sensitises it.
+    variable cells {
+        ibt_inv_1 {
+            inputs {A}
+            outputs {Y {function "!A" arcs {{A negative_unate ""}}}}
+        }
+        ibt_inv_4 {
+            inputs {A}
+            outputs {Y {function "!A" arcs {{A negative_unate ""}}}}
+        }
+        ibt_buf_2 {
+            inputs {A}
+            outputs {X {function "A" arcs {{A positive_unate ""}}}}
+        }
+        ibt_nand2_1 {
+            inputs {A B}
+            outputs {Y {function "!(A&B)" arcs {{A negative_unate ""} {B negative_unate ""}}}}
+        }
+        ibt_mux2i_1 {
+            inputs {A0 A1 S}
+            outputs {Y {function "!((A0&!S)|(A1&S))" arcs {
+                {A0 negative_unate ""}
+                {A1 negative_unate ""}
+                {S positive_unate "A0&!A1"}
+                {S negative_unate "!A0&A1"}
+            }}}
+        }
+    }
+
+    # power pins of every cell, as {name pg_type}
+    variable supplies {
+        VGND primary_ground
+        VNB  pwell
+        VPB  nwell
+        VPWR primary_power
+    }
+}
+
+# the description of a logic cell
+proc ibt::arcs::cell {name} {
+    variable cells
+    if {![dict exists $cells $name]} {
+        error "no arcs are written for cell $name"
+    }
+    return [dict get $cells $name]
+}

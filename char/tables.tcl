@@ -1,0 +1,127 @@
+# Tables, capacitance and leakage from the measurements
+
+namespace eval ibt::tables {}
+
+# the names that a plan's deck must print
+proc ibt::tables::expected {plan} {
+    set names {}
+    if {[dict get $plan search]} {
+        foreach output [dict get $plan outputs] {
+            lappend names cmax_[string tolower $output] cmaxslew_[string tolower $output]
+        }
+    }
+    foreach job [dict get $plan jobs] {
+        foreach key {d1 s1 d2 s2 q1 q2 c1 c2} {
+            lappend names [dict get $job name]_$key
+        }
+    }
+    for {set k 0} {$k < [llength [dict get $plan leakage]]} {incr k} {
+        lappend names leak$k
+    }
+    return $names
+}
+
+# leakage power (nW) in each input state, from the supply current
+proc ibt::tables::leakage {plan results} {
+    set powers {}
+    set k 0
+    foreach state [dict get $plan leakage] {
+        lappend powers $state [expr {-[dict get $plan vdd] * [dict get $results leak$k] * 1e9}]
+        incr k
+    }
+    return $powers
+}
+
+# leakage power (nW) of one state given as a dict of pin values
+proc ibt::tables::leak_of {leakage state} {
+    foreach {candidate power} $leakage {
+        if {[dict size [dict filter $candidate script {pin value} {expr {[dict get $state $pin] != $value}}]] == 0} {
+            return $power
+        }
+    }
+    error "no leakage state matches $state"
+}
+
+# One point of one state: delay and slew (ns), energy (pJ) and input charge
+# over swing (pF) of each output edge. The energy is what the supplies give
+# less the leakage after the edge and less the load's CV^2 where the cell charges it.
+proc ibt::tables::point {plan results job leakage} {
+    set vdd [dict get $plan vdd]
+    set name [dict get $job name]
+    set t [ibt::deck::times [dict get $job slew] [dict get $job j]]
+    set window [expr {([dict get $t t2] - [dict get $t t1]) * 1e-9}]
+    set load [expr {[dict get $job load] * 1e-12}]
+    set result {}
+    foreach k {1 2} edge [ibt::deck::edges [dict get $job sense]] level {1 0} {
+        set after [dict merge [dict get $job state] [dict create [dict get $job related] $level]]
+        set leak [expr {[leak_of $leakage $after] * 1e-9 * $window}]
+        set energy [expr {-$vdd * [dict get $results ${name}_q$k] - $leak}]
+        if {$edge eq "rise"} {
+            set energy [expr {$energy - $load * $vdd * $vdd}]
+        }
+        dict set result $edge [dict create delay [expr {[dict get $results ${name}_d$k] * 1e9}] \
+            slew [expr {[dict get $results ${name}_s$k] * 1e9}] energy [expr {$energy * 1e12}] \
+            charge [expr {abs([dict get $results ${name}_c$k]) / $vdd * 1e12}] \
+            input [expr {$level ? "rise" : "fall"}]]
+    }
+    return $result
+}
+
+# the plan with each job's load as a number (pF): the typical corner's come from its search
+proc ibt::tables::resolve {plan results} {
+    if {![dict get $plan search]} {
+        return $plan
+    }
+    set loads {}
+    foreach output [dict get $plan outputs] {
+        set cmax [expr {[dict get $results cmax_[string tolower $output]] * 1e12}]
+        dict set loads $output [ibt::grid::loads [format %.6g $cmax]]
+    }
+    dict set plan loads $loads
+    dict set plan jobs [lmap job [dict get $plan jobs] {
+        dict set job load [lindex [dict get $loads [dict get $job output]] [dict get $job j]]
+    }]
+    return $plan
+}
+
+# Each arc's tables for each output edge, 7 by 7 in slew and load: at every
+# point the slowest side state gives the delay, and its slew and energy go with it.
+proc ibt::tables::arcs {plan results} {
+    set leakage [leakage $plan $results]
+    set size $ibt::grid::size
+    set tables {}
+    set a 0
+    foreach arc [dict get $plan arcs] {
+        set points [dict create]
+        foreach job [dict get $plan jobs] {
+            if {[dict get $job arc] != $a} continue
+            dict lappend points [dict get $job i],[dict get $job j] [point $plan $results $job $leakage]
+        }
+        set arcresult [dict create arc $arc]
+        foreach edge {rise fall} {
+            foreach key {delay slew energy} { set rows($key) {} }
+            for {set i 0} {$i < $size} {incr i} {
+                foreach key {delay slew energy} { set row($key) {} }
+                for {set j 0} {$j < $size} {incr j} {
+                    set states [dict get $points $i,$j]
+                    set slowest [lindex $states [ibt::logic::slowest [lmap s $states {dict get $s $edge delay}]] ]
+                    foreach key {delay slew energy} {
+                        lappend row($key) [dict get $slowest $edge $key]
+                    }
+                }
+                foreach key {delay slew energy} { lappend rows($key) $row($key) }
+            }
+            foreach key {delay slew energy} { dict set arcresult $edge $key $rows($key) }
+        }
+        # input charge over swing at the middle point, of the slowest state
+        set middle [expr {$size / 2}]
+        set states [dict get $points $middle,$middle]
+        foreach edge {rise fall} {
+            set slowest [lindex $states [ibt::logic::slowest [lmap s $states {dict get $s $edge delay}]]]
+            dict set arcresult charge [dict get $slowest $edge input] [dict get $slowest $edge charge]
+        }
+        lappend tables $arcresult
+        incr a
+    }
+    return [dict create arcs $tables leakage $leakage]
+}

@@ -7,9 +7,10 @@ Ibtrim draws and signs off trimmable delay cells for SKY130, so that each DLL, D
 | Command | What it does |
 |---|---|
 | `make` | Draws every cell into `build/` (Magic, one process per cell) |
-| `make test` | Redraws every cell, runs the unit suites, runs `signoff run signoff/ibtrim.toml` on the fresh build and prints `signoff/pending` |
+| `make test` | Redraws every cell, characterises the logic cells (`make lib`), runs the unit suites and the width sweep, runs `signoff run signoff/ibtrim.toml` on the fresh build and prints `signoff/pending` |
 | `make draw CELL=ibt_inv_1` | Redraws one cell |
-| `make views` | Draws every cell and copies the built LEF over the committed `lef/` |
+| `make lib` | Extracts and characterises the logic cells at tt and ss, and writes `build/lib/` and `build/verilog/` |
+| `make views` | Draws and characterises every cell and copies the built LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` |
 
 `make test` also runs the width sweep (`tests/sweep.sh`): it writes inverters over the drawing library's whole width range into `build/sweep/`, draws them, checks that each case past a limit is refused with that limit's message, and judges the drawn ones with `signoff run signoff/sweep.toml --only drc,abutment,lvs,lef`. `signoff/sweep.toml` is written by `tclsh tests/sweep.tcl config`.
 
@@ -30,10 +31,11 @@ The signoff configuration is `signoff/ibtrim.toml`. It includes the locked speci
 | LEF abstract | `build/lef/CELL.lef` | `lef/CELL.lef` |
 | Site | `build/lef/ibtrim_site.lef` | `lef/ibtrim_site.lef` |
 | Schematic | written as a source | `cdl/CELL.cdl` |
-| Verilog model | written as a source | `verilog/CELL.v` |
 | Extracted netlist | `build/extracted/CELL.spice` (`signoff extract`) | never |
+| Liberty, tt and ss | `build/lib/ibtrim__CORNER.lib` (`make lib`) | `lib/ibtrim__CORNER.lib` |
+| Verilog model with specify | `build/verilog/CELL.v` (`make lib`) | `verilog/CELL.v` |
 
-The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fails on a stale one. After a change to the drawing, run `make views` and commit `lef/`.
+The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fails on a stale one. The same holds for `lib/` and `verilog/`. After a change to the drawing or the characterisation, run `make views` and commit `lef/`, `lib/` and `verilog/`.
 
 ## Layout of the repository
 
@@ -41,10 +43,11 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 |---|---|
 | `tech/` | The row template (`template.tcl`) and the kit rules that drawing uses (`rules.tcl`) |
 | `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` contacts the gates, `route.tcl` joins nets on li1 and places pins, `metal.tcl` routes on met1 where li1 can't, `plan.tcl` plans a whole cell, trying other orders of its routes and other spreads of its gates where one fails, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, and one source `cells/CELL.tcl` a cell |
-| `cdl/`, `verilog/`, `lef/` | Schematics, Verilog models and LEF abstracts |
+| `char/` | Characterisation: the cells' functions and arcs (`arcs.tcl`), the driver `char.tcl` with one file for each step (`plan.tcl` lists the transients, `deck.tcl` writes the ngspice deck, `run.tcl` runs it and reads the results, `tables.tcl` makes the tables, `liberty.tcl` writes a cell's Liberty group), `merge.tcl` for a corner's Liberty file and `verilog.tcl` for the models |
+| `cdl/`, `verilog/`, `lef/`, `lib/` | Schematics, Verilog models, LEF abstracts and Liberty files |
 | `signoff/` | The signoff configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites, `cases/` (inputs the project writes) and `fixtures/` (files from elsewhere) |
-| `doc/` | The row template, the cells and the design review |
+| `doc/` | The row template, the cells, characterisation and the design review |
 
 ## Machine
 

@@ -1,0 +1,69 @@
+# Characterisation
+
+Each logic cell is characterised from the netlist that `signoff extract signoff/ibtrim.toml CELL` writes to `build/extracted/CELL.spice`, which is the netlist that `signoff` simulates again. `make lib` extracts the cells, runs `char/char.tcl` for every cell at tt and then at ss, merges each corner into `build/lib/ibtrim__CORNER.lib` (`char/merge.tcl`) and writes the Verilog models into `build/verilog/` (`char/verilog.tcl`). The runs of different cells go side by side, one ngspice thread each, up to the number of cores. `make views` copies the Liberty files and models over the committed `lib/` and `verilog/`, and `signoff`'s `rebuilt` check holds them equal to a fresh build.
+
+To characterise one cell at one corner, run:
+
+    signoff extract signoff/ibtrim.toml ibt_nand2_1
+    tclsh char/char.tcl ibt_nand2_1 tt_025C_1v80
+    tclsh char/char.tcl ibt_nand2_1 ss_100C_1v60
+
+The driver writes one deck, `build/char/CELL/CORNER/CELL.sp`, whose `.control` block runs every transient of the corner in one ngspice session with `set num_threads=1`. Each measurement comes back as a line `ibt NAME = VALUE` in `ngspice.log` in the same folder. The driver stops with a non-zero exit on an ngspice error line, on a result line that it can't read and on a measurement that never comes. It prints the count of transients and operating points before it starts and the time per run when it ends. The ss run needs the tt run of the same cell first, because it takes its load index from `build/char/CELL/tt_025C_1v80/loads.txt`.
+
+## Corners and thresholds
+
+| Corner | Models | VDD | Temperature | Liberty file |
+|---|---|---|---|---|
+| tt_025C_1v80 | `libs.tech/combined/sky130.lib.spice`, section `tt` | 1.80 V | 25 C | `lib/ibtrim__tt_025C_1v80.lib` |
+| ss_100C_1v60 | the same, section `ss` | 1.60 V | 100 C | `lib/ibtrim__ss_100C_1v60.lib` |
+
+Delay is taken between the 50% points of input and output. Slew is the time from 20% to 80% of the swing, with `slew_derate_from_library` 1.0, so the table index is the 20% to 80% time of the input. The input edge is a straight ramp from rail to rail that lasts the index value divided by 0.6. The units are ns, pF, V, mA, nW and pJ.
+
+## Tables
+
+Delay, output slew and internal energy are 7 by 7 tables in input slew and output load, for each output edge of each arc.
+
+| Index | Points | Values |
+|---|---|---|
+| Input slew (ns) | 7, evenly spaced on a log scale | 0.01 to 1.5 |
+| Output load (pF) | 7, evenly spaced on a log scale | 0.0005 up to the pin's `max_capacitance` |
+
+`max_capacitance` is the load at which the slower output edge reaches a slew of 1.5 ns at tt, driven by the fastest input ramp (0.01 ns). The tt run finds it by two runs at 0.05 pF and 0.3 pF and three secant steps, and refuses a result that is more than 1% off 1.5 ns. The ss Liberty uses the same load index and `max_capacitance`, so an ss table reaches output slews over 1.5 ns. Each drive strength therefore has its own load index.
+
+Each transient drives the related pin up and then down, and both output edges are measured. An arc with no `when` is run in every side-input state that lets its pin switch the output, and at every grid point the slowest state's delay is written, with the slew and energy of that state. ibt_mux2i_1's A0 and A1 arcs are run with the other data input at 0 and at 1. Its S arc is split by `when` into `A0&!A1` (positive unate) and `!A0&A1` (negative unate), so S is always measured while A0 and A1 differ.
+
+| Figure | How it is taken |
+|---|---|
+| internal_power | Charge from VPWR over the edge's window times VDD, less the leakage power of the state after the edge times the window, less the load's C x VDD^2 on a rising output |
+| rise_capacitance, fall_capacitance | Charge from the input source over the input edge's window, divided by VDD, at the middle grid point, the largest of the pin's arcs |
+| capacitance | The mean of the two |
+| leakage_power | Supply current times VDD at an operating point, for every input state, with its `when` |
+| cell_leakage_power | The mean over all input states |
+| area | The SIZE of the cell's committed LEF |
+
+The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. ngspice's print step, which is also its largest time step, is 2 ps. At 10 ps the slew of the fastest edges came out up to 17% off the 1 ps result, and at 2 ps within 1%.
+
+## Cells
+
+| Cell | Function | Arcs | Runs at tt | Runs at ss |
+|---|---|---|---|---|
+| ibt_inv_1 | Y = !A | A to Y | 56 | 51 |
+| ibt_inv_4 | Y = !A | A to Y | 56 | 51 |
+| ibt_buf_2 | X = A | A to X | 56 | 51 |
+| ibt_nand2_1 | Y = !(A & B) | A to Y, B to Y | 107 | 102 |
+| ibt_mux2i_1 | Y = !(S ? A1 : A0) | A0 to Y and A1 to Y in two side states each, S to Y under two `when` | 307 | 302 |
+
+A run count holds 49 transients for each arc and side state, the two leakage operating points of each input, and at tt five transients of the load search. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
+
+## Verilog models
+
+`char/verilog.tcl` writes each `verilog/CELL.v` from the tt Liberty. The model holds the function as a continuous assignment and a `specify` block with one path for each timing group, `(A => Y) = (rise, fall);`, whose delays are the `cell_rise` and `cell_fall` entries at the middle index of input slew and load. An arc with a `when` becomes a conditional path. Delays are in ns (`` `timescale 1ns / 1ps ``).
+
+## Run times
+
+The figures below come from the CI run named in the closing note of the work that added characterisation.
+
+| Corner | Runs, all cells | Session time, all cells | Time per run |
+|---|---|---|---|
+| tt_025C_1v80 | 582 | see below | see below |
+| ss_100C_1v60 | 557 | see below | see below |
