@@ -8,8 +8,10 @@ VIEWS := lef
 # the cells with timing arcs, in the order of the Liberty files
 LOGIC_CELLS := ibt_inv_1 ibt_inv_4 ibt_buf_2 ibt_nand2_1 ibt_mux2i_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
+# the same cells with the longest characterisation first, to keep the cores busy
+CHAR_ORDER := ibt_mux2i_1 ibt_nand2_1 ibt_inv_4 ibt_buf_2 ibt_inv_1
 
-.PHONY: all draw lib views test unit signoff clean
+.PHONY: all draw lib platform block views test unit signoff clean
 
 all: draw
 
@@ -25,11 +27,29 @@ draw:
 lib:
 	@start=$$(date +%s); \
 	signoff extract signoff/ibtrim.toml $(LOGIC_CELLS) || exit 1; \
-	printf '%s\n' $(LOGIC_CELLS) | xargs -P $$(nproc) -I{} sh -c \
+	printf '%s\n' $(CHAR_ORDER) | xargs -P $$(nproc) -I{} sh -c \
 		'tclsh char/char.tcl {} tt_025C_1v80 && tclsh char/char.tcl {} ss_100C_1v60' || exit 1; \
 	for corner in $(CORNERS); do tclsh char/merge.tcl $$corner $(LOGIC_CELLS) || exit 1; done; \
 	tclsh char/verilog.tcl build/lib/ibtrim__tt_025C_1v80.lib build/verilog $(LOGIC_CELLS) || exit 1; \
 	echo "lib: $(words $(LOGIC_CELLS)) cells at $(words $(CORNERS)) corners in $$(( $$(date +%s) - start )) s"
+
+# write the ORFS platform ibt130 from the committed views and the drawn GDS
+platform:
+	tclsh tech/platform.tcl
+
+# place and route the trimline block on ibt130, then count its cells against the netlist
+BLOCK_HOME := $(CURDIR)/build/blocks/trimline
+block: platform
+	@start=$$(date +%s); \
+	mkdir -p $(BLOCK_HOME); \
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/trimline/config.mk \
+		IBT_ROOT=$(CURDIR) WORK_HOME=$(BLOCK_HOME) NUM_CORES=$$(nproc) OR_SEED=1 \
+		>$(BLOCK_HOME)/flow.log 2>&1 || { tail -n 40 $(BLOCK_HOME)/flow.log; exit 1; }; \
+	ODB=$(BLOCK_HOME)/results/ibt130/trimline/base/6_final.odb NETLIST=blocks/trimline/trimline.v \
+		openroad -exit -no_init blocks/count.tcl >$(BLOCK_HOME)/count.log 2>&1; code=$$?; \
+	grep '^count: ' $(BLOCK_HOME)/count.log; [ $$code -eq 0 ] || exit 1; \
+	tclsh blocks/summary.tcl $(BLOCK_HOME)/logs/ibt130/trimline/base || exit 1; \
+	echo "block: trimline routed in $$(( $$(date +%s) - start )) s"
 
 # copy the built views over the committed ones
 views: draw lib

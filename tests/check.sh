@@ -25,6 +25,9 @@ stage draw make draw || status=1
 # characterise the logic cells and write the Liberty files and models
 stage lib make lib || status=1
 
+# write the ibt130 platform and place and route the trimline block on it
+stage block make block || status=1
+
 # run the unit suites and keep their closing line
 stage unit bash -c 'tclsh tests/all.tcl 2>&1 | tee build/unit.log; exit ${PIPESTATUS[0]}' || status=1
 summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' build/unit.log | tail -n 1)

@@ -1,0 +1,40 @@
+#!/usr/bin/env tclsh
+# Print a routed block's figures from the flow's metrics
+#
+#   tclsh blocks/summary.tcl LOGS
+
+proc metrics {folder step} {
+    set path [file join $folder $step.json]
+    if {![file readable $path]} {
+        error "no metrics $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# a number of a flat metrics object, found by its key
+proc value {metrics key} {
+    if {![regexp "\"[string map {: \\:} $key]\"\\s*:\\s*(\[-+0-9.eE\]+)" $metrics -> number]
+        || ![string is double -strict $number]} {
+        error "the flow's metrics hold no $key"
+    }
+    return $number
+}
+
+proc summary {folder} {
+    set floorplan [metrics $folder 2_1_floorplan]
+    set placed [metrics $folder 3_5_place_dp]
+    set route [metrics $folder 5_2_route]
+    set core [value $floorplan floorplan__design__core__area]
+    set cells [value $placed detailedplace__design__instance__area__stdcell]
+    puts [format "block: die %.2f um2, core %.2f um2, cells with taps %.2f um2 (%.1f%%), routed wire %s um" \
+        [value $floorplan floorplan__design__die__area] $core $cells [expr {100.0 * $cells / $core}] \
+        [value $route detailedroute__route__wirelength]]
+}
+
+if {[catch {summary [lindex $argv 0]} message]} {
+    puts stderr "summary: $message"
+    exit 1
+}

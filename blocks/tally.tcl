@@ -1,0 +1,63 @@
+# Counting a block's cells by master
+
+namespace eval ibt::tally {
+    # cells that the flow adds and the netlist never names
+    variable physical {ibt_tap_1 ibt_fill_1}
+}
+
+# instances of a structural netlist, as a dict of master and count
+proc ibt::tally::netlist {path} {
+    if {![file readable $path]} {
+        error "netlist $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text [regsub -all {//[^\n]*} $text ""]
+    set text [regsub -all {/\*.*?\*/} $text ""]
+    set text [regsub -all {\mendmodule\M} $text ";"]
+    set counts [dict create]
+    foreach statement [split $text ";"] {
+        set statement [string trim [regsub -all {\s+} $statement " "]]
+        if {$statement eq "" || [regexp {^(module|input|output|inout|wire|assign) } $statement]} continue
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) ([A-Za-z_\\][^ (]*) ?\(} $statement -> master]} {
+            error "can't read the netlist statement '$statement'"
+        }
+        dict incr counts $master
+    }
+    if {![dict size $counts]} {
+        error "netlist $path names no cell"
+    }
+    return $counts
+}
+
+# "master count" lines, as written by blocks/count.tcl, as a dict
+proc ibt::tally::listing {text} {
+    set counts [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^master (\S+) ([0-9]+)$} $line -> master count]} {
+            error "can't read the count line '$line'"
+        }
+        dict set counts $master $count
+    }
+    return $counts
+}
+
+# Compare: every master of the netlist is in the block as often, the block holds
+# no other logic cell, and the taps and fills are reported apart.
+proc ibt::tally::compare {expected found} {
+    variable physical
+    set differences {}
+    foreach master [lsort -unique [concat [dict keys $expected] [dict keys $found]]] {
+        if {$master in $physical} continue
+        set want [expr {[dict exists $expected $master] ? [dict get $expected $master] : 0}]
+        set have [expr {[dict exists $found $master] ? [dict get $found $master] : 0}]
+        if {$want != $have} {
+            lappend differences "$master: the netlist names $want, the block holds $have"
+        }
+    }
+    set apart [lmap master $physical {
+        list $master [expr {[dict exists $found $master] ? [dict get $found $master] : 0}]
+    }]
+    return [dict create differences $differences physical $apart]
+}

@@ -10,6 +10,8 @@ Ibtrim draws and signs off trimmable delay cells for SKY130, so that each DLL, D
 | `make test` | Redraws every cell, characterises the logic cells (`make lib`), runs the unit suites and the width sweep, runs `signoff run signoff/ibtrim.toml` on the fresh build and prints `signoff/pending` |
 | `make draw CELL=ibt_inv_1` | Redraws one cell |
 | `make lib` | Extracts and characterises the logic cells at tt and ss, and writes `build/lib/` and `build/verilog/` |
+| `make platform` | Writes the ORFS platform `ibt130` into `build/platform/ibt130/` |
+| `make block` | Writes the platform, places and routes the trimline block in `build/blocks/trimline/`, and counts its cells against the netlist |
 | `make views` | Draws and characterises every cell and copies the built LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` |
 
 `make test` also runs the width sweep (`tests/sweep.sh`): it writes inverters over the drawing library's whole width range into `build/sweep/`, draws them, checks that each case past a limit is refused with that limit's message, and judges the drawn ones with `signoff run signoff/sweep.toml --only drc,abutment,lvs,lef`. `signoff/sweep.toml` is written by `tclsh tests/sweep.tcl config`.
@@ -41,14 +43,15 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 
 | Folder | Contents |
 |---|---|
-| `tech/` | The row template (`template.tcl`) and the kit rules that drawing uses (`rules.tcl`) |
+| `tech/` | The row template (`template.tcl`), the kit rules that drawing uses (`rules.tcl`) and the platform writer (`platform.tcl`) |
 | `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` contacts the gates, `route.tcl` joins nets on li1 and places pins, `metal.tcl` routes on met1 where li1 can't, `plan.tcl` plans a whole cell, trying other orders of its routes and other spreads of its gates where one fails, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, and one source `cells/CELL.tcl` a cell |
 | `char/` | Characterisation: the cells' functions and arcs (`arcs.tcl`), the driver `char.tcl` with one file for each step (`plan.tcl` lists the transients, `deck.tcl` writes the ngspice deck, `run.tcl` runs it and reads the results, `tables.tcl` makes the tables, `liberty.tcl` writes a cell's Liberty group), `merge.tcl` for a corner's Liberty file and `verilog.tcl` for the models |
 | `cdl/`, `verilog/`, `lef/`, `lib/` | Schematics, Verilog models, LEF abstracts and Liberty files |
+| `blocks/` | The platform's own files (`platform/config.mk`, `pdn.tcl`, `tapcell.tcl`), the trimline block (`trimline/`), the cell count `count.tcl` (OpenROAD) with `tally.tcl`, and `summary.tcl` |
 | `signoff/` | The signoff configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites, `cases/` (inputs the project writes) and `fixtures/` (files from elsewhere) |
-| `doc/` | The row template, the cells, characterisation and the design review |
+| `doc/` | The row template, the cells, characterisation, blocks and the design review |
 
 ## Machine
 
-The build needs Magic 8.3, ngspice 45, Netgen, KLayout 0.30 and `signoff` on the path, and `PDK_ROOT` set to a folder that holds `sky130A`. `.ci/run` installs the Debian packages that the scripts call (Tcl 8.6 and make) and then runs `make test`.
+The build needs Magic 8.3, ngspice 45, Netgen, KLayout 0.30, OpenROAD and `signoff` on the path, `PDK_ROOT` set to a folder that holds `sky130A`, and `FLOW_HOME` set to the `flow` folder of OpenROAD-flow-scripts. `.ci/run` installs the Debian packages that the scripts call (Tcl 8.6 and make) and then runs `make test`.

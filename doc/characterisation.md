@@ -61,7 +61,7 @@ A run count holds 49 transients for each arc and side state, the two leakage ope
 
 ## Run times
 
-The figures below come from the CI run named in the closing note of the work that added characterisation.
+The figures below come from the CI run (`bash .ci/run` on a fresh clone) of the commit that added the block, on two cores (`taskset -c 0,1`).
 
 | Corner | Runs, all cells | Session time, all cells | Time per run |
 |---|---|---|---|
