@@ -11,7 +11,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 # the same cells with the longest characterisation first, to keep the cores busy
 CHAR_ORDER := ibt_mux2i_1 ibt_nand2_1 ibt_inv_4 ibt_buf_2 ibt_inv_1
 
-.PHONY: all draw lib platform block views test unit signoff clean
+.PHONY: all draw checks contacts margins lib platform block views test unit signoff clean
 
 all: draw
 
@@ -21,6 +21,18 @@ draw:
 	mkdir -p build/mag; \
 	printf '%s\n' $(CELL) | xargs -P $$(nproc) -I{} bash layout/draw.sh {} || exit 1; \
 	echo "draw: $(words $(CELL)) cells in $$(( $$(date +%s) - start )) s"
+
+# Run the own checks on every drawn cell side by side; each writes
+# build/checks/CELL.DECK.lyrdb, and the rule file comes from tech/rules.tcl
+CHECK_DECKS := contacts margins
+checks contacts margins:
+	@start=$$(date +%s); \
+	tclsh tech/rules.tcl build/checks/rules.txt || exit 1; \
+	decks="$(if $(filter checks,$@),$(CHECK_DECKS),$@)"; \
+	for deck in $$decks; do for cell in $(CELL); do echo "$$deck $$cell"; done; done | \
+		xargs -P $$(nproc) -L 1 sh -c 'tclsh checks/run.tcl "$$0" "$$1" build/gds/"$$1".gds \
+			build/checks/rules.txt build/checks/"$$1"."$$0".lyrdb' || exit 1; \
+	echo "$@: $$decks on $(words $(CELL)) cells in $$(( $$(date +%s) - start )) s"
 
 # Extract every logic cell, characterise each at tt and then ss (ss takes the
 # tt loads) with one ngspice thread a run, merge each corner and write the models

@@ -28,8 +28,10 @@ names the test and the pending row that stands for it until it is built.
      - ``tests/rules.test`` cases rules-2.1 to rules-2.4 (two cuts at 0.645 um
        and 0.65 um on diffusion, 0.665 um and 0.67 um on a poly pad) and
        ``tests/draw.test`` cases draw-2.x, which refuse widths from 0.59 um up
-       to 0.65 um. The contact and margin decks are pending rows
-       ``release1:check:contacts`` and ``release1:check:margins``.
+       to 0.65 um. The contact and margin decks (``checks/contacts.drc``,
+       ``checks/margins.drc``) read both thresholds from the rule file that
+       ``tech/rules.tcl`` writes, with cases at 0.65 um and 0.645 um in
+       ``tests/checks.test``.
    * - 2
      - The site counts were taken from the sky130hs cells, which are drawn
        without a margin. ibt_nand2_1 needs 1.50 um of p diffusion row in a
@@ -48,8 +50,9 @@ names the test and the pending row that stands for it until it is built.
      - Rail li1 is 0.21 um wide, and inner li1 keeps to the band that the row
        template gives.
      - ``tests/template.test`` (rail li1 encloses the rail mcon by 0.02 um).
-       ``signoff`` drc in CI. The margin deck is pending row
-       ``release1:check:margins``.
+       ``signoff`` drc in CI. The margin deck's edge rule keeps li1 and met1
+       off the rails within the template's bands, and passes on every cell in
+       CI.
    * - 4
      - The swap_trim faults patched the layout source and rebuilt nothing.
        ``signoff`` copies the old GDS into the fault's copy, so LVS and the
@@ -68,8 +71,10 @@ names the test and the pending row that stands for it until it is built.
      - medium
      - The test runs ``--only drc,lvs`` on the patched copy in the slow suite
        and reads ``report.json``.
-     - Slow-suite test drop_contact_lvs, pending row
-       ``release1:test:drop_contact_lvs``.
+     - ``tests/faults.test`` case faults-1.1, which patches a copy, redraws
+       ibt_inv_1 and runs ``signoff run signoff/ibtrim.toml --only drc,lvs``
+       there. It runs with the unit suites, because it takes about ten
+       seconds.
    * - 6
      - The sizing loop changed a width in the layout source while the CDL kept
        the old one. LVS then failed its 1% match and no netlist could be
@@ -166,16 +171,15 @@ names the test and the pending row that stands for it until it is built.
        neighbouring cell's p+. With the 0.145 um implant enclosure (nsd.5b
        plus margin) the p tap gets 0.785 um, and two stacked cuts with licon.7
        plus margin at each end need 0.81 um.
-     - medium
-     - The p tap holds one cut and the n tap two. The tap's n+ starts at
-       y = 1.265 um, where it merges with the neighbours' n+, so only the nwell
-       enclosure bounds the n tap and it gets 1.13 um. This keeps the contact rule (a
-       region that cannot hold two cuts at the drawn rules holds one) but not
-       the plan's two cuts on each tap. Two cuts on both taps need the
-       template's implants to end at the rail line instead of 0.19 um beyond
-       it, and that change is left to the plan.
-     - ``signoff`` drc, lvs and abutment of ibt_tap_1 in CI, pending row
-       ``release1:cell:ibt_tap_1:ptap_cuts``.
+     - low
+     - No fix, and the finding is closed. The rule is two cuts where two fit,
+       and on a tap two need 0.81 um, so the 0.785 um p tap holds one and the
+       1.13 um n tap two. The kit's own sky130_fd_sc_hd__tapvpwrvgnd_1 also has
+       one licon on its p tap and two on its n tap.
+     - The contact deck (``checks/contacts.drc``) on ibt_tap_1 in CI: two
+       nodes, one that can hold two cuts and holds two, no violation. Its tap
+       cases at 0.81 um and 0.805 um in ``tests/checks.test``. ``signoff``
+       drc, lvs and abutment of ibt_tap_1.
    * - 16
      - The sizing loop scores a line better when a stage gives up part of its
        trim range, and no row checks the trim of the re-sized cells.
@@ -257,8 +261,8 @@ names the test and the pending row that stands for it until it is built.
      - medium
      - The contact deck uses 0.81 um as the two-cut length of a tap, with
        cases at 0.81 um and 0.805 um.
-     - Contact deck cases. Not built yet, pending row
-       ``release1:check:contacts``.
+     - The tap cases at 0.81 um and 0.805 um of ``tests/checks.test``, and
+       the contact deck on ibt_tap_1 in CI.
    * - 25
      - ``signoff`` allows a Liberty delay to differ from ngspice by 5% or
        2 ps, whichever is larger. At 100 ps a trim step of 4.8 ps lies inside

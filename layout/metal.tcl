@@ -19,9 +19,9 @@ proc ibt::draw::landings {state net piece} {
         foreach y [met1_tracks] {
             set landing [list [expr {$cx - $pad}] [expr {$y - $pad}] [expr {$cx + $pad}] [expr {$y + $pad}]]
             set rects [list $landing {*}[leg $piece $x $w [lindex $landing 1] [lindex $landing 3]]]
-            set fits 1
+            set fits [expr {![notch $landing $piece [lrange $rects 1 end] [dict get $m lispace]]}]
             foreach rect $rects {
-                if {![li_fits $state $net $rect $obstacles]} { set fits 0; break }
+                if {!$fits || ![li_fits $state $net $rect $obstacles]} { set fits 0; break }
             }
             if {$fits} {
                 set cost 0
@@ -36,6 +36,38 @@ proc ibt::draw::landings {state net piece} {
       }
     }
     return $result
+}
+
+# Whether a landing leaves a notch with its own piece: a gap under the li1
+# spacing where they face each other that the leg does not fill.
+proc ibt::draw::notch {landing piece legs space} {
+    set apart [gap $landing $piece]
+    if {$apart <= 0 || $apart >= $space} {
+        return 0
+    }
+    lassign $landing lx1 ly1 lx2 ly2
+    lassign $piece px1 py1 px2 py2
+    # the span along which they face each other, and the axis of the span
+    if {min($lx2, $px2) > max($lx1, $px1)} {
+        set from [expr {max($lx1, $px1)}]
+        set to [expr {min($lx2, $px2)}]
+        set axis x
+    } elseif {min($ly2, $py2) > max($ly1, $py1)} {
+        set from [expr {max($ly1, $py1)}]
+        set to [expr {min($ly2, $py2)}]
+        set axis y
+    } else {
+        return 1
+    }
+    foreach leg $legs {
+        lassign $leg gx1 gy1 gx2 gy2
+        set low [expr {$axis eq "x" ? $gx1 : $gy1}]
+        set high [expr {$axis eq "x" ? $gx2 : $gy2}]
+        if {$low <= $from && $high >= $to} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # met1 from one landing to another: along a track, or along one track and then

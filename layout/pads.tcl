@@ -24,22 +24,29 @@ proc ibt::draw::gate_polys {m rows centres} {
     return [dict create shapes $shapes runs $runs]
 }
 
-# shapes of a gate pad with its cut at x y, the li1 enclosure along y or x
-proc ibt::draw::pad_shapes {m net x y gx1 gx2 along} {
+# Shapes of a gate pad with its cut at x y, the li1 enclosure along y or x. A
+# pad of two cuts has its second one cut and one spacing right of the first.
+proc ibt::draw::pad_shapes {m net x y gx1 gx2 along {count 1}} {
     set c [expr {[dict get $m cut] / 2}]
+    set cuts {}
+    for {set k 0} {$k < $count} {incr k} {
+        set cx [expr {$x + $k * ([dict get $m cut] + [dict get $m cutspace])}]
+        lappend cuts [list [expr {$cx - $c}] [expr {$y - $c}] [expr {$cx + $c}] [expr {$y + $c}]]
+    }
+    set last [expr {$x + ($count - 1) * ([dict get $m cut] + [dict get $m cutspace])}]
     set padx [expr {$c + [dict get $m padside]}]
     set pady [expr {$c + [dict get $m padend]}]
     set npc [expr {$c + [dict get $m npc]}]
     set lienc [dict get $m lienc]
     if {$along eq "y"} {
-        set li [list [expr {$x - $c}] [expr {$y - $c - $lienc}] [expr {$x + $c}] [expr {$y + $c + $lienc}]]
+        set li [list [expr {$x - $c}] [expr {$y - $c - $lienc}] [expr {$last + $c}] [expr {$y + $c + $lienc}]]
     } else {
-        set li [list [expr {$x - $c - $lienc}] [expr {$y - $c}] [expr {$x + $c + $lienc}] [expr {$y + $c}]]
+        set li [list [expr {$x - $c - $lienc}] [expr {$y - $c}] [expr {$last + $c + $lienc}] [expr {$y + $c}]]
     }
-    return [dict create net $net \
-        cut [list [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]] \
-        poly [list [expr {min($x - $padx, $gx1)}] [expr {$y - $pady}] [expr {max($x + $padx, $gx2)}] [expr {$y + $pady}]] \
-        li $li npc [list [expr {$x - $npc}] [expr {$y - $npc}] [expr {$x + $npc}] [expr {$y + $npc}]]]
+    return [dict create net $net cuts $cuts \
+        cut [list [expr {$x - $c}] [expr {$y - $c}] [expr {$last + $c}] [expr {$y + $c}]] \
+        poly [list [expr {min($x - $padx, $gx1)}] [expr {$y - $pady}] [expr {max($last + $padx, $gx2)}] [expr {$y + $pady}]] \
+        li $li npc [list [expr {$x - $npc}] [expr {$y - $npc}] [expr {$last + $npc}] [expr {$y + $npc}]]]
 }
 
 # cut positions for any pad of a cell: leftmost first, then nearest the middle of the band
@@ -82,11 +89,17 @@ proc ibt::draw::place_pad {state run {candidates ""}} {
     }
     set obstacles [pad_obstacles $state $net]
     lassign [pad_window $m $obstacles $gx1 $gx2] lo hi
+    set two [nm [ibt::rules::two_cut_length poly]]
     foreach candidate $candidates {
         lassign $candidate x y
         if {$x < $lo || $x > $hi} continue
         foreach along {y x} {
+            # a poly bar that holds two cuts gets two
             set pad [pad_shapes $m $net $x $y $gx1 $gx2 $along]
+            lassign [dict get $pad poly] px1 -> px2
+            if {$px2 - $px1 >= $two} {
+                set pad [pad_shapes $m $net $x $y $gx1 $gx2 $along 2]
+            }
             if {[pad_fits $state $obstacles $pad]} {
                 return $pad
             }
@@ -168,8 +181,10 @@ proc ibt::draw::place_pads {state runs} {
     foreach run $runs {
         set net [lindex $run 0]
         set pad [place_pad $state $run $candidates]
-        dict lappend state shapes [list poly {*}[dict get $pad poly] $net] \
-            [list pc {*}[dict get $pad cut] $net] [list li {*}[dict get $pad li] $net]
+        dict lappend state shapes [list poly {*}[dict get $pad poly] $net] [list li {*}[dict get $pad li] $net]
+        foreach cut [dict get $pad cuts] {
+            dict lappend state shapes [list pc {*}$cut $net]
+        }
         dict lappend state npcs [dict get $pad npc]
     }
     return $state

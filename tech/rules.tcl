@@ -70,12 +70,13 @@ proc ibt::rules::edge {name} {
     return [expr {round($value * 1000) / 1000.0}]
 }
 
-# least region length that holds two stacked cuts, on diffusion or on poly
+# least region length that holds two stacked cuts, on diffusion, poly or tap
 proc ibt::rules::two_cut_length {layer} {
     switch -- $layer {
         diff    { set end [drawn licon.5a] }
         poly    { set end [drawn licon.8] }
-        default { error "two_cut_length: layer must be diff or poly, not '$layer'" }
+        tap     { set end [drawn licon.7] }
+        default { error "two_cut_length: layer must be diff, poly or tap, not '$layer'" }
     }
     set length [expr {2 * $end + 2 * [kit licon.1] + [drawn licon.2]}]
     return [expr {round($length * 1000) / 1000.0}]
@@ -91,4 +92,44 @@ proc ibt::rules::cut_count {length layer} {
         return 2
     }
     return 1
+}
+
+# the layers that keep the edge rule, with the spacing rule that sets it
+namespace eval ibt::rules {
+    variable edge_rules {diff difftap.3 poly poly.2 li1 li.3 npc npc.2 met1 met1.2}
+}
+
+# The rule file of the own checks: the margin, every kit rule with its drawn
+# value, the two-cut lengths and the edge clearances.
+proc ibt::rules::check_file {} {
+    variable kit
+    variable edge_rules
+    set lines [list "# Written by tech/rules.tcl; do not edit." "margin $ibt::template::margin"]
+    dict for {name entry} $kit {
+        lassign $entry value kind
+        lappend lines "rule $name $value [drawn $name] $kind"
+    }
+    foreach layer {diff poly tap} {
+        lappend lines "two_cut $layer [two_cut_length $layer]"
+    }
+    foreach {layer name} $edge_rules {
+        lappend lines "edge $layer [edge $name] $name"
+    }
+    # li1 and met1 off the rails keep the edge rule in these bands
+    set rail [expr {$ibt::template::rail_width / 2.0}]
+    lappend lines "band li1 $ibt::template::inner_li_bottom $ibt::template::inner_li_top" \
+        "band met1 $rail [expr {$ibt::template::site_height - $rail}]"
+    return [join $lines \n]\n
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    source [file join [file dirname [file normalize [info script]]] template.tcl]
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh tech/rules.tcl RULEFILE"
+        exit 2
+    }
+    file mkdir [file dirname [lindex $argv 0]]
+    set channel [open [lindex $argv 0] w]
+    puts -nonewline $channel [ibt::rules::check_file]
+    close $channel
 }

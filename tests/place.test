@@ -152,6 +152,25 @@ test place-2.7 {a pad's cut is looked for only where its poly keeps poly.2 from 
     set result
 } {{835 1115} 1 0}
 
+test place-2.8 {a pad of two cuts has them one cut and one spacing apart, under one poly bar, li1 and npc} {
+    set pad [ibt::draw::pad_shapes [ibt::draw::metrics] A 1000 1500 925 1075 x 2]
+    lmap key {cuts cut poly li npc} {dict get $pad $key}
+} {{{915 1415 1085 1585} {1275 1415 1445 1585}} {915 1415 1445 1585} {845 1315 1515 1685} {815 1415 1545 1585} {815 1315 1545 1685}}
+
+test place-2.9 {a poly bar of 0.67 um with one cut gets two, one of 0.665 um keeps one} {
+    # the gate to the left keeps the cut 0.155 um inside the run's left end, and
+    # the bar grows by 5 nm to hold the second cut with its poly enclosure
+    set m [ibt::draw::metrics]
+    set result {}
+    foreach right {1665 1670} {
+        set state [state_of [list {poly 620 100 770 3230 B}] [list {n 0 265 3000 1005} {p 0 1945 3000 3065}] 3840]
+        set pad [ibt::draw::place_pad $state [list A 1000 $right]]
+        lassign [dict get $pad poly] x1 -> x2
+        lappend result [expr {$x2 - $x1}] [llength [dict get $pad cuts]]
+    }
+    set result
+} {665 1 675 2}
+
 test place-3.1 {li1 keeps 0.19 um from another net in either order, and touches or keeps it from its own} {
     set a {500 1000 670 1500}
     set result {}
@@ -253,6 +272,17 @@ test place-4.4 {a met1 strap leaves the neighbouring track to a pin's met1 acces
         ibt::draw::pin_reachable [state_of [list [list metal1 {*}$rect B]]] A 960 1295
     }
 } {1 0}
+
+test place-4.5 {a landing that faces its own piece across a gap under the li1 spacing leaves a notch unless its leg fills it} {
+    # the piece runs from x 0 to 0.53 um; the landing stands 15 nm under it
+    set piece {0 1415 530 1785}
+    list [ibt::draw::notch {0 1190 210 1400} $piece {{0 1190 170 1585}} 190] \
+        [ibt::draw::notch {0 1190 210 1400} $piece {{0 1190 210 1585}} 190] \
+        [ibt::draw::notch {0 1190 210 1415} $piece {} 190] \
+        [ibt::draw::notch {0 1015 210 1225} $piece {} 190] \
+        [ibt::draw::notch {545 1190 755 1400} $piece {} 190] \
+        [ibt::draw::notch {545 1500 755 1710} $piece {{530 1550 545 1650}} 190]
+} {1 0 0 0 1 1}
 
 test place-5.1 {ibt_mux2i_1 is refused in the first order of its routes and drawn after four of them go first} {
     # one site more than the gates need, shared among the gaps between them: the

@@ -44,6 +44,6 @@ test rules-2.6 {a length of zero is refused} {
 
 test rules-2.7 {a layer other than diffusion or poly is refused} {
     error_of {ibt::rules::cut_count 0.7 metal1}
-} {two_cut_length: layer must be diff or poly, not 'metal1'}
+} {two_cut_length: layer must be diff, poly or tap, not 'metal1'}
 
 cleanupTests

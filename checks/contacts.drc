@@ -1,0 +1,55 @@
+# Redundant contacts: every node that can hold two licon cuts holds two
+#
+#   klayout -b -r checks/contacts.drc -rd input=GDS -rd cell=CELL -rd rules=RULES -rd report=LYRDB
+
+load(File.join(File.dirname(__FILE__), "rules.rb"))
+
+rules = ibt_rules($rules)
+source(ibt_input($input), $cell)
+report("Redundant licon cuts of #{$cell}", $report)
+
+diff = input(65, 20)
+tap = input(65, 44)
+poly = input(66, 20)
+licon = input(66, 44)
+
+# source and drain regions split at the gates, taps, and gate contact pads
+nodes = {
+  "diff" => (diff - poly),
+  "tap" => tap,
+  "poly" => (poly - diff).interacting(licon)
+}
+
+# Two cuts need room for their centres one cut and one spacing apart along the
+# stack, after the enclosure that sets the two-cut length at its ends and the
+# enclosure across it. licon.7 asks its 0.12 um of tap in one direction only.
+step = rules["rule"]["licon.1"][0] + ibt_drawn(rules, "licon.2")
+half = rules["rule"]["licon.1"][0] / 2.0
+across = { "diff" => ibt_drawn(rules, "licon.5a"), "tap" => 0.0, "poly" => ibt_drawn(rules, "licon.8") }
+dbu = 0.001
+found = 0
+able = 0
+holding = 0
+bad = polygon_layer
+cuts = licon.data
+nodes.each do |kind, layer|
+  along = ((rules["two_cut"][kind] - step) / 2.0 / dbu).round
+  side = ((across[kind] + half) / dbu).round
+  layer.data.each do |polygon|
+    node = RBA::Region::new(polygon)
+    count = cuts.inside(node).count
+    stacked_x = node.sized(-along, -side, 2)
+    stacked_y = node.sized(-side, -along, 2)
+    two = (!stacked_x.is_empty? && stacked_x.bbox.width >= (step / dbu).round) ||
+          (!stacked_y.is_empty? && stacked_y.bbox.height >= (step / dbu).round)
+    found += 1
+    able += 1 if two
+    holding += 1 if count >= 2
+    if two && count == 1
+      bad.data.insert(polygon)
+      puts "contacts: #{$cell}: #{kind} node at #{polygon.bbox.to_dtype(dbu)} holds one cut where two fit"
+    end
+  end
+end
+bad.output("two_cuts", "a node that can hold two licon cuts at the drawn rules holds one")
+puts "contacts: #{$cell}: #{found} nodes, #{able} can hold two cuts, #{holding} hold two, #{bad.data.count} violations"

@@ -7,8 +7,9 @@ Ibtrim draws and signs off trimmable delay cells for SKY130, so that each DLL, D
 | Command | What it does |
 |---|---|
 | `make` | Draws every cell into `build/` (Magic, one process per cell) |
-| `make test` | Redraws every cell, characterises the logic cells (`make lib`), runs the unit suites and the width sweep, runs `signoff run signoff/ibtrim.toml` on the fresh build and prints `signoff/pending` |
+| `make test` | Redraws every cell, runs the own checks, characterises the logic cells (`make lib`), routes the trimline block (`make block`), runs the unit suites and the width sweep, runs `signoff run signoff/ibtrim.toml` on the fresh build and prints `signoff/pending` |
 | `make draw CELL=ibt_inv_1` | Redraws one cell |
+| `make checks` | Runs the contact and margin decks on every drawn cell (`make contacts` and `make margins` run one) |
 | `make lib` | Extracts and characterises the logic cells at tt and ss, and writes `build/lib/` and `build/verilog/` |
 | `make platform` | Writes the ORFS platform `ibt130` into `build/platform/ibt130/` |
 | `make block` | Writes the platform, places and routes the trimline block in `build/blocks/trimline/`, and counts its cells against the netlist |
@@ -45,12 +46,13 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 |---|---|
 | `tech/` | The row template (`template.tcl`), the kit rules that drawing uses (`rules.tcl`) and the platform writer (`platform.tcl`) |
 | `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` contacts the gates, `route.tcl` joins nets on li1 and places pins, `metal.tcl` routes on met1 where li1 can't, `plan.tcl` plans a whole cell, trying other orders of its routes and other spreads of its gates where one fails, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, and one source `cells/CELL.tcl` a cell |
+| `checks/` | The own checks: the contact deck `contacts.drc`, the margin deck `margins.drc`, their rule-file reader `rules.rb` and the runner `run.tcl` |
 | `char/` | Characterisation: the cells' functions and arcs (`arcs.tcl`), the driver `char.tcl` with one file for each step (`plan.tcl` lists the transients, `deck.tcl` writes the ngspice deck, `run.tcl` runs it and reads the results, `tables.tcl` makes the tables, `liberty.tcl` writes a cell's Liberty group), `merge.tcl` for a corner's Liberty file and `verilog.tcl` for the models |
 | `cdl/`, `verilog/`, `lef/`, `lib/` | Schematics, Verilog models, LEF abstracts and Liberty files |
 | `blocks/` | The platform's own files (`platform/config.mk`, `pdn.tcl`, `tapcell.tcl`), the trimline block (`trimline/`), the cell count `count.tcl` (OpenROAD) with `tally.tcl`, and `summary.tcl` |
 | `signoff/` | The signoff configuration, the locked limits and the pending list |
-| `tests/` | tcltest suites, `cases/` (inputs the project writes) and `fixtures/` (files from elsewhere) |
-| `doc/` | The row template, the cells, characterisation, blocks and the design review |
+| `tests/` | tcltest suites with their runners, `cases/` (inputs the project writes) and `faults/` (planted faults) |
+| `doc/` | The row template, the cells, the own checks, characterisation, blocks and the design review |
 
 ## Machine
 
