@@ -12,7 +12,7 @@ Each cell is drawn from its transistor list by the drawing library, which takes 
 | ibt_tap_1 | ties nwell to VPWR and substrate to VGND | n tap with two cuts, p tap with one | 1 | 0.48 | 1.5984 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.2512 | 1.28 |
 | ibt_fill_1 | rails, wells and implants | none | 1 | 0.48 | 1.5984 | sky130_fd_sc_hd__fill_1 | 1.2512 | 1.28 |
 
-The Ibtrim areas are the figures `CELL.area_um2` of `signoff run signoff/ibtrim.toml` in the CI run (`bash .ci/run` on a fresh clone) of the commit that added ibt_inv_4, ibt_buf_2 and ibt_nand2_1, and for ibt_mux2i_1 of the commit that drew it; that run gave the other cells the same areas. The hd areas are the SIZE lines of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` (2.30 um by 2.72 um for inv_4, 1.84 um for buf_2, 1.38 um for inv_1 and nand2_1, 3.68 um for mux2i_1, 0.46 um for the tap and fill cells). The ratio 1.28 of ibt_inv_1 comes wholly from the taller row and the wider site, because it has the same three tracks as sky130_fd_sc_hd__inv_1. The larger ratios of the other cells come from the drawn margin: a contacted region between two gates is 0.32 um long here, a shared region between fingers of unequal width 0.365 um, and a gate pad keeps 0.23 um of poly spacing from its neighbours, so neighbouring gates on different nets need room for their pads. Where the gates placed as far left as the rules allow leave no room for a pad or a route, the drawing library first tries its routes and pins in another order (the task that failed goes first, once each), then shares the width left in the last site among the gaps between gates, and only then takes one site more. ibt_buf_2 keeps its five sites by placing the pin of A before it routes Ab.
+The Ibtrim areas are the figures `CELL.area_um2` of `signoff run signoff/ibtrim.toml` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). The hd areas are the SIZE lines of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` (2.30 um by 2.72 um for inv_4, 1.84 um for buf_2, 1.38 um for inv_1 and nand2_1, 3.68 um for mux2i_1, 0.46 um for the tap and fill cells). The ratio 1.28 of ibt_inv_1 comes wholly from the taller row and the wider site, because it has the same three tracks as sky130_fd_sc_hd__inv_1. The larger ratios of the other cells come from the drawn margin: a contacted region between two gates is 0.32 um long here, a shared region between fingers of unequal width 0.365 um, and a gate pad keeps 0.23 um of poly spacing from its neighbours, so neighbouring gates on different nets need room for their pads. Where the gates placed as far left as the rules allow leave no room for a pad or a route, the drawing library first tries its routes and pins in another order (the task that failed goes first, once each), then shares the width left in the last site among the gaps between gates, and only then takes one site more. ibt_buf_2 keeps its five sites by placing the pin of A before it routes Ab.
 
 ### ibt_mux2i_1
 

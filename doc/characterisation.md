@@ -41,7 +41,7 @@ Each transient drives the related pin up and then down, and both output edges ar
 | cell_leakage_power | The mean over all input states |
 | area | The SIZE of the cell's committed LEF |
 
-The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. ngspice's print step, which is also its largest time step, is 2 ps. At 10 ps the slew of the fastest edges came out up to 17% off the 1 ps result, and at 2 ps within 1%.
+The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. ngspice's print step, which is also its largest time step, is 2 ps. In trial runs of ibt_inv_1 at tt, a 10 ps step put the slew of the fastest edges up to 17% off the 1 ps result, and a 2 ps step within 1%. A step that grew with the input ramp moved ibt_buf_2's fast output edges after slow inputs by up to 7%, so the step stays fixed.
 
 ## Cells
 
@@ -61,9 +61,13 @@ A run count holds 49 transients for each arc and side state, the two leakage ope
 
 ## Run times
 
-The figures below come from the CI run (`bash .ci/run` on a fresh clone) of the commit that added the block, on two cores (`taskset -c 0,1`).
+The figures below are the `char:` lines of `make lib` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). Each session first spends about 10 s reading the kit's models, so a cell with few runs shows a longer time per run. The cells run side by side with the longest first, and the stage took 347 s in that run.
 
-| Corner | Runs, all cells | Session time, all cells | Time per run |
-|---|---|---|---|
-| tt_025C_1v80 | 582 | see below | see below |
-| ss_100C_1v60 | 557 | see below | see below |
+| Cell | Runs at tt | Session at tt | Runs at ss | Session at ss |
+|---|---|---|---|---|
+| ibt_inv_1 | 56 | 17.8 s | 51 | 18.0 s |
+| ibt_inv_4 | 56 | 33.4 s | 51 | 24.2 s |
+| ibt_buf_2 | 56 | 27.9 s | 51 | 26.1 s |
+| ibt_nand2_1 | 107 | 27.0 s | 102 | 29.1 s |
+| ibt_mux2i_1 | 307 | 158.0 s | 302 | 184.1 s |
+| All five | 582 | 264.1 s, 0.454 s a run | 557 | 281.5 s, 0.505 s a run |

@@ -82,4 +82,4 @@ The tests in `tests/checks.test` draw their cases with `tests/cases/checks_cases
 | ibt_tap_1 | 2 | 1 | 1 | 0 | 0 |
 | ibt_fill_1 | 0 | 0 | 0 | 0 | 0 |
 
-The counts are the lines of `make checks` in the CI run (`bash .ci/run` on a fresh clone) of the commit that added the decks. ibt_nand2_1's sixth node and four of ibt_mux2i_1's are the inner nodes of series stacks, which hold no cut. The p tap of ibt_tap_1 is 0.785 um long and holds one cut, which the 0.81 um rule allows.
+The counts are the lines of `make checks` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). ibt_nand2_1's sixth node and four of ibt_mux2i_1's are the inner nodes of series stacks, which hold no cut. The p tap of ibt_tap_1 is 0.785 um long and holds one cut, which the 0.81 um rule allows.
