@@ -76,4 +76,4 @@ trimline is a small coarse-and-fine delay line. An ibt_nand2_1 gates IN with EN,
 | ibt_tap_1 | 13 |
 | ibt_fill_1 | 809 |
 
-The figures are the `count:` and `block:` lines of `make block` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME), and the wire length on each layer comes from that run's `5_2_route` log. A local run of the same commit on eight cores routed 68 um. `signoff run signoff/ibtrim.toml` judges the routed odb and GDS under `[routed]`: the block's DRC in Magic and in the kit's KLayout deck, its LVS in Netgen, and that it uses every row cell as now drawn.
+The figures are the `count:` and `block:` lines of `make block` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME), and the wire length on each layer comes from that run's `5_2_route` log. `signoff run signoff/ibtrim.toml` judges the routed odb and GDS under `[routed]`: the block's DRC in Magic and in the kit's KLayout deck, its LVS in Netgen, and that it uses every row cell as now drawn.
