@@ -6,6 +6,8 @@ namespace eval ibt::run {}
 # value. Every "ibt NAME = VALUE" line must parse, every expected name must
 # come, and ngspice must print no error.
 proc ibt::run::ngspice {folder deck expected} {
+    # the log is written after the cd below, so its path must not be relative
+    set folder [file normalize $folder]
     set log [file join $folder ngspice.log]
     set start [clock milliseconds]
     # run in the folder, where ngspice also leaves its model notes

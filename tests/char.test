@@ -51,6 +51,18 @@ test char-1.6 {a result line that does not parse is refused with its line} {
     error_of {ibt::run::read_log [case char_unparsed.txt] {a0s0i0j0_d1 a0s0i0j0_s1}}
 } "can't read [case char_unparsed.txt] line 2: ibt a0s0i0j0_s1 = fast"
 
+test char-1.7 {a run folder given relative to the current folder gets its log there} {
+    set folder [file join build tests char_relative]
+    file delete -force [file join $::root $folder]
+    file mkdir [file join $::root $folder]
+    set here [pwd]
+    cd $::root
+    set message [error_of {ibt::run::ngspice $folder [file join tests cases char_rejected.sp] {current}}]
+    cd $here
+    list [string match "ngspice error in *char_relative/ngspice.log line *" $message] \
+        [file exists [file join $::root $folder ngspice.log]]
+} {1 1}
+
 test char-2.1 {the side-state choice takes the slower state, in either order} {
     list [ibt::logic::slowest {0.120 0.135}] [ibt::logic::slowest {0.135 0.120}] [ibt::logic::slowest {0.2}]
 } {1 0 0}
