@@ -8,8 +8,9 @@ VIEWS := lef
 # the cells with timing arcs, in the order of the Liberty files
 LOGIC_CELLS := ibt_inv_1 ibt_inv_4 ibt_buf_2 ibt_nand2_1 ibt_mux2i_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
-# the same cells with the longest characterisation first, to keep the cores busy
-CHAR_ORDER := ibt_mux2i_1 ibt_nand2_1 ibt_inv_4 ibt_buf_2 ibt_inv_1
+# the same cells with the longest characterisations first, to keep the cores busy
+LONGEST := ibt_mux2i_1 ibt_nand2_1
+CHAR_ORDER := $(LONGEST) $(filter-out $(LONGEST),$(LOGIC_CELLS))
 
 .PHONY: all draw checks contacts margins lib platform block views test unit signoff clean
 
