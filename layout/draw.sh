@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
 # Draw one cell in its own Magic process
 set -u
-# usage: draw.sh CELL [SOURCE [BUILD]]
 cell=${1:?usage: draw.sh CELL [SOURCE [BUILD]]}
 root=$(cd "$(dirname "$0")/.." && pwd)
 source_file=${2:-$root/layout/cells/$cell.tcl}

@@ -4,13 +4,13 @@
 proc ibt::draw::frame {width {tap 0}} {
     set m [metrics]
     set height [dict get $m height]
-    set rail [expr {[nm $ibt::template::rail_width] / 2}]
-    set railli [expr {[nm $ibt::template::rail_li_width] / 2}]
-    set half [expr {[dict get $m cut] / 2}]
+    set rail_half [expr {[nm $ibt::template::rail_width] / 2}]
+    set rail_li_half [expr {[nm $ibt::template::rail_li_width] / 2}]
+    set half [expr {[dict get $m cut_width] / 2}]
     set shapes {}
     foreach {net y} [list VGND 0 VPWR $height] {
-        lappend shapes [list metal1 0 [expr {$y - $rail}] $width [expr {$y + $rail}] $net]
-        lappend shapes [list li 0 [expr {$y - $railli}] $width [expr {$y + $railli}] $net]
+        lappend shapes [list metal1 0 [expr {$y - $rail_half}] $width [expr {$y + $rail_half}] $net]
+        lappend shapes [list li 0 [expr {$y - $rail_li_half}] $width [expr {$y + $rail_li_half}] $net]
         set pitch [nm $ibt::template::rail_mcon_pitch]
         for {set x [nm $ibt::template::rail_mcon_x0]} {$x < $width} {incr x $pitch} {
             lappend shapes [list mcon [expr {$x - $half}] [expr {$y - $half}] \
@@ -30,11 +30,11 @@ proc ibt::draw::frame {width {tap 0}} {
 # implant and marker rectangles that Magic adds to its GDS
 proc ibt::draw::hints {width {tap 0}} {
     set height [nm $ibt::template::site_height]
-    set low [list 0 [nm $ibt::template::nsdm_bottom] $width [nm $ibt::template::nsdm_top]]
-    set high [list 0 [nm $ibt::template::psdm_bottom] $width [nm $ibt::template::psdm_top]]
+    set nsdm [list 0 [nm $ibt::template::nsdm_bottom] $width [nm $ibt::template::nsdm_top]]
+    set psdm [list 0 [nm $ibt::template::psdm_bottom] $width [nm $ibt::template::psdm_top]]
     set marker [list 0 0 $width $height]
     if {!$tap} {
-        return [dict create NSDM $low PSDM $high STDCELL $marker]
+        return [dict create NSDM $nsdm PSDM $psdm STDCELL $marker]
     }
     return [dict create {*}[tap_implants $width] STDCELL $marker]
 }
@@ -54,12 +54,12 @@ proc ibt::draw::tap_implants {width} {
 # a tap cell: p tap under VGND and n tap under VPWR
 proc ibt::draw::plan_tap {cell} {
     set m [metrics]
-    set width [expr {[dict get $cell sites] * [dict get $m site]}]
+    set width [expr {[dict get $cell sites] * [dict get $m site_width]}]
     set shapes [frame $width 1]
-    set cut [dict get $m cut]
-    set step [expr {$cut + [dict get $m cutspace]}]
-    set end [dict get $m tapend]
-    set edge [dict get $m diffedge]
+    set cut [dict get $m cut_width]
+    set step [expr {$cut + [dict get $m cut_space]}]
+    set end [dict get $m tap_enclosure]
+    set edge [dict get $m diff_edge]
     set height [dict get $m height]
     set enclosure [rule nsd.5b]
     set x [nm $ibt::template::rail_mcon_x0]
@@ -68,20 +68,20 @@ proc ibt::draw::plan_tap {cell} {
 
     # each tap takes all the room that its implant and the nwell leave it
     set implants [tap_implants $width]
-    set plow [expr {[lindex [dict get $implants PSDM] 1] + $enclosure}]
-    set phigh [expr {min([lindex [dict get $implants PSDM] 3] - $enclosure,
+    set psd_low [expr {[lindex [dict get $implants PSDM] 1] + $enclosure}]
+    set psd_high [expr {min([lindex [dict get $implants PSDM] 3] - $enclosure,
         [nm $ibt::template::nwell_bottom] - [rule difftap.11])}]
-    set nlow [expr {max([lindex [dict get $implants NSDM] 1] + $enclosure,
+    set nsd_low [expr {max([lindex [dict get $implants NSDM] 1] + $enclosure,
         [nm $ibt::template::nwell_bottom] + [rule difftap.10])}]
-    set nhigh [expr {[lindex [dict get $implants NSDM] 3] - $enclosure}]
+    set nsd_high [expr {[lindex [dict get $implants NSDM] 3] - $enclosure}]
 
-    foreach {layer contact net y1 y2} [list psd psc VGND $plow $phigh nsd nsc VPWR $nlow $nhigh] {
+    foreach {layer contact net y1 y2} [list psd psc VGND $psd_low $psd_high nsd nsc VPWR $nsd_low $nsd_high] {
         set count [tap_cuts [expr {$y2 - $y1}]]
         if {$count == 0} {
             error "tap cell: no room for a cut in the $layer tap"
         }
         # stack the cuts against the rail that the tap feeds
-        set span [expr {2 * $end + $count * $cut + ($count - 1) * [dict get $m cutspace]}]
+        set span [expr {2 * $end + $count * $cut + ($count - 1) * [dict get $m cut_space]}]
         if {$net eq "VGND"} {
             set y2 [expr {$y1 + $span}]
         } else {
@@ -94,9 +94,9 @@ proc ibt::draw::plan_tap {cell} {
             lappend shapes [list $contact $x1 $y $x2 [expr {$y + $cut}] $net]
         }
         if {$net eq "VGND"} {
-            lappend shapes [list li $x1 0 $x2 [expr {$y2 - $end + [dict get $m lienc]}] $net]
+            lappend shapes [list li $x1 0 $x2 [expr {$y2 - $end + [dict get $m li_enclosure]}] $net]
         } else {
-            lappend shapes [list li $x1 [expr {$low - [dict get $m lienc]}] $x2 $height $net]
+            lappend shapes [list li $x1 [expr {$low - [dict get $m li_enclosure]}] $x2 $height $net]
         }
     }
     return [dict create sites [dict get $cell sites] width $width shapes $shapes \
@@ -106,8 +106,8 @@ proc ibt::draw::plan_tap {cell} {
 # cuts that a tap of this length holds, stacked along it
 proc ibt::draw::tap_cuts {length} {
     set m [metrics]
-    set room [expr {$length - 2 * [dict get $m tapend] + [dict get $m cutspace]}]
-    set count [expr {$room / ([dict get $m cut] + [dict get $m cutspace])}]
+    set room [expr {$length - 2 * [dict get $m tap_enclosure] + [dict get $m cut_space]}]
+    set count [expr {$room / ([dict get $m cut_width] + [dict get $m cut_space])}]
     return [expr {min($count, 2)}]
 }
 

@@ -3,9 +3,9 @@
 # ways to land an mcon on a met1 track from a piece of li1: a leg, a landing and the cut
 proc ibt::draw::landings {state net piece} {
     set m [dict get $state m]
-    set w [dict get $m liwidth]
-    set c [expr {[dict get $m mconcut] / 2}]
-    set pad [expr {$c + [dict get $m mconlienc]}]
+    set w [dict get $m li_width]
+    set c [expr {[dict get $m mcon_width] / 2}]
+    set pad [expr {$c + [dict get $m mcon_li_enclosure]}]
     # the leg joins the landing to its own piece, so that piece is no obstacle here
     set obstacles {}
     foreach {rect own} [li_obstacles $state $net] {
@@ -19,7 +19,7 @@ proc ibt::draw::landings {state net piece} {
         foreach y [met1_tracks] {
             set landing [list [expr {$cx - $pad}] [expr {$y - $pad}] [expr {$cx + $pad}] [expr {$y + $pad}]]
             set rects [list $landing {*}[leg $piece $x $w [lindex $landing 1] [lindex $landing 3]]]
-            set fits [expr {![notch $landing $piece [lrange $rects 1 end] [dict get $m lispace]]}]
+            set fits [expr {![notch $landing $piece [lrange $rects 1 end] [dict get $m li_space]]}]
             foreach rect $rects {
                 if {!$fits || ![li_fits $state $net $rect $obstacles]} { set fits 0; break }
             }
@@ -74,9 +74,9 @@ proc ibt::draw::notch {landing piece legs space} {
 # across. Each mcon has its enclosure box; between them the strap is met1.1 wide,
 # so that it leaves the neighbouring tracks to a block router's pin access.
 proc ibt::draw::met1_paths {m a b} {
-    set side [expr {[dict get $m mconcut] / 2 + [dict get $m met1enc]}]
-    set end [expr {[dict get $m mconcut] / 2 + [dict get $m met1end]}]
-    set half [expr {[dict get $m met1width] / 2}]
+    set side [expr {[dict get $m mcon_width] / 2 + [dict get $m met1_enclosure]}]
+    set end [expr {[dict get $m mcon_width] / 2 + [dict get $m met1_end]}]
+    set half [expr {[dict get $m met1_width] / 2}]
     set boxes {}
     foreach landing [list $a $b] {
         set x [dict get $landing x]
@@ -104,19 +104,19 @@ proc ibt::draw::met1_paths {m a b} {
 proc ibt::draw::met1_fits {state net rect} {
     set m [dict get $state m]
     lassign $rect x1 y1 x2 y2
-    if {$x1 < [dict get $m met1edge] || $x2 > [dict get $state width] - [dict get $m met1edge]} {
+    if {$x1 < [dict get $m met1_edge] || $x2 > [dict get $state width] - [dict get $m met1_edge]} {
         return 0
     }
     foreach shape [dict get $state shapes] {
         if {[lindex $shape 0] eq "metal1" && [lindex $shape 5] ne $net
-            && ![clear $rect [lrange $shape 1 4] [dict get $m met1space]]} {
+            && ![clear $rect [lrange $shape 1 4] [dict get $m met1_space]]} {
             return 0
         }
     }
     dict for {pin place} [dict get $state pins] {
         if {$pin eq $net} continue
         foreach access [pin_access $m $place] {
-            if {![clear $rect $access [dict get $m met1kitspace]]} {
+            if {![clear $rect $access [dict get $m met1_kit_space]]} {
                 return 0
             }
         }
@@ -127,7 +127,7 @@ proc ibt::draw::met1_fits {state net rect} {
 # the met1 pads by which a block router reaches a pin on its two tracks, at the kit's rules
 proc ibt::draw::pin_access {m place} {
     lassign $place layer t y
-    set c [expr {[dict get $m mconcut] / 2}]
+    set c [expr {[dict get $m mcon_width] / 2}]
     set side [expr {$c + [nm [ibt::rules::kit met1.4]]}]
     set end [expr {$c + [nm [ibt::rules::kit met1.5]]}]
     set result {}
@@ -141,29 +141,29 @@ proc ibt::draw::pin_access {m place} {
 proc ibt::draw::met1_route {state net a b} {
     set m [dict get $state m]
     set candidates {}
-    foreach la [landings $state $net $a] {
-        foreach lb [landings $state $net $b] {
-            if {abs([dict get $la x] - [dict get $lb x]) < [dict get $m mconstep]
-                && [dict get $la y] != [dict get $lb y]} continue
-            foreach path [met1_paths $m $la $lb] {
-                set cost [expr {[dict get $la cost] + [dict get $lb cost]}]
+    foreach landing_a [landings $state $net $a] {
+        foreach landing_b [landings $state $net $b] {
+            if {abs([dict get $landing_a x] - [dict get $landing_b x]) < [dict get $m mcon_step]
+                && [dict get $landing_a y] != [dict get $landing_b y]} continue
+            foreach path [met1_paths $m $landing_a $landing_b] {
+                set cost [expr {[dict get $landing_a cost] + [dict get $landing_b cost]}]
                 foreach rect $path {
                     lassign $rect x1 y1 x2 y2
                     incr cost [expr {2 * max($x2 - $x1, $y2 - $y1)}]
                 }
-                lappend candidates [list $cost $la $lb $path]
+                lappend candidates [list $cost $landing_a $landing_b $path]
             }
         }
     }
     foreach candidate [lsort -integer -index 0 $candidates] {
-        lassign $candidate -> la lb path
+        lassign $candidate -> landing_a landing_b path
         set fits 1
         foreach rect $path {
             if {![met1_fits $state $net $rect]} { set fits 0; break }
         }
         if {!$fits} continue
         set shapes {}
-        foreach landing [list $la $lb] {
+        foreach landing [list $landing_a $landing_b] {
             foreach rect [dict get $landing li] { lappend shapes [list li {*}$rect $net] }
             lappend shapes [list mcon {*}[dict get $landing mcon] $net]
         }

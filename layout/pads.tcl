@@ -2,17 +2,17 @@
 
 # poly columns, one gate net from the n row through the p row, and the runs of gates on one net
 proc ibt::draw::gate_polys {m rows centres} {
-    set half [expr {[dict get $m gate] / 2}]
+    set half [expr {[dict get $m gate_length] / 2}]
     set shapes {}
     set runs {}
     set previous ""
-    foreach ngate [dict get $rows n gates] pgate [dict get $rows p gates] x $centres {
-        set net [dict get $ngate net]
-        if {[dict get $pgate net] ne $net} {
-            error "gate at [um $x] is $net in the n row and [dict get $pgate net] in the p row; the drawing library draws only shared gates"
+    foreach n_gate [dict get $rows n gates] p_gate [dict get $rows p gates] x $centres {
+        set net [dict get $n_gate net]
+        if {[dict get $p_gate net] ne $net} {
+            error "gate at [um $x] is $net in the n row and [dict get $p_gate net] in the p row; the drawing library draws only shared gates"
         }
-        lappend shapes [list poly [expr {$x - $half}] [expr {[dict get $m nbottom] - [dict get $m endcap]}] \
-            [expr {$x + $half}] [expr {[dict get $m ptop] + [dict get $m endcap]}] $net]
+        lappend shapes [list poly [expr {$x - $half}] [expr {[dict get $m n_bottom] - [dict get $m poly_extension]}] \
+            [expr {$x + $half}] [expr {[dict get $m p_top] + [dict get $m poly_extension]}] $net]
         # neighbouring gates on one net share a pad
         if {$net eq $previous} {
             lset runs end 2 [expr {$x + $half}]
@@ -27,42 +27,44 @@ proc ibt::draw::gate_polys {m rows centres} {
 # Shapes of a gate pad with its cut at x y, the li1 enclosure along y or x. A
 # pad of two cuts has its second one cut and one spacing right of the first.
 proc ibt::draw::pad_shapes {m net x y gx1 gx2 along {count 1}} {
-    set c [expr {[dict get $m cut] / 2}]
+    set c [expr {[dict get $m cut_width] / 2}]
     set cuts {}
     for {set k 0} {$k < $count} {incr k} {
-        set cx [expr {$x + $k * ([dict get $m cut] + [dict get $m cutspace])}]
+        set cx [expr {$x + $k * ([dict get $m cut_width] + [dict get $m cut_space])}]
         lappend cuts [list [expr {$cx - $c}] [expr {$y - $c}] [expr {$cx + $c}] [expr {$y + $c}]]
     }
-    set last [expr {$x + ($count - 1) * ([dict get $m cut] + [dict get $m cutspace])}]
-    set padx [expr {$c + [dict get $m padside]}]
-    set pady [expr {$c + [dict get $m padend]}]
-    set npc [expr {$c + [dict get $m npc]}]
-    set lienc [dict get $m lienc]
+    set last [expr {$x + ($count - 1) * ([dict get $m cut_width] + [dict get $m cut_space])}]
+    set pad_half_x [expr {$c + [dict get $m pad_side]}]
+    set pad_half_y [expr {$c + [dict get $m pad_end]}]
+    set npc_half [expr {$c + [dict get $m npc_grow]}]
+    set enclosure [dict get $m li_enclosure]
     if {$along eq "y"} {
-        set li [list [expr {$x - $c}] [expr {$y - $c - $lienc}] [expr {$last + $c}] [expr {$y + $c + $lienc}]]
+        set li [list [expr {$x - $c}] [expr {$y - $c - $enclosure}] [expr {$last + $c}] [expr {$y + $c + $enclosure}]]
     } else {
-        set li [list [expr {$x - $c - $lienc}] [expr {$y - $c}] [expr {$last + $c + $lienc}] [expr {$y + $c}]]
+        set li [list [expr {$x - $c - $enclosure}] [expr {$y - $c}] [expr {$last + $c + $enclosure}] [expr {$y + $c}]]
     }
+    set poly [list [expr {min($x - $pad_half_x, $gx1)}] [expr {$y - $pad_half_y}] \
+        [expr {max($last + $pad_half_x, $gx2)}] [expr {$y + $pad_half_y}]]
+    set npc [list [expr {$x - $npc_half}] [expr {$y - $npc_half}] [expr {$last + $npc_half}] [expr {$y + $npc_half}]]
     return [dict create net $net cuts $cuts \
         cut [list [expr {$x - $c}] [expr {$y - $c}] [expr {$last + $c}] [expr {$y + $c}]] \
-        poly [list [expr {min($x - $padx, $gx1)}] [expr {$y - $pady}] [expr {max($last + $padx, $gx2)}] [expr {$y + $pady}]] \
-        li $li npc [list [expr {$x - $npc}] [expr {$y - $npc}] [expr {$last + $npc}] [expr {$y + $npc}]]]
+        poly $poly li $li npc $npc]
 }
 
 # cut positions for any pad of a cell: leftmost first, then nearest the middle of the band
 proc ibt::draw::pad_candidates {state} {
     set m [dict get $state m]
-    set band [expr {([dict get $m nbottom] + [dict get $m ptop]) / 2}]
+    set band [expr {([dict get $m n_bottom] + [dict get $m p_top]) / 2}]
 
     # no cut can sit lower than the lowest n diffusion allows, nor higher than the highest p
-    set low [dict get $m ptop]
-    set high [dict get $m nbottom]
+    set low [dict get $m p_top]
+    set high [dict get $m n_bottom]
     foreach diff [dict get $state diffs] {
         lassign $diff kind x1 y1 x2 y2
         if {$kind eq "n"} {
-            set low [expr {min($low, $y2 + [dict get $m padtodiff] + [dict get $m cut] / 2)}]
+            set low [expr {min($low, $y2 + [dict get $m pad_to_ndiff] + [dict get $m cut_width] / 2)}]
         } else {
-            set high [expr {max($high, $y1 - [dict get $m padtopdiff] - [dict get $m cut] / 2)}]
+            set high [expr {max($high, $y1 - [dict get $m pad_to_pdiff] - [dict get $m cut_width] / 2)}]
         }
     }
     set ys {}
@@ -88,11 +90,11 @@ proc ibt::draw::place_pad {state run {candidates ""}} {
         set candidates [pad_candidates $state]
     }
     set obstacles [pad_obstacles $state $net]
-    lassign [pad_window $m $obstacles $gx1 $gx2] lo hi
+    lassign [pad_window $m $obstacles $gx1 $gx2] low high
     set two [nm [ibt::rules::two_cut_length poly]]
     foreach candidate $candidates {
         lassign $candidate x y
-        if {$x < $lo || $x > $hi} continue
+        if {$x < $low || $x > $high} continue
         foreach along {y x} {
             # a poly bar that holds two cuts gets two
             set pad [pad_shapes $m $net $x $y $gx1 $gx2 $along]
@@ -112,17 +114,17 @@ proc ibt::draw::place_pad {state run {candidates ""}} {
 # far enough from each for its poly to keep poly.2: the poly test of pad_fits
 # refuses every position outside, so the search skips them.
 proc ibt::draw::pad_window {m obstacles gx1 gx2} {
-    set reach [expr {[dict get $m polyspace] + [dict get $m cut] / 2 + [dict get $m padside]}]
-    set lo -1000000
-    set hi 1000000
+    set reach [expr {[dict get $m poly_space] + [dict get $m cut_width] / 2 + [dict get $m pad_side]}]
+    set low -1000000
+    set high 1000000
     foreach rect [dict get $obstacles poly] {
         lassign $rect x1 y1 x2 y2
         # only whole gate columns, which span every height a pad can take
-        if {$y1 > [dict get $m nbottom] || $y2 < [dict get $m ptop]} continue
-        if {$x2 <= $gx1} { set lo [expr {max($lo, $x2 + $reach)}] }
-        if {$x1 >= $gx2} { set hi [expr {min($hi, $x1 - $reach)}] }
+        if {$y1 > [dict get $m n_bottom] || $y2 < [dict get $m p_top]} continue
+        if {$x2 <= $gx1} { set low [expr {max($low, $x2 + $reach)}] }
+        if {$x1 >= $gx2} { set high [expr {min($high, $x1 - $reach)}] }
     }
-    return [list $lo $hi]
+    return [list $low $high]
 }
 
 # what a pad of this net must keep clear of
@@ -148,26 +150,26 @@ proc ibt::draw::pad_fits {state obstacles pad} {
     set cut [dict get $pad cut]
     set poly [dict get $pad poly]
     set npc [dict get $pad npc]
-    if {[lindex $poly 0] < [dict get $m polyedge] || [lindex $poly 2] > $width - [dict get $m polyedge]
-        || [lindex $npc 0] < [dict get $m npcedge] || [lindex $npc 2] > $width - [dict get $m npcedge]} {
+    if {[lindex $poly 0] < [dict get $m poly_edge] || [lindex $poly 2] > $width - [dict get $m poly_edge]
+        || [lindex $npc 0] < [dict get $m npc_edge] || [lindex $npc 2] > $width - [dict get $m npc_edge]} {
         return 0
     }
-    foreach {layer space} [list ndiff padtodiff pdiff padtopdiff] {
+    foreach {layer space} [list ndiff pad_to_ndiff pdiff pad_to_pdiff] {
         foreach rect [dict get $obstacles $layer] {
-            if {![clear $cut $rect [dict get $m $space]] || ![clear $poly $rect [dict get $m polytodiff]]} {
+            if {![clear $cut $rect [dict get $m $space]] || ![clear $poly $rect [dict get $m poly_to_diff]]} {
                 return 0
             }
         }
     }
     foreach rect [dict get $obstacles poly] {
-        if {![clear $poly $rect [dict get $m polyspace]]} { return 0 }
+        if {![clear $poly $rect [dict get $m poly_space]]} { return 0 }
     }
     foreach rect [dict get $obstacles cut] {
-        if {![clear $cut $rect [dict get $m cutspace]]} { return 0 }
+        if {![clear $cut $rect [dict get $m cut_space]]} { return 0 }
     }
     # Magic bridges npc gaps under npc.2, so two pads' npc either merge or keep the margin
     foreach rect [dict get $obstacles npc] {
-        if {![clear $npc $rect [dict get $m npcspace]] && [gap $npc $rect] >= [dict get $m npcmerge]} {
+        if {![clear $npc $rect [dict get $m npc_space]] && [gap $npc $rect] >= [dict get $m npc_merge]} {
             return 0
         }
     }

@@ -23,7 +23,7 @@ proc ibt::draw::row {devices kind} {
             if {$previous ne "" && [dict get [lindex $regions end] net] eq $left} {
                 # share the last region
                 set last [lindex $regions end]
-                dict set last wr $w
+                dict set last width_right $w
                 dict set last end 0
                 lset regions end $last
                 lappend joins shared
@@ -31,12 +31,12 @@ proc ibt::draw::row {devices kind} {
                 if {$previous ne ""} {
                     lappend joins break
                 }
-                lappend regions [dict create net $left wl 0 wr $w end 1]
+                lappend regions [dict create net $left width_left 0 width_right $w end 1]
             }
-            set leftregion [expr {[llength $regions] - 1}]
-            lappend regions [dict create net $right wl $w wr 0 end 1]
+            set left_region [expr {[llength $regions] - 1}]
+            lappend regions [dict create net $right width_left $w width_right 0 end 1]
             lappend gates [dict create net [dict get $device gate] w $w \
-                left $leftregion right [expr {$leftregion + 1}] device [dict get $device name]]
+                left $left_region right [expr {$left_region + 1}] device [dict get $device name]]
             set previous $device
         }
     }
@@ -46,20 +46,20 @@ proc ibt::draw::row {devices kind} {
 # a region needs contacts unless it is an inner node of a series stack
 proc ibt::draw::mark_contacts {rows ports} {
     set count [dict create]
-    set gatenets {}
+    set gate_nets {}
     foreach kind {n p} {
         foreach region [dict get $rows $kind regions] {
             dict incr count [dict get $region net]
         }
         foreach gate [dict get $rows $kind gates] {
-            lappend gatenets [dict get $gate net]
+            lappend gate_nets [dict get $gate net]
         }
     }
     foreach kind {n p} {
         set marked {}
         foreach region [dict get $rows $kind regions] {
             set net [dict get $region net]
-            set contacted [expr {$net in $ports || $net in {VGND VPWR} || $net in $gatenets
+            set contacted [expr {$net in $ports || $net in {VGND VPWR} || $net in $gate_nets
                 || [dict get $count $net] > 1}]
             dict set region contacted $contacted
             lappend marked $region
@@ -71,23 +71,23 @@ proc ibt::draw::mark_contacts {rows ports} {
 
 # length of a region along x, between gate edges or out to its diffusion end
 proc ibt::draw::region_length {region} {
-    set cut [kitrule licon.1]
-    set togate [rule licon.11]
+    set cut [kit_rule licon.1]
+    set cut_to_gate [rule licon.11]
     if {[dict get $region end]} {
         if {[dict get $region contacted]} {
-            return [expr {$togate + $cut + [rule licon.5c]}]
+            return [expr {$cut_to_gate + $cut + [rule licon.5c]}]
         }
         return [rule poly.7]
     }
     if {[dict get $region contacted]} {
-        set length [expr {2 * $togate + $cut}]
+        set length [expr {2 * $cut_to_gate + $cut}]
     } else {
         set length [rule poly.2]
     }
     # A shared region between unequal fingers steps down to the narrower width.
     # The wide side must keep poly.7 past its gate and the step poly.4 from the
     # narrow gate's poly, which goes on past the narrow diffusion.
-    if {[dict get $region wl] != [dict get $region wr]} {
+    if {[dict get $region width_left] != [dict get $region width_right]} {
         set length [expr {max($length, [rule poly.7] + [rule poly.4])}]
     }
     return $length
@@ -99,18 +99,18 @@ proc ibt::draw::place_gates {rows {spread {}}} {
     set half [expr {$gate / 2}]
     set edge [nm [ibt::rules::edge difftap.3]]
     set space [rule difftap.3]
-    set ncount [llength [dict get $rows n gates]]
-    set pcount [llength [dict get $rows p gates]]
-    if {$ncount != $pcount} {
-        error "the n row has $ncount gates and the p row $pcount; the drawing library pairs them one to one"
+    set n_count [llength [dict get $rows n gates]]
+    set p_count [llength [dict get $rows p gates]]
+    if {$n_count != $p_count} {
+        error "the n row has $n_count gates and the p row $p_count; the drawing library pairs them one to one"
     }
-    if {$ncount == 0} {
+    if {$n_count == 0} {
         error "the cell has no gate"
     }
 
     # each gate sits as far left as both rows allow
     set centres {}
-    for {set i 0} {$i < $ncount} {incr i} {
+    for {set i 0} {$i < $n_count} {incr i} {
         set x 0
         foreach kind {n p} {
             set regions [dict get $rows $kind regions]
@@ -159,22 +159,22 @@ proc ibt::draw::sites {devices {ports {}}} {
     return [dict get [place_gates $rows] sites]
 }
 
-proc ibt::draw::yspan {kind w} {
+proc ibt::draw::y_span {kind w} {
     set m [metrics]
     if {$kind eq "n"} {
-        return [list [dict get $m nbottom] [expr {[dict get $m nbottom] + $w}]]
+        return [list [dict get $m n_bottom] [expr {[dict get $m n_bottom] + $w}]]
     }
-    return [list [expr {[dict get $m ptop] - $w}] [dict get $m ptop]]
+    return [list [expr {[dict get $m p_top] - $w}] [dict get $m p_top]]
 }
 
 # cut rectangles of a region; rail regions crowd their rail, the rest the middle
 proc ibt::draw::cuts {kind rail cx h} {
     set m [metrics]
-    set cut [dict get $m cut]
-    set step [expr {$cut + [dict get $m cutspace]}]
+    set cut [dict get $m cut_width]
+    set step [expr {$cut + [dict get $m cut_space]}]
     set count [ibt::rules::cut_count [expr {$h / 1000.0}] diff]
-    lassign [yspan $kind $h] y1 y2
-    set end [dict get $m cutend]
+    lassign [y_span $kind $h] y1 y2
+    set end [dict get $m diffusion_enclosure]
     if {($kind eq "n") == $rail} {
         set first [expr {$y1 + $end}]
         set direction 1
@@ -218,44 +218,44 @@ proc ibt::draw::region_spans {gates centres regions} {
 
 # diffusion rectangles of one region; unequal fingers step at poly.7 past the wider gate
 proc ibt::draw::region_diffusion {kind region x1 x2} {
-    set wl [dict get $region wl]
-    set wr [dict get $region wr]
-    if {$wl == 0 || $wr == 0 || $wl == $wr} {
-        lassign [yspan $kind [expr {max($wl, $wr)}]] y1 y2
+    set width_left [dict get $region width_left]
+    set width_right [dict get $region width_right]
+    if {$width_left == 0 || $width_right == 0 || $width_left == $width_right} {
+        lassign [y_span $kind [expr {max($width_left, $width_right)}]] y1 y2
         return [list [list $x1 $y1 $x2 $y2]]
     }
-    if {$wl > $wr} {
+    if {$width_left > $width_right} {
         set step [expr {$x1 + [rule poly.7]}]
     } else {
         set step [expr {$x2 - [rule poly.7]}]
     }
-    lassign [yspan $kind $wl] ly1 ly2
-    lassign [yspan $kind $wr] ry1 ry2
+    lassign [y_span $kind $width_left] ly1 ly2
+    lassign [y_span $kind $width_right] ry1 ry2
     return [list [list $x1 $ly1 $step $ly2] [list $step $ry1 $x2 $ry2]]
 }
 
 # li1 over a column of cuts: enclosed at the ends where the band allows, else at the sides
-proc ibt::draw::column_li {m kind net rail cutrects} {
-    set lienc [dict get $m lienc]
-    set x1 [lindex $cutrects 0 0]
-    set x2 [lindex $cutrects 0 2]
-    set low [expr {[lindex $cutrects 0 1] - $lienc}]
-    set high [expr {[lindex $cutrects end 3] + $lienc}]
+proc ibt::draw::column_li {m kind net rail cut_rects} {
+    set enclosure [dict get $m li_enclosure]
+    set x1 [lindex $cut_rects 0 0]
+    set x2 [lindex $cut_rects 0 2]
+    set low [expr {[lindex $cut_rects 0 1] - $enclosure}]
+    set high [expr {[lindex $cut_rects end 3] + $enclosure}]
     if {$net eq $rail} {
         if {$kind eq "n"} { set low 0 } else { set high [dict get $m height] }
         return [list $x1 $low $x2 $high]
     }
-    if {$low >= [dict get $m innerlo] && $high <= [dict get $m innerhi]} {
+    if {$low >= [dict get $m inner_low] && $high <= [dict get $m inner_high]} {
         return [list $x1 $low $x2 $high]
     }
     # li.5 asks the enclosure on one of two adjacent edges, so the sides will do
-    return [list [expr {$x1 - $lienc}] [lindex $cutrects 0 1] [expr {$x2 + $lienc}] [lindex $cutrects end 3]]
+    return [list [expr {$x1 - $enclosure}] [lindex $cut_rects 0 1] [expr {$x2 + $enclosure}] [lindex $cut_rects end 3]]
 }
 
 # diffusion, cuts and contact columns of both rows
 proc ibt::draw::place_diffusion {m rows centres} {
-    set half [expr {[dict get $m gate] / 2}]
-    set cuthalf [expr {[dict get $m cut] / 2}]
+    set half [expr {[dict get $m gate_length] / 2}]
+    set cut_half [expr {[dict get $m cut_width] / 2}]
     set shapes {}
     set diffs {}
     set columns {}
@@ -266,7 +266,7 @@ proc ibt::draw::place_diffusion {m rows centres} {
 
         # channel under each gate
         foreach gate $gates x $centres {
-            lassign [yspan $kind [dict get $gate w]] y1 y2
+            lassign [y_span $kind [dict get $gate w]] y1 y2
             set rect [list [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]
             lappend shapes [list ${kind}diff {*}$rect ""]
             lappend diffs [list $kind {*}$rect]
@@ -285,18 +285,18 @@ proc ibt::draw::place_diffusion {m rows centres} {
             }
             switch -- $side {
                 both  { set cx [expr {($x1 + $x2) / 2}] }
-                right { set cx [expr {$x2 - [dict get $m togate] - $cuthalf}] }
-                left  { set cx [expr {$x1 + [dict get $m togate] + $cuthalf}] }
+                right { set cx [expr {$x2 - [dict get $m cut_to_gate] - $cut_half}] }
+                left  { set cx [expr {$x1 + [dict get $m cut_to_gate] + $cut_half}] }
             }
-            set h [expr {min([dict get $region wl], [dict get $region wr])}]
+            set h [expr {min([dict get $region width_left], [dict get $region width_right])}]
             if {$h == 0} {
-                set h [expr {max([dict get $region wl], [dict get $region wr])}]
+                set h [expr {max([dict get $region width_left], [dict get $region width_right])}]
             }
-            set cutrects [cuts $kind [expr {$net eq $rail}] $cx $h]
-            foreach rect $cutrects {
+            set cut_rects [cuts $kind [expr {$net eq $rail}] $cx $h]
+            foreach rect $cut_rects {
                 lappend shapes [list ${kind}dc {*}$rect $net]
             }
-            set li [column_li $m $kind $net $rail $cutrects]
+            set li [column_li $m $kind $net $rail $cut_rects]
             lappend shapes [list li {*}$li $net]
             lappend columns [dict create kind $kind net $net cx $cx li $li]
         }

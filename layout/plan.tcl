@@ -1,4 +1,4 @@
-# Planning a cell: every shape as {layer x1 y1 x2 y2 net}, in nm
+# Planning a cell
 
 # the whole plan of a logic cell
 proc ibt::draw::plan_logic {cell} {
@@ -62,15 +62,15 @@ proc ibt::draw::plan_orders {cell rows spread} {
 # the routing tasks after the pads, as {connect NET} and {pin NET}: the pins of
 # nets that only diffusion reaches, then each gate port and its pin, then the
 # inner gate nets
-proc ibt::draw::tasks {ports drainonly gatenets} {
+proc ibt::draw::tasks {ports drain_only gate_nets} {
     set tasks {}
     foreach net $ports {
-        if {$net in $drainonly} { lappend tasks [list pin $net] }
+        if {$net in $drain_only} { lappend tasks [list pin $net] }
     }
     foreach net $ports {
-        if {$net in $gatenets} { lappend tasks [list connect $net] [list pin $net] }
+        if {$net in $gate_nets} { lappend tasks [list connect $net] [list pin $net] }
     }
-    foreach net $gatenets {
+    foreach net $gate_nets {
         if {$net ni $ports} { lappend tasks [list connect $net] }
     }
     return $tasks
@@ -94,15 +94,15 @@ proc ibt::draw::plan_rows {cell rows spread {order ""}} {
     # Join the nets that only diffusion reaches before the gate pads take room,
     # then contact the gates, join the rest and give each port its pin.
     set drains [lsort -unique [lmap column [dict get $diffusion columns] {dict get $column net}]]
-    set gatenets [lsort -unique [lmap run [dict get $gates runs] {lindex $run 0}]]
-    set drainonly [lmap net $drains {expr {$net in $gatenets || $net in {VGND VPWR} ? [continue] : $net}}]
-    foreach net [concat [lmap net $ports {expr {$net in $drainonly ? $net : [continue]}}] \
-            [lmap net $drainonly {expr {$net in $ports ? [continue] : $net}}]] {
+    set gate_nets [lsort -unique [lmap run [dict get $gates runs] {lindex $run 0}]]
+    set drain_only [lmap net $drains {expr {$net in $gate_nets || $net in {VGND VPWR} ? [continue] : $net}}]
+    foreach net [concat [lmap net $ports {expr {$net in $drain_only ? $net : [continue]}}] \
+            [lmap net $drain_only {expr {$net in $ports ? [continue] : $net}}]] {
         set state [connect_net $state $net]
     }
     set state [place_pads $state [dict get $gates runs]]
     if {$order eq ""} {
-        set order [tasks $ports $drainonly $gatenets]
+        set order [tasks $ports $drain_only $gate_nets]
     }
     foreach task $order {
         lassign $task kind net
@@ -135,7 +135,7 @@ proc ibt::draw::labels {ports width pins} {
     set m [metrics]
     set height [dict get $m height]
     # stand between the first two rail mcons
-    set x [expr {[nm $ibt::template::rail_mcon_x0] + [dict get $m cut]}]
+    set x [expr {[nm $ibt::template::rail_mcon_x0] + [dict get $m cut_width]}]
     dict set pins VGND [list metal1 $x 0 bidirectional ground]
     dict set pins VPWR [list metal1 $x $height bidirectional power]
     dict set pins VNB [list pwell $x [expr {[nm $ibt::template::nwell_bottom] / 2}] bidirectional ground]
@@ -149,7 +149,7 @@ proc ibt::draw::labels {ports width pins} {
     return $labels
 }
 
-
+# the plan of any cell, with every shape as {layer x1 y1 x2 y2 net} in nm
 proc ibt::draw::plan {cell} {
     switch -- [dict get $cell kind] {
         tap     { return [plan_tap $cell] }

@@ -56,15 +56,15 @@ proc ibt::draw::gap {a b} {
 proc ibt::draw::li_fits {state net rect {obstacles ""}} {
     set m [dict get $state m]
     lassign $rect x1 y1 x2 y2
-    if {$y1 < [dict get $m innerlo] || $y2 > [dict get $m innerhi]
-        || $x1 < [dict get $m liedge] || $x2 > [dict get $state width] - [dict get $m liedge]} {
+    if {$y1 < [dict get $m inner_low] || $y2 > [dict get $m inner_high]
+        || $x1 < [dict get $m li_edge] || $x2 > [dict get $state width] - [dict get $m li_edge]} {
         return 0
     }
     if {$obstacles eq ""} {
         set obstacles [li_obstacles $state $net]
     }
     # other nets keep the spacing; the net's own li1 touches or keeps it too, to leave no notch
-    set space [dict get $m lispace]
+    set space [dict get $m li_space]
     foreach {other own} $obstacles {
         set distance [gap $rect $other]
         if {$distance < $space && (!$own || $distance > 0)} {
@@ -156,14 +156,14 @@ proc ibt::draw::leg {rect x w y1 y2} {
 # li1 rectangles that join a to b: a leg down or up from each, and a strap across
 proc ibt::draw::strap_route {state net a b} {
     set m [dict get $state m]
-    set w [dict get $m liwidth]
-    set middle [expr {([dict get $m nbottom] + [dict get $m ptop]) / 2}]
+    set w [dict get $m li_width]
+    set middle [expr {([dict get $m n_bottom] + [dict get $m p_top]) / 2}]
     set candidates {}
     foreach xa [legs $a $w] {
         foreach xb [legs $b $w] {
             set sx1 [expr {min($xa, $xb)}]
             set sx2 [expr {max($xa, $xb) + $w}]
-            for {set y [dict get $m innerlo]} {$y + $w <= [dict get $m innerhi]} {incr y 10} {
+            for {set y [dict get $m inner_low]} {$y + $w <= [dict get $m inner_high]} {incr y 10} {
                 set rects [list [list $sx1 $y $sx2 [expr {$y + $w}]]]
                 lappend rects {*}[leg $a $xa $w $y [expr {$y + $w}]] {*}[leg $b $xb $w $y [expr {$y + $w}]]
                 # short routes first, and of those the ones that leave the middle free for pads
@@ -241,7 +241,7 @@ proc ibt::draw::connect_net {state net} {
 
 # every pin bar: a pin track over two neighbouring met1 tracks
 proc ibt::draw::pin_bars {state} {
-    set c [expr {[dict get $state m liwidth] / 2}]
+    set c [expr {[dict get $state m li_width] / 2}]
     set ys [met1_tracks]
     set bars {}
     for {set t [nm $ibt::template::pin_x0]} {$t < [dict get $state width]} {incr t [nm $ibt::template::pin_x_pitch]} {
@@ -268,7 +268,7 @@ proc ibt::draw::place_pin {state net} {
             set distance [gap $rect [lrange $bar 0 3]]
             if {$nearest eq "" || $distance < $nearest} { set nearest $distance }
             # a bar grows out of a piece that it overlaps or that stands too near to keep apart
-            if {$bx1 >= $x2 + [dict get $state m lispace] || $bx2 <= $x1 - [dict get $state m lispace]} continue
+            if {$bx1 >= $x2 + [dict get $state m li_space] || $bx2 <= $x1 - [dict get $state m li_space]} continue
             set grown [list [expr {min($x1, $bx1)}] [expr {min($y1, $by1)}] [expr {max($x2, $bx2)}] [expr {max($y2, $by2)}]]
             set cost [expr {[area $grown] - [area $rect]}]
             if {($best eq "" || $cost < [lindex $best 0]) && [li_fits $state $net $grown $obstacles]} {
@@ -301,7 +301,7 @@ proc ibt::draw::pin_reachable {state net t y} {
     foreach access [pin_access $m [list locali $t $y]] {
         foreach shape [dict get $state shapes] {
             if {[lindex $shape 0] eq "metal1" && [lindex $shape 5] ne $net
-                && ![clear $access [lrange $shape 1 4] [dict get $m met1kitspace]]} {
+                && ![clear $access [lrange $shape 1 4] [dict get $m met1_kit_space]]} {
                 return 0
             }
         }
@@ -317,17 +317,17 @@ proc ibt::draw::area {rect} {
 # no two nets' li1 or poly come closer than their drawn spacing
 proc ibt::draw::check_spacing {state} {
     set m [dict get $state m]
-    set space [dict create li [dict get $m lispace] poly [dict get $m polyspace]]
+    set space [dict create li [dict get $m li_space] poly [dict get $m poly_space]]
     set shapes [dict get $state shapes]
     set count [llength $shapes]
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $shapes $i] layer ax1 ay1 ax2 ay2 anet
+        lassign [lindex $shapes $i] layer ax1 ay1 ax2 ay2 net_a
         if {![dict exists $space $layer]} continue
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $shapes $j] other bx1 by1 bx2 by2 bnet
-            if {$other ne $layer || $bnet eq $anet} continue
+            lassign [lindex $shapes $j] other bx1 by1 bx2 by2 net_b
+            if {$other ne $layer || $net_b eq $net_a} continue
             if {![clear [list $ax1 $ay1 $ax2 $ay2] [list $bx1 $by1 $bx2 $by2] [dict get $space $layer]]} {
-                error "$layer of $anet and $bnet come closer than [um [dict get $space $layer]] um"
+                error "$layer of $net_a and $net_b come closer than [um [dict get $space $layer]] um"
             }
         }
     }

@@ -57,15 +57,16 @@ test place-1.2 {a stack of four gates draws with cuts only on its outer n region
 test place-1.3 {a shared region between unequal fingers is long enough for its step, in both orders} {
     # poly.7 plus the margin is 0.27 um and poly.4 plus the margin 0.095 um
     set result {}
-    foreach {wl wr contacted} {740 740 1 740 420 1 420 740 1 740 420 0} {
-        lappend result [ibt::draw::region_length [dict create net X wl $wl wr $wr end 0 contacted $contacted]]
+    foreach {width_left width_right contacted} {740 740 1 740 420 1 420 740 1 740 420 0} {
+        set region [dict create net X width_left $width_left width_right $width_right end 0 contacted $contacted]
+        lappend result [ibt::draw::region_length $region]
     }
     set result
 } {320 365 365 365}
 
 test place-1.4 {the step between unequal fingers stands poly.7 from the wider gate, in both orders} {
-    list [ibt::draw::region_diffusion n [dict create wl 740 wr 420] 0 365] \
-        [ibt::draw::region_diffusion n [dict create wl 420 wr 740] 0 365]
+    list [ibt::draw::region_diffusion n [dict create width_left 740 width_right 420] 0 365] \
+        [ibt::draw::region_diffusion n [dict create width_left 420 width_right 740] 0 365]
 } {{{0 265 270 1005} {270 265 365 685}} {{0 265 95 685} {95 265 365 1005}}}
 
 test place-1.5 {a column's li1 is enclosed at its ends up to the band edge, and at its sides 5 nm past it} {
@@ -147,7 +148,7 @@ test place-2.7 {a pad's cut is looked for only where its poly keeps poly.2 from 
     set result [list $window]
     foreach x [list [lindex $window 1] [expr {[lindex $window 1] + 5}]] {
         set pad [ibt::draw::pad_shapes $m A $x 1500 1000 1150 y]
-        lappend result [ibt::draw::clear [dict get $pad poly] {1500 100 1650 3230} [dict get $m polyspace]]
+        lappend result [ibt::draw::clear [dict get $pad poly] {1500 100 1650 3230} [dict get $m poly_space]]
     }
     set result
 } {{835 1115} 1 0}

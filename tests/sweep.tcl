@@ -1,17 +1,12 @@
 #!/usr/bin/env tclsh
-# The width sweep of the drawing library: inverters of one, two and four
-# fingers over the whole stated width range, and cases past each limit.
-#
-#   tclsh tests/sweep.tcl config        print signoff/sweep.toml
-#   tclsh tests/sweep.tcl write BUILD   write each case's source and schematic into BUILD
-#   tclsh tests/sweep.tcl judge BUILD   compare what the driver drew or refused with each case
+# Width sweep cases
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech template.tcl]
 source [file join $root tech rules.tcl]
 
 namespace eval sweep {
-    # the cases of the repair issue: N, P and what the library must do now
+    # the nine cases of design review, finding 26: N and P in um, and what the library must do now
     variable reported {
         0.53 1.27 {refuse "widest p finger"}
         0.77 1.23 {refuse "widest p finger"}
@@ -25,7 +20,7 @@ namespace eval sweep {
     }
 }
 
-# width in um from nanometres, and back
+# convert between nm and um
 proc sweep::um {nm} { format %.3f [expr {$nm / 1000.0}] }
 proc sweep::nm {um} { expr {int(round($um * 1000.0))} }
 
@@ -38,7 +33,7 @@ proc sweep::steps {limit} {
         if {$w >= [nm $low] && $w < [nm $high]} continue
         lappend result $w
     }
-    # the first width over the avoided band, and the limit itself
+    # add the first width over the avoided band, and the limit itself
     lappend result [nm $high] [nm $limit]
     return [lsort -integer -unique $result]
 }
@@ -52,7 +47,8 @@ proc sweep::name {n p fingers} {
     format "swinv_f%d_n%04d_p%04d" $fingers $n $p
 }
 
-# every case as {name n p fingers expect}, widths in nm, each name once
+# every case as {name n p fingers expect}, widths in nm, each name once: one-,
+# two- and four-finger inverters over the width range and past each limit
 proc sweep::cases {} {
     variable reported
     set least [nm $ibt::template::least_width]
@@ -72,7 +68,7 @@ proc sweep::cases {} {
     foreach {n p expect} $reported {
         dict set result [name [nm $n] [nm $p] 1] [list [nm $n] [nm $p] 1 $expect]
     }
-    # 5 nm past each limit
+    # add a case 5 nm past each limit
     set past [list \
         [expr {$least - 5}] $least {refuse "under the least width"} \
         [expr {[nm [ibt::template::widest_n]] + 5}] $least {refuse "widest n finger"} \
@@ -150,7 +146,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         write   { sweep::write [lindex $argv 1] }
         judge   { exit [sweep::report [lindex $argv 1] [file join $root signoff pending]] }
         default {
-            puts stderr "usage: tclsh tests/sweep.tcl config | write BUILD | judge BUILD"
+            puts stderr [join {
+                "usage: tclsh tests/sweep.tcl config | write BUILD | judge BUILD"
+                "  config       print signoff/sweep.toml"
+                "  write BUILD  write each case's source and schematic into BUILD"
+                "  judge BUILD  compare what the driver drew or refused with each case"
+            } \n]
             exit 2
         }
     }

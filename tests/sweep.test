@@ -1,4 +1,4 @@
-# The width sweep: its cases and its judge
+# Width sweep cases and judge
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root tests sweep.tcl]

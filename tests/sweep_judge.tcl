@@ -1,4 +1,4 @@
-# Judging the width sweep: each case drawn or refused as it must be
+# Width sweep judge
 
 # rows of the pending list under sweep:draw:, as a list of case names
 proc sweep::pending {path} {

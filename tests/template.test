@@ -55,7 +55,7 @@ test template-1.8 {the edge rule keeps half the spacing plus 0.01 um} {
 
 test template-1.9 {the n row stands where its poly end keeps the edge rule across the rail} {
     set m [ibt::draw::metrics]
-    list [dict get $m nbottom] [dict get $m ptop]
+    list [dict get $m n_bottom] [dict get $m p_top]
 } {265 3065}
 
 test template-1.10 {the widest n and p fingers and the widest pair, against the rule values worked by hand} {

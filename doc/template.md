@@ -44,7 +44,9 @@ The drawing library draws every finger width from the least width up to the limi
 
 The rail li1 band bounds no width. A contact column whose li1, enclosed at its ends, would leave the inner li1 band is enclosed at its sides instead (li.5 allows either direction), and its cuts move up from the diffusion's edge where that keeps the column in the band; an n finger of 0.69 um is drawn that way.
 
-An inverter at both limits, N 1.04 um with P 1.20 um, is refused by the pair limit: the widest p that goes with N 1.04 um is 1.125 um, and the widest n that goes with P 1.20 um is 0.965 um. The sweep stage of `make test` (`tests/sweep.sh`) draws inverters of one, two and four fingers at every 0.1 um from 0.42 um up to each limit, at 0.65 um, and at the limit, each with the other width at 0.42 um and at the widest that the pair limit allows, together with the nine cases of the repair issue and a case 5 nm past each limit. It judges the drawn ones with `signoff run signoff/sweep.toml --only drc,abutment,lvs,lef`.
+An inverter at both limits, N 1.04 um with P 1.20 um, is refused by the pair limit: the widest p that goes with N 1.04 um is 1.125 um, and the widest n that goes with P 1.20 um is 0.965 um. The sweep stage of `make test` (`tests/sweep.sh`) draws inverters of one, two and four fingers at every 0.1 um from 0.42 um up to each limit, at 0.65 um, and at the limit, each with the other width at 0.42 um and at the widest that the pair limit allows, together with the nine cases of design review, finding 26, and a case 5 nm past each limit. It judges the 95 drawn inverters and ibt_tap_1 with `signoff run signoff/sweep.toml --only drc,abutment,lvs,lef`.
+
+The sweep's abutment check lays a sample of 500 of the 18,528 side-by-side junctions between these 96 cells, not every junction. That is the most that `signoff` lays outside a release (a release lays up to 5,000), and `signoff` prints both counts in a note under its abutment line.
 
 ## Routing tracks
 
