@@ -1,10 +1,5 @@
 #!/usr/bin/env tclsh
 # Characterise one cell at one corner
-#
-#   tclsh char/char.tcl CELL CORNER
-#
-# It reads build/extracted/CELL.spice and writes build/char/CELL/CORNER/, or
-# the same under IBT_BUILD where that is set.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set build [file join $root build]
@@ -32,14 +27,14 @@ proc read_loads {path} {
     return $loads
 }
 
-# the search must end at the slew limit, within 1%
-proc check_search {plan results} {
-    foreach output [dict get $plan outputs] {
-        set slew [expr {[dict get $results cmaxslew_[string tolower $output]] * 1e9}]
-        if {abs($slew - $ibt::grid::slew_limit) > 0.01 * $ibt::grid::slew_limit} {
-            error "the search for the greatest load of $output ended at an output slew of [format %.4g $slew] ns"
-        }
-    }
+# Write a file through a temporary name, so that a failed run leaves no
+# partial file for char/merge.tcl to pick up.
+proc write_whole {path text} {
+    set part $path.part
+    set channel [open $part w]
+    puts $channel $text
+    close $channel
+    file rename -force $part $path
 }
 
 proc characterise {root build cell corner} {
@@ -63,25 +58,24 @@ proc characterise {root build cell corner} {
 
     # the tables, and the cell's Liberty group
     if {[dict get $plan search]} {
-        check_search $plan $results
+        ibt::tables::check_search $plan $results
     }
     set plan [ibt::tables::resolve $plan $results]
     set measured [ibt::tables::arcs $plan $results]
     set area [ibt::liberty::area [file join $root lef $cell.lef]]
-    set channel [open [file join $folder $cell.lib] w]
-    puts $channel [ibt::liberty::cell $plan $measured $area]
-    close $channel
+    write_whole [file join $folder $cell.lib] [ibt::liberty::cell $plan $measured $area]
     if {[dict get $plan search]} {
-        set channel [open [file join $folder loads.txt] w]
-        puts $channel [dict get $plan loads]
-        close $channel
+        write_whole [file join $folder loads.txt] [dict get $plan loads]
     }
     set seconds [dict get $run seconds]
     puts "char: $cell $corner: $count in [format %.1f $seconds] s, [format %.3f [expr {$seconds / $count}]] s each"
 }
 
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh char/char.tcl CELL CORNER"
+    puts stderr "usage: tclsh char/char.tcl CELL CORNER (reads BUILD/extracted/CELL.spice and writes BUILD/char/CELL/CORNER, where BUILD is IBT_BUILD or build)"
     exit 2
 }
 if {[catch {characterise $root $build {*}$argv} message]} {

@@ -1,10 +1,11 @@
 # The ngspice deck of one cell at one corner
 
 namespace eval ibt::deck {
-    # Print step, which is also ngspice's largest time step. At 10 ps the slew
-    # of the fastest edges came out 17% off the 1 ps result, at 2 ps within 1%.
-    # A step that grows with the input ramp moved ibt_buf_2's fast output
-    # edges after slow inputs by up to 7%, so the step stays fixed.
+    # Print step, which is also ngspice's largest time step. Trial runs that
+    # are not kept put the fastest slews 17% off the 1 ps result at 10 ps and
+    # within 1% at 2 ps, and a step that grew with the input ramp moved
+    # ibt_buf_2's fast output edges after slow inputs by up to 7%, so the step
+    # stays fixed at 2 ps.
     variable step 2p
     # time before the first edge, and settling time after each ramp at the
     # greatest load (ns); smaller loads settle in less, down to the least settle
@@ -108,11 +109,10 @@ proc ibt::deck::job {plan job} {
 }
 
 # the slower of a search run's two output slews, kept in a shell variable
-proc ibt::deck::search_run {plan output k load} {
+proc ibt::deck::search_run {plan arc name k load} {
     variable step
-    set name search_[string tolower $output]_$k
-    set arc [lsearch -inline -index 1 [lmap arc [dict get $plan arcs] {list $arc [dict get $arc output]}] $output]
-    set arc [lindex $arc 0]
+    set name ${name}_$k
+    set output [dict get $arc output]
     set slew [lindex [ibt::grid::slews] 0]
     set t [times $slew [expr {$ibt::grid::size - 1}]]
     set lines [list "setplot const" "let ${name}_load = $load" \
@@ -124,20 +124,19 @@ proc ibt::deck::search_run {plan output k load} {
     return $lines
 }
 
-# Search the load at which the slower output edge reaches the slew limit:
-# two runs, then three secant steps, each from the last two runs.
-proc ibt::deck::search {plan output} {
+# Search the load at which the slower output edge reaches the slew limit in
+# one arc and side state: two runs, then three secant steps, each from the
+# last two runs.
+proc ibt::deck::search {plan name arc state} {
     variable search_loads
-    set node [string tolower $output]
-    set arc [lindex [lmap arc [dict get $plan arcs] {expr {[dict get $arc output] eq $output ? $arc : [continue]}}] 0]
+    set output [dict get $arc output]
     set slew [lindex [ibt::grid::slews] 0]
-    set lines [list "* search the greatest load of $output"]
-    lappend lines {*}[drive $plan [dict get $arc related] [lindex [dict get $arc states] 0] $slew \
-        [expr {$ibt::grid::size - 1}]]
+    set lines [list "* search the greatest load of $output: [dict get $arc related] in $state"]
+    lappend lines {*}[drive $plan [dict get $arc related] $state $slew [expr {$ibt::grid::size - 1}]]
     set limit [format %ge-9 $ibt::grid::slew_limit]
-    set name search_${node}
+    set name search_$name
     foreach k {0 1} load $search_loads {
-        lappend lines {*}[search_run $plan $output $k [format %ge-12 $load]]
+        lappend lines {*}[search_run $plan $arc $name $k [format %ge-12 $load]]
     }
     foreach k {2 3 4} {
         set a ${name}_[expr {$k - 2}]
@@ -146,14 +145,44 @@ proc ibt::deck::search {plan output} {
         lappend lines "setplot const" "let ${name}_${k}_step = ${b}_slew - ${a}_slew" \
             "let ${name}_${k}_step = ${name}_${k}_step + (${name}_${k}_step eq 0) * 1e-18"
         set load "${b}_load + ($limit - ${b}_slew) * (${b}_load - ${a}_load) / ${name}_${k}_step"
-        lappend lines {*}[search_run $plan $output $k $load]
+        lappend lines {*}[search_run $plan $arc $name $k $load]
     }
-    lappend lines "setplot const"
+    return $lines
+}
+
+# the least of the searches' loads, with its slew, as cmax_NODE and cmaxslew_NODE
+proc ibt::deck::least {node names} {
+    set first search_[lindex $names 0]_4
+    set lines [list "setplot const" "let cmax_$node = ${first}_load" "let cmaxslew_$node = ${first}_slew"]
+    foreach name [lrange $names 1 end] {
+        set run search_${name}_4
+        lappend lines "let pick_$node = ${run}_load lt cmax_$node" \
+            "let cmaxslew_$node = pick_$node * ${run}_slew + (1 - pick_$node) * cmaxslew_$node" \
+            "let cmax_$node = pick_$node * ${run}_load + (1 - pick_$node) * cmax_$node"
+    }
+    return $lines
+}
+
+# every search of an output, the least load, and the load index up to it
+proc ibt::deck::searches {plan output} {
+    set node [string tolower $output]
+    set lines {}
+    set names {}
+    foreach search [ibt::plan::searches $plan $output] {
+        lassign $search name arc state
+        lappend lines {*}[search $plan $name $arc $state]
+        lappend names $name
+    }
+    lappend lines {*}[least $node $names]
     set first [format %ge-12 $ibt::grid::load_first]
     for {set j 0} {$j < $ibt::grid::size} {incr j} {
-        lappend lines "let load_${output}_$j = $first * (${name}_4_load / $first) ^ ($j / [expr {$ibt::grid::size - 1}])"
+        lappend lines "let load_${output}_$j = $first * (cmax_$node / $first) ^ ($j / [expr {$ibt::grid::size - 1}])"
     }
-    lappend lines "echo \"ibt cmax_$node = \$&${name}_4_load\"" "echo \"ibt cmaxslew_$node = \$&${name}_4_slew\""
+    foreach name $names {
+        lappend lines "echo \"ibt cmax_$name = \$&search_${name}_4_load\"" \
+            "echo \"ibt cmaxslew_$name = \$&search_${name}_4_slew\""
+    }
+    lappend lines "echo \"ibt cmax_$node = \$&cmax_$node\"" "echo \"ibt cmaxslew_$node = \$&cmaxslew_$node\""
     return $lines
 }
 
@@ -215,7 +244,7 @@ proc ibt::deck::text {plan models} {
     lappend lines "x1 $nodes $cell" "" ".control" "set num_threads=1" "set noaskquit"
     if {[dict get $plan search]} {
         foreach output [dict get $plan outputs] {
-            lappend lines {*}[search $plan $output]
+            lappend lines {*}[searches $plan $output]
         }
     }
     foreach job [dict get $plan jobs] {

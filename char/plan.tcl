@@ -88,8 +88,31 @@ proc ibt::plan::make {cell corner netlist {loads ""}} {
         jobs [jobs $cell $loads] leakage [ibt::logic::states [dict get $description inputs]]]
 }
 
+# the load searches of one output, one for each arc and side state that switch
+# it, as {name arc state}; the least load found sets its max_capacitance
+proc ibt::plan::searches {plan output} {
+    set result {}
+    set a 0
+    foreach arc [dict get $plan arcs] {
+        if {[dict get $arc output] eq $output} {
+            set s 0
+            foreach state [dict get $arc states] {
+                lappend result [list [string tolower $output]_a${a}s$s $arc $state]
+                incr s
+            }
+        }
+        incr a
+    }
+    return $result
+}
+
 # how many transients and operating points the plan runs
 proc ibt::plan::count {plan} {
-    set searches [expr {[dict get $plan search] ? 5 * [llength [dict get $plan outputs]] : 0}]
+    set searches 0
+    if {[dict get $plan search]} {
+        foreach output [dict get $plan outputs] {
+            incr searches [expr {5 * [llength [searches $plan $output]]}]
+        }
+    }
     return [expr {$searches + [llength [dict get $plan jobs]] + [llength [dict get $plan leakage]]}]
 }

@@ -26,6 +26,14 @@ proc ibt::run::ngspice {folder deck expected} {
     return [dict create results $results seconds $seconds]
 }
 
+# a number that is neither nan nor infinite; Tcl reads both as doubles
+proc ibt::run::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {![catch {expr {$value * 0.0}}]}]
+}
+
 # the results in an ngspice log, refusing errors, unparsed result lines and gaps
 proc ibt::run::read_log {log expected} {
     set channel [open $log r]
@@ -39,7 +47,7 @@ proc ibt::run::read_log {log expected} {
             error "ngspice error in $log line $number: $line"
         }
         if {![string match "ibt *" $line]} continue
-        if {![regexp {^ibt ([A-Za-z0-9_]+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+        if {![regexp {^ibt ([A-Za-z0-9_]+) = (\S+)$} $line -> name value] || ![finite $value]} {
             error "can't read $log line $number: $line"
         }
         dict set results $name $value

@@ -7,6 +7,9 @@ proc ibt::tables::expected {plan} {
     set names {}
     if {[dict get $plan search]} {
         foreach output [dict get $plan outputs] {
+            foreach search [ibt::plan::searches $plan $output] {
+                lappend names cmax_[lindex $search 0] cmaxslew_[lindex $search 0]
+            }
             lappend names cmax_[string tolower $output] cmaxslew_[string tolower $output]
         }
     }
@@ -19,6 +22,36 @@ proc ibt::tables::expected {plan} {
         lappend names leak$k
     }
     return $names
+}
+
+# Each search must end at the slew limit within 1%, and the output's greatest
+# load must be the least of its searches' loads.
+proc ibt::tables::check_search {plan results} {
+    set limit $ibt::grid::slew_limit
+    foreach output [dict get $plan outputs] {
+        set node [string tolower $output]
+        set least {}
+        foreach search [ibt::plan::searches $plan $output] {
+            set name [lindex $search 0]
+            set slew [expr {[dict get $results cmaxslew_$name] * 1e9}]
+            if {abs($slew - $limit) > 0.01 * $limit} {
+                lassign $search -> arc state
+                set side [expr {[dict size $state] ? " and side state $state" : ""}]
+                error "the search for the greatest load of $output with [dict get $arc related] switching$side ended at an output slew of [format %.4g $slew] ns"
+            }
+            set load [dict get $results cmax_$name]
+            if {$least eq "" || $load < $least} {
+                set least $load
+            }
+        }
+        if {[dict get $results cmax_$node] != $least} {
+            error "the greatest load of $output is [dict get $results cmax_$node] F, not the least search result $least F"
+        }
+        set slew [expr {[dict get $results cmaxslew_$node] * 1e9}]
+        if {abs($slew - $limit) > 0.01 * $limit} {
+            error "the search for the greatest load of $output ended at an output slew of [format %.4g $slew] ns"
+        }
+    }
 }
 
 # leakage power (nW) in each input state, from the supply current

@@ -1,10 +1,8 @@
 #!/usr/bin/env tclsh
 # Verilog models with specify blocks from the typical Liberty
-#
-#   tclsh char/verilog.tcl LIBERTY FOLDER CELL...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {arcs library} {
+foreach step {arcs logic library} {
     source [file join $root char $step.tcl]
 }
 
@@ -18,16 +16,59 @@ proc ibt::verilog::expression {function} {
     return [string map {! ~ & " & " | " | "} $function]
 }
 
-# the middle entry of a timing group's table
+# the middle entry of a timing group's table, which must be a number
 proc ibt::verilog::middle {timing kind} {
     set table [lindex [ibt::library::groups $timing $kind] 0]
+    set related [ibt::library::attribute $timing related_pin]
     if {$table eq ""} {
-        error "timing from [ibt::library::attribute $timing related_pin] has no $kind table"
+        error "timing from $related has no $kind table"
     }
     set rows [ibt::library::values $table]
     set i [expr {[llength $rows] / 2}]
     set j [expr {[llength [lindex $rows $i]] / 2}]
-    return [lindex $rows $i $j]
+    set value [lindex $rows $i $j]
+    if {![string is double -strict $value] || [catch {expr {$value * 0.0}}]} {
+        error "timing from $related has a $kind value '$value' that is not a number"
+    }
+    return $value
+}
+
+# the value of a function that no input changes, or "" where one does
+proc ibt::verilog::constant {function inputs} {
+    set values [lsort -unique [lmap state [ibt::logic::states $inputs] {ibt::logic::value $function $state}]]
+    return [expr {[llength $values] == 1 ? [lindex $values 0] : ""}]
+}
+
+# the assignment of one output, and its paths from the Liberty pin group
+proc ibt::verilog::output {group cell output function inputs} {
+    set pin [lindex [ibt::library::groups $group pin $output] 0]
+    if {$pin eq ""} {
+        error "the Liberty cell $cell has no pin $output"
+    }
+    set timings [ibt::library::groups $pin timing]
+    set value [constant $function $inputs]
+    if {$value ne ""} {
+        if {[llength $timings]} {
+            error "output $output of $cell is constant but has a timing group"
+        }
+        return [list "  assign $output = 1'b$value;" {}]
+    }
+    if {![llength $timings]} {
+        error "output $output of $cell depends on its inputs but has no timing group"
+    }
+
+    # one path a timing group, conditional where the arc has a when
+    set paths {}
+    foreach timing $timings {
+        set path "([ibt::library::attribute $timing related_pin] => $output) =\
+            ([middle $timing cell_rise], [middle $timing cell_fall]);"
+        set when [ibt::library::attribute $timing when]
+        if {$when ne ""} {
+            set path "if ([expression $when]) $path"
+        }
+        lappend paths "    $path"
+    }
+    return [list "  assign $output = [expression $function];" $paths]
 }
 
 # the model of one cell, its path delays taken from its Liberty group
@@ -42,25 +83,16 @@ proc ibt::verilog::model {library cell} {
     set ports [concat [lmap pin $inputs {string cat "input " $pin}] [lmap pin $outputs {string cat "output " $pin}] \
         {{inout VPWR} {inout VGND} {inout VPB} {inout VNB}}]
     set lines [list "module $cell ([join $ports {, }]);"]
+    set paths {}
     foreach output $outputs {
-        lappend lines "  assign $output = [expression [dict get $description outputs $output function]];"
+        lassign [output $group $cell $output [dict get $description outputs $output function] $inputs] assign more
+        lappend lines $assign
+        lappend paths {*}$more
     }
-
-    # one path a timing group, conditional where the arc has a when
-    lappend lines "  specify"
-    foreach output $outputs {
-        set pin [lindex [ibt::library::groups $group pin $output] 0]
-        foreach timing [ibt::library::groups $pin timing] {
-            set path "([ibt::library::attribute $timing related_pin] => $output) =\
-                ([middle $timing cell_rise], [middle $timing cell_fall]);"
-            set when [ibt::library::attribute $timing when]
-            if {$when ne ""} {
-                set path "if ([expression $when]) $path"
-            }
-            lappend lines "    $path"
-        }
+    if {[llength $paths]} {
+        lappend lines "  specify" {*}$paths "  endspecify"
     }
-    lappend lines "  endspecify" "endmodule"
+    lappend lines "endmodule"
     return [join $lines \n]
 }
 

@@ -63,6 +63,12 @@ test char-1.7 {a run folder given relative to the current folder gets its log th
         [file exists [file join $::root $folder ngspice.log]]
 } {1 1}
 
+test char-1.8 {a measured nan or inf is refused with its line} {
+    list [error_of {ibt::run::read_log [case char_nan.txt] {a0s0i0j0_d1 a0s0i0j0_s1}}] \
+        [error_of {ibt::run::read_log [case char_inf.txt] {a0s0i0j0_d1 a0s0i0j0_s1}}]
+} [list "can't read [case char_nan.txt] line 1: ibt a0s0i0j0_d1 = nan" \
+    "can't read [case char_inf.txt] line 2: ibt a0s0i0j0_s1 = inf"]
+
 test char-2.1 {the side-state choice takes the slower state, in either order} {
     list [ibt::logic::slowest {0.120 0.135}] [ibt::logic::slowest {0.135 0.120}] [ibt::logic::slowest {0.2}]
 } {1 0 0}
@@ -89,26 +95,41 @@ test char-3.3 {a greatest load under the least load is refused} {
     error_of {ibt::grid::loads 0.0004}
 } {max_capacitance '0.0004' pF is not a number over the least load 0.0005 pF}
 
-test char-4.1 {a second ngspice run at ibt_inv_1's max_capacitance at tt gives an output slew within 5% of 1.5 ns} {
-    set library [ibt::library::read $typical]
-    set pin [lindex [ibt::library::groups [lindex [ibt::library::groups $library cell ibt_inv_1] 0] pin Y] 0]
-    set load [ibt::library::attribute $pin max_capacitance]
-    set folder [file join $::root build tests char_maxcap]
+# the max_capacitance of a cell's output in the committed typical Liberty
+proc max_capacitance {cell output} {
+    set library [ibt::library::read $::typical]
+    set pin [lindex [ibt::library::groups [lindex [ibt::library::groups $library cell $cell] 0] pin $output] 0]
+    return [ibt::library::attribute $pin max_capacitance]
+}
+
+# run a case deck on an extracted cell at a load; its "slews NAME FALL RISE" lines as {NAME worst-ns ...}
+proc case_slews {deckcase cell load} {
+    set folder [file join $::root build tests char_maxcap_$cell]
     file delete -force $folder
     file mkdir $folder
-    set channel [open [case char_maxcap.sp] r]
+    set channel [open [case $deckcase] r]
     set deck [string map [list @MODELS@ [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
-        @NETLIST@ [file join $::root build extracted ibt_inv_1.spice] @LOAD@ $load] [read $channel]]
+        @NETLIST@ [file join $::root build extracted $cell.spice] @LOAD@ $load] [read $channel]]
     close $channel
-    set path [file join $folder maxcap.sp]
-    set channel [open $path w]
+    set channel [open [file join $folder maxcap.sp] w]
     puts $channel $deck
     close $channel
     set output [exec sh -c "cd [list $folder] && ngspice -b maxcap.sp" 2>@1]
-    if {![regexp -line {^slews (\S+) (\S+)$} $output -> fall rise]} {
+    set result {}
+    foreach {-> name fall rise} [regexp -all -inline -line {^slews (?:(\S+) )?(\S+) (\S+)$} $output] {
+        if {![ibt::run::finite $fall] || ![ibt::run::finite $rise]} {
+            error "no slew from ngspice in $name: $fall $rise"
+        }
+        lappend result $name [expr {max($fall, $rise) * 1e9}]
+    }
+    if {![llength $result]} {
         error "no slews from ngspice"
     }
-    set slew [expr {max($fall, $rise) * 1e9}]
+    return $result
+}
+
+test char-4.1 {a second ngspice run at ibt_inv_1's max_capacitance at tt gives an output slew within 5% of 1.5 ns} {
+    set slew [lindex [case_slews char_maxcap.sp ibt_inv_1 [max_capacitance ibt_inv_1 Y]] 1]
     expr {abs($slew - 1.5) <= 0.05 * 1.5}
 } 1
 
@@ -141,5 +162,275 @@ test char-4.3 {a Liberty text that does not close, and a LEF with no SIZE, are r
 test char-4.4 {a when becomes a Verilog condition} {
     ibt::verilog::expression "!A0&A1"
 } {~A0 & A1}
+
+# lay out cell groups for char/merge.tcl under a build folder: {cell case}...
+proc merge_build {name groups} {
+    set build [file join $::root build tests $name]
+    file delete -force $build
+    foreach {cell file} $groups {
+        set folder [file join $build char $cell tt_025C_1v80]
+        file mkdir $folder
+        set text ""
+        if {$file ne ""} {
+            set channel [open [case $file] r]
+            set text [string map [list @CELL@ $cell] [read $channel]]
+            close $channel
+        }
+        set channel [open [file join $folder $cell.lib] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $build
+}
+
+# run char/merge.tcl on a build folder; {exit-code last-line merged-file-exists}
+proc merge {build args} {
+    set failed [catch {exec env IBT_BUILD=$build tclsh [file join $::root char merge.tcl] tt_025C_1v80 {*}$args 2>@1} output]
+    set merged [file exists [file join $build lib ibtrim__tt_025C_1v80.lib]]
+    return [list $failed [lindex [lsearch -all -inline -glob [split $output \n] "merge: *"] end] $merged]
+}
+
+# the Verilog model of one cell from a variant of the small case Liberty
+proc case_model {cell {map {}} {pattern ""}} {
+    set channel [open [case verilog_inv.lib] r]
+    set text [string map $map [read $channel]]
+    close $channel
+    if {$pattern ne ""} {
+        set text [regsub $pattern $text ""]
+    }
+    set path [case_file verilog_case.lib $text]
+    ibt::verilog::model [ibt::library::read $path] $cell
+}
+
+test char-4.5 {at ibt_mux2i_1's max_capacitance at tt, no arc in any side state passes the 1% band over 1.5 ns} {
+    set result {}
+    foreach {name slew} [case_slews char_mux_maxcap.sp ibt_mux2i_1 [max_capacitance ibt_mux2i_1 Y]] {
+        puts "  mux2i $name: [format %.4f $slew] ns"
+        lappend result $name [expr {$slew <= 1.01 * 1.5}]
+    }
+    set result
+} {a0_a1low_s0 1 a0_a1high_s0 1 a1_a0low_s1 1 a1_a0high_s1 1 s_a0high_a1low 1 s_a0low_a1high 1}
+
+# search results of ibt_nand2_1's two searches: {load-F slew-s} each, then the chosen
+proc nand_search {first second chosen} {
+    set results [dict create]
+    foreach name {y_a0s0 y_a1s0} values [list $first $second] {
+        dict set results cmax_$name [lindex $values 0]
+        dict set results cmaxslew_$name [lindex $values 1]
+    }
+    dict set results cmax_y [lindex $chosen 0]
+    dict set results cmaxslew_y [lindex $chosen 1]
+    return $results
+}
+
+test char-4.6 {the search ends inside the 1% band around 1.5 ns on each side, and fails just past it} {
+    set plan [ibt::plan::make ibt_inv_1 tt_025C_1v80 none.spice]
+    set result {}
+    foreach slew {1.514e-9 1.516e-9 1.486e-9 1.484e-9} {
+        set results [dict create cmax_y_a0s0 2e-13 cmaxslew_y_a0s0 $slew cmax_y 2e-13 cmaxslew_y $slew]
+        lappend result [error_of {ibt::tables::check_search $plan $results}]
+    }
+    set result
+} [list "no error" "the search for the greatest load of Y with A switching ended at an output slew of 1.516 ns" \
+    "no error" "the search for the greatest load of Y with A switching ended at an output slew of 1.484 ns"]
+
+test char-4.7 {ibt_mux2i_1 searches its output's load in every arc and side state} {
+    set plan [ibt::plan::make ibt_mux2i_1 tt_025C_1v80 none.spice]
+    list [lmap search [ibt::plan::searches $plan Y] {lindex $search 0}] [ibt::plan::count $plan]
+} {{y_a0s0 y_a0s1 y_a1s0 y_a1s1 y_a2s0 y_a3s0} 332}
+
+test char-4.8 {the greatest load must be the least of the searches' loads, in either order} {
+    set plan [ibt::plan::make ibt_nand2_1 tt_025C_1v80 none.spice]
+    list [error_of {ibt::tables::check_search $plan [nand_search {2e-13 1.5e-9} {3e-13 1.5e-9} {2e-13 1.5e-9}]}] \
+        [error_of {ibt::tables::check_search $plan [nand_search {3e-13 1.5e-9} {2e-13 1.5e-9} {2e-13 1.5e-9}]}] \
+        [error_of {ibt::tables::check_search $plan [nand_search {2e-13 1.5e-9} {3e-13 1.5e-9} {3e-13 1.5e-9}]}]
+} {{no error} {no error} {the greatest load of Y is 3e-13 F, not the least search result 2e-13 F}}
+
+test char-4.9 {the deck's choice of the least load picks the smaller of two runs in either order} {
+    set folder [file join $::root build tests char_least]
+    file delete -force $folder
+    file mkdir $folder
+    set result {}
+    foreach {first second} {2e-13 3e-13 3e-13 2e-13} {
+        set lines [list "* least load" ".control" "setplot const" \
+            "let search_y_a0s0_4_load = $first" "let search_y_a0s0_4_slew = 1.49e-9" \
+            "let search_y_a1s0_4_load = $second" "let search_y_a1s0_4_slew = 1.51e-9" \
+            {*}[ibt::deck::least y {y_a0s0 y_a1s0}] {echo "least $&cmax_y $&cmaxslew_y"} "quit" ".endc" ".end"]
+        set path [case_file least.sp [join $lines \n]\n]
+        set output [exec sh -c "cd [list $folder] && ngspice -b [list $path]" 2>@1]
+        regexp -line {^least (\S+) (\S+)$} $output -> load slew
+        lappend result [format %.3g $load] [format %.3g $slew]
+    }
+    set result
+} {2e-13 1.49e-09 2e-13 1.51e-09}
+
+test char-5.1 {the small case Liberty gives the inverter's middle rise and fall delays} {
+    lindex [split [case_model ibt_inv_1] \n] end-2
+} {    (A => Y) = (0.042, 0.036);}
+
+test char-5.2 {an output that depends on an input and has no timing group is refused} {
+    error_of {case_model ibt_inv_1 {} {timing \(\) \{.*?\n            \}\n}}
+} {output Y of ibt_inv_1 depends on its inputs but has no timing group}
+
+test char-5.3 {a renamed output pin is refused} {
+    error_of {case_model ibt_inv_1 {{pin ("Y")} {pin ("Z")}}}
+} {the Liberty cell ibt_inv_1 has no pin Y}
+
+test char-5.4 {a table value that is not a number is refused} {
+    error_of {case_model ibt_inv_1 {0.042 abc}}
+} {timing from A has a cell_rise value 'abc' that is not a number}
+
+test char-5.5 {a missing cell_fall table is refused} {
+    error_of {case_model ibt_inv_1 {} {cell_fall \(.*?\n                \}\n}}
+} {timing from A has no cell_fall table}
+
+test char-5.6 {a constant output gets a plain assignment and no path} {
+    dict set ibt::arcs::cells ibt_case_tie {inputs {} outputs {HI {function "1" arcs {}} LO {function "0" arcs {}}}}
+    set model [case_model ibt_case_tie]
+    dict unset ibt::arcs::cells ibt_case_tie
+    set model
+} {module ibt_case_tie (output HI, output LO, inout VPWR, inout VGND, inout VPB, inout VNB);
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+endmodule}
+
+test char-5.7 {a constant output that carries a timing group is refused} {
+    dict set ibt::arcs::cells ibt_case_tie {inputs {} outputs {HI {function "1" arcs {}} LO {function "0" arcs {}}}}
+    set message [error_of {case_model ibt_case_tie {{function : "1";} {function : "1"; timing () { related_pin : "A"; }}}}]
+    dict unset ibt::arcs::cells ibt_case_tie
+    set message
+} {output HI of ibt_case_tie is constant but has a timing group}
+
+# Energy and leakage of ibt_inv_1 at tt from a deck of the test's own, at slew
+# index 3 and load index 3 of the Liberty. Energy of an edge is the supply's
+# energy over its 5 ns window less leakage, and the rising edge also less the
+# load's C V^2.
+proc inv_energy {liberty} {
+    set library [ibt::library::read $liberty]
+    set cell [lindex [ibt::library::groups $library cell ibt_inv_1] 0]
+    set power [lindex [ibt::library::groups [lindex [ibt::library::groups $cell pin Y] 0] internal_power] 0]
+    set table [lindex [ibt::library::groups $power rise_power] 0]
+    set slew [lindex [split [string map {" " ""} [lindex [lsearch -inline -index 1 [lindex $table 3] index_1] 2 0]] ,] 3]
+    set load [lindex [split [string map {" " ""} [lindex [lsearch -inline -index 1 [lindex $table 3] index_2] 2 0]] ,] 3]
+    set ramp [expr {$slew / 0.6}]
+    set folder [file join $::root build tests char_energy]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [case char_energy.sp] r]
+    set deck [string map [list @MODELS@ [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
+        @NETLIST@ [file join $::root build extracted ibt_inv_1.spice] @LOAD@ $load \
+        @RISEEND@ [format %.6gn [expr {1 + $ramp}]] @FALLEND@ [format %.6gn [expr {6 + $ramp}]]] [read $channel]]
+    close $channel
+    set channel [open [file join $folder energy.sp] w]
+    puts $channel $deck
+    close $channel
+    set output [exec sh -c "cd [list $folder] && ngspice -b energy.sp" 2>@1]
+    foreach key {{charge fall} {charge rise} {leak 0} {leak 1}} {
+        if {![regexp -line "^$key (\\S+)\$" $output -> value] || ![ibt::run::finite $value]} {
+            error "no $key from ngspice"
+        }
+        set measured($key) $value
+    }
+    set leak0 [expr {-1.8 * $measured(leak 0)}]
+    set leak1 [expr {-1.8 * $measured(leak 1)}]
+    set window 5e-9
+    set fall [expr {(-1.8 * $measured(charge fall) - $leak1 * $window) * 1e12}]
+    set rise [expr {(-1.8 * $measured(charge rise) - $leak0 * $window - $load * 1e-12 * 1.8 * 1.8) * 1e12}]
+    return [dict create rise_power $rise fall_power $fall A0 [expr {$leak0 * 1e9}] A1 [expr {$leak1 * 1e9}]]
+}
+
+# the figures of ibt_inv_1 in a Liberty that differ from a simulation by more than 3%
+proc energy_misses {liberty simulated} {
+    set library [ibt::library::read $liberty]
+    set cell [lindex [ibt::library::groups $library cell ibt_inv_1] 0]
+    set power [lindex [ibt::library::groups [lindex [ibt::library::groups $cell pin Y] 0] internal_power] 0]
+    set stated {}
+    foreach kind {rise_power fall_power} {
+        dict set stated $kind [lindex [ibt::library::values [lindex [ibt::library::groups $power $kind] 0]] 3 3]
+    }
+    foreach leakage [ibt::library::groups $cell leakage_power] {
+        set state [string map {!A A0 A A1} [ibt::library::attribute $leakage when]]
+        dict set stated $state [ibt::library::attribute $leakage value]
+    }
+    set misses {}
+    foreach key {rise_power fall_power A0 A1} {
+        if {![dict exists $stated $key]} {
+            lappend misses "$key missing"
+            continue
+        }
+        set want [dict get $simulated $key]
+        set have [dict get $stated $key]
+        puts "  ibt_inv_1 $key: Liberty $have, second simulation [format %.6g $want]"
+        if {abs($have - $want) > 0.03 * abs($want)} {
+            lappend misses $key
+        }
+    }
+    return $misses
+}
+
+test char-6.1 {a second simulation of ibt_inv_1 at tt agrees with the Liberty's rise and fall energy and leakage within 3%} {
+    set ::inv_energy [inv_energy $typical]
+    energy_misses $typical $::inv_energy
+} {}
+
+test char-6.2 {a Liberty with ibt_inv_1's rise and fall energy exchanged fails the comparison} {
+    set channel [open $typical r]
+    set text [read $channel]
+    close $channel
+    set start [string first {cell ("ibt_inv_1")} $text]
+    set end [string first {cell ("ibt_inv_4")} $text]
+    set group [string map {rise_power( fall_power( fall_power( rise_power(} \
+        [string map {"rise_power (" rise_power( "fall_power (" fall_power(} [string range $text $start $end-1]]]
+    set swapped [case_file swapped_energy.lib [string replace $text $start $end-1 $group]]
+    energy_misses $swapped $::inv_energy
+} {rise_power fall_power}
+
+test char-6.3 {a Liberty with no leakage group for A=1 fails the comparison} {
+    set channel [open $typical r]
+    set text [read $channel]
+    close $channel
+    set gone [case_file no_leakage.lib [regsub {leakage_power \(\) \{\s+value : [^;]+;\s+when : "A";\s+\}} $text ""]]
+    energy_misses $gone $::inv_energy
+} {{A1 missing}}
+
+test char-7.1 {merge joins two good cell groups and counts what it wrote} {
+    set build [merge_build char_merge_good {ibt_inv_1 merge_cell.lib ibt_inv_4 merge_cell.lib}]
+    lassign [merge $build ibt_inv_1 ibt_inv_4] failed line merged
+    list $failed [string match "merge: 2 cells into *" $line] $merged
+} {0 1 1}
+
+test char-7.2 {merge refuses an empty cell file and writes no Liberty} {
+    set build [merge_build char_merge_empty {ibt_inv_1 merge_cell.lib ibt_inv_4 ""}]
+    lassign [merge $build ibt_inv_1 ibt_inv_4] failed line merged
+    list $failed [string match "merge: the Liberty group of ibt_inv_4 at * is empty" $line] $merged
+} {1 1 0}
+
+test char-7.3 {merge refuses a cell file that does not close} {
+    set build [merge_build char_merge_garbled {ibt_inv_1 merge_cell.lib ibt_inv_4 merge_garbled.lib}]
+    lassign [merge $build ibt_inv_1 ibt_inv_4] failed line merged
+    list $failed [string match "merge: the Liberty group of ibt_inv_4 at * can't be read: *" $line] $merged
+} {1 1 0}
+
+test char-7.4 {merge refuses a cell file that holds another cell's group} {
+    set build [merge_build char_merge_other {ibt_inv_1 merge_cell.lib}]
+    set folder [file join $build char ibt_inv_4 tt_025C_1v80]
+    file mkdir $folder
+    file copy [file join $build char ibt_inv_1 tt_025C_1v80 ibt_inv_1.lib] [file join $folder ibt_inv_4.lib]
+    lassign [merge $build ibt_inv_1 ibt_inv_4] failed line merged
+    list $failed [string match "merge: * does not hold exactly one cell group of ibt_inv_4" $line] $merged
+} {1 1 0}
+
+test char-7.5 {a driver run that fails at the Liberty group leaves no cell file behind} {
+    set build [file join $::root build tests char_noload]
+    file delete -force $build
+    file mkdir [file join $build extracted] [file join $build char ibt_inv_1 tt_025C_1v80]
+    file copy [case char_noload.spice] [file join $build extracted ibt_inv_1.spice]
+    set channel [open [file join $build char ibt_inv_1 tt_025C_1v80 loads.txt] w]
+    puts $channel {Y {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}}
+    close $channel
+    lassign [driver $build ibt_inv_1 ss_100C_1v60] failed line
+    set folder [file join $build char ibt_inv_1 ss_100C_1v60]
+    list $failed [string match "*input A has no capacitance*" $line] [glob -nocomplain -directory $folder *.lib*]
+} {1 1 {}}
 
 cleanupTests

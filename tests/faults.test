@@ -1,4 +1,4 @@
-# The fault drop_contact in a copy of the project (slow: Magic, Netgen and KLayout)
+# The fault drop_contact in a copy of the project
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
