@@ -2,10 +2,14 @@ Design review
 =============
 
 The table holds the faults that were found in the plan before any cell was
-drawn (rows 1 to 14) and the faults found since (rows 15 to 26). For each fault
+drawn (rows 1 to 14) and the faults found since (rows 15 to 32). For each fault
 you will find the fix, or the reason why there is none, and the test or run
 that covers it. Where that test belongs to a later part of the work, the row
 names the test and the pending row that stands for it until it is built.
+
+The simulated and measured figures in the failing cases come from the design
+review's own simulations and estimates, which are not reproduced in this
+repository, unless the row names another source.
 
 .. list-table::
    :header-rows: 1
@@ -69,12 +73,12 @@ names the test and the pending row that stands for it until it is built.
        ibt_inv_1, so the test fails on every run or needs an 8 minute reroute
        inside a 2 minute suite.
      - medium
-     - The test runs ``--only drc,lvs`` on the patched copy in the slow suite
-       and reads ``report.json``.
+     - The test runs ``--only drc,lvs`` on the patched copy and reads
+       ``report.json``.
      - ``tests/faults.test`` case faults-1.1, which patches a copy, redraws
        ibt_inv_1 and runs ``signoff run signoff/ibtrim.toml --only drc,lvs``
-       there. It runs with the unit suites, because it takes about ten
-       seconds.
+       there. It runs with the unit suites, because ``tests/all.tcl`` runs
+       every ``tests/*.test``.
    * - 6
      - The sizing loop changed a width in the layout source while the CDL kept
        the old one. LVS then failed its 1% match and no netlist could be
@@ -104,8 +108,9 @@ names the test and the pending row that stands for it until it is built.
        ``release3:dco:dco_startup``.
    * - 9
      - Rings of 8 and 16 stages cover a common range only if d(7)/d(0) is at
-       least 2. A schematic simulation of the trimmed stage gave 1.86 at tt and
-       1.76 at ss, which leaves a gap between the coarse ranges.
+       least 2. The design review's own schematic simulation of the trimmed
+       stage gave 1.86 at tt and 1.76 at ss, which leaves a gap between the
+       coarse ranges. That simulation is not reproduced in this repository.
      - medium
      - Rings of 11 and 15 stages need only 15/11 = 1.36 plus one fine step.
      - Bench row dco_overlap, pending row ``release3:dco:dco_overlap``.
@@ -141,8 +146,10 @@ names the test and the pending row that stands for it until it is built.
      - The constraint tables are 3 by 3 as in the kit's flops. Each bisection
        starts from the neighbouring result, the driver counts and prints its
        transients, and one driver runs for each cell in parallel.
-     - ``make test`` prints each stage's time in the CI log. The driver's
-       transient counts wait for pending row ``release1:char:driver``.
+     - The ``char:`` lines of ``make lib`` give the count of transients and
+       operating points of each run before it starts and its time per run
+       when it ends, and ``make test`` prints each stage's time. The flop's
+       3 by 3 tables wait for pending row ``release1:cell:ibt_dfrtp_1``.
    * - 13
      - ``signoff extract`` writes no netlist for a cell that fails LVS. The
        swap_trim patch fails LVS on purpose, so its monotonic bench may have
@@ -159,8 +166,10 @@ names the test and the pending row that stands for it until it is built.
      - medium
      - No fix. The specification allows no release tag while the list holds a
        row, and the list must name every item that is not built yet. Releases
-       1 to 3 are stages of the work. The DCO and TDC have their own sign-off
-       configurations, so the library's run judges the library alone.
+       1 to 3 are stages of the work. The DCO and TDC are planned to get
+       their own sign-off configurations, so that the library's run judges
+       the library alone. They are not built yet (pending rows
+       ``release3:dco:block`` and ``release3:tdc:block``).
      - ``signoff/pending`` lists every unbuilt item.
    * - 15
      - The plan asks for two cuts on each tap of the one-site tap cell. Every
@@ -234,7 +243,8 @@ names the test and the pending row that stands for it until it is built.
      - A whole-TDC conversion sweep at a tenth of a bin needs about 540 ns of
        transient. A 1,376-transistor schematic stand-in ran at about 5 s a
        simulated nanosecond, so one corner takes 46 minutes and 16 mismatch
-       seeds take 13 CPU-hours.
+       seeds take 13 CPU-hours. The stand-in was the design review's own
+       simulation and is not reproduced in this repository.
      - high
      - Each threshold is split into the tap's arrival, the clock's arrival and
        the flop's setup time. These come from one block transient a corner
@@ -272,12 +282,16 @@ names the test and the pending row that stands for it until it is built.
      - ``char/trim_order.tcl`` requires every ibt_dlyt3_1 table to rise with
        the code by at least half the measured step at every grid point. The
        fault swap_trim_when exchanges two ``when`` strings and must fail it.
+       Rows 27 and 29 change the patch and the step rule.
      - trim_order tests and the fault swap_trim_when. Not built yet, pending
        rows ``release1:check:trim_order`` and ``release1:fault:swap_trim_when``.
    * - 26
-     - Single-finger inverters of random widths, drawn by ``layout/draw.sh``
-       and judged by ``signoff``'s drawn checks: of 42 sources 15 were refused
-       and 27 drawn, and 5 drawn cells failed DRC. N 0.53 um with P 1.27 um and
+     - Single-finger inverters of random widths were drawn by
+       ``layout/draw.sh`` and judged by ``signoff``'s drawn checks. Of 42
+       sources 15 were refused and 27 drawn, and 5 drawn cells failed DRC.
+       The probe that wrote these sources is not kept in the repository, so
+       its counts can't be reproduced from it. Its nine reported cases are
+       cases of the width sweep. N 0.53 um with P 1.27 um and
        N 0.77 um with P 1.23 um broke diff/tap.8 and nwell.1; N 1.24, 1.14 and
        1.25 um broke diff/tap.9. N 0.69 and 0.70 um were refused for li1 past
        the inner band, and N 1.06 with P 1.10 um and N 1.08 with P 1.21 um for
@@ -292,8 +306,85 @@ names the test and the pending row that stands for it until it is built.
        0.72 um are drawn: their contact columns enclose the cuts at the sides
        where the end enclosure would leave the band.
      - ``tests/template.test`` cases template-1.10 and 2.1 to 2.3 (each limit
-       against the rule values worked by hand, a width 5 nm past each limit
-       refused). The sweep stage of ``make test`` (``tests/sweep.sh``): one-,
-       two- and four-finger inverters over the whole range, the nine reported
-       cases and a case 5 nm past each limit, judged by ``signoff run
-       signoff/sweep.toml --only drc,abutment,lvs,lef``.
+       against the sum of its rule values written out in the case, a width
+       5 nm past each limit refused). The sweep stage of ``make test``
+       (``tests/sweep.sh``): one-, two- and four-finger inverters over the
+       whole range, the nine reported cases and a case 5 nm past each limit,
+       judged by ``signoff run signoff/sweep.toml --only
+       drc,abutment,lvs,lef``.
+   * - 27
+     - The fault swap_trim_when exchanged the ``when`` strings of codes 5 and 6
+       in ``char/arcs.tcl``. Each arc is measured in the states that its own
+       ``when`` names and is written under that same string, so the swap only
+       reorders two correct groups, and a check that reads the tables by
+       ``when`` can't fail. Its build also characterised the cell again, for
+       about 5.5 CPU-minutes inside ``signoff run``.
+     - high
+     - The patch exchanges the ``when`` lines of the code 5 and code 6 groups
+       of ibt_dlyt3_1 in the committed typical Liberty and has no build. The
+       trim order check reads the committed Liberty and maps each table to its
+       code by its ``when`` alone.
+     - ``signoff`` faults check with the fault swap_trim_when. Not built yet,
+       pending row ``release1:fault:swap_trim_when``.
+   * - 28
+     - The budget took 0.05 s for a short transient. The design review gives
+       0.28 s to 0.46 s from the two-core CI run of commit 60ba9e3, because
+       the print step is a fixed 2 ps over windows of up to 25 ns. The log of
+       that run is not kept in this repository. At that cost ibt_dlyt3_1
+       (about 820 transients a corner) and ibt_dfrtp_1 (about 600) take the
+       characterisation stage to about 11 minutes on two cores, and each
+       re-sized cell of release 2 costs as much again, which brings the total
+       to about 61 minutes. The width sweep and the own checks had no line in
+       the budget.
+     - high
+     - The budget rests on measured costs, with a 10 minute reserve and a
+       ceiling for each stage (8 minutes on two cores for the
+       characterisation of ten cells). A transient is made cheaper first,
+       with a window sized from the expected output transition and a step
+       that keeps every table within 0.5% of the 2 ps result.
+     - The two-core CI time of each change that adds or grows a stage
+       (``taskset -c 0,1 bash .ci/run`` on a fresh clone) and the time per
+       run in the ``char:`` lines of ``make lib``. Not built yet, pending rows
+       ``release1:char:transient_cost`` and ``release3:budget:ci_two_cores``.
+   * - 29
+     - The trim order check asked each table step to be at least half the
+       bench's least step. The bench step includes the slower input edge from
+       the previous stage, and a table step at a fixed input slew does not.
+       At the two fastest slews of ibt_inv_1's table the delay per fF is
+       2.8 ps against about 6.2 ps along the bench's line, 0.45 of it, so a
+       correct cell fails.
+     - medium
+     - At each grid point each step must be greater than zero and at least
+       half of that table's own mean step, (d(7) - d(0)) / 14. The bench
+       keeps its absolute 4 ps rows at its own operating point.
+     - The trim order tests and the fault swap_trim_when. Not built yet,
+       pending rows ``release1:check:trim_order`` and
+       ``release1:fault:swap_trim_when``.
+   * - 30
+     - The repair asked ``char/verilog.tcl`` to fail on a Liberty cell with no
+       timing group. ibt_tie_1 has constant outputs and no arc, so ``make lib``
+       would fail on it, and a model written by any other means would fail
+       ``rebuilt``.
+     - medium
+     - Only an output whose function depends on an input must have a timing
+       group. A constant output gets a plain assignment and no path.
+     - ``tests/char.test``, the constant-output case.
+   * - 31
+     - A ``[[rebuilt]]`` entry with ``doc/datasheets/*.md`` on both sides stops
+       with "committed and built are one file", and a writer that writes into
+       ``doc/`` overwrites the committed pages before they are compared.
+     - medium
+     - ``make datasheets`` writes the pages and their index into
+       ``build/datasheets/``, ``make views`` copies them into
+       ``doc/datasheets/``, and ``[[rebuilt]]`` compares the two folders.
+     - ``signoff`` rebuilt. Not built yet, pending row
+       ``release1:view:datasheets``.
+   * - 32
+     - No hs netlist is on the machine (``signoff extract`` on an hs cell ends
+       with "the schematic has no .subckt"), so the device types of the hs
+       cells can't be read from their netlists.
+     - low
+     - The device types are read from a Magic extraction of the sky130hs
+       platform's GDS, and the datasheet index says so.
+     - The datasheet index. Not built yet, pending row
+       ``release1:view:datasheets``.

@@ -56,4 +56,4 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 
 ## Machine
 
-The build needs Magic 8.3, ngspice 45, Netgen, KLayout 0.30, OpenROAD and `signoff` on the path, `PDK_ROOT` set to a folder that holds `sky130A`, and `FLOW_HOME` set to the `flow` folder of OpenROAD-flow-scripts. `.ci/run` installs the Debian packages that the scripts call (Tcl 8.6 and make) and then runs `make test`.
+The build needs Magic 8.3, ngspice 45, Netgen, KLayout 0.30, OpenROAD and `signoff` on the path, `PDK_ROOT` set to a folder that holds `sky130A`, `FLOW_HOME` set to the `flow` folder of OpenROAD-flow-scripts, and `PYTHON_EXE` set to a Python that can import the KLayout module (`klayout.db`). Two unit suites call that Python: `tests/checks.test` writes its deck cases with it, and `tests/faults.test` reads `signoff`'s `report.json` with it. `.ci/run` installs the Debian packages that the scripts call (Tcl 8.6 and make), stops at once when a tool, a folder or that Python is missing, and then runs `make test`.

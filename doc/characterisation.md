@@ -8,7 +8,9 @@ To characterise one cell at one corner, run:
     tclsh char/char.tcl ibt_nand2_1 tt_025C_1v80
     tclsh char/char.tcl ibt_nand2_1 ss_100C_1v60
 
-The driver writes one deck, `build/char/CELL/CORNER/CELL.sp`, whose `.control` block runs every transient of the corner in one ngspice session with `set num_threads=1`. Each measurement comes back as a line `ibt NAME = VALUE` in `ngspice.log` in the same folder. The driver stops with a non-zero exit on an ngspice error line, on a result line that it can't read and on a measurement that never comes. It prints the count of transients and operating points before it starts and the time per run when it ends. The ss run needs the tt run of the same cell first, because it takes its load index from `build/char/CELL/tt_025C_1v80/loads.txt`.
+The driver writes one deck, `build/char/CELL/CORNER/CELL.sp`, whose `.control` block runs every transient of the corner in one ngspice session with `set num_threads=1`. Each measurement comes back as a line `ibt NAME = VALUE` in `ngspice.log` in the same folder. The driver stops with a non-zero exit on an ngspice error line, on a result line that it can't read, on a measured value of nan or inf and on a measurement that never comes. It prints the count of transients and operating points before it starts and the time per run when it ends. The ss run needs the tt run of the same cell first, because it takes its load index from `build/char/CELL/tt_025C_1v80/loads.txt`.
+
+The driver writes the cell's Liberty group under a temporary name and renames it to `CELL.lib` only when the group is complete. `char/merge.tcl` refuses a cell file that is empty or garbled.
 
 ## Corners and thresholds
 
@@ -28,7 +30,7 @@ Delay, output slew and internal energy are 7 by 7 tables in input slew and outpu
 | Input slew (ns) | 7, evenly spaced on a log scale | 0.01 to 1.5 |
 | Output load (pF) | 7, evenly spaced on a log scale | 0.0005 up to the pin's `max_capacitance` |
 
-`max_capacitance` is the load at which the slower output edge reaches a slew of 1.5 ns at tt, driven by the fastest input ramp (0.01 ns). The tt run finds it by two runs at 0.05 pF and 0.3 pF and three secant steps, and refuses a result that is more than 1% off 1.5 ns. The ss Liberty uses the same load index and `max_capacitance`, so an ss table reaches output slews over 1.5 ns. Each drive strength therefore has its own load index.
+`max_capacitance` is the load at which the slower output edge reaches a slew of 1.5 ns at tt, driven by the fastest input ramp (0.01 ns). The tt run searches for that load in every arc of the output and in every side state of that arc, each time by two runs at 0.05 pF and 0.3 pF and three secant steps. It refuses a search that ends more than 1% off 1.5 ns. The least load found is the output's `max_capacitance`, so the slowest state sets it. The ss Liberty uses the same load index and `max_capacitance`, which means that an ss table reaches output slews over 1.5 ns. Each drive strength therefore has its own load index.
 
 Each transient drives the related pin up and then down, and both output edges are measured. An arc with no `when` is run in every side-input state that lets its pin switch the output, and at every grid point the slowest state's delay is written, with the slew and energy of that state. ibt_mux2i_1's A0 and A1 arcs are run with the other data input at 0 and at 1. Its S arc is split by `when` into `A0&!A1` (positive unate) and `!A0&A1` (negative unate), so S is always measured while A0 and A1 differ.
 
@@ -41,7 +43,7 @@ Each transient drives the related pin up and then down, and both output edges ar
 | cell_leakage_power | The mean over all input states |
 | area | The SIZE of the cell's committed LEF |
 
-The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. ngspice's print step, which is also its largest time step, is 2 ps. In trial runs of ibt_inv_1 at tt, a 10 ps step put the slew of the fastest edges up to 17% off the 1 ps result, and a 2 ps step within 1%. A step that grew with the input ramp moved ibt_buf_2's fast output edges after slow inputs by up to 7%, so the step stays fixed.
+The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. ngspice's print step, which is also its largest time step, is 2 ps. In trial runs of ibt_inv_1 at tt, a 10 ps step put the slew of the fastest edges up to 17% off the 1 ps result, and a 2 ps step within 1%. A step that grew with the input ramp moved ibt_buf_2's fast output edges after slow inputs by up to 7%, so the step stays fixed. These trial runs are not kept in the repository, and their figures can't be reproduced from it.
 
 ## Cells
 
@@ -50,18 +52,24 @@ The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time th
 | ibt_inv_1 | Y = !A | A to Y | 56 | 51 |
 | ibt_inv_4 | Y = !A | A to Y | 56 | 51 |
 | ibt_buf_2 | X = A | A to X | 56 | 51 |
-| ibt_nand2_1 | Y = !(A & B) | A to Y, B to Y | 107 | 102 |
-| ibt_mux2i_1 | Y = !(S ? A1 : A0) | A0 to Y and A1 to Y in two side states each, S to Y under two `when` | 307 | 302 |
+| ibt_nand2_1 | Y = !(A & B) | A to Y, B to Y | 112 | 102 |
+| ibt_mux2i_1 | Y = !(S ? A1 : A0) | A0 to Y and A1 to Y in two side states each, S to Y under two `when` | 332 | 302 |
 
-A run count holds 49 transients for each arc and side state, the two leakage operating points of each input, and at tt five transients of the load search. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
+A run count holds 49 transients for each arc and side state, one leakage operating point for each input state, and at tt five transients of the load search for each arc and side state. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
+
+## Checks against a second simulation
+
+`tests/char.test` simulates the extracted ibt_inv_1 a second time at tt, on a deck of its own, at slew index 3 and load index 3 (counted from 0, so the middle of the grid). It compares the rise energy, the fall energy and the leakage of each input state with the committed Liberty, and each must agree within 3%. The comparison fails on a copy of the Liberty in which the two energies are exchanged.
 
 ## Verilog models
 
-`char/verilog.tcl` writes each `verilog/CELL.v` from the tt Liberty. The model holds the function as a continuous assignment and a `specify` block with one path for each timing group, `(A => Y) = (rise, fall);`, whose delays are the `cell_rise` and `cell_fall` entries at the middle index of input slew and load. An arc with a `when` becomes a conditional path. Delays are in ns (`` `timescale 1ns / 1ps ``).
+`char/verilog.tcl` writes each `verilog/CELL.v` from the tt Liberty. The model holds the function as a continuous assignment and a `specify` block with one path for each timing group, `(A => Y) = (rise, fall);`, whose delays are the `cell_rise` and `cell_fall` entries at the middle index of input slew and load. An arc with a `when` becomes a conditional path. An output whose function is a constant gets a plain assignment and no path. Delays are in ns (`` `timescale 1ns / 1ps ``).
+
+The writer refuses a Liberty cell whose output has no timing group, unless the output's function is a constant. It also refuses a renamed output pin and a table value that can't be read.
 
 ## Run times
 
-The figures below are the `char:` lines of `make lib` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). Each session first spends about 10 s reading the kit's models, so a cell with few runs shows a longer time per run. The cells run side by side with the longest first, and the stage took 347 s in that run.
+The figures below are the `char:` lines of `make lib` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). Each session first reads the kit's models, so a cell with few runs shows a longer time per run. The cells run side by side with the longest first, and the stage took 347 s in that run. That run came before the load search ran in every side state, so its tt counts of ibt_nand2_1 and ibt_mux2i_1 are lower than those in the table of cells.
 
 | Cell | Runs at tt | Session at tt | Runs at ss | Session at ss |
 |---|---|---|---|---|
