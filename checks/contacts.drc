@@ -4,10 +4,11 @@
 
 load(File.join(File.dirname(__FILE__), "rules.rb"))
 
-rules = ibt_rules($rules)
+rules = ibt_rules($rules, "rule" => %w[licon.1 licon.2 licon.5a licon.8], "two_cut" => %w[diff tap poly])
 source(ibt_input($input), $cell)
 report("Redundant licon cuts of #{$cell}", $report)
 
+ibt_boundary(input(81, 4), $cell)
 diff = input(65, 20)
 tap = input(65, 44)
 poly = input(66, 20)
@@ -27,6 +28,16 @@ step = rules["rule"]["licon.1"][0] + ibt_drawn(rules, "licon.2")
 half = rules["rule"]["licon.1"][0] / 2.0
 across = { "diff" => ibt_drawn(rules, "licon.5a"), "tap" => 0.0, "poly" => ibt_drawn(rules, "licon.8") }
 dbu = 0.001
+stack = (step / dbu).round
+
+# Shrink each node by 1 dbu less than the room that a cut centre needs, since
+# a node that holds the stack exactly shrinks to a line, which a region drops.
+# A part at least 2 dbu across and the stack plus 2 dbu long holds the stack.
+holds_two = lambda do |node, along, side|
+  node.sized(1 - along, 1 - side, 2).each.any? { |part| part.bbox.width >= stack + 2 && part.bbox.height >= 2 } ||
+    node.sized(1 - side, 1 - along, 2).each.any? { |part| part.bbox.height >= stack + 2 && part.bbox.width >= 2 }
+end
+
 found = 0
 able = 0
 holding = 0
@@ -38,10 +49,7 @@ nodes.each do |kind, layer|
   layer.data.each do |polygon|
     node = RBA::Region::new(polygon)
     count = cuts.inside(node).count
-    stacked_x = node.sized(-along, -side, 2)
-    stacked_y = node.sized(-side, -along, 2)
-    two = (!stacked_x.is_empty? && stacked_x.bbox.width >= (step / dbu).round) ||
-          (!stacked_y.is_empty? && stacked_y.bbox.height >= (step / dbu).round)
+    two = holds_two.call(node, along, side)
     found += 1
     able += 1 if two
     holding += 1 if count >= 2

@@ -4,16 +4,27 @@
 
 load(File.join(File.dirname(__FILE__), "rules.rb"))
 
-rules = ibt_rules($rules)
+# read the rules, edges and bands that the deck checks
+checked = %w[difftap.3 poly.2 licon.2 li.3 ct.2 met1.2 npc.2 nsd.2 poly.4 difftap.9 difftap.11 licon.11 licon.14
+  licon.9 difftap.8 difftap.10 licon.5a licon.8 nsd.5a nsd.5b ct.4 met1.4 licon.5c licon.7 licon.8a li.5 met1.5
+  poly.8 poly.7]
+edges = %w[diff poly li1 npc met1]
+rules = ibt_rules($rules, "rule" => checked, "edge" => edges, "band" => %w[li1 met1])
+unknown = rules["edge"].keys - edges
+unknown.empty? or raise "rule file #{$rules} has edge lines for layers that the deck does not know: #{unknown.join(", ")}"
 source(ibt_input($input), $cell)
 report("Drawn margins of #{$cell}", $report)
 
 # the drawn value of a rule, and its name as the kit gives it with the drawn value
+dbu = 0.001
 drawn = lambda { |name| ibt_drawn(rules, name) }
 title = lambda { |name, what| "#{name} + #{rules["margin"]} : #{what} : #{drawn.call(name)}um" }
+
+# count, print and report the markers of one rule
 count = 0
 check = lambda do |layer, name, what|
   count += layer.count
+  layer.data.each { |marker| puts "margins: #{$cell}: #{name} at #{marker.bbox.to_dtype(dbu)}" }
   layer.output(name, rules["rule"].key?(name) ? title.call(name, what) : what)
 end
 
@@ -28,7 +39,7 @@ nwell = input(64, 20)
 npc = input(95, 20)
 nsdm = input(93, 44)
 psdm = input(94, 20)
-boundary = input(81, 4)
+box = ibt_boundary(input(81, 4), $cell)
 
 gate = diff & poly
 ndiff = diff & nsdm
@@ -71,6 +82,15 @@ check.call(nsdm.enclosing(ntap, drawn.call("nsd.5b"), euclidian) + psdm.enclosin
 check.call(li.enclosing(mcon, drawn.call("ct.4"), euclidian), "ct.4", "min. li enclosure of mcon")
 check.call(met1.enclosing(mcon, drawn.call("met1.4"), euclidian), "met1.4", "min. met1 enclosure of mcon")
 
+# An enclosing check sees only an inner shape that lies inside its outer
+# layer, so a shape that sticks out of it, or has none, is marked here.
+check.call(pdiff - nwell, "difftap.8", "p diff outside nwell")
+check.call(ntap - nwell, "difftap.10", "n tap outside nwell")
+check.call(diff - nsdm - psdm, "nsd.5a", "diff outside both implants")
+check.call(tap - nsdm - psdm, "nsd.5b", "tap outside both implants")
+check.call(mcon - li, "ct.4", "mcon outside li")
+check.call(mcon - met1, "met1.4", "mcon outside met1")
+
 # Enclosure in one direction, in the kit deck's form: a cut fails where two
 # adjacent edges both lack the enclosure.
 one_direction = lambda do |outer, inner, name, what|
@@ -86,7 +106,6 @@ one_direction.call(met1, mcon, "met1.5", "min. met1 enclosure of mcon in one dir
 
 # Extension past a gate. Ibtrim's gates stand upright, so poly runs past the
 # diffusion in y and diffusion past the poly in x.
-dbu = 0.001
 endcap = (drawn.call("poly.8") / dbu).round
 overhang = (drawn.call("poly.7") / dbu).round
 check.call(gate.sized(0, endcap) - poly - diff, "poly.8", "min. poly extension past diff")
@@ -95,8 +114,8 @@ check.call(gate.sized(overhang, 0) - diff - poly, "poly.7", "min. diff extension
 # The edge rule: each layer keeps its clearance from the left and right cell
 # edge; li1 and met1 within their bands, off the rails.
 layers = { "diff" => diff | tap, "poly" => poly, "li1" => li, "npc" => npc, "met1" => met1 }
-box = boundary.data.bbox
-rules["edge"].each do |name, clearance|
+edges.each do |name|
+  clearance = rules["edge"][name]
   low, high = rules["band"][name] || [box.bottom * dbu, box.top * dbu]
   inset = (clearance / dbu).round
   zone = polygon_layer

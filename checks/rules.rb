@@ -1,9 +1,11 @@
 # Reading the rule file that tech/rules.tcl writes
 
-# the rule file as a hash: "margin", "rule" => {name => [kit, drawn, kind]},
+# The rule file as a hash: "margin", "rule" => {name => [kit, drawn, kind]},
 # "two_cut" => {layer => length}, "edge" => {layer => clearance},
-# "band" => {layer => [low, high]}
-def ibt_rules(path)
+# "band" => {layer => [low, high]}. needs names the lines that the deck
+# reads, as {"rule" => [name, ...], "two_cut" => [layer, ...], ...}; the file
+# must hold each of them.
+def ibt_rules(path, needs)
   path && File.readable?(path) or raise "rule file #{path.inspect} is missing or unreadable"
   rules = { "rule" => {}, "two_cut" => {}, "edge" => {}, "band" => {} }
   File.readlines(path).each_with_index do |line, index|
@@ -23,6 +25,12 @@ def ibt_rules(path)
     end
   end
   rules["margin"] or raise "rule file #{path} has no margin"
+
+  # name every line that the deck reads and the file lacks
+  missing = %w[rule two_cut edge band].flat_map do |kind|
+    (needs[kind] || []).reject { |name| rules[kind].key?(name) }.map { |name| "#{kind} #{name}" }
+  end
+  missing.empty? or raise "rule file #{path} lacks #{missing.join(", ")}"
   rules
 end
 
@@ -36,4 +44,14 @@ end
 def ibt_input(path)
   path && File.readable?(path) or raise "GDS #{path.inspect} is missing or unreadable"
   path
+end
+
+# The cell's boundary (areaid.standardc, 81/4) as one box in database units.
+# A cell without one is refused, because an empty cell would otherwise pass
+# with no node and no edge to check.
+def ibt_boundary(layer, cell)
+  region = layer.data
+  region.is_empty? and raise "cell #{cell} has no boundary (81/4)"
+  region.is_box? or raise "cell #{cell} has a boundary (81/4) that is no single rectangle"
+  region.bbox
 end

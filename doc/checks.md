@@ -8,19 +8,26 @@ Two checks are Ibtrim's own, because `signoff` does not make them. The contact d
 
     tclsh checks/run.tcl contacts ibt_inv_1 build/gds/ibt_inv_1.gds build/checks/rules.txt build/checks/ibt_inv_1.contacts.lyrdb
 
-`checks/run.tcl` exits 1 on a violation, on a missing or unreadable GDS, on a missing or unreadable rule file, on a KLayout error and on a deck that ends without its summary line.
+`checks/run.tcl` exits 1 on a violation, on a missing or unreadable GDS, on a missing or unreadable rule file, on a KLayout error and on a deck that ends without its summary line. Each deck also fails, naming the reason, when the cell has no boundary (areaid.standardc, 81/4) or one that is no single rectangle, so an empty cell or an empty GDS never passes. The rule file must hold every line that the deck reads, and the deck names each one that is missing:
+
+| Deck | Lines it reads |
+|---|---|
+| Contact deck | the margin, `rule` licon.1, licon.2, licon.5a and licon.8, and `two_cut` diff, tap and poly |
+| Margin deck | the margin, a `rule` line for each of the 29 rules in the table below, `edge` diff, poly, li1, npc and met1, and `band` li1 and met1 |
+
+The margin deck also refuses an `edge` line for a layer that it does not know.
 
 ## The contact deck
 
 The deck finds every node that can hold a cut:
 
-| Node | Found as | Two cuts need |
-|---|---|---|
-| Source or drain region | diffusion less poly, so each region between gates is a node | 0.65 um |
-| Tap region | each tap shape | 0.81 um |
-| Gate contact pad | poly outside diffusion that holds a licon | 0.67 um |
+| Node | Found as | Two cuts need | Least width for a cut |
+|---|---|---|---|
+| Source or drain region | diffusion less poly, so each region between gates is a node | 0.65 um | 0.29 um |
+| Tap region | each tap shape | 0.81 um | 0.17 um |
+| Gate contact pad | poly outside diffusion that holds a licon | 0.67 um | 0.31 um |
 
-A node can hold two cuts where, after the enclosure at the ends of a stack and the enclosure across it are taken off, the centres of two cuts one cut and one spacing apart still fit along x or along y. The end enclosures are the ones that set the two-cut lengths above. Across a stack the deck takes licon.5a plus the margin on diffusion, licon.8 plus the margin on poly, and nothing on a tap, because licon.7 asks its 0.12 um of tap in one direction only. A node that can hold two cuts and holds one is a violation. A node with no cut (the inner node of a series stack) is counted but is not a violation.
+A node can hold two cuts where, after the enclosure at the ends of a stack and the enclosure across it are taken off, the centres of two cuts one cut and one spacing apart still fit along x or along y. The end enclosures are the ones that set the two-cut lengths above. Across a stack the deck takes licon.5a plus the margin on diffusion, licon.8 plus the margin on poly, and nothing on a tap, because licon.7 asks its 0.12 um of tap in one direction only. The least width that holds a cut is therefore the cut with that enclosure on both sides. A node exactly that wide holds the stack on a single line of centres, and the deck counts it. A node that can hold two cuts and holds one is a violation. A node with no cut (the inner node of a series stack) is counted but is not a violation.
 
 Each cell's line gives the nodes found, how many can hold two cuts, how many hold two and the violations. The drawing library gives a gate pad two cuts side by side where its poly bar joins several fingers and is long enough for two.
 
@@ -60,15 +67,33 @@ Every rule is checked at its drawn value, which is the kit value plus 0.02 um.
 | met1.4 | met1 enclosure of mcon | 0.03 | 0.05 |
 | met1.5 | met1 enclosure of mcon in one direction | 0.06 | 0.08 |
 
-A one-direction enclosure fails, as in the kit's deck, where two adjacent edges of a cut both lack it. poly.7 and poly.8 are checked in x and in y, because the drawing library draws every gate upright.
+An enclosure check only measures an inner shape that lies inside its outer layer. The deck therefore also marks, under the same rule, a p diffusion or an n tap that sticks out of nwell (difftap.8, difftap.10), a diffusion or a tap outside both implants (nsd.5a, nsd.5b), and an mcon outside li1 or met1 (ct.4, met1.4).
+
+A one-direction enclosure fails, as in the kit's deck, where two adjacent edges of a cut both lack it. poly.7 is checked in x and poly.8 in y, because the drawing library draws every gate upright. The deck prints one line for each marker, with its rule and box, for example `margins: margins_under: difftap.3 at (3.5,1;3.785,2)` from the tests, before its summary line.
 
 The edge rule keeps each layer half its spacing rule plus 0.01 um from the left and right cell edge (areaid.standardc): diffusion and tap 0.145 um, poly 0.115 um, npc 0.145 um, li1 0.095 um and met1 0.08 um. li1 is checked between y = 0.295 um and 3.035 um and met1 between 0.24 um and 3.09 um, off the rails that run across the cell.
 
-The tests in `tests/checks.test` draw their cases with `tests/cases/checks_cases.py` at test time. The contact cases are a drain of 0.65 um with two cuts and with one, a drain of 0.645 um with one, a poly pad of 0.67 um and 0.665 um and a tap of 0.81 um and 0.805 um likewise. The margin cases hold one rule of each kind (spacing, spacing between layers, enclosure, one-direction enclosure, extension and edge) at its drawn value and 5 nm under it.
+## Tests
+
+`tests/checks.test` writes its cases with `tests/cases/checks_cases.py`, which reads the rule file and takes every value from it. The script writes `cases.gds`, `empty.gds` and the case list `cases.txt` into `build/tests/checks/`. Each line of the list gives a case's cell, name, rule, whether it must fail and its box. The cases of each deck share one cell, because every KLayout run takes about 2 s to start, and each case is told apart by its box. A case that must fail has to give a marker of its own rule inside its box, and a case that must pass has to give no marker there. A marker outside every box, a printed line that is neither a marker nor the summary, and a marker count that differs from the summary all fail the test.
+
+| Cell | Cases | What they hold |
+|---|---|---|
+| `contacts` | 27 | a drain, a poly pad and a tap at their two-cut length with two cuts and with one, and 5 nm under it with one, and each node kind with one cut at its least width, 5 nm under it and 0.01 um over it, upright and turned |
+| `margins_at` | 46 | each of the 29 rules at its drawn value, nsd.2, nsd.5a and nsd.5b once more on psdm, each edge layer at its clearance from the left and from the right edge (tap on the right, diffusion on the left), and li1 and met1 ending at each end of their bands |
+| `margins_under` | 52 | the same cases 5 nm under the value, or 5 nm into the band, and six shapes with no enclosing layer at all (a p diffusion and an n tap with no nwell, a diffusion and a tap with no implant, an mcon with no li1 and one with no met1) |
+
+Further runs give the deck a missing, a garbled and an empty GDS, a cell without a boundary and one with two boundary boxes, a missing rule file, an unreadable rule line, rule files without some of the lines that the decks read, and an `edge` line for met2. Each must fail with its reason.
+
+In one run of `tclsh tests/all.tcl checks.test`, the contact deck found 30 nodes in the `contacts` cell, 20 of which can hold two cuts, and gave 15 violations, one in each of the 15 cases that ask for one. The margin deck gave 0 violations in `margins_at` and 80 markers in `margins_under`, with a marker of its own rule in each of the 52 cases. The suite makes 18 KLayout runs, three at a time. They took 14 s in the last run made for this change.
 
 ## The fault drop_contact
 
-`tests/faults/drop_contact.patch` leaves one licon cut on every n drain where two fit, so the redrawn ibt_inv_1 has one cut on its 0.74 um drain. `signoff`'s faults check plants it in a copy, runs `make draw CELL=ibt_inv_1` and then `make contacts`, which must fail and print "holds one cut where two fit". `tests/faults.test` plants the same patch and checks that `signoff run signoff/ibtrim.toml --only drc,lvs` still passes ibt_inv_1, so the deck is the only check that catches it.
+`tests/faults/drop_contact.patch` leaves one licon cut on every n drain where two fit, so the redrawn ibt_inv_1 has one cut on its 0.74 um drain. `signoff`'s faults check plants it in a copy, runs `make draw CELL=ibt_inv_1` and then `make contacts`, which must fail and print "holds one cut where two fit". `tests/faults.test` plants the same patch in a copy and runs `signoff run signoff/ibtrim.toml --only drc,lvs` there. `signoff`'s drc and lvs checks pass the patched ibt_inv_1 and the contact deck fails it. No other check was tried on the patched cell.
+
+## The fault margins_wrong_layers
+
+`tests/faults/margins_wrong_layers.patch` makes the margin deck read nwell from 64/5, which holds no shape but the VPB label, and nsdm from 93/20, which holds nothing. Every rule on those layers then finds nothing. Cases checks-5.1 and 5.2 in `tests/checks.test` plant it in a copy of `checks/` and run both margin cells with the copy. In `margins_under` the cases of difftap.9, difftap.10, difftap.11 and nsd.2 on nsdm then pass, and in `margins_at` every case with a p diffusion, an n tap or an n diffusion fails, because those shapes now lie outside their nwell or implant. In a copy of the project with the patch planted, `tclsh tests/all.tcl checks.test` fails and prints, for example, "case difftap.9 of margins_under does not fail for difftap.9". `signoff`'s faults check runs that command as the fault margins_wrong_layers.
 
 ## Counts
 
@@ -82,4 +107,4 @@ The tests in `tests/checks.test` draw their cases with `tests/cases/checks_cases
 | ibt_tap_1 | 2 | 1 | 1 | 0 | 0 |
 | ibt_fill_1 | 0 | 0 | 0 | 0 | 0 |
 
-The counts are the lines of `make checks` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). ibt_nand2_1's sixth node and four of ibt_mux2i_1's are the inner nodes of series stacks, which hold no cut. The p tap of ibt_tap_1 is 0.785 um long and holds one cut, which the 0.81 um rule allows.
+The counts are the lines of `make checks` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). ibt_nand2_1's sixth node and four of ibt_mux2i_1's are the inner nodes of series stacks, which hold no cut. The p tap of ibt_tap_1 is 0.785 um long and holds one cut, which the 0.81 um rule allows. `make checks` on the cells in `build/gds`, with the decks after the width fix, printed the same counts.
