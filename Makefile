@@ -50,17 +50,23 @@ lib:
 platform:
 	tclsh tech/platform.tcl
 
-# place and route the trimline block on ibt130, then count its cells against the netlist
+# Place and route the trimline block on ibt130, count its cells against the
+# netlist, check the final block's antennas and the logs for dropped well shapes
 BLOCK_HOME := $(CURDIR)/build/blocks/trimline
+FINAL_ODB := $(BLOCK_HOME)/results/ibt130/trimline/base/6_final.odb
 block: platform
 	@start=$$(date +%s); \
 	mkdir -p $(BLOCK_HOME); \
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/trimline/config.mk \
 		IBT_ROOT=$(CURDIR) WORK_HOME=$(BLOCK_HOME) NUM_CORES=$$(nproc) OR_SEED=1 \
 		>$(BLOCK_HOME)/flow.log 2>&1 || { tail -n 40 $(BLOCK_HOME)/flow.log; exit 1; }; \
-	ODB=$(BLOCK_HOME)/results/ibt130/trimline/base/6_final.odb NETLIST=blocks/trimline/trimline.v \
+	ODB=$(FINAL_ODB) NETLIST=blocks/trimline/trimline.v \
 		openroad -exit -no_init blocks/count.tcl >$(BLOCK_HOME)/count.log 2>&1; code=$$?; \
 	grep '^count: ' $(BLOCK_HOME)/count.log; [ $$code -eq 0 ] || exit 1; \
+	ODB=$(FINAL_ODB) REPORT=$(BLOCK_HOME)/antennas.rpt \
+		openroad -exit -no_init blocks/antennas.tcl >$(BLOCK_HOME)/antennas.log 2>&1; code=$$?; \
+	grep '^antennas: ' $(BLOCK_HOME)/antennas.log; [ $$code -eq 0 ] || exit 1; \
+	tclsh blocks/warnings.tcl $(BLOCK_HOME)/logs || exit 1; \
 	tclsh blocks/summary.tcl $(BLOCK_HOME)/logs/ibt130/trimline/base || exit 1; \
 	echo "block: trimline routed in $$(( $$(date +%s) - start )) s"
 

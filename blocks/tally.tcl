@@ -20,15 +20,52 @@ proc ibt::tally::netlist {path} {
     foreach statement [split $text ";"] {
         set statement [string trim [regsub -all {\s+} $statement " "]]
         if {$statement eq "" || [regexp {^(module|input|output|inout|wire|assign) } $statement]} continue
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) ([A-Za-z_\\][^ (]*) ?\(} $statement -> master]} {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) (.*)$} $statement -> master rest]
+            || [set names [instances $rest]] == 0} {
             error "can't read the netlist statement '$statement'"
         }
-        dict incr counts $master
+        dict incr counts $master $names
     }
     if {![dict size $counts]} {
         error "netlist $path names no cell"
     }
     return $counts
+}
+
+# The number of instances in the list "name (ports), name (ports)" of one
+# statement, or 0 where the list does not parse. An instance array (u[1:0]) is
+# refused, so that every name counts exactly one cell.
+proc ibt::tally::instances {list} {
+    set count 0
+    while 1 {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_$]* ?|\\\S+ )\(} $list whole]} {
+            return 0
+        }
+        set end [closing $list [expr {[string length $whole] - 1}]]
+        if {$end < 0} {
+            return 0
+        }
+        incr count
+        set list [string trimleft [string range $list $end+1 end]]
+        if {$list eq ""} {
+            return $count
+        }
+        if {![regexp {^, ?(.*)$} $list -> list]} {
+            return 0
+        }
+    }
+}
+
+# the index of the parenthesis that closes the one at start, or -1
+proc ibt::tally::closing {text start} {
+    set depth 0
+    for {set i $start} {$i < [string length $text]} {incr i} {
+        switch -- [string index $text $i] {
+            ( { incr depth }
+            ) { if {[incr depth -1] == 0} { return $i } }
+        }
+    }
+    return -1
 }
 
 # "master count" lines, as written by blocks/count.tcl, as a dict

@@ -56,7 +56,18 @@ proc ibt::platform::split_sites {text} {
     return [list $sites $rest $first]
 }
 
-# the technology LEF with every SITE replaced by the sites of the site LEF
+# the nwell and pwell layers, written as the kit's hd technology LEF defines them
+proc ibt::platform::wells {} {
+    set lines {}
+    foreach {layer type} {nwell NWELL pwell PWELL} {
+        lappend lines "LAYER $layer" "  TYPE MASTERSLICE ;" "  PROPERTY LEF58_TYPE \"TYPE $type ;\" ;" "END $layer" ""
+    }
+    return $lines
+}
+
+# The technology LEF with every SITE replaced by the sites of the site LEF, and
+# the wells defined ahead of its first layer. sky130hs defines no well, and
+# without one OpenROAD drops every VPB and VNB pin shape and the tap's VPWR.
 proc ibt::platform::tech_lef {tlef sitelef} {
     lassign [split_sites $sitelef] sites
     if {![llength $sites]} {
@@ -66,7 +77,21 @@ proc ibt::platform::tech_lef {tlef sitelef} {
     if {![llength $old]} {
         error "the technology LEF holds no SITE to replace"
     }
-    return [join [linsert $rest $first {*}$sites] \n]
+    foreach layer {nwell pwell} {
+        if {[lsearch -regexp $rest "^LAYER\\s+$layer\\s*\$"] >= 0} {
+            error "the technology LEF defines $layer already"
+        }
+    }
+    if {![regexp {\mPROPERTYDEFINITIONS\M(.*?)\mEND PROPERTYDEFINITIONS\M} $tlef -> properties]
+        || ![regexp {\mLAYER\s+LEF58_TYPE\s+STRING\M} $properties]} {
+        error "the technology LEF defines no LEF58_TYPE layer property"
+    }
+    set lines [linsert $rest $first {*}$sites]
+    set layer [lsearch -regexp $lines {^LAYER\s}]
+    if {$layer < 0} {
+        error "the technology LEF defines no layer"
+    }
+    return [join [linsert $lines $layer {*}[wells]] \n]
 }
 
 # the cell LEFs as one file: the first one's header, every MACRO, one END LIBRARY
@@ -115,9 +140,9 @@ proc ibt::platform::write {root} {
     file delete -force $folder
     file mkdir $folder
 
-    # the kit's layer rules with the ibtunit site, and the template's tracks
-    put [file join $folder lef ibt130.tlef] [tech_lef [slurp [file join $source lef sky130_fd_sc_hs.tlef]] \
-        [slurp [file join $root lef ibtrim_site.lef]]]
+    # the kit's layer rules with the ibtunit site and the wells, and the template's tracks
+    put [file join $folder lef ibt130.tlef] "# Written by tech/platform.tcl from sky130hs and lef/ibtrim_site.lef; do not edit.\n[tech_lef \
+        [slurp [file join $source lef sky130_fd_sc_hs.tlef]] [slurp [file join $root lef ibtrim_site.lef]]]"
     put [file join $folder make_tracks.tcl] [tracks]
 
     # Ibtrim's own cells

@@ -1,0 +1,78 @@
+# Reading an antenna report
+
+namespace eval ibt::antenna {}
+
+# the text of a report, or an error
+proc ibt::antenna::slurp {path} {
+    if {![file readable $path]} {
+        error "antenna report $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The report as {nets pins listed violations}: the counts of OpenROAD's closing
+# lines, the nets and the pins that the report lists with a violation, and one
+# line for each violation. A ratio past a required ratio above zero counts whether or not
+# OpenROAD flags it; a required ratio of zero is a rule the LEF does not give.
+proc ibt::antenna::parse {text} {
+    set counts [dict create]
+    set listed [dict create net {} pin {}]
+    set violations {}
+    lassign {} net pin layer ratio
+    set number {([0-9]+(?:\.[0-9]+)?)}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string match "# *" $line]} continue
+        if {[regexp {^\[INFO ANT-000([12])\] Found ([0-9]+) (net|pin) violations\.$} $line -> - count kind]} {
+            if {[dict exists $counts $kind]} {
+                error "the antenna report counts violating ${kind}s twice"
+            }
+            dict set counts $kind $count
+        } elseif {[regexp {^Net: (\S+)$} $line -> net]} {
+            set pin ""
+            set layer ""
+        } elseif {[regexp {^  Pin: +(\S+) \(\S+\)$} $line -> pin]} {
+        } elseif {[regexp {^    Layer: (\S+)$} $line -> layer]} {
+        } elseif {[regexp "^      (?:Partial|Cumulative) area ratio: +$number\$" $line -> ratio]} {
+        } elseif {[regexp "^      Required ratio: +$number \\((\[A-Za-z \]+)\\) ?(\\(VIOLATED\\))? ?\$" $line -> required rule flag]} {
+            if {$ratio eq "" || $layer eq ""} {
+                error "the antenna report gives a required ratio with no ratio: '$line'"
+            }
+            if {$flag ne "" || ($required > 0 && $ratio > $required)} {
+                lappend violations "$net at $pin on $layer, $ratio over $required ($rule)"
+                dict lappend listed net $net
+                dict lappend listed pin "$net $pin"
+            }
+            set ratio ""
+        } else {
+            error "can't read the antenna report line '$line'"
+        }
+    }
+    foreach kind {net pin} {
+        if {![dict exists $counts $kind]} {
+            error "the antenna report holds no count of violating ${kind}s"
+        }
+    }
+    return [list [dict get $counts net] [dict get $counts pin] $listed $violations]
+}
+
+# "no net violates an antenna ratio", or an error that names the violations
+proc ibt::antenna::verdict {path} {
+    lassign [parse [slurp $path]] nets pins listed violations
+    foreach kind {net pin} count [list $nets $pins] {
+        set names [llength [lsort -unique [dict get $listed $kind]]]
+        if {$count != $names} {
+            error "the antenna report counts $count violating ${kind}s and lists $names"
+        }
+    }
+    if {$nets || $pins || [llength $violations]} {
+        error "[plural $nets net] and [plural $pins pin] violate an antenna ratio: [join $violations "; "]"
+    }
+    return "no net violates an antenna ratio"
+}
+
+proc ibt::antenna::plural {count noun} {
+    expr {$count == 1 ? "1 $noun" : "$count ${noun}s"}
+}

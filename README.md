@@ -12,7 +12,7 @@ Ibtrim draws and signs off trimmable delay cells for SKY130, so that each DLL, D
 | `make checks` | Runs the contact and margin decks on every drawn cell (`make contacts` and `make margins` run one) |
 | `make lib` | Extracts and characterises the logic cells at tt and ss, and writes `build/lib/` and `build/verilog/` |
 | `make platform` | Writes the ORFS platform `ibt130` into `build/platform/ibt130/` |
-| `make block` | Writes the platform, places and routes the trimline block in `build/blocks/trimline/`, and counts its cells against the netlist |
+| `make block` | Writes the platform, places and routes the trimline block in `build/blocks/trimline/`, counts its cells against the netlist, checks the final block's antennas, and fails on a flow log that drops a well shape (ODB-0176 or ODB-0034) |
 | `make views` | Draws and characterises every cell and copies the built LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` |
 
 `make test` also runs the width sweep (`tests/sweep.sh`): it writes inverters over the drawing library's whole width range into `build/sweep/`, draws them, checks that each case past a limit is refused with that limit's message, and judges the drawn ones with `signoff run signoff/sweep.toml --only drc,abutment,lvs,lef`. `signoff/sweep.toml` is written by `tclsh tests/sweep.tcl config`.
@@ -49,7 +49,7 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 | `checks/` | The own checks: the contact deck `contacts.drc`, the margin deck `margins.drc`, their rule-file reader `rules.rb` and the runner `run.tcl` |
 | `char/` | Characterisation: the cells' functions and arcs (`arcs.tcl`), the driver `char.tcl` with one file for each step (`plan.tcl` lists the transients, `deck.tcl` writes the ngspice deck, `run.tcl` runs it and reads the results, `tables.tcl` makes the tables, `liberty.tcl` writes a cell's Liberty group), `merge.tcl` for a corner's Liberty file and `verilog.tcl` for the models |
 | `cdl/`, `verilog/`, `lef/`, `lib/` | Schematics, Verilog models, LEF abstracts and Liberty files |
-| `blocks/` | The platform's own files (`platform/config.mk`, `pdn.tcl`, `tapcell.tcl`), the trimline block (`trimline/`), the cell count `count.tcl` (OpenROAD) with `tally.tcl`, and `summary.tcl` |
+| `blocks/` | The platform's own files (`platform/config.mk`, `pdn.tcl`, `tapcell.tcl`), the trimline block (`trimline/`), the cell count `count.tcl` (OpenROAD) with `tally.tcl`, the antenna check `antennas.tcl` (OpenROAD) with `antenna_report.tcl`, the log check `warnings.tcl`, and `summary.tcl` |
 | `signoff/` | The signoff configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites with their runners, `cases/` (inputs the project writes) and `faults/` (planted faults) |
 | `doc/` | The row template, the cells, the own checks, characterisation, blocks and the design review |

@@ -23,7 +23,7 @@ The platform takes the committed `lef/` and `lib/` and the drawn `build/gds/`, s
 
 | Item | Value |
 |---|---|
-| Technology LEF | `sky130_fd_sc_hs.tlef` of `$FLOW_HOME/platforms/sky130hs` with its sites `unit` and `unitdbl` replaced by `ibtunit` from `lef/ibtrim_site.lef`. Every layer and via rule is the file's own |
+| Technology LEF | `sky130_fd_sc_hs.tlef` of `$FLOW_HOME/platforms/sky130hs` with its sites `unit` and `unitdbl` replaced by `ibtunit` from `lef/ibtrim_site.lef`, and the layers `nwell` and `pwell` added ahead of li1. Every other layer and via rule is the file's own |
 | Site | `ibtunit`, 0.48 um by 3.33 um, CLASS CORE, SYMMETRY Y (`PLACE_SITE`) |
 | Cells | the seven cells of `lef/`, merged into `lef/ibtrim_merged.lef`, with `lib/ibtrim__tt_025C_1v80.lib` and the GDS of `build/gds/` |
 | Tracks | `make_tracks.tcl`, written from the track table of `tech/template.tcl` (li1 and met2 0.48 um, met1 0.37 um, met3 0.74 um, met4 0.96 um, met5 3.33 um) |
@@ -34,6 +34,8 @@ The platform takes the committed `lef/` and `lib/` and the drawn `build/gds/`, s
 | Routing | met1 to met5; pins on met2 and met3 |
 | Kept from sky130hs | `fastroute.tcl`, `setRC.tcl`, `rcx_patterns.rules`, `fill.json` |
 | KLayout technology | `sky130hd.lyt` and `sky130hd.lyp` of `$FLOW_HOME/platforms/sky130hd` |
+
+The sky130hs technology LEF defines no well layer, but every Ibtrim cell has its VPB pin on nwell and its VNB pin on pwell, and the tap has its VPWR pin on nwell as well as on li1 and met1. Without the wells OpenROAD warned `ODB-0176 undefined layer` for both and then `ODB-0034 Can not find physical location of iterm` for each VPB and VNB and for the tap's VPWR. `tech/platform.tcl` therefore writes both layers as the kit's hd technology LEF (`sky130_fd_sc_hd__nom.tlef`) defines them, as `TYPE MASTERSLICE` with the `LEF58_TYPE` property `TYPE NWELL` or `TYPE PWELL`. It refuses a technology LEF that defines either well already or that lacks the `LEF58_TYPE` layer property. The routed block does not change with the wells. Its DEF and the shape count on each layer of its GDS are the same as without them.
 
 The KLayout technology is taken from sky130hd because the LEF/DEF options of `sky130hs.lyt` carry older option names that KLayout 0.30 does not read. With it, the routes of the final GDS landed on the unmapped layers 1/0 to 12/0, and `signoff`'s LVS found every signal net open.
 
@@ -53,7 +55,44 @@ The block exists to route every cell as the netlist places it, so the steps of t
 
 `repair_design` and clock tree synthesis have no such variable. The SDC gives them nothing to do: the block has no clock, the inputs are driven by an ibt_buf_2 and the output carries 5 fF, which every cell's Liberty limits allow.
 
-After the flow, `blocks/count.tcl` (OpenROAD) counts the instances of the final odb by master and compares them with the netlist. Every cell of the netlist must be there as often as the netlist names it, and no other logic cell may be there. Taps and fills are counted apart. `make block` fails on any difference, on a missing odb and on a line it can't read, and `blocks/summary.tcl` then prints the block's figures from the flow's metrics.
+## Checks of the routed block
+
+After the flow, `make block` runs these checks on the final block in this order and stops at the first that fails:
+
+| Check | Script | Fails on |
+|---|---|---|
+| Cell count | `blocks/count.tcl` (OpenROAD) with `blocks/tally.tcl` | a master of the netlist that the final odb holds more or fewer times, another logic cell in the odb, a missing odb, a netlist statement that it can't read |
+| Antennas | `blocks/antennas.tcl` (OpenROAD) with `blocks/antenna_report.tcl` | any violation in `check_antennas` on the final odb, a missing odb, a report line that it can't read, a report without its two counts |
+| Well shapes | `blocks/warnings.tcl` | any line with `ODB-0176` or `ODB-0034` in a log under `logs/`, a missing log folder, a folder that holds no log |
+| Summary | `blocks/summary.tcl` | a missing metrics file or figure, a die, core or cell area or a wire length that is not above zero |
+
+The count compares the instances of the final odb, by master, with the netlist. Every cell of the netlist must be there as often as the netlist names it, and no other logic cell may be there. Taps and fills are counted apart. A netlist statement may name several instances of one master (`ibt_inv_1 u1 (...), u2 (...);`), and each is counted. An instance array (`ibt_inv_1 u[1:0] (...)`) is refused.
+
+The summary prints the die and core area from the floorplan's metrics, the area of the cells with taps after detailed placement and the routed wire length. The fills are placed after the cell area is taken, so they are not in it.
+
+### Antennas
+
+Antenna repair is off, because Ibtrim has no diode cell, and `signoff` does not judge antennas of the routed block. `blocks/antennas.tcl` therefore runs OpenROAD's `check_antennas` on `6_final.odb` and writes `antennas.rpt` into the block's folder. The report holds the violating nets and then OpenROAD's two counts of violating nets and pins. `make block` fails when either count is above zero, when a listed ratio is above its required ratio, or when the counts disagree with the nets and pins that it lists.
+
+`check_antennas` takes its rules from the technology LEF, so it judges what the sky130hs file gives:
+
+| Layers | Ratio judged | Limit without diffusion on the net |
+|---|---|---|
+| mcon | partial cut area over gate area (`ANTENNADIFFAREARATIO`) | 3 |
+| via, via2, via3, via4 | partial cut area over gate area (`ANTENNADIFFAREARATIO`) | 6 |
+| met1 to met5 | partial side area over gate area (`ANTENNADIFFSIDEAREARATIO`) | 400 |
+
+Each limit is a piecewise-linear function of the diffusion area on the net (the driver's `ANTENNADIFFAREA`). The metal limit rises to 2609 at 0.0225 um2 of diffusion and to 11600 at 22.5 um2. The input ports IN, EN and SEL have no driver inside the block, so their nets are held to the limits without diffusion.
+
+These are left out:
+
+* cumulative ratios and the ratio of metal top area, because the technology LEF gives no such rule (`check_antennas` prints them with a required ratio of 0)
+* li1, which the report of the trimline block never lists, because the block routes from met1 upwards
+* poly, because the technology LEF has no poly layer
+* the power nets, which `check_antennas` does not judge
+* any rule of the kit that is not in the technology LEF
+
+On the trimline block `check_antennas -verbose` on the `6_final.odb` of `make block` at this tree (two cores, `taskset -c 0,1 make block`) lists 15 input pins. The highest share of a limit is SEL at u_pick/S on met2, a side area ratio of 24.71 against 400, which is 6.2% of it.
 
 ## The trimline block
 
@@ -75,5 +114,9 @@ trimline is a small coarse-and-fine delay line. An ibt_nand2_1 gates IN with EN,
 | ibt_buf_2 | 1 |
 | ibt_tap_1 | 13 |
 | ibt_fill_1 | 809 |
+
+`make block` at this tree on two cores (`taskset -c 0,1 make block` with an empty `build/blocks/trimline/`) gave the same `count:` and `block:` lines, and the whole stage took 32 s and 26 s in two runs. Its 19 logs hold no `ODB-0176` or `ODB-0034` line. The `make block` run at 60ba9e3 (8 threads), before the wells were defined, left 1051 such lines in its logs, 13 of `ODB-0176` and 1038 of `ODB-0034`.
+
+The cell area is the sum over the masters other than ibt_fill_1 of the instance count times the LEF width times 3.33 um, which is 28.80 um times 3.33 um, or 95.904 um2. The core area is 11 rows of 79 sites of 0.48 um times 3.33 um, or 1389.0096 um2. `tests/block.test` computes both from the final DEF and the committed LEF and compares them with the summary within 0.01 um2.
 
 The figures are the `count:` and `block:` lines of `make block` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME), and the wire length on each layer comes from that run's `5_2_route` log. `signoff run signoff/ibtrim.toml` judges the routed odb and GDS under `[routed]`: the block's DRC in Magic and in the kit's KLayout deck, its LVS in Netgen, and that it uses every row cell as now drawn.
