@@ -106,10 +106,10 @@ one_direction.call(met1, mcon, "met1.5", "min. met1 enclosure of mcon in one dir
 
 # Extension past a gate. Ibtrim's gates stand upright, so poly runs past the
 # diffusion in y and diffusion past the poly in x.
-endcap = (drawn.call("poly.8") / dbu).round
-overhang = (drawn.call("poly.7") / dbu).round
-check.call(gate.sized(0, endcap) - poly - diff, "poly.8", "min. poly extension past diff")
-check.call(gate.sized(overhang, 0) - diff - poly, "poly.7", "min. diff extension past a gate")
+poly_extension = (drawn.call("poly.8") / dbu).round
+diff_extension = (drawn.call("poly.7") / dbu).round
+check.call(gate.sized(0, poly_extension) - poly - diff, "poly.8", "min. poly extension past diff")
+check.call(gate.sized(diff_extension, 0) - diff - poly, "poly.7", "min. diff extension past a gate")
 
 # The edge rule: each layer keeps its clearance from the left and right cell
 # edge; li1 and met1 within their bands, off the rails.
