@@ -12,7 +12,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 LONGEST := ibt_mux2i_1 ibt_nand2_1
 CHAR_ORDER := $(LONGEST) $(filter-out $(LONGEST),$(LOGIC_CELLS))
 
-.PHONY: all draw checks contacts margins lib platform block views test unit signoff clean
+.PHONY: all draw checks contacts margins lib datasheets platform block views test unit signoff clean
 
 all: draw
 
@@ -46,6 +46,16 @@ lib:
 	tclsh char/verilog.tcl build/lib/ibtrim__tt_025C_1v80.lib build/verilog $(LOGIC_CELLS) || exit 1; \
 	echo "lib: $(words $(LOGIC_CELLS)) cells at $(words $(CORNERS)) corners in $$(( $$(date +%s) - start )) s"
 
+# Simulate each logic cell beside its hd cell, read the kit cells' device
+# types, and write the datasheets from the committed views
+datasheets:
+	@start=$$(date +%s); \
+	tclsh datasheet/bench.tcl $(LOGIC_CELLS) || exit 1; \
+	tclsh datasheet/devices.tcl || exit 1; \
+	rm -f build/datasheets/*.md; \
+	tclsh datasheet/datasheet.tcl build/datasheets $(LOGIC_CELLS) || exit 1; \
+	echo "datasheets: $(words $(LOGIC_CELLS)) pages in $$(( $$(date +%s) - start )) s"
+
 # write the ORFS platform ibt130 from the committed views and the drawn GDS
 platform:
 	tclsh tech/platform.tcl
@@ -75,6 +85,9 @@ views: draw lib
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	$(MAKE) datasheets
+	mkdir -p doc/datasheets
+	cp build/datasheets/*.md doc/datasheets/
 
 # rebuild, run the unit suites and signoff, and print the open items
 test:

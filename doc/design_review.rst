@@ -377,8 +377,8 @@ repository, unless the row names another source.
      - ``make datasheets`` writes the pages and their index into
        ``build/datasheets/``, ``make views`` copies them into
        ``doc/datasheets/``, and ``[[rebuilt]]`` compares the two folders.
-     - ``signoff`` rebuilt. Not built yet, pending row
-       ``release1:view:datasheets``.
+     - ``signoff`` rebuilt, with the entry that compares
+       ``doc/datasheets/*.md`` with ``build/datasheets/*.md``.
    * - 32
      - No hs netlist is on the machine (``signoff extract`` on an hs cell ends
        with "the schematic has no .subckt"), so the device types of the hs
@@ -386,5 +386,6 @@ repository, unless the row names another source.
      - low
      - The device types are read from a Magic extraction of the sky130hs
        platform's GDS, and the datasheet index says so.
-     - The datasheet index. Not built yet, pending row
-       ``release1:view:datasheets``.
+     - The datasheet index ``doc/datasheets/README.md``, written from
+       ``datasheet/devices.tcl``, and ``tests/bench.test`` cases bench-5.1 to
+       5.6 on its parsing and the Magic extraction.

@@ -28,6 +28,9 @@ stage checks make checks || status=1
 # characterise the logic cells and write the Liberty files and models
 stage lib make lib || status=1
 
+# simulate each logic cell beside its hd cell and write the datasheets
+stage datasheets make datasheets || status=1
+
 # write the ibt130 platform and place and route the trimline block on it
 stage block make block || status=1
 

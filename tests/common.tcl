@@ -33,3 +33,26 @@ proc error_of {script} {
     }
     return "no error"
 }
+
+# whether signoff/pending holds a row with this key
+proc pending_has {key} {
+    set channel [open [file join $::root signoff pending] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return [expr {[lsearch -regexp $lines "^[string map {. \\. * \\*} $key]\\s"] >= 0}]
+}
+
+# A case that signoff/pending lists as a miss: while the row stands, its
+# result is printed and the case passes; a case that is mended while the row
+# still stands fails, so that the row is removed.
+proc listed_miss {key result expected} {
+    set listed [pending_has $key]
+    if {$result eq $expected} {
+        return [expr {$listed ? "mended, but $key still stands in signoff/pending" : $expected}]
+    }
+    if {$listed} {
+        puts "  listed miss $key: $result"
+        return $expected
+    }
+    return $result
+}

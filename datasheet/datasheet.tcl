@@ -1,0 +1,73 @@
+#!/usr/bin/env tclsh
+# Datasheets of the logic cells
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach step {arcs logic liberty library} {
+    source [file join $root char $step.tcl]
+}
+foreach step {kit read interpolate figures views page timing summary} {
+    source [file join $root datasheet $step.tcl]
+}
+
+# one cell's page, and its index figures as {kind ours hd hs ...}
+proc ibt::sheet::page {root build cell} {
+    set views [views $root $cell]
+    set hd [ibt::kit::nearest $cell hd]
+    set hs [ibt::kit::nearest $cell hs]
+    set ours [lindex [dict get $views ours_tt_025C_1v80] 2]
+    set functions [lmap output [pins $ours output] {
+        string cat "$output = " [ibt::library::attribute [pin $ours $output] function]
+    }]
+    lassign [size_section $root $cell] size area hd_area hs_area
+    lassign [leakage_section $views] leakage leak hd_leak hs_leak
+    set sections [list \
+        "<!-- Written by datasheet/datasheet.tcl from the committed Liberty, LEF and CDL; do not edit. -->" \
+        "# $cell" \
+        "Function [join $functions {, }]. The nearest kit cells are $hd and, at the same row height of\
+        3.33 um, $hs. Figures of the hs cell are given at tt only, because the sky130hs platform has no\
+        Liberty at ss." \
+        $size [pin_section $views] [transistor_section $root $cell] \
+        [timing_section $views tt_025C_1v80] [timing_section $views ss_100C_1v60] \
+        [energy_section $views] $leakage \
+        [bench_section $views [bench [file join $build datasheets bench $cell.txt]]]]
+
+    # gather the index figures at tt
+    set figures [list area $area $hd_area $hs_area]
+    set means [lmap view {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80} {means [dict get $views $view] $ours}]
+    lappend figures delay {*}[lmap pair $means {lindex $pair 0}] energy {*}[lmap pair $means {lindex $pair 1}] \
+        leakage $leak $hd_leak $hs_leak
+    return [list "[join $sections \n\n]\n" $figures]
+}
+
+# write every page and the index into a folder
+proc ibt::sheet::write {root build folder cells} {
+    file mkdir $folder
+    set rows {}
+    foreach cell $cells {
+        lassign [page $root $build $cell] text figures
+        set channel [open [file join $folder $cell.md] w]
+        puts -nonewline $channel $text
+        close $channel
+        lappend rows [index_row $cell $figures]
+        puts "datasheet: $cell"
+    }
+    set channel [open [file join $folder README.md] w]
+    puts -nonewline $channel [index_page $rows [devices [file join $build datasheets devices.txt]]]
+    close $channel
+    puts "datasheet: [llength $cells] pages and their index in $folder"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh datasheet/datasheet.tcl FOLDER CELL... (reads BUILD/datasheets/bench and devices.txt, where BUILD is IBT_BUILD or build)"
+        exit 2
+    }
+    set build [file join $root build]
+    if {[info exists env(IBT_BUILD)]} {
+        set build [file normalize $env(IBT_BUILD)]
+    }
+    if {[catch {ibt::sheet::write $root $build [lindex $argv 0] [lrange $argv 1 end]} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}

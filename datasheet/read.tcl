@@ -1,0 +1,172 @@
+# Reading Liberty cells, LEF sizes and CDL transistors for the datasheets
+
+namespace eval ibt::sheet {
+    # library texts read so far, by path
+    variable texts {}
+    # the units that every figure of a page is given in
+    variable units {time_unit "1ns" leakage_power_unit "1nW" capacitive_load_unit {1 pf}}
+}
+
+# the whole text of a file, read once a run
+proc ibt::sheet::text {path} {
+    variable texts
+    if {![dict exists $texts $path]} {
+        if {![file readable $path]} {
+            error "Liberty $path is missing or unreadable"
+        }
+        set channel [open $path r]
+        dict set texts $path [read $channel]
+        close $channel
+    }
+    return [dict get $texts $path]
+}
+
+# Refuse a library whose units differ from the page's. The kit writes the
+# load unit as capacitive_load_unit(1.0000000000, "pf").
+proc ibt::sheet::check_units {path text} {
+    variable units
+    set head [string range $text 0 [string first "cell (" $text]]
+    dict for {name want} $units {
+        if {$name eq "capacitive_load_unit"} {
+            set found [regexp {capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*"?(\w+)"?\s*\)} $head -> scale unit]
+            set ok [expr {$found && $scale == 1 && [string tolower $unit] eq "pf"}]
+        } else {
+            set ok [regexp "$name\\s*:\\s*\"$want\"" $head]
+        }
+        if {!$ok} {
+            error "Liberty $path does not give $name as $want"
+        }
+    }
+}
+
+# the group of one cell in a Liberty file, parsed, without parsing the rest
+proc ibt::sheet::cell {path cell} {
+    set text [text $path]
+    check_units $path $text
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        error "Liberty $path has no cell $cell"
+    }
+    set open [string first "\{" $text $start]
+    set depth 0
+    set end -1
+    for {set k $open} {$k < [string length $text]} {incr k} {
+        switch -- [string index $text $k] {
+            "\{" { incr depth }
+            "\}" { if {[incr depth -1] == 0} { set end $k; break } }
+        }
+    }
+    if {$end < 0} {
+        error "the group of cell $cell in Liberty $path never closes"
+    }
+    lassign [ibt::library::statements [ibt::library::tokens [string range $text $start $end]] 0] statements
+    return [lindex $statements 0]
+}
+
+# width and height (um) of a macro in a LEF file
+proc ibt::sheet::size {path macro} {
+    if {![file readable $path]} {
+        error "LEF $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set start [string first "MACRO $macro\n" $text]
+    if {$start < 0} {
+        error "LEF $path has no macro $macro"
+    }
+    set end [string first "END $macro" $text $start]
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text $start $end] -> width height]} {
+        error "macro $macro in LEF $path has no SIZE"
+    }
+    return [list $width $height]
+}
+
+# the transistors of a CDL subcircuit as {name model W L m} each
+proc ibt::sheet::transistors {path cell} {
+    if {![file readable $path]} {
+        error "CDL $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set inside 0
+    set result {}
+    foreach line $lines {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        } elseif {$inside && [regexp -nocase {^M\S+} $line]} {
+            if {![regexp -nocase {^(M\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+w=([0-9.]+)\s+l=([0-9.]+)(?:\s+m=([0-9]+))?\s*$} \
+                    $line -> name model width length count]} {
+                error "can't read the transistor line '$line' of $cell in $path"
+            }
+            lappend result [list $name $model $width $length [expr {$count eq "" ? 1 : $count}]]
+        }
+    }
+    if {!$inside} {
+        error "CDL $path has no subcircuit $cell"
+    }
+    if {![llength $result]} {
+        error "subcircuit $cell in $path holds no transistor"
+    }
+    return $result
+}
+
+# the two variables of a table template, from the library header
+proc ibt::sheet::template {path name} {
+    set text [text $path]
+    set head [string range $text 0 [string first "cell (" $text]]
+    if {![regexp "template \\(\"?$name\"?\\) \\{(\[^\}\]*)\\}" $head -> body]
+        || ![regexp {variable_1\s*:\s*"?(\w+)"?} $body -> first]
+        || ![regexp {variable_2\s*:\s*"?(\w+)"?} $body -> second]} {
+        error "Liberty $path has no template $name with two variables"
+    }
+    return [list $first $second]
+}
+
+# the same-bench rows of a cell as {related sense edge our_delay our_transition hd_delay hd_transition state} each
+proc ibt::sheet::bench {path} {
+    if {![file readable $path]} {
+        error "same-bench results $path are missing; run tclsh datasheet/bench.tcl"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set rows {}
+    foreach line $lines {
+        if {[string match "#*" $line]} continue
+        if {[llength $line] != 8 || [lindex $line 1] ni {positive_unate negative_unate}
+                || [lindex $line 2] ni {rise fall}} {
+            error "can't read the same-bench line '$line' of $path"
+        }
+        foreach k {3 4 5 6} {
+            number [lindex $line $k] "same-bench line '$line' of $path"
+        }
+        lappend rows $line
+    }
+    if {![llength $rows]} {
+        error "same-bench results $path hold no row"
+    }
+    return $rows
+}
+
+# the device models of each kit cell as {cell {source models} ...}
+proc ibt::sheet::devices {path} {
+    if {![file readable $path]} {
+        error "device list $path is missing; run tclsh datasheet/devices.tcl"
+    }
+    set channel [open $path r]
+    set result {}
+    foreach line [split [string trim [read $channel]] \n] {
+        if {[string match "#*" $line]} continue
+        if {[llength $line] < 3 || [lindex $line 1] ni {cdl magic}} {
+            close $channel
+            error "can't read the device line '$line' of $path"
+        }
+        dict set result [lindex $line 0] [list [lindex $line 1] [lrange $line 2 end]]
+    }
+    close $channel
+    return $result
+}

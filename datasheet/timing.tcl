@@ -1,0 +1,117 @@
+# Timing, energy and leakage sections of a page
+
+namespace eval ibt::sheet {}
+
+# an arc's name on a page, with its condition where it has one
+proc ibt::sheet::arc_name {arc} {
+    lassign $arc output related sense when
+    set name "$related to $output"
+    if {$when ne ""} {
+        append name " when $when"
+    }
+    return $name
+}
+
+# Delay and transition of every arc, edge and load at one corner. A load over
+# the cell's max_capacitance is left out. At tt the hs cell stands beside.
+proc ibt::sheet::timing_section {views corner} {
+    variable slew
+    variable loads
+    lassign [dict get $views ours_$corner] cell path group
+    lassign [dict get $views hd_$corner] hd hd_path hd_group
+    set with_hs [dict exists $views hs_$corner]
+    set header {Arc Edge "Load (pF)" "Delay (ps)" hd Ratio "Transition (ps)" hd Ratio}
+    if {$with_hs} {
+        lassign [dict get $views hs_$corner] hs hs_path hs_group
+        set header {Arc Edge "Load (pF)" "Delay (ps)" hd Ratio hs Ratio "Transition (ps)" hd Ratio hs Ratio}
+    }
+    set rows {}
+    set left {}
+    foreach arc [arcs $group] {
+        lassign $arc output related sense when
+        set limit [attribute [pin $group $output] max_capacitance]
+        foreach edge {rise fall} {
+            foreach load $loads {
+                if {$load > $limit} {
+                    lappend left "$load pF on $output"
+                    continue
+                }
+                lassign [timing $path $group $output $related $sense $edge $slew $load] delay transition
+                lassign [timing $hd_path $hd_group $output $related $sense $edge $slew $load] hd_delay hd_transition
+                set row [list [arc_name $arc] "$output $edge" $load [ps $delay] [ps $hd_delay] [ratio $delay $hd_delay]]
+                if {$with_hs} {
+                    lassign [timing $hs_path $hs_group $output $related $sense $edge $slew $load] hs_delay hs_transition
+                    lappend row [ps $hs_delay] [ratio $delay $hs_delay]
+                }
+                lappend row [ps $transition] [ps $hd_transition] [ratio $transition $hd_transition]
+                if {$with_hs} {
+                    lappend row [ps $hs_transition] [ratio $transition $hs_transition]
+                }
+                lappend rows $row
+            }
+        }
+    }
+    set text "## Timing at $corner\n\nAt an input transition of $slew ns, interpolated from each Liberty. Where a\
+        kit cell splits an arc by state, its slowest group is shown."
+    if {[llength $left]} {
+        append text " Loads over the cell's max_capacitance are left out: [join [lsort -unique $left] {, }]."
+    }
+    append text "\n\n[table $header $rows]"
+    return $text
+}
+
+# Energy of each input's transitions at one point, both output edges, at tt and ss
+proc ibt::sheet::energy_section {views} {
+    variable slew
+    variable energy_load
+    lassign [dict get $views ours_tt_025C_1v80] cell path group
+    set rows {}
+    foreach arc [lsort -unique -index 1 [arcs $group]] {
+        lassign $arc output related
+        foreach edge {rise fall} {
+            set row [list $related "$output $edge"]
+            foreach view {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80 ours_ss_100C_1v60 hd_ss_100C_1v60} {
+                lassign [dict get $views $view] name view_path view_group
+                dict set energy $view [energy $view_path $view_group $output $related $edge $slew $energy_load]
+            }
+            lappend row [fj [dict get $energy ours_tt_025C_1v80]] [fj [dict get $energy hd_tt_025C_1v80]] \
+                [ratio [dict get $energy ours_tt_025C_1v80] [dict get $energy hd_tt_025C_1v80]] \
+                [fj [dict get $energy hs_tt_025C_1v80]] \
+                [ratio [dict get $energy ours_tt_025C_1v80] [dict get $energy hs_tt_025C_1v80]] \
+                [fj [dict get $energy ours_ss_100C_1v60]] [fj [dict get $energy hd_ss_100C_1v60]] \
+                [ratio [dict get $energy ours_ss_100C_1v60] [dict get $energy hd_ss_100C_1v60]]
+            lappend rows $row
+        }
+    }
+    set text "## Energy\n\nInternal energy in fJ of each output edge that an input causes, at an input transition\
+        of $slew ns and a load of $energy_load pF. It leaves out the load's own charge. Where an input has\
+        several internal power groups, the greatest is shown. A negative figure means that the supply takes\
+        back more charge than it gives during that edge.\n\n"
+    append text [table {Input Edge "Ibtrim tt" "hd tt" Ratio "hs tt" Ratio "Ibtrim ss" "hd ss" Ratio} $rows]
+    return $text
+}
+
+# leakage of every input state and the mean, at tt and ss
+proc ibt::sheet::leakage_section {views} {
+    set inputs [pins [lindex [dict get $views ours_tt_025C_1v80] 2] input]
+    set order {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80 ours_ss_100C_1v60 hd_ss_100C_1v60}
+    foreach view $order {
+        set states($view) [state_leakage [lindex [dict get $views $view] 2] $inputs]
+    }
+    set rows {}
+    foreach state [dict keys $states(ours_tt_025C_1v80)] {
+        set values [lmap view $order {dict get $states($view) $state}]
+        lappend rows [leakage_row [ibt::liberty::condition $state] $values]
+    }
+    set means [lmap view $order {mean [dict values $states($view)]}]
+    lappend rows [leakage_row Mean $means]
+    set text "## Leakage\n\nLeakage power in nW of every input state, from each Liberty.\n\n"
+    append text [table {State "Ibtrim tt" "hd tt" Ratio "hs tt" Ratio "Ibtrim ss" "hd ss" Ratio} $rows]
+    return [list $text [lindex $means 0] [lindex $means 1] [lindex $means 2]]
+}
+
+# one leakage row from the five views' figures
+proc ibt::sheet::leakage_row {name values} {
+    lassign $values tt hd hs ss hd_ss
+    list $name [nw $tt] [nw $hd] [ratio $tt $hd] [nw $hs] [ratio $tt $hs] [nw $ss] [nw $hd_ss] [ratio $ss $hd_ss]
+}

@@ -7,13 +7,14 @@ Ibtrim draws and signs off trimmable delay cells for SKY130, so that each DLL, D
 | Command | What it does |
 |---|---|
 | `make` | Draws every cell into `build/` (Magic, one process per cell) |
-| `make test` | Redraws every cell, runs the own checks, characterises the logic cells (`make lib`), routes the trimline block (`make block`), runs the unit suites and the width sweep, runs `signoff run signoff/ibtrim.toml` on the fresh build and prints `signoff/pending` |
+| `make test` | Redraws every cell, runs the own checks, characterises the logic cells (`make lib`), writes the datasheets (`make datasheets`), routes the trimline block (`make block`), runs the unit suites and the width sweep, runs `signoff run signoff/ibtrim.toml` on the fresh build and prints `signoff/pending` |
 | `make draw CELL=ibt_inv_1` | Redraws one cell |
 | `make checks` | Runs the contact and margin decks on every drawn cell (`make contacts` and `make margins` run one) |
 | `make lib` | Extracts and characterises the logic cells at tt and ss, and writes `build/lib/` and `build/verilog/` |
+| `make datasheets` | Simulates each logic cell beside its nearest hd cell on one bench, reads the kit cells' device types, and writes one page a cell with its index into `build/datasheets/` from the committed Liberty, LEF and CDL |
 | `make platform` | Writes the ORFS platform `ibt130` into `build/platform/ibt130/` |
 | `make block` | Writes the platform, places and routes the trimline block in `build/blocks/trimline/`, counts its cells against the netlist, checks the final block's antennas, and fails on a flow log that drops a well shape (ODB-0176 or ODB-0034) |
-| `make views` | Draws and characterises every cell and copies the built LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` |
+| `make views` | Draws and characterises every cell, copies the built LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/`, and writes the datasheets into `doc/datasheets/` |
 
 `make test` also runs the width sweep (`tests/sweep.sh`): it writes inverters over the drawing library's whole width range into `build/sweep/`, draws them, checks that each case past a limit is refused with that limit's message, and judges the drawn ones with `signoff run signoff/sweep.toml --only drc,abutment,lvs,lef`. `signoff/sweep.toml` is written by `tclsh tests/sweep.tcl config`.
 
@@ -37,8 +38,9 @@ The signoff configuration is `signoff/ibtrim.toml`. It includes the locked speci
 | Extracted netlist | `build/extracted/CELL.spice` (`signoff extract`) | never |
 | Liberty, tt and ss | `build/lib/ibtrim__CORNER.lib` (`make lib`) | `lib/ibtrim__CORNER.lib` |
 | Verilog model with specify | `build/verilog/CELL.v` (`make lib`) | `verilog/CELL.v` |
+| Datasheet and its index | `build/datasheets/CELL.md`, `README.md` (`make datasheets`) | `doc/datasheets/` |
 
-The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fails on a stale one. The same holds for `lib/` and `verilog/`. After a change to the drawing or the characterisation, run `make views` and commit `lef/`, `lib/` and `verilog/`.
+The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fails on a stale one. The same holds for `lib/`, `verilog/` and `doc/datasheets/`. After a change to the drawing or the characterisation, run `make views` and commit `lef/`, `lib/`, `verilog/` and `doc/datasheets/`.
 
 ## Layout of the repository
 
@@ -48,6 +50,7 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 | `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` contacts the gates, `route.tcl` joins nets on li1 and places pins, `metal.tcl` routes on met1 where li1 can't, `plan.tcl` plans a whole cell, trying other orders of its routes and other spreads of its gates where one fails, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, and one source `cells/CELL.tcl` a cell |
 | `checks/` | The own checks: the contact deck `contacts.drc`, the margin deck `margins.drc`, their rule-file reader `rules.rb` and the runner `run.tcl` |
 | `char/` | Characterisation: the cells' functions and arcs (`arcs.tcl`), the driver `char.tcl` with one file for each step (`plan.tcl` lists the transients, `deck.tcl` writes the ngspice deck, `run.tcl` runs it and reads the results, `tables.tcl` makes the tables, `liberty.tcl` writes a cell's Liberty group), `merge.tcl` for a corner's Liberty file and `verilog.tcl` for the models |
+| `datasheet/` | The datasheets: the kit cell map `kit.tcl`, the same-bench run `bench.tcl` with its deck `bench_deck.tcl`, the kit cells' device types `devices.tcl`, and the page writer `datasheet.tcl` with one file for each step (`read.tcl` reads Liberty cells, LEF sizes and CDL transistors, `interpolate.tcl` looks tables up between grid points, `figures.tcl` and `views.tcl` gather a cell's figures, `page.tcl`, `timing.tcl` and `summary.tcl` write the sections and the index) |
 | `cdl/`, `verilog/`, `lef/`, `lib/` | Schematics, Verilog models, LEF abstracts and Liberty files |
 | `blocks/` | The platform's own files (`platform/config.mk`, `pdn.tcl`, `tapcell.tcl`), the trimline block (`trimline/`), the cell count `count.tcl` (OpenROAD) with `tally.tcl`, the antenna check `antennas.tcl` (OpenROAD) with `antenna_report.tcl`, the log check `warnings.tcl`, and `summary.tcl` |
 | `signoff/` | The signoff configuration, the locked limits and the pending list |
