@@ -164,6 +164,8 @@ proc ibt::bench::main {cells} {
     variable slew
     variable load
     set start [clock milliseconds]
+    # a cell with no timing arc, such as a tie cell, has no same-bench row
+    set cells [lmap cell $cells {expr {[llength [ibt::plan::arcs $cell]] ? $cell : [continue]}}]
     set kitcells [lmap cell $cells {ibt::kit::nearest $cell hd}]
     foreach cell $cells {
         file delete [file join $root build datasheets bench $cell.txt]

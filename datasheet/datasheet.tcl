@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach step {arcs logic liberty library} {
     source [file join $root char $step.tcl]
 }
-foreach step {kit read interpolate figures views page timing summary} {
+foreach step {kit read interpolate figures views page timing trim summary} {
     source [file join $root datasheet $step.tcl]
 }
 
@@ -27,13 +27,22 @@ proc ibt::sheet::page {root build cell} {
         3.33 um, $hs. Figures of the hs cell are given at tt only, because the sky130hs platform has no\
         Liberty at ss." \
         $size [pin_section $views] [transistor_section $root $cell] \
-        [timing_section $views tt_025C_1v80] [timing_section $views ss_100C_1v60] \
-        [energy_section $views] $leakage \
-        [bench_section $views [bench [file join $build datasheets bench $cell.txt]]]]
+        [timing_section $views tt_025C_1v80] [timing_section $views ss_100C_1v60]]
+    if {[llength [shown_arcs $ours]] < [llength [arcs $ours]]} {
+        lappend sections [trim_section $views]
+    }
+    lappend sections [energy_section $views] $leakage
+    if {[llength [arcs $ours]]} {
+        lappend sections [bench_section $views [bench [file join $build datasheets bench $cell.txt]]]
+    } else {
+        lappend sections "## Same bench\n\n$cell has no timing arc, so it has no same-bench row."
+    }
 
     # gather the index figures at tt
     set figures [list area $area $hd_area $hs_area]
-    set means [lmap view {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80} {means [dict get $views $view] $ours}]
+    set means [lmap view {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80} own {1 0 0} {
+        means [dict get $views $view] [arcs $ours] $own
+    }]
     lappend figures delay {*}[lmap pair $means {lindex $pair 0}] energy {*}[lmap pair $means {lindex $pair 1}] \
         leakage $leak $hd_leak $hs_leak
     return [list "[join $sections \n\n]\n" $figures]

@@ -31,6 +31,9 @@ proc ibt::devices::body {text cell path} {
         if {[regexp -nocase {^\.ends\M} $line]} {
             return $lines
         }
+        if {[regexp -nocase {^\.subckt\M} $line]} {
+            break
+        }
         if {[string match +* $line] && [llength $lines]} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } elseif {$line ne "" && ![string match {\**} $line]} {
@@ -49,10 +52,13 @@ proc ibt::devices::models {text cell path} {
     set models {}
     foreach line [body $text $cell $path] {
         set words [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*]
-        if {![regexp -nocase {^[mx]} $line] || [llength $words] != 6} {
-            error "$cell in $path holds a line that is not a transistor: $line"
+        if {[regexp -nocase {^[mx]} $line] && [llength $words] == 6} {
+            lappend models [lindex $words 5]
+        } elseif {[regexp -nocase {^r} $line] && [llength $words] == 4 && ![string is double -strict [lindex $words 3]]} {
+            lappend models [lindex $words 3]
+        } else {
+            error "$cell in $path holds a line that is neither a transistor nor a resistor of a model: $line"
         }
-        lappend models [lindex $words 5]
     }
     if {![llength $models]} {
         error "$cell in $path holds no device"

@@ -33,15 +33,17 @@ proc ibt::sheet::look_up {path group kind slew load} {
     return [interpolate $table $slew $load]
 }
 
-# the timing groups of an output from one related pin with one sense
-proc ibt::sheet::timings {cell output related sense} {
+# The timing groups of an output from one related pin with one sense, and
+# with one when where a when is given
+proc ibt::sheet::timings {cell output related sense {when ""}} {
     set found [lmap timing [ibt::library::groups [pin $cell $output] timing] {
         set other [ibt::library::attribute $timing timing_sense]
         expr {[ibt::library::attribute $timing related_pin] eq $related && $other in [list $sense non_unate]
-            ? $timing : [continue]}
+            && ($when eq "" || [ibt::library::attribute $timing when] eq $when) ? $timing : [continue]}
     }]
     if {![llength $found]} {
-        error "Liberty cell [lindex $cell 2 0] has no $sense arc from $related to $output"
+        set condition [expr {$when eq "" ? "" : " when $when"}]
+        error "Liberty cell [lindex $cell 2 0] has no $sense arc from $related to $output$condition"
     }
     return $found
 }
@@ -62,10 +64,10 @@ proc ibt::sheet::greatest {values} {
 
 # Delay and transition (ns) of one arc and output edge at one point. A kit
 # cell may split an arc into several groups by state: the slowest is taken.
-proc ibt::sheet::timing {path cell output related sense edge slew load} {
+proc ibt::sheet::timing {path cell output related sense edge slew load {when ""}} {
     set delays {}
     set transitions {}
-    foreach timing [timings $cell $output $related $sense] {
+    foreach timing [timings $cell $output $related $sense $when] {
         lappend delays [look_up $path $timing cell_$edge $slew $load]
         lappend transitions [look_up $path $timing ${edge}_transition $slew $load]
     }

@@ -8,6 +8,8 @@ namespace eval ibt::kit {
         ibt_buf_2   {hd sky130_fd_sc_hd__buf_2   hs sky130_fd_sc_hs__buf_2}
         ibt_nand2_1 {hd sky130_fd_sc_hd__nand2_1 hs sky130_fd_sc_hs__nand2_1}
         ibt_mux2i_1 {hd sky130_fd_sc_hd__mux2i_1 hs sky130_fd_sc_hs__mux2i_1}
+        ibt_dlyt3_1 {hd sky130_fd_sc_hd__inv_1   hs sky130_fd_sc_hs__inv_1}
+        ibt_tie_1   {hd sky130_fd_sc_hd__conb_1  hs sky130_fd_sc_hs__conb_1}
     }
 }
 

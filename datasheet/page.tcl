@@ -49,30 +49,55 @@ proc ibt::sheet::size_section {root cell} {
     return [list $text $area $hd_area $hs_area]
 }
 
+# a capacitance of a view's pin in fF, or - where the pin or the figure is missing
+proc ibt::sheet::pin_figure {views view name attribute} {
+    set group [lindex [dict get $views $view] 2]
+    set pin [lindex [ibt::library::groups $group pin $name] 0]
+    if {$pin eq "" || [ibt::library::attribute $pin $attribute] eq ""} {
+        return -
+    }
+    return [attribute $pin $attribute]
+}
+
+# one pin row: ours and the kit's figures, each as fF, with ratios
+proc ibt::sheet::pin_row {views name direction attribute} {
+    set row [list $name $direction]
+    foreach {ours kit} {ours_tt_025C_1v80 hd_tt_025C_1v80 ours_ss_100C_1v60 hd_ss_100C_1v60 ours_tt_025C_1v80 hs_tt_025C_1v80} {
+        set mine [pin_figure $views $ours $name $attribute]
+        set theirs [pin_figure $views $kit $name $attribute]
+        if {$ours ne "ours_tt_025C_1v80" || $kit ne "hs_tt_025C_1v80"} {
+            lappend row [dash_or ff $mine]
+        }
+        lappend row [dash_or ff $theirs]
+        if {"-" in [list $mine $theirs]} {
+            lappend row -
+        } else {
+            lappend row [ratio $mine $theirs]
+        }
+    }
+    return $row
+}
+
+# a figure through a format, or a dash where it is missing
+proc ibt::sheet::dash_or {format value} {
+    if {$value eq "-"} {
+        return -
+    }
+    return [$format $value]
+}
+
 # input capacitance at tt and ss, and each output's max_capacitance
 proc ibt::sheet::pin_section {views} {
     set ours [lindex [dict get $views ours_tt_025C_1v80] 2]
     set rows {}
     foreach input [pins $ours input] {
-        set row [list $input input]
-        foreach corner {tt_025C_1v80 ss_100C_1v60} {
-            set mine [attribute [pin [lindex [dict get $views ours_$corner] 2] $input] capacitance]
-            set hd [attribute [pin [lindex [dict get $views hd_$corner] 2] $input] capacitance]
-            lappend row [ff $mine] [ff $hd] [ratio $mine $hd]
-        }
-        set hs [attribute [pin [lindex [dict get $views hs_tt_025C_1v80] 2] $input] capacitance]
-        lappend row [ff $hs] [ratio [attribute [pin $ours $input] capacitance] $hs]
-        lappend rows $row
+        lappend rows [pin_row $views $input input capacitance]
     }
     foreach output [pins $ours output] {
-        set mine [attribute [pin $ours $output] max_capacitance]
-        set hd [attribute [pin [lindex [dict get $views hd_tt_025C_1v80] 2] $output] max_capacitance]
-        set hs [attribute [pin [lindex [dict get $views hs_tt_025C_1v80] 2] $output] max_capacitance]
-        lappend rows [list $output "output, max_capacitance" [ff $mine] [ff $hd] [ratio $mine $hd] - - - \
-            [ff $hs] [ratio $mine $hs]]
+        lappend rows [pin_row $views $output "output, max_capacitance" max_capacitance]
     }
     set text "## Pins\n\nCapacitance in fF from each Liberty. The output rows give max_capacitance, which\
-        Ibtrim sets at tt and keeps at ss.\n\n"
+        Ibtrim sets at tt and keeps at ss. A dash marks a pin or a figure that a cell does not have.\n\n"
     append text [table {Pin Direction "Ibtrim tt" "hd tt" Ratio "Ibtrim ss" "hd ss" Ratio "hs tt" Ratio} $rows]
     return $text
 }

@@ -11,11 +11,8 @@ proc ibt::sheet::bench_section {views rows} {
     set lines {}
     foreach row $rows {
         lassign $row related sense edge delay transition hd_delay hd_transition state
-        set output [lindex [lsearch -inline -index 1 [lsearch -all -inline -index 2 [arcs $group] $sense] $related] 0]
-        if {$output eq ""} {
-            error "the same bench has an arc from $related ($sense) that the Liberty of $cell lacks"
-        }
-        set ours [lindex [timing $path $group $output $related $sense $edge $slew $energy_load] 0]
+        lassign [bench_arc $group $related $sense $state] output when
+        set ours [lindex [timing $path $group $output $related $sense $edge $slew $energy_load $when] 0]
         set kit [lindex [timing $hd_path $hd_group $output $related $sense $edge $slew $energy_load] 0]
         lappend lines [list "$related to $output" "$output $edge" $state [ps $delay] [ps $ours] [ratio $delay $ours] \
             [ps $hd_delay] [ps $kit] [ratio $hd_delay $kit]]
@@ -29,21 +26,45 @@ proc ibt::sheet::bench_section {views rows} {
     return $text
 }
 
+# Our arc of a same-bench row as {output when}: the arc from the related pin
+# with that sense whose when holds in the row's side state (such as !T0&T1&!T2)
+proc ibt::sheet::bench_arc {group related sense state} {
+    set side {}
+    if {$state ne "-"} {
+        foreach term [split $state &] {
+            dict set side [string trimleft $term !] [expr {[string match !* $term] ? 0 : 1}]
+        }
+    }
+    foreach arc [arcs $group] {
+        lassign $arc output from other when
+        if {$from eq $related && $other eq $sense && ($when eq "" || [ibt::logic::value $when $side])} {
+            return [list $output $when]
+        }
+    }
+    error "the same bench has an arc from $related ($sense) in state $state that the Liberty of [lindex $group 2 0] lacks"
+}
+
 # Mean delay (ns) at the bench point over every arc and edge, and mean energy
-# (pJ) over every input and edge, of one view
-proc ibt::sheet::means {view outputs_of} {
+# (pJ) over every input and edge, of one view, or dashes for a cell with no
+# arc. A trimmed stage's own arcs are looked up by their when, and a kit
+# cell's by related pin and sense.
+proc ibt::sheet::means {view arcs own} {
     variable slew
     variable energy_load
     lassign $view name path group
+    if {![llength $arcs]} {
+        return {- -}
+    }
     set delays {}
     set energies {}
-    foreach arc [arcs $outputs_of] {
-        lassign $arc output related sense
+    foreach arc $arcs {
+        lassign $arc output related sense when
+        set when [expr {$own ? $when : ""}]
         foreach edge {rise fall} {
-            lappend delays [lindex [timing $path $group $output $related $sense $edge $slew $energy_load] 0]
+            lappend delays [lindex [timing $path $group $output $related $sense $edge $slew $energy_load $when] 0]
         }
     }
-    foreach arc [lsort -unique -index 1 [arcs $outputs_of]] {
+    foreach arc [lsort -unique -index 1 $arcs] {
         lassign $arc output related
         foreach edge {rise fall} {
             lappend energies [energy $path $group $output $related $edge $slew $energy_load]
@@ -56,6 +77,10 @@ proc ibt::sheet::means {view outputs_of} {
 proc ibt::sheet::index_row {cell figures} {
     set row [list "\[$cell\]($cell.md)"]
     foreach {kind ours hd hs} $figures {
+        if {$ours eq "-"} {
+            lappend row - - -
+            continue
+        }
         set shown [switch -- $kind { area { format %.4f $ours } delay { ps $ours } energy { fj $ours } leakage { nw $ours } }]
         lappend row $shown [ratio $ours $hd] [ratio $ours $hs]
     }

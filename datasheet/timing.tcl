@@ -27,7 +27,10 @@ proc ibt::sheet::timing_section {views corner} {
     }
     set rows {}
     set left {}
-    foreach arc [arcs $group] {
+    if {![llength [arcs $group]]} {
+        return "## Timing at $corner\n\n$cell has no timing arc, because no output depends on an input."
+    }
+    foreach arc [shown_arcs $group] {
         lassign $arc output related sense when
         set limit [attribute [pin $group $output] max_capacitance]
         foreach edge {rise fall} {
@@ -36,7 +39,7 @@ proc ibt::sheet::timing_section {views corner} {
                     lappend left "$load pF on $output"
                     continue
                 }
-                lassign [timing $path $group $output $related $sense $edge $slew $load] delay transition
+                lassign [timing $path $group $output $related $sense $edge $slew $load $when] delay transition
                 lassign [timing $hd_path $hd_group $output $related $sense $edge $slew $load] hd_delay hd_transition
                 set row [list [arc_name $arc] "$output $edge" $load [ps $delay] [ps $hd_delay] [ratio $delay $hd_delay]]
                 if {$with_hs} {
@@ -53,6 +56,10 @@ proc ibt::sheet::timing_section {views corner} {
     }
     set text "## Timing at $corner\n\nAt an input transition of $slew ns, interpolated from each Liberty. Where a\
         kit cell splits an arc by state, its slowest group is shown."
+    if {[llength [shown_arcs $group]] < [llength [arcs $group]]} {
+        append text " Of the trim codes, the first and the last are shown here, and the table of trim codes gives\
+            every code."
+    }
     if {[llength $left]} {
         append text " Loads over the cell's max_capacitance are left out: [join [lsort -unique $left] {, }]."
     }
@@ -66,6 +73,9 @@ proc ibt::sheet::energy_section {views} {
     variable energy_load
     lassign [dict get $views ours_tt_025C_1v80] cell path group
     set rows {}
+    if {![llength [arcs $group]]} {
+        return "## Energy\n\n$cell has no input, so no input transition spends energy."
+    }
     foreach arc [lsort -unique -index 1 [arcs $group]] {
         lassign $arc output related
         foreach edge {rise fall} {

@@ -36,8 +36,21 @@ proc ibt::sheet::arcs {group} {
                 [ibt::library::attribute $timing timing_sense] [ibt::library::attribute $timing when]]
         }
     }
-    if {![llength $result]} {
-        error "Liberty cell [lindex $group 2 0] has no arc"
+    return $result
+}
+
+# The arcs that the timing tables show: where more than two arcs share an
+# output, related pin and sense (the trim codes of a trimmed stage), the
+# first and the last.
+proc ibt::sheet::shown_arcs {group} {
+    set result {}
+    set arcs [arcs $group]
+    foreach arc $arcs {
+        set same [lsearch -all -inline -exact -index 0 [lsearch -all -inline -exact -index 1 \
+            [lsearch -all -inline -exact -index 2 $arcs [lindex $arc 2]] [lindex $arc 1]] [lindex $arc 0]]
+        if {[llength $same] <= 2 || $arc eq [lindex $same 0] || $arc eq [lindex $same end]} {
+            lappend result $arc
+        }
     }
     return $result
 }
@@ -50,8 +63,12 @@ proc ibt::sheet::pins {group direction} {
 }
 
 # Leakage (nW) of a view in each state of the inputs, matched by evaluating
-# each when, so that two libraries that write a state differently agree.
+# each when, so that two libraries that write a state differently agree. A
+# cell with no input states only its cell_leakage_power.
 proc ibt::sheet::state_leakage {group inputs} {
+    if {![llength $inputs] && ![llength [ibt::library::groups $group leakage_power]]} {
+        return [dict create {} [attribute $group cell_leakage_power]]
+    }
     set leakage [leakage $group]
     set result {}
     foreach state [ibt::logic::states $inputs] {

@@ -276,7 +276,7 @@ test bench-5.2 {a cell missing from the CDL is refused by name} {
 test bench-5.3 {a .subckt with no device, one with a line that is no transistor, and one with no .ends are refused} {
     lmap cell {ibt_case_empty ibt_case_resistor ibt_case_open} {error_of {ibt::devices::of [case bench_devices.cdl] $cell}}
 } [list "ibt_case_empty in [case bench_devices.cdl] holds no device" \
-    "ibt_case_resistor in [case bench_devices.cdl] holds a line that is not a transistor: RR1 A Y 1000" \
+    "ibt_case_resistor in [case bench_devices.cdl] holds a line that is neither a transistor nor a resistor of a model: RR1 A Y 1000" \
     "the .subckt ibt_case_open in [case bench_devices.cdl] has no .ends"]
 
 test bench-5.4 {the parse of an extracted SPICE case gives the sorted distinct models} {
@@ -293,5 +293,14 @@ test bench-5.6 {Magic extracts sky130_fd_sc_hs__inv_1 with the hs platform's dev
     set netlists [ibt::devices::extract sky130_fd_sc_hs__inv_1 [scratch bench_magic]]
     ibt::devices::of [lindex $netlists 0] sky130_fd_sc_hs__inv_1
 } {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8}
+
+test bench-5.7 {a resistor of a model, as the kit's tie cell has, gives its model} {
+    ibt::devices::of [case bench_devices.cdl] ibt_case_tie
+} {res_generic_po}
+
+test bench-5.8 {a .subckt that runs into the next .subckt, and one that runs to the end of the file, have no .ends} {
+    lmap cell {ibt_case_open ibt_case_next} {error_of {ibt::devices::of [case bench_devices.cdl] $cell}}
+} [list "the .subckt ibt_case_open in [case bench_devices.cdl] has no .ends" \
+    "the .subckt ibt_case_next in [case bench_devices.cdl] has no .ends"]
 
 cleanupTests

@@ -21,5 +21,13 @@ MMN1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1
 RR1 A Y 1000
 .ENDS ibt_case_resistor
 
+.SUBCKT ibt_case_tie VGND VNB VPB VPWR HI LO
+rI1 VGND LO res_generic_po
+rI2 HI VPWR res_generic_po
+.ENDS ibt_case_tie
+
 .SUBCKT ibt_case_open A VGND VNB VPB VPWR Y
 MMN1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1
+
+.SUBCKT ibt_case_next VGND VNB VPB VPWR HI LO
+rI1 VGND LO res_generic_po

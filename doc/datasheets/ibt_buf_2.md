@@ -17,12 +17,12 @@ From the LEF of each cell.
 
 ## Pins
 
-Capacitance in fF from each Liberty. The output rows give max_capacitance, which Ibtrim sets at tt and keeps at ss.
+Capacitance in fF from each Liberty. The output rows give max_capacitance, which Ibtrim sets at tt and keeps at ss. A dash marks a pin or a figure that a cell does not have.
 
 | Pin | Direction | Ibtrim tt | hd tt | Ratio | Ibtrim ss | hd ss | Ratio | hs tt | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | A | input | 1.98 | 1.73 | 1.14 | 1.94 | 1.69 | 1.15 | 2.73 | 0.72 |
-| X | output, max_capacitance | 410.98 | 315.87 | 1.30 | - | - | - | 235.62 | 1.74 |
+| X | output, max_capacitance | 410.98 | 315.87 | 1.30 | 410.98 | 198.68 | 2.07 | 235.62 | 1.74 |
 
 ## Transistors
 

@@ -17,12 +17,12 @@ From the LEF of each cell.
 
 ## Pins
 
-Capacitance in fF from each Liberty. The output rows give max_capacitance, which Ibtrim sets at tt and keeps at ss.
+Capacitance in fF from each Liberty. The output rows give max_capacitance, which Ibtrim sets at tt and keeps at ss. A dash marks a pin or a figure that a cell does not have.
 
 | Pin | Direction | Ibtrim tt | hd tt | Ratio | Ibtrim ss | hd ss | Ratio | hs tt | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | A | input | 2.86 | 2.30 | 1.24 | 2.81 | 2.24 | 1.26 | 2.95 | 0.97 |
-| Y | output, max_capacitance | 205.28 | 181.28 | 1.13 | - | - | - | 164.05 | 1.25 |
+| Y | output, max_capacitance | 205.28 | 181.28 | 1.13 | 205.28 | 115.37 | 1.78 | 164.05 | 1.25 |
 
 ## Transistors
 

@@ -17,14 +17,14 @@ From the LEF of each cell.
 
 ## Pins
 
-Capacitance in fF from each Liberty. The output rows give max_capacitance, which Ibtrim sets at tt and keeps at ss.
+Capacitance in fF from each Liberty. The output rows give max_capacitance, which Ibtrim sets at tt and keeps at ss. A dash marks a pin or a figure that a cell does not have.
 
 | Pin | Direction | Ibtrim tt | hd tt | Ratio | Ibtrim ss | hd ss | Ratio | hs tt | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | A0 | input | 3.05 | 2.21 | 1.38 | 3.00 | 2.23 | 1.35 | 3.00 | 1.02 |
 | A1 | input | 2.96 | 2.26 | 1.31 | 2.92 | 2.27 | 1.28 | 2.76 | 1.07 |
 | S | input | 5.66 | 4.65 | 1.22 | 5.59 | 4.67 | 1.20 | 5.10 | 1.11 |
-| Y | output, max_capacitance | 97.94 | 68.67 | 1.43 | - | - | - | 69.52 | 1.41 |
+| Y | output, max_capacitance | 97.94 | 68.67 | 1.43 | 97.94 | 39.38 | 2.49 | 69.52 | 1.41 |
 
 ## Transistors
 
