@@ -51,7 +51,7 @@ lib:
 datasheets:
 	@start=$$(date +%s); \
 	tclsh datasheet/bench.tcl $(LOGIC_CELLS) || exit 1; \
-	tclsh datasheet/devices.tcl || exit 1; \
+	tclsh datasheet/devices.tcl $(LOGIC_CELLS) || exit 1; \
 	rm -f build/datasheets/*.md; \
 	tclsh datasheet/datasheet.tcl build/datasheets $(LOGIC_CELLS) || exit 1; \
 	echo "datasheets: $(words $(LOGIC_CELLS)) pages in $$(( $$(date +%s) - start )) s"

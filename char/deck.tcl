@@ -1,19 +1,60 @@
 # The ngspice deck of one cell at one corner
 
 namespace eval ibt::deck {
-    # Print step, which is also ngspice's largest time step. Trial runs that
-    # are not kept put the fastest slews 17% off the 1 ps result at 10 ps and
-    # within 1% at 2 ps, and a step that grew with the input ramp moved
-    # ibt_buf_2's fast output edges after slow inputs by up to 7%, so the step
-    # stays fixed at 2 ps.
-    variable step 2p
-    # time before the first edge, and settling time after each ramp at the
-    # greatest load (ns); smaller loads settle in less, down to the least settle
+    # Largest time step (s) of a transient whose output moves fast. Trial
+    # runs put the fastest slews 17% off the 1 ps result at 10 ps and within
+    # 1% at 2 ps.
+    variable least_step 2e-12
+    # A transient whose expected output transition over points exceeds
+    # coarse_step takes that as its largest step. Below it the time points
+    # that a coarse step needs (next) would cost more than the step saves.
+    # The step follows the output, never the input ramp: a step that grew
+    # with the input ramp moved ibt_buf_2's fast output edges after slow
+    # inputs by up to 7%.
+    variable points 50
+    variable coarse_step 3e-12
+    # With a coarse step, breakpoints cut each input ramp into at most
+    # ramp_points equal parts of at least least_step, and go on margin_spacing
+    # times as far apart to ramp_margin (ns) after it, for the charge drawn
+    # while the input and the stages behind it switch. In runs at commit
+    # 6e43713 against the fixed 2 ps tables, a 30 ps step with no breakpoints
+    # put ibt_inv_1's fall energy at the fastest ramp and greatest load 50%
+    # off, a margin of 0.05 ns put ibt_buf_2's rise energy at ss 3.6% off, and
+    # breakpoints that did not divide the ramp moved ibt_nand2_1's smallest
+    # energies by 0.47% of their table, against 0.25% when they divide it.
+    # ngspice 45 drops an alter list of about 1,000 values without a word, so
+    # a longer list than longest_ticks values is refused.
+    variable ramp_points 100
+    variable ramp_margin 0.2
+    variable margin_spacing 4
+    variable longest_ticks 600
+    # Time before the first edge (ns), and after each ramp a settling time of
+    # least_settle plus up to settle (ns), which shrinks with the load index as
+    # the loads do for a greatest load of 0.05 pF. A node that floats in the
+    # unselected half of ibt_mux2i_1 draws supply current for tens of
+    # nanoseconds after an edge, so its energies and its second edge move with
+    # the window. In the same runs, settling times of five expected output
+    # transitions moved them by 2.4% and 0.7%, so the windows keep this length.
     variable start 0.1
     variable settle 12.0
     variable least_settle 0.5
-    # loads that start the search for the greatest load (pF)
+    # A window must leave tail expected output transitions after its ramp, at
+    # the process's slowdown from tt, and each measured output edge must reach
+    # 80% of its swing tail of its own transitions before its window ends. At
+    # the greatest load the fixed 2 ps ss tables of commit 6e43713 hold
+    # transitions up to 1.35 times those at tt.
+    variable tail 3
+    variable slower {tt 1.0 ss 1.5}
+    # a coarse step must fit this many times in each measured output transition
+    variable least_points 10
+    # loads that start the search for the greatest load (pF), the settling
+    # time of each search run in expected output transitions, and the share
+    # of the slew limit within which a search run stays
     variable search_loads {0.05 0.3}
+    variable search_settle 5
+    variable search_tolerance 1e-4
+    # the results of each grid transient
+    variable keys {d1 s1 d2 s2 e1 e2 q1 q2 c1 c2 m}
 }
 
 # a time in ns as ngspice text
@@ -27,9 +68,35 @@ proc ibt::deck::farads {load} {
     return [format %.7gp $load]
 }
 
-# The edge times of one transient: first edge, ramp, second edge, end. The
-# settling time shrinks with the load index as the loads do for a greatest load
-# of 0.05 pF; every pin's greatest load is larger, so its loads are smaller.
+# a load as an ngspice expression in farads: a number, or a control vector
+proc ibt::deck::load_expression {load} {
+    if {[string match {$&*} $load]} {
+        return [string range $load 2 end]
+    }
+    return [format %.7ge-12 $load]
+}
+
+# The expected output transition (s) of a grid point as an ngspice
+# expression: the slew limit times the point's share of the greatest load.
+# At tt it is the slower edge after the fastest ramp, which meets the limit
+# at the greatest load.
+proc ibt::deck::expected {plan job} {
+    set index [dict get $plan loads [dict get $job output]]
+    set greatest [load_expression [lindex $index end]]
+    return "[format %ge-9 $ibt::grid::slew_limit] * [load_expression [dict get $job load]] / $greatest"
+}
+
+# how much slower than at tt the plan's process is
+proc ibt::deck::slowdown {plan} {
+    variable slower
+    set process [dict get $plan process]
+    if {![dict exists $slower $process]} {
+        error "no slowdown of process $process is known to size the windows; the processes are [dict keys $slower]"
+    }
+    return [dict get $slower $process]
+}
+
+# the edge times of one grid transient (ns): first edge, ramp, second edge, end
 proc ibt::deck::times {slew j} {
     variable start
     variable settle
@@ -41,23 +108,65 @@ proc ibt::deck::times {slew j} {
     return [dict create t1 $start ramp $ramp t2 [expr {$start + $window}] stop [expr {$start + 2 * $window}]]
 }
 
-# alter lines that drive the related pin up and down and hold each side pin
-proc ibt::deck::drive {plan related state slew j} {
+# let lines that choose the largest step span_m (s) from an expected output
+# transition in the const plot, which later plots see, with span_fine 1 where
+# it stays the least step
+proc ibt::deck::step {transition} {
+    variable least_step
+    variable points
+    variable coarse_step
+    return [list "setplot const" "let span_m = ($transition) / $points" "let span_fine = span_m lt $coarse_step" \
+        "let span_m = span_m + ($least_step - span_m) * span_fine"]
+}
+
+# Control lines that put the breakpoints of each ramp, from its start (an
+# ngspice expression in s), on the sources vtick1 and vtick2 as pairs of
+# equal time and value, or park them 1 s away where the step stays the least
+# step and needs none.
+proc ibt::deck::ticks {ramp first second} {
+    variable least_step
+    variable ramp_points
+    variable ramp_margin
+    variable margin_spacing
+    variable longest_ticks
+    set parts [expr {max(1, min($ramp_points, int(floor($ramp * 1e-9 / $least_step))))}]
+    set spacing [expr {$ramp * 1e-9 / $parts}]
+    set count [expr {$parts + int(ceil($ramp_margin * 1e-9 / ($spacing * $margin_spacing))) + 1}]
+    if {2 * $count > $longest_ticks} {
+        error "a ramp of [format %.4g $ramp] ns needs [expr {2 * $count}] breakpoint values, more than $longest_ticks"
+    }
+    set lines [list "if span_fine" "alter @vtick1\[pwl\] = \[ 0 0 1 0 \]" "alter @vtick2\[pwl\] = \[ 0 0 1 0 \]" "else" \
+        "let tick_k = floor(vector([expr {2 * $count}]) / 2)" \
+        "let tick_k = (tick_k + (tick_k gt $parts) * (tick_k - $parts) * [expr {$margin_spacing - 1}]) * [format %.7g $spacing]"]
+    foreach k {1 2} from [list $first $second] {
+        lappend lines "let tick_$k = $from + tick_k" "alter @vtick$k\[pwl\] = \[ \$&tick_$k \]"
+    }
+    lappend lines "end"
+    return $lines
+}
+
+# alter lines that drive the related pin up and down at the given times
+# (ngspice text) and hold each side pin to the end
+proc ibt::deck::drive {plan related state rising risen falling fallen end} {
     set vdd [dict get $plan vdd]
-    set t [times $slew $j]
     set lines {}
     foreach pin [dict get $plan inputs] {
         set node [string tolower $pin]
         if {$pin eq $related} {
-            set points [list 0 0 [ns [dict get $t t1]] 0 [ns [expr {[dict get $t t1] + [dict get $t ramp]}]] $vdd \
-                [ns [dict get $t t2]] $vdd [ns [expr {[dict get $t t2] + [dict get $t ramp]}]] 0]
+            set points "0 0 $rising 0 $risen $vdd $falling $vdd $fallen 0"
         } else {
             set level [expr {[dict get $state $pin] ? $vdd : 0}]
-            set points [list 0 $level [ns [dict get $t stop]] $level]
+            set points "0 $level $end $level"
         }
         lappend lines "alter @vin_$node\[pwl\] = \[ $points \]"
     }
     return $lines
+}
+
+# the tran line of a transient that ends at stop (ngspice text)
+proc ibt::deck::tran {stop} {
+    variable least_step
+    return "tran $least_step $stop 0 \$&span_m"
 }
 
 # the output edges of an arc: first for the related pin rising, then falling
@@ -65,7 +174,8 @@ proc ibt::deck::edges {sense} {
     expr {$sense eq "positive_unate" ? {rise fall} : {fall rise}}
 }
 
-# meas lines for delay and slew of both output edges, named NAME_d1 NAME_s1 NAME_d2 NAME_s2
+# meas lines for the delay, slew and end (at 80% of the swing) of both output
+# edges, named NAME_d1 NAME_s1 NAME_e1 NAME_d2 NAME_s2 NAME_e2
 proc ibt::deck::timing {plan name related output sense} {
     set vdd [dict get $plan vdd]
     set half [format %.6g [expr {$vdd / 2}]]
@@ -78,50 +188,84 @@ proc ibt::deck::timing {plan name related output sense} {
         lappend lines "meas tran ${name}_d$k trig v($in) val=$half $input=1 targ v($out) val=$half $edge=1"
         set from [expr {$edge eq "rise" ? $low : $high}]
         set to [expr {$edge eq "rise" ? $high : $low}]
-        lappend lines "meas tran ${name}_s$k trig v($out) val=$from $edge=1 targ v($out) val=$to $edge=1"
+        lappend lines "meas tran ${name}_s$k trig v($out) val=$from $edge=1 targ v($out) val=$to $edge=1" \
+            "meas tran ${name}_e$k when v($out)=$to $edge=1"
     }
     return $lines
 }
 
-# one transient of the grid, with its supply and input charge
+# One transient of the grid, with its supply and input charge and its
+# largest step. Its times stay ns text from Tcl: in the runs at commit
+# 6e43713, the same time written as 7.36667E-10 moved an input charge of
+# ibt_inv_1 by 0.75%, because the breakpoint and the bound of the integral
+# then differ by a rounding.
 proc ibt::deck::job {plan job} {
-    variable step
-    set t [times [dict get $job slew] [dict get $job j]]
+    variable keys
     set name [dict get $job name]
     set related [dict get $job related]
-    set lines [list "* $name: [dict get $job related] to [dict get $job output] in [dict get $job state]"]
-    lappend lines {*}[drive $plan $related [dict get $job state] [dict get $job slew] [dict get $job j]]
-    lappend lines "alter cl_[string tolower [dict get $job output]] = [farads [dict get $job load]]"
-    lappend lines "tran $step [ns [dict get $t stop]]"
+    set t [times [dict get $job slew] [dict get $job j]]
+    dict with t {}
+    lassign [lmap time [list $t1 [expr {$t1 + $ramp}] $t2 [expr {$t2 + $ramp}] $stop] {ns $time}] rising risen falling fallen end
+    set lines [list "* $name: $related to [dict get $job output] in [dict get $job state]"]
+    lappend lines {*}[step [expected $plan $job]] {*}[ticks $ramp [format %ge-9 $t1] [format %ge-9 $t2]]
+    lappend lines {*}[drive $plan $related [dict get $job state] $rising $risen $falling $fallen $end]
+    lappend lines "alter cl_[string tolower [dict get $job output]] = [farads [dict get $job load]]" [tran $end]
     lappend lines {*}[timing $plan $name $related [dict get $job output] [dict get $job sense]]
-    set t1 [ns [dict get $t t1]]
-    set t2 [ns [dict get $t t2]]
-    set stop [ns [dict get $t stop]]
     set in [string tolower $related]
-    lappend lines "meas tran ${name}_q1 integ i(vpwr) from=$t1 to=$t2" \
-        "meas tran ${name}_q2 integ i(vpwr) from=$t2 to=$stop" \
-        "meas tran ${name}_c1 integ i(vin_$in) from=$t1 to=$t2" \
-        "meas tran ${name}_c2 integ i(vin_$in) from=$t2 to=$stop"
-    foreach key {d1 s1 d2 s2 q1 q2 c1 c2} {
+    lappend lines "meas tran ${name}_q1 integ i(vpwr) from=$rising to=$falling" \
+        "meas tran ${name}_q2 integ i(vpwr) from=$falling to=$end" \
+        "meas tran ${name}_c1 integ i(vin_$in) from=$rising to=$falling" \
+        "meas tran ${name}_c2 integ i(vin_$in) from=$falling to=$end" "let ${name}_m = span_m"
+    foreach key $keys {
         lappend lines "echo \"ibt ${name}_$key = \$&${name}_$key\""
     }
     return $lines
 }
 
-# the slower of a search run's two output slews, kept in a shell variable
-proc ibt::deck::search_run {plan arc name k load} {
-    variable step
+# A search run at the load NAME_k_load, and the slower of its two output
+# slews, kept in a shell variable. The first run expects the slew limit, and
+# each later one the slew of the run before it, scaled by the loads.
+proc ibt::deck::search_run {plan arc state name k} {
+    variable start
+    variable search_settle
+    variable least_settle
+    set previous ${name}_[expr {$k - 1}]
     set name ${name}_$k
     set output [dict get $arc output]
-    set slew [lindex [ibt::grid::slews] 0]
-    set t [times $slew [expr {$ibt::grid::size - 1}]]
-    set lines [list "setplot const" "let ${name}_load = $load" \
-        "alter cl_[string tolower $output] = \$&${name}_load" "tran $step [ns [dict get $t stop]]"]
+    set ramp [expr {[lindex [ibt::grid::slews] 0] / 0.6}]
+    set transition [expr {$k ? "${previous}_slew * ${name}_load / ${previous}_load" : "[format %ge-9 $ibt::grid::slew_limit]"}]
+    set settle "${name}_settle"
+    set lines [list "setplot const" \
+        "let $settle = $search_settle * [slowdown $plan] * $transition" \
+        "let $settle = $settle + ([format %ge-9 $least_settle] - $settle) * ($settle lt [format %ge-9 $least_settle])" \
+        "let ${name}_t2 = [format %ge-9 [expr {$start + $ramp}]] + $settle" \
+        "let ${name}_t3 = ${name}_t2 + [format %ge-9 $ramp]" "let ${name}_end = 2 * ${name}_t2 - [format %ge-9 $start]"]
+    lappend lines {*}[step $transition] {*}[ticks $ramp [format %ge-9 $start] ${name}_t2]
+    lappend lines {*}[drive $plan [dict get $arc related] $state [ns $start] [ns [expr {$start + $ramp}]] \
+        "\$&${name}_t2" "\$&${name}_t3" "\$&${name}_end"] "alter cl_[string tolower $output] = \$&${name}_load" \
+        [tran "\$&${name}_end"]
     lappend lines {*}[timing $plan $name [dict get $arc related] $output [dict get $arc sense]]
     # keep the slower slew as a vector of the const plot, which later runs see
     lappend lines "let $name = ${name}_s1 * (${name}_s1 ge ${name}_s2) + ${name}_s2 * (${name}_s1 lt ${name}_s2)" \
         "set $name = \"\$&$name\"" "setplot const" "let ${name}_slew = \$$name"
     return $lines
+}
+
+# Let lines that put the next load of a search, from its last two runs a and
+# b, in NAME_k_load. A run within search_tolerance of the limit stays where it
+# is: two runs that close give a slope of rounding noise, which in a trial run
+# with fewer breakpoints sent a secant step of ibt_mux2i_1 to 2.4 ns.
+proc ibt::deck::secant {name k} {
+    variable search_tolerance
+    set a ${name}_[expr {$k - 2}]
+    set b ${name}_[expr {$k - 1}]
+    set limit [format %ge-9 $ibt::grid::slew_limit]
+    set tolerance [format %g [expr {$search_tolerance * $ibt::grid::slew_limit * 1e-9}]]
+    set step ${name}_${k}_step
+    set move ${name}_${k}_move
+    return [list "setplot const" "let $step = ${b}_slew - ${a}_slew" "let $step = $step + ($step eq 0) * 1e-18" \
+        "let $move = abs($limit - ${b}_slew) gt $tolerance" \
+        "let ${name}_${k}_load = ${b}_load + $move * ($limit - ${b}_slew) * (${b}_load - ${a}_load) / $step"]
 }
 
 # Search the load at which the slower output edge reaches the slew limit in
@@ -130,22 +274,14 @@ proc ibt::deck::search_run {plan arc name k load} {
 proc ibt::deck::search {plan name arc state} {
     variable search_loads
     set output [dict get $arc output]
-    set slew [lindex [ibt::grid::slews] 0]
     set lines [list "* search the greatest load of $output: [dict get $arc related] in $state"]
-    lappend lines {*}[drive $plan [dict get $arc related] $state $slew [expr {$ibt::grid::size - 1}]]
-    set limit [format %ge-9 $ibt::grid::slew_limit]
     set name search_$name
     foreach k {0 1} load $search_loads {
-        lappend lines {*}[search_run $plan $arc $name $k [format %ge-12 $load]]
+        lappend lines "setplot const" "let ${name}_${k}_load = [format %ge-12 $load]"
+        lappend lines {*}[search_run $plan $arc $state $name $k]
     }
     foreach k {2 3 4} {
-        set a ${name}_[expr {$k - 2}]
-        set b ${name}_[expr {$k - 1}]
-        # a step that has met the limit exactly stays where it is
-        lappend lines "setplot const" "let ${name}_${k}_step = ${b}_slew - ${a}_slew" \
-            "let ${name}_${k}_step = ${name}_${k}_step + (${name}_${k}_step eq 0) * 1e-18"
-        set load "${b}_load + ($limit - ${b}_slew) * (${b}_load - ${a}_load) / ${name}_${k}_step"
-        lappend lines {*}[search_run $plan $arc $name $k $load]
+        lappend lines {*}[secant $name $k] {*}[search_run $plan $arc $state $name $k]
     }
     return $lines
 }
@@ -172,6 +308,9 @@ proc ibt::deck::searches {plan output} {
         lassign $search name arc state
         lappend lines {*}[search $plan $name $arc $state]
         lappend names $name
+    }
+    if {![llength $names]} {
+        error "output $output of [dict get $plan cell] has no arc to search its greatest load in"
     }
     lappend lines {*}[least $node $names]
     set first [format %ge-12 $ibt::grid::load_first]
@@ -240,6 +379,9 @@ proc ibt::deck::text {plan models} {
     foreach output [dict get $plan outputs] {
         set node [string tolower $output]
         lappend lines "cl_$node $node 0 1f"
+    }
+    foreach k {1 2} {
+        lappend lines "vtick$k tick$k 0 pwl(0 0 1 0)" "rtick$k tick$k 0 1meg"
     }
     lappend lines "x1 $nodes $cell" "" ".control" "set num_threads=1" "set noaskquit"
     if {[dict get $plan search]} {

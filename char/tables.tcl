@@ -14,7 +14,7 @@ proc ibt::tables::expected {plan} {
         }
     }
     foreach job [dict get $plan jobs] {
-        foreach key {d1 s1 d2 s2 q1 q2 c1 c2} {
+        foreach key $ibt::deck::keys {
             lappend names [dict get $job name]_$key
         }
     }
@@ -54,6 +54,35 @@ proc ibt::tables::check_search {plan results} {
     }
 }
 
+# Refuse a grid transient whose window or step did not fit its output: a
+# window that leaves fewer than tail expected output transitions after its
+# ramp, an output edge that reaches 80% of its swing less than tail of its own
+# transitions before its window ends, or a coarse step that fits fewer than
+# least_points times in an output transition.
+proc ibt::tables::check_window {plan job results} {
+    set tail $ibt::deck::tail
+    set name [dict get $job name]
+    set t [ibt::deck::times [dict get $job slew] [dict get $job j]]
+    set window [expr {[dict get $t t2] - [dict get $t t1]}]
+    set settle [expr {$window - [dict get $t ramp]}]
+    set greatest [lindex [dict get $plan loads [dict get $job output]] end]
+    set transition [expr {$ibt::grid::slew_limit * [dict get $job load] / $greatest * [ibt::deck::slowdown $plan]}]
+    if {$settle < $tail * $transition} {
+        error "the window of $name settles [format %.4g $settle] ns after its ramp, less than $tail times its expected output transition of [format %.4g $transition] ns"
+    }
+    set step [dict get $results ${name}_m]
+    foreach k {1 2} {
+        set slew [dict get $results ${name}_s$k]
+        set left [expr {([dict get $t t1] + $k * $window) * 1e-9 - [dict get $results ${name}_e$k]}]
+        if {$left < $tail * $slew} {
+            error "output edge $k of $name ends [format %.4g [expr {$left * 1e9}]] ns before its window, less than $tail times its transition of [format %.4g [expr {$slew * 1e9}]] ns"
+        }
+        if {$step > $ibt::deck::least_step && $step * $ibt::deck::least_points > $slew} {
+            error "the largest step of $name, [format %.4g [expr {$step * 1e12}]] ps, fits fewer than $ibt::deck::least_points times in output edge $k's transition of [format %.4g [expr {$slew * 1e12}]] ps"
+        }
+    }
+}
+
 # leakage power (nW) in each input state, from the supply current
 proc ibt::tables::leakage {plan results} {
     set powers {}
@@ -81,6 +110,7 @@ proc ibt::tables::leak_of {leakage state} {
 proc ibt::tables::point {plan results job leakage} {
     set vdd [dict get $plan vdd]
     set name [dict get $job name]
+    check_window $plan $job $results
     set t [ibt::deck::times [dict get $job slew] [dict get $job j]]
     set window [expr {([dict get $t t2] - [dict get $t t1]) * 1e-9}]
     set load [expr {[dict get $job load] * 1e-12}]

@@ -54,7 +54,7 @@ proc ibt::devices::models {text cell path} {
         set words [lsearch -all -inline -not [regexp -all -inline {\S+} $line] *=*]
         if {[regexp -nocase {^[mx]} $line] && [llength $words] == 6} {
             lappend models [lindex $words 5]
-        } elseif {[regexp -nocase {^r} $line] && [llength $words] == 4 && ![string is double -strict [lindex $words 3]]} {
+        } elseif {[regexp -nocase {^[rx]} $line] && [llength $words] == 4 && ![string is double -strict [lindex $words 3]]} {
             lappend models [lindex $words 3]
         } else {
             error "$cell in $path holds a line that is neither a transistor nor a resistor of a model: $line"
@@ -128,13 +128,20 @@ proc ibt::devices::extract {cells folder} {
 }
 
 # one line a kit cell: hd from the kit's CDL, hs from Magic's extraction
-proc ibt::devices::main {root} {
+proc ibt::devices::main {root cells} {
     set start [clock milliseconds]
     set path [file join $root build datasheets devices.txt]
     file delete $path
     set lines [list "# Written by datasheet/devices.tcl; do not edit."]
-    set hd [lmap cell [dict keys $ibt::kit::cells] {ibt::kit::nearest $cell hd}]
-    set hs [lmap cell [dict keys $ibt::kit::cells] {ibt::kit::nearest $cell hs}]
+    foreach library {hd hs} {
+        set $library {}
+        foreach cell $cells {
+            set kitcell [ibt::kit::nearest $cell $library]
+            if {$kitcell ni [set $library]} {
+                lappend $library $kitcell
+            }
+        }
+    }
     set cdl [ibt::kit::hd_cdl]
     foreach cell $hd {
         lappend lines [join [list $cell cdl {*}[of $cdl $cell]] " "]
@@ -155,7 +162,8 @@ proc ibt::devices::main {root} {
 if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
     return
 }
-if {[catch {ibt::devices::main $root} message]} {
+set cells [expr {[llength $argv] ? $argv : [dict keys $ibt::kit::cells]}]
+if {[catch {ibt::devices::main $root $cells} message]} {
     puts stderr "devices: $message"
     exit 1
 }

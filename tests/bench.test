@@ -294,9 +294,9 @@ test bench-5.6 {Magic extracts sky130_fd_sc_hs__inv_1 with the hs platform's dev
     ibt::devices::of [lindex $netlists 0] sky130_fd_sc_hs__inv_1
 } {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8}
 
-test bench-5.7 {a resistor of a model, as the kit's tie cell has, gives its model} {
-    ibt::devices::of [case bench_devices.cdl] ibt_case_tie
-} {res_generic_po}
+test bench-5.7 {a resistor of a model, as the kit's tie cell has in the CDL and in Magic's extraction, gives its model} {
+    list [ibt::devices::of [case bench_devices.cdl] ibt_case_tie] [ibt::devices::of [case bench_devices.cdl] ibt_case_extracted_tie]
+} {res_generic_po sky130_fd_pr__res_generic_po}
 
 test bench-5.8 {a .subckt that runs into the next .subckt, and one that runs to the end of the file, have no .ends} {
     lmap cell {ibt_case_open ibt_case_next} {error_of {ibt::devices::of [case bench_devices.cdl] $cell}}

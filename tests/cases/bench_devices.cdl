@@ -26,6 +26,11 @@ rI1 VGND LO res_generic_po
 rI2 HI VPWR res_generic_po
 .ENDS ibt_case_tie
 
+.SUBCKT ibt_case_extracted_tie VGND VNB VPB VPWR HI LO
+X0 VPWR HI sky130_fd_pr__res_generic_po w=0.51 l=0.045
+X1 LO VGND sky130_fd_pr__res_generic_po w=0.51 l=0.045
+.ENDS ibt_case_extracted_tie
+
 .SUBCKT ibt_case_open A VGND VNB VPB VPWR Y
 MMN1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1
 

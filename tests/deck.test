@@ -1,0 +1,258 @@
+# Characterisation deck: windows, steps, breakpoints and the table comparison
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+foreach step {arcs logic grid plan deck run tables library} {
+    source [file join $::root char $step.tcl]
+}
+source [file join $::root char compare.tcl]
+
+proc case {name} { file join $::root tests cases $name }
+
+# a scratch folder under build/tests, emptied
+proc scratch {name} {
+    set folder [file join $::root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# the ss plan of ibt_inv_1 on a load index that reaches 0.2 pF
+set loads {Y {0.0005 0.001363 0.003716 0.01013 0.02762 0.07530 0.2053}}
+set plan [ibt::plan::make ibt_inv_1 ss_100C_1v60 none.spice $loads]
+
+# the grid job at slew index i and load index j
+proc job_at {plan i j} {
+    foreach job [dict get $plan jobs] {
+        if {[dict get $job name] eq "a0s0i${i}j$j"} {
+            return $job
+        }
+    }
+    error "no job a0s0i${i}j$j"
+}
+
+# run control lines in a small deck with no cell; its "NAME VALUE" echo lines as a dict
+proc control {folder lines} {
+    set deck [list "* deck case" "vin in 0 pwl(0 0 1n 0)" "rin in 0 1k" "cin in 0 1f"]
+    foreach k {1 2} {
+        lappend deck "vtick$k tick$k 0 pwl(0 0 1 0)" "rtick$k tick$k 0 1meg"
+    }
+    lappend deck ".control" {*}$lines "quit" ".endc" ".end"
+    set path [file join $folder case.sp]
+    set channel [open $path w]
+    puts $channel [join $deck \n]
+    close $channel
+    set output [exec sh -c "cd [list $folder] && ngspice -b case.sp" 2>@1]
+    set result {}
+    foreach {-> name value} [regexp -all -inline -line {^result (\S+) (\S+)$} $output] {
+        dict set result $name $value
+    }
+    if {![dict size $result]} {
+        error "no result from ngspice: $output"
+    }
+    return $result
+}
+
+# the largest step (s) and whether it stays the least step, for a plan's grid job
+proc step_of {folder plan job} {
+    control $folder [list {*}[ibt::deck::step [ibt::deck::expected $plan $job]] \
+        {echo "result step $&span_m"} {echo "result fine $&span_fine"}]
+}
+
+# the settling time of a grid job after its ramp (ns)
+proc settle_of {job} {
+    set t [ibt::deck::times [dict get $job slew] [dict get $job j]]
+    expr {[dict get $t t2] - [dict get $t t1] - [dict get $t ramp]}
+}
+
+test deck-1.1 {a fast output keeps the least step and a short window, a slow one a coarse step and a long window} {
+    set folder [scratch deck_step]
+    set result {}
+    foreach {i j} {0 0 0 6 6 0 6 6} {
+        set job [job_at $plan $i $j]
+        set step [step_of $folder $plan $job]
+        set settle [settle_of $job]
+        puts "  ibt_inv_1 at ss, slew $i, load $j: step [dict get $step step] s, settling [format %.4g $settle] ns"
+        lappend result [format %.3g [dict get $step step]] [dict get $step fine] [format %.4g $settle]
+    }
+    set result
+} {2e-12 1 0.62 3e-11 0 12.5 2e-12 1 0.62 3e-11 0 12.5}
+
+test deck-1.2 {the step follows the output's load, not the input ramp: unequal both ways} {
+    set folder [scratch deck_unequal]
+    set fast [job_at $plan 6 0]
+    set slow [job_at $plan 0 6]
+    set fast_step [dict get [step_of $folder $plan $fast] step]
+    set slow_step [dict get [step_of $folder $plan $slow] step]
+    set fast_window [dict get [ibt::deck::times 1.5 0] t2]
+    set slow_window [dict get [ibt::deck::times 0.01 6] t2]
+    # the slow ramp has the longer ramp and the shorter window; the fast ramp the coarser step
+    list [expr {$fast_step < $slow_step}] [expr {$fast_window < $slow_window}] \
+        [expr {[dict get [ibt::deck::times 1.5 0] ramp] > [dict get [ibt::deck::times 0.01 6] ramp]}]
+} {1 1 1}
+
+test deck-1.3 {at tt the step comes from the search's loads through control vectors} {
+    set tt [ibt::plan::make ibt_inv_1 tt_025C_1v80 none.spice]
+    set job [job_at $tt 0 5]
+    set folder [scratch deck_vectors]
+    set lines [list "setplot const" "let load_Y_5 = 0.0753e-12" "let load_Y_6 = 0.2053e-12" \
+        {*}[ibt::deck::step [ibt::deck::expected $tt $job]] {echo "result step $&span_m"}]
+    format %.4g [dict get [control $folder $lines] step]
+} 1.1e-11
+
+test deck-1.4 {a grid job writes its times as ns text, the form the fixed-step deck used} {
+    set lines [ibt::deck::job $plan [job_at $plan 0 6]]
+    list [lsearch -inline -glob $lines "tran *"] [lsearch -inline -glob $lines "meas tran a0s0i0j6_q2 *"]
+} {{tran 2e-12 25.1333n 0 $&span_m} {meas tran a0s0i0j6_q2 integ i(vpwr) from=12.6167n to=25.1333n}}
+
+test deck-2.1 {with a coarse step the breakpoints of the ramp reach ngspice, and without them the ramp gets few points} {
+    set folder [scratch deck_ticks]
+    set ramp 0.0166667
+    set head [list {*}[ibt::deck::step 1.5e-9] "alter @vin\[pwl\] = \[ 0 0 1n 0 1.0166667n 1 3n 1 3.0166667n 0 \]"]
+    set count {let inside = (time ge 1e-9) * (time le 1.2167e-9)} 
+    set tail [list "tran 2e-12 5n 0 \$&span_m" $count {let points = mean(inside) * length(inside)} \
+        {echo "result points $&points"} {echo "result step $&span_m"}]
+    set with [control $folder [list {*}$head {*}[ibt::deck::ticks $ramp 1e-9 3e-9] {*}$tail]]
+    set without [control $folder [list {*}$head {*}$tail]]
+    puts "  points in the first ramp and its margin: [dict get $with points] with breakpoints, [dict get $without points] without"
+    list [format %.3g [dict get $with step]] [expr {[dict get $with points] >= 100}] [expr {[dict get $without points] < 20}]
+} {3e-11 1 1}
+
+test deck-2.2 {breakpoints just past the longest list that ngspice keeps are refused, just inside it pass} {
+    set margin $ibt::deck::ramp_margin
+    set result {}
+    foreach ibt::deck::ramp_margin {2.42 2.43} {
+        lappend result [error_of {ibt::deck::ticks 0.0166667 1e-9 3e-9}]
+    }
+    set ibt::deck::ramp_margin $margin
+    set result
+} {{no error} {a ramp of 0.01667 ns needs 602 breakpoint values, more than 600}}
+
+test deck-2.3 {a process with no known slowdown is refused} {
+    error_of {ibt::deck::slowdown {process ff}}
+} {no slowdown of process ff is known to size the windows; the processes are tt ss}
+
+test deck-2.4 {an output with no arc to search its greatest load in is refused} {
+    dict set ibt::arcs::cells ibt_case_tie {inputs {} outputs {HI {function "1" arcs {}}}}
+    set tie [ibt::plan::make ibt_case_tie tt_025C_1v80 none.spice]
+    set message [error_of {ibt::deck::searches $tie HI}]
+    dict unset ibt::arcs::cells ibt_case_tie
+    set message
+} {output HI of ibt_case_tie has no arc to search its greatest load in}
+
+test deck-2.5 {a search run within 0.01% of the slew limit stays, one just past it takes its secant step, from either side} {
+    set folder [scratch deck_secant]
+    set result {}
+    foreach slew {1.49987e-9 1.49982e-9 1.50013e-9 1.50018e-9} {
+        set lines [list "setplot const" "let s_0_load = 1e-13" "let s_0_slew = 1e-9" "let s_1_load = 1.5e-13" \
+            "let s_1_slew = $slew" {*}[ibt::deck::secant s 2] {echo "result load $&s_2_load"}]
+        lappend result [format %.6g [dict get [control $folder $lines] load]]
+    }
+    set result
+} {1.5e-13 1.50018e-13 1.5e-13 1.49982e-13}
+
+# A plan on a 0.032 pF index, whose job at load index 0 settles 0.62 ns
+# after its ramp, and results whose edges end early and take 20 ps.
+set small [dict create process tt loads {Y {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}}]
+proc small_job {load} {
+    dict create name x slew 0.01 j 0 output Y load $load
+}
+set early [dict create x_m 2e-12 x_s1 2e-11 x_s2 2e-11 x_e1 2e-10 x_e2 9e-10]
+
+test deck-3.1 {a window that would end before three expected transitions is refused, just inside it passes} {
+    # 3 x 1.5 ns x load / 0.032 pF reaches the 0.62 ns settling time at 0.0044089 pF
+    list [error_of {ibt::tables::check_window $small [small_job 0.0044] $early}] \
+        [error_of {ibt::tables::check_window $small [small_job 0.0045] $early}]
+} {{no error} {the window of x settles 0.62 ns after its ramp, less than 3 times its expected output transition of 0.2109 ns}}
+
+test deck-3.2 {an output edge that ends too near its window's end is refused, for either edge} {
+    # the first window ends at 0.7367 ns and the second at 1.373 ns
+    set late1 [dict replace $early x_e1 [expr {0.7366667e-9 - 5.9e-11}]]
+    set late2 [dict replace $early x_e2 [expr {1.3733333e-9 - 5.9e-11}]]
+    set inside [dict replace $early x_e1 [expr {0.7366667e-9 - 6.1e-11}] x_e2 [expr {1.3733333e-9 - 6.1e-11}]]
+    list [error_of {ibt::tables::check_window $small [small_job 0.001] $inside}] \
+        [error_of {ibt::tables::check_window $small [small_job 0.001] $late1}] \
+        [error_of {ibt::tables::check_window $small [small_job 0.001] $late2}]
+} {{no error} {output edge 1 of x ends 0.059 ns before its window, less than 3 times its transition of 0.02 ns} {output edge 2 of x ends 0.059 ns before its window, less than 3 times its transition of 0.02 ns}}
+
+test deck-3.3 {a coarse step that fits fewer than ten times in an edge is refused, the least step is not} {
+    set coarse [dict replace $early x_m 3e-12 x_s1 2.9e-11 x_s2 3.1e-11]
+    set swapped [dict replace $early x_m 3e-12 x_s1 3.1e-11 x_s2 2.9e-11]
+    set fitting [dict replace $early x_m 3e-12 x_s1 3.1e-11 x_s2 3.1e-11]
+    set least [dict replace $early x_s1 1e-11 x_s2 1e-11]
+    list [error_of {ibt::tables::check_window $small [small_job 0.001] $coarse}] \
+        [error_of {ibt::tables::check_window $small [small_job 0.001] $swapped}] \
+        [error_of {ibt::tables::check_window $small [small_job 0.001] $fitting}] \
+        [error_of {ibt::tables::check_window $small [small_job 0.001] $least}]
+} {{the largest step of x, 3 ps, fits fewer than 10 times in output edge 1's transition of 29 ps} {the largest step of x, 3 ps, fits fewer than 10 times in output edge 2's transition of 29 ps} {no error} {no error}}
+
+# run char/compare.tcl on two files; {exit-code last-line}
+proc compare {reference new} {
+    set failed [catch {exec tclsh [file join $::root char compare.tcl] $reference $new 2>@1} output]
+    return [list $failed [lindex [lsearch -all -inline -glob [split $output \n] "compare: *"] end]]
+}
+
+# the case Liberty with some of its text replaced, as a scratch file
+proc variant {name map {pattern ""}} {
+    set channel [open [case deck_compare.lib] r]
+    set text [string map $map [read $channel]]
+    close $channel
+    if {$pattern ne ""} {
+        set text [regsub $pattern $text ""]
+    }
+    return [case_file $name $text]
+}
+
+test deck-4.1 {a file compared with itself passes} {
+    lassign [compare [case deck_compare.lib] [case deck_compare.lib]] failed line
+    list $failed [string match "compare: PASS, 43 values *, 0 failures" $line]
+} {0 1}
+
+test deck-4.2 {a delay 0.49% off passes and one 0.51% off fails, in both orders} {
+    set inside [variant inside.lib {1.0226 1.0276}]
+    set past [variant past.lib {1.0226 1.0278}]
+    list [lindex [compare [case deck_compare.lib] $inside] 0] [lindex [compare $inside [case deck_compare.lib]] 0] \
+        [lindex [compare [case deck_compare.lib] $past] 0] [lindex [compare $past [case deck_compare.lib]] 0]
+} {0 0 1 1}
+
+test deck-4.3 {an energy near zero is held to 0.5% of its table's largest magnitude, in both orders} {
+    # the fall_power table's largest magnitude is 0.0087 pJ, so 0.0000435 pJ is allowed
+    set inside [variant energy_inside.lib {0.0000465 0.0000895}]
+    set past [variant energy_past.lib {0.0000465 0.0000915}]
+    list [lindex [compare [case deck_compare.lib] $inside] 0] [lindex [compare $inside [case deck_compare.lib]] 0] \
+        [lindex [compare [case deck_compare.lib] $past] 0] [lindex [compare $past [case deck_compare.lib]] 0]
+} {0 0 1 1}
+
+test deck-4.4 {the worst delay is the larger of two differences, whichever entry holds it} {
+    set result {}
+    foreach map {{0.0184 0.01842 1.6197 1.6230} {0.0184 0.01844 1.6197 1.6214}} {
+        set new [ibt::compare::figures [ibt::library::read [variant worst.lib $map]]]
+        lassign [ibt::compare::differences [ibt::compare::figures [ibt::library::read [case deck_compare.lib]]] $new] worst
+        lassign [dict get $worst {ibt_case_a delay}] count share place was now
+        lappend result $count [format %.3f [expr {100 * $share}]] [lindex [split $place /] end] $was
+    }
+    set result
+} {4 0.204 { values row 2 column 2} 1.6197 4 0.217 { values row 1 column 1} 0.0184}
+
+test deck-4.5 {a table missing from either file fails} {
+    set gone [variant no_transition.lib {} {rise_transition \(.*?\n                \}\n}]
+    list [compare [case deck_compare.lib] $gone] [lindex [compare $gone [case deck_compare.lib]] 0]
+} {{1 {compare: FAIL, 35 values against a tolerance of 0.5%, worst 0.0000% in ibt_case_a area, 3 failures}} 1}
+
+test deck-4.6 {a cell missing from either file fails by name} {
+    set gone [variant no_cell.lib {} {    cell \("ibt_case_b"\).*?\n    \}\n}]
+    catch {exec tclsh [file join $::root char compare.tcl] [case deck_compare.lib] $gone 2>@1} output
+    list [lindex [compare [case deck_compare.lib] $gone] 0] [lindex [compare $gone [case deck_compare.lib]] 0] \
+        [string match "*missing from the new file: library (deck_compare) / cell (ibt_case_b) / area*" $output]
+} {1 1 1}
+
+test deck-4.7 {a garbled table value or number, a changed function and a missing file fail} {
+    set garbled [variant garbled.lib {1.0226 1.02x6}]
+    set attribute [variant attribute.lib {{max_capacitance : 0.2053} {max_capacitance : 0.2O53}}]
+    set function [variant function.lib {{"!A"} {"A"}}]
+    list [compare [case deck_compare.lib] $garbled] [lindex [compare [case deck_compare.lib] $attribute] 0] \
+        [lindex [compare [case deck_compare.lib] $function] 0] \
+        [compare [case deck_compare.lib] [file join $::root build tests none.lib]]
+} [list {1 {compare: library (deck_compare) / cell (ibt_case_a) / pin (Y) / timing () related_pin A / cell_rise (ibt_delay_2x2) / values holds '1.02x6', which is not a number}} 1 1 \
+    [list 1 "compare: Liberty [file join $::root build tests none.lib] is missing or unreadable"]]
+
+cleanupTests

@@ -43,7 +43,9 @@ Each transient drives the related pin up and then down, and both output edges ar
 | cell_leakage_power | The mean over all input states |
 | area | The SIZE of the cell's committed LEF |
 
-The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. ngspice's print step, which is also its largest time step, is 2 ps. In trial runs of ibt_inv_1 at tt, a 10 ps step put the slew of the fastest edges up to 17% off the 1 ps result, and a 2 ps step within 1%. A step that grew with the input ramp moved ibt_buf_2's fast output edges after slow inputs by up to 7%, so the step stays fixed. These trial runs are not kept in the repository, and their figures can't be reproduced from it.
+The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. The windows are not cut shorter, because a node of ibt_mux2i_1's unselected branch floats and draws supply current for tens of nanoseconds after an edge, so its energies move with the length of the window. ngspice's largest time step is 2 ps wherever the expected output transition (the slew limit times the point's share of the greatest load) is under 150 ps. Above that, the largest step is a fiftieth of the expected transition, and two unconnected sources put time points along the input ramp and for 0.2 ns after it, because in trial runs of this change, which are not kept, coarse steps over the ramp put ibt_inv_1's fall energy 50% off. A step that grew with the input ramp instead moved ibt_buf_2's fast output edges after slow inputs by up to 7% in earlier trial runs, which are not kept either. The driver refuses a run whose window leaves fewer than three expected transitions after its ramp, whose output edge reaches 80% less than three of its own transitions before its window ends, or whose coarse step fits fewer than ten times into a measured transition.
+
+`tclsh char/compare.tcl OLD NEW` compares two Liberty files table by table. Between the committed Liberty of commit ae70693 (2 ps everywhere) and `make lib` with the coarser steps, every delay and transition of the five cells moved by at most 0.06% and every energy by at most 0.32% of its table's largest value, at both corners. In that run `make lib` took 81 s on eight cores, against 166 s to 200 s before.
 
 ## Cells
 

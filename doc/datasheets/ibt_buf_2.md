@@ -22,7 +22,7 @@ Capacitance in fF from each Liberty. The output rows give max_capacitance, which
 | Pin | Direction | Ibtrim tt | hd tt | Ratio | Ibtrim ss | hd ss | Ratio | hs tt | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | A | input | 1.98 | 1.73 | 1.14 | 1.94 | 1.69 | 1.15 | 2.73 | 0.72 |
-| X | output, max_capacitance | 410.98 | 315.87 | 1.30 | 410.98 | 198.68 | 2.07 | 235.62 | 1.74 |
+| X | output, max_capacitance | 410.96 | 315.87 | 1.30 | 410.96 | 198.68 | 2.07 | 235.62 | 1.74 |
 
 ## Transistors
 

@@ -22,7 +22,7 @@ Capacitance in fF from each Liberty. The output rows give max_capacitance, which
 | Pin | Direction | Ibtrim tt | hd tt | Ratio | Ibtrim ss | hd ss | Ratio | hs tt | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | A | input | 2.86 | 2.30 | 1.24 | 2.81 | 2.24 | 1.26 | 2.95 | 0.97 |
-| Y | output, max_capacitance | 205.28 | 181.28 | 1.13 | 205.28 | 115.37 | 1.78 | 164.05 | 1.25 |
+| Y | output, max_capacitance | 205.27 | 181.28 | 1.13 | 205.27 | 115.37 | 1.78 | 164.05 | 1.25 |
 
 ## Transistors
 
@@ -44,7 +44,7 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 | A to Y | Y rise | 0.04 | 248.7 | 283.4 | 0.88 | 211.6 | 1.18 | 301.4 | 334.1 | 0.90 | 251.2 | 1.20 |
 | A to Y | Y fall | 0.002 | 38.3 | 42.7 | 0.90 | 28.2 | 1.36 | 27.9 | 29.3 | 0.95 | 24.5 | 1.14 |
 | A to Y | Y fall | 0.01 | 72.3 | 80.6 | 0.90 | 65.5 | 1.10 | 52.0 | 58.1 | 0.90 | 50.5 | 1.03 |
-| A to Y | Y fall | 0.04 | 157.4 | 181.3 | 0.87 | 144.7 | 1.09 | 151.9 | 183.4 | 0.83 | 140.6 | 1.08 |
+| A to Y | Y fall | 0.04 | 157.4 | 181.3 | 0.87 | 144.7 | 1.09 | 152.0 | 183.4 | 0.83 | 140.6 | 1.08 |
 
 ## Timing at ss_100C_1v60
 
@@ -57,7 +57,7 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 | A to Y | Y rise | 0.04 | 309.8 | 407.3 | 0.76 | 384.8 | 502.7 | 0.77 |
 | A to Y | Y fall | 0.002 | 56.9 | 74.2 | 0.77 | 32.6 | 36.9 | 0.88 |
 | A to Y | Y fall | 0.01 | 97.7 | 127.3 | 0.77 | 68.7 | 98.8 | 0.70 |
-| A to Y | Y fall | 0.04 | 223.9 | 316.0 | 0.71 | 231.2 | 349.8 | 0.66 |
+| A to Y | Y fall | 0.04 | 223.9 | 316.0 | 0.71 | 231.3 | 349.8 | 0.66 |
 
 ## Energy
 

@@ -22,7 +22,7 @@ Capacitance in fF from each Liberty. The output rows give max_capacitance, which
 | Pin | Direction | Ibtrim tt | hd tt | Ratio | Ibtrim ss | hd ss | Ratio | hs tt | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | A | input | 11.01 | 9.00 | 1.22 | 10.82 | 8.97 | 1.21 | 10.82 | 1.02 |
-| Y | output, max_capacitance | 823.12 | 563.06 | 1.46 | 823.12 | 360.73 | 2.28 | 511.16 | 1.61 |
+| Y | output, max_capacitance | 823.05 | 563.06 | 1.46 | 823.05 | 360.73 | 2.28 | 511.16 | 1.61 |
 
 ## Transistors
 

@@ -23,7 +23,7 @@ Capacitance in fF from each Liberty. The output rows give max_capacitance, which
 |---|---|---|---|---|---|---|---|---|---|
 | A | input | 2.95 | 2.31 | 1.27 | 2.90 | 2.32 | 1.25 | 2.86 | 1.03 |
 | B | input | 3.07 | 2.32 | 1.32 | 3.02 | 2.33 | 1.30 | 2.77 | 1.11 |
-| Y | output, max_capacitance | 203.89 | 166.64 | 1.22 | 203.89 | 93.39 | 2.18 | 154.18 | 1.32 |
+| Y | output, max_capacitance | 203.87 | 166.64 | 1.22 | 203.87 | 93.39 | 2.18 | 154.18 | 1.32 |
 
 ## Transistors
 
