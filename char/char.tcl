@@ -6,7 +6,7 @@ set build [file join $root build]
 if {[info exists env(IBT_BUILD)]} {
     set build [file normalize $env(IBT_BUILD)]
 }
-foreach step {arcs logic grid plan deck run tables liberty} {
+foreach step {arcs logic grid plan deck search run tables liberty} {
     source [file join $root char $step.tcl]
 }
 

@@ -2,7 +2,7 @@
 # Same-bench runs beside the hd cells
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach step {arcs logic grid plan deck run liberty} {
+foreach step {arcs logic grid plan deck search run liberty} {
     source [file join $root char $step.tcl]
 }
 foreach step {kit bench_deck} {

@@ -1,7 +1,7 @@
 # Characterisation: driver, grids, side states and the written views
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach step {arcs logic grid plan deck run tables liberty library} {
+foreach step {arcs logic grid plan deck search run tables liberty library} {
     source [file join $::root char $step.tcl]
 }
 source [file join $::root char verilog.tcl]

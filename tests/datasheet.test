@@ -54,10 +54,13 @@ test datasheet-1.2 {a kit Liberty value at a grid point equals its table entry} 
 
 test datasheet-1.3 {a point just outside a table's index is refused, its edges are not} {
     set table [timing_table $typical ibt_inv_1 Y cell_rise]
-    set slews [ibt::sheet::index $table index_1]
+    set loads [ibt::sheet::index $table index_2]
     list [error_of {ibt::sheet::interpolate $table 1.5 0.0005}] [error_of {ibt::sheet::interpolate $table 1.501 0.0005}] \
-        [error_of {ibt::sheet::interpolate $table 0.1 0.0004}]
-} {{no error} {1.501 lies outside the input transition index 0.01 to 1.5} {0.0004 lies outside the load index 0.0005 to 0.205281}}
+        [error_of {ibt::sheet::interpolate $table 0.1 0.0004}] \
+        [error_of {ibt::sheet::interpolate $table 0.1 [expr {[lindex $loads end] * 1.001}]}]
+} [list {no error} {1.501 lies outside the input transition index 0.01 to 1.5} \
+    "0.0004 lies outside the load index 0.0005 to [lindex [ibt::sheet::index [timing_table $typical ibt_inv_1 Y cell_rise] index_2] end]" \
+    "[expr {[lindex [ibt::sheet::index [timing_table $typical ibt_inv_1 Y cell_rise] index_2] end] * 1.001}] lies outside the load index 0.0005 to [lindex [ibt::sheet::index [timing_table $typical ibt_inv_1 Y cell_rise] index_2] end]"]
 
 test datasheet-1.4 {an ngspice run of the extracted ibt_inv_1 at that point lies within 5% of the look-up, both edges} {
     source [file join $::root datasheet bench.tcl]

@@ -1,7 +1,7 @@
 # Characterisation deck: windows, steps, breakpoints and the table comparison
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach step {arcs logic grid plan deck run tables library} {
+foreach step {arcs logic grid plan deck search run tables library} {
     source [file join $::root char $step.tcl]
 }
 source [file join $::root char compare.tcl]
