@@ -30,6 +30,23 @@ namespace eval ibt::arcs {
                 {S negative_unate "!A0&A1"}
             }}}
         }
+        ibt_dlyt3_1 {
+            inputs {A T0 T1 T2}
+            outputs {Y {function "!A" arcs {
+                {A negative_unate "!T2&!T1&!T0"}
+                {A negative_unate "!T2&!T1&T0"}
+                {A negative_unate "!T2&T1&!T0"}
+                {A negative_unate "!T2&T1&T0"}
+                {A negative_unate "T2&!T1&!T0"}
+                {A negative_unate "T2&!T1&T0"}
+                {A negative_unate "T2&T1&!T0"}
+                {A negative_unate "T2&T1&T0"}
+            }}}
+        }
+        ibt_tie_1 {
+            inputs {}
+            outputs {HI {function "1" arcs {}} LO {function "0" arcs {}}}
+        }
     }
 
     # power pins of every cell, as {name pg_type}

@@ -222,6 +222,29 @@ proc ibt::deck::job {plan job} {
     return $lines
 }
 
+# One capacitance run of an input that starts no arc: the pin rises and
+# falls at the least step, with the window of the least load, and only its
+# input charge is measured.
+proc ibt::deck::pin_job {plan job} {
+    variable least_step
+    set name [dict get $job name]
+    set pin [dict get $job pin]
+    set t [times [dict get $job slew] 0]
+    dict with t {}
+    lassign [lmap time [list $t1 [expr {$t1 + $ramp}] $t2 [expr {$t2 + $ramp}] $stop] {ns $time}] rising risen falling fallen end
+    set lines [list "* $name: input charge of $pin in [dict get $job state]" "setplot const" \
+        "let span_m = $least_step" "let span_fine = 1"]
+    lappend lines {*}[ticks $ramp [format %ge-9 $t1] [format %ge-9 $t2]]
+    lappend lines {*}[drive $plan $pin [dict get $job state] $rising $risen $falling $fallen $end] [tran $end]
+    set in [string tolower $pin]
+    lappend lines "meas tran ${name}_c1 integ i(vin_$in) from=$rising to=$falling" \
+        "meas tran ${name}_c2 integ i(vin_$in) from=$falling to=$end"
+    foreach key {c1 c2} {
+        lappend lines "echo \"ibt ${name}_$key = \$&${name}_$key\""
+    }
+    return $lines
+}
+
 # the supply current in every input state
 proc ibt::deck::leakage {plan} {
     set vdd [dict get $plan vdd]
@@ -282,12 +305,15 @@ proc ibt::deck::text {plan models} {
     }
     lappend lines "x1 $nodes $cell" "" ".control" "set num_threads=1" "set noaskquit"
     if {[dict get $plan search]} {
-        foreach output [dict get $plan outputs] {
+        foreach output [dict get $plan timed] {
             lappend lines {*}[searches $plan $output]
         }
     }
     foreach job [dict get $plan jobs] {
         lappend lines {*}[job $plan $job]
+    }
+    foreach job [dict get $plan pins] {
+        lappend lines {*}[pin_job $plan $job]
     }
     lappend lines {*}[leakage $plan] "echo \"ibt done = 1\"" "quit" ".endc" ".end"
     return [join $lines \n]\n

@@ -52,7 +52,7 @@ proc ibt::liberty::condition {state} {
 }
 
 # the input pins with their capacitance (pF): charge over swing at each edge,
-# the largest of the arcs that start at the pin
+# the largest of the arcs that start at the pin, or of its own capacitance runs
 proc ibt::liberty::inputs {plan measured} {
     set lines {}
     foreach pin [dict get $plan inputs] {
@@ -62,6 +62,10 @@ proc ibt::liberty::inputs {plan measured} {
             if {[dict get $arc arc related] ne $pin} continue
             set rise [expr {max($rise, [dict get $arc charge rise])}]
             set fall [expr {max($fall, [dict get $arc charge fall])}]
+        }
+        if {[dict exists $measured pins $pin]} {
+            set rise [expr {max($rise, [dict get $measured pins $pin rise])}]
+            set fall [expr {max($fall, [dict get $measured pins $pin fall])}]
         }
         if {$rise <= 0 || $fall <= 0} {
             error "input $pin has no capacitance from any arc"
@@ -105,18 +109,23 @@ proc ibt::liberty::cell {plan measured area} {
     foreach {state power} $leakage { set total [expr {$total + $power}] }
     set lines [list "    cell (\"$cell\") {" "        area : $area;" \
         "        cell_leakage_power : [number [expr {$total / ([llength $leakage] / 2)}]];"]
-    foreach {state power} $leakage {
-        lappend lines "        leakage_power () {" "            value : [number $power];" \
-            "            when : \"[condition $state]\";" "        }"
+    if {[llength [dict get $plan inputs]]} {
+        foreach {state power} $leakage {
+            lappend lines "        leakage_power () {" "            value : [number $power];" \
+                "            when : \"[condition $state]\";" "        }"
+        }
     }
     lappend lines {*}[pg_pins] {*}[inputs $plan $measured]
     set description [ibt::arcs::cell $cell]
     foreach output [dict get $plan outputs] {
-        set loads [ibt::grid::check [dict get $plan loads $output]]
         lappend lines "        pin (\"$output\") {" "            direction : \"output\";" \
-            "            function : \"[dict get $description outputs $output function]\";" \
-            "            max_capacitance : [number [lindex $loads end]];" \
-            "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
+            "            function : \"[dict get $description outputs $output function]\";"
+        # an output that no input switches has no load index and no arc
+        if {$output in [dict get $plan timed]} {
+            set loads [ibt::grid::check [dict get $plan loads $output]]
+            lappend lines "            max_capacitance : [number [lindex $loads end]];"
+        }
+        lappend lines "            related_power_pin : \"VPWR\";" "            related_ground_pin : \"VGND\";"
         foreach arc [dict get $measured arcs] {
             if {[dict get $arc arc output] ne $output} continue
             lappend lines {*}[arc $arc $slews $loads]

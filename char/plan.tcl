@@ -62,21 +62,53 @@ proc ibt::plan::jobs {cell loads} {
     return $jobs
 }
 
-# the whole plan: the search for each output's greatest load at the typical
-# corner, or the loads that it found, then the grid, then leakage in every state
+# The capacitance runs of the inputs that start no arc, such as the trim
+# inputs of a trimmed stage: the pin rises and falls at the middle input slew
+# in every state of the other inputs, as {name pin state slew} each.
+proc ibt::plan::pin_jobs {cell} {
+    set description [ibt::arcs::cell $cell]
+    set related {}
+    dict for {output pin} [dict get $description outputs] {
+        foreach arc [dict get $pin arcs] {
+            lappend related [lindex $arc 0]
+        }
+    }
+    set slew [lindex [ibt::grid::slews] [expr {$ibt::grid::size / 2}]]
+    set jobs {}
+    set p 0
+    foreach pin [dict get $description inputs] {
+        if {$pin in $related} continue
+        set others [lmap other [dict get $description inputs] {expr {$other eq $pin ? [continue] : $other}}]
+        set s 0
+        foreach state [ibt::logic::states $others] {
+            lappend jobs [dict create name p${p}s$s pin $pin state $state slew $slew]
+            incr s
+        }
+        incr p
+    }
+    return $jobs
+}
+
+# The whole plan: the search for the greatest load of each output that an
+# input switches at the typical corner, or the loads that it found, then the
+# grid, the capacitance runs and leakage in every state. An output that no
+# input switches (a tie cell's) has no load index.
 proc ibt::plan::make {cell corner netlist {loads ""}} {
     variable typical
     set description [ibt::arcs::cell $cell]
     set outputs [dict keys [dict get $description outputs]]
+    set timed [lmap output $outputs {
+        expr {[llength [dict get $description outputs $output arcs]] ? $output : [continue]}
+    }]
     set search [expr {$corner eq $typical}]
     if {$search} {
         # the grid of the typical corner takes the loads that its own search finds
         set loads {}
-        foreach output $outputs {
+        foreach output $timed {
             dict set loads $output [lmap j {0 1 2 3 4 5 6} {format {$&load_%s_%d} $output $j}]
         }
     } else {
-        foreach output $outputs {
+        foreach output $timed {
             if {![dict exists $loads $output]} {
                 error "$cell at $corner: no load index for $output from the $typical corner"
             }
@@ -84,8 +116,8 @@ proc ibt::plan::make {cell corner netlist {loads ""}} {
         }
     }
     return [dict create cell $cell corner $corner {*}[corner $corner] netlist $netlist loads $loads \
-        inputs [dict get $description inputs] outputs $outputs search $search arcs [arcs $cell] \
-        jobs [jobs $cell $loads] leakage [ibt::logic::states [dict get $description inputs]]]
+        inputs [dict get $description inputs] outputs $outputs timed $timed search $search arcs [arcs $cell] \
+        jobs [jobs $cell $loads] pins [pin_jobs $cell] leakage [ibt::logic::states [dict get $description inputs]]]
 }
 
 # the load searches of one output, one for each arc and side state that switch
@@ -110,9 +142,10 @@ proc ibt::plan::searches {plan output} {
 proc ibt::plan::count {plan} {
     set searches 0
     if {[dict get $plan search]} {
-        foreach output [dict get $plan outputs] {
+        foreach output [dict get $plan timed] {
             incr searches [expr {5 * [llength [searches $plan $output]]}]
         }
     }
-    return [expr {$searches + [llength [dict get $plan jobs]] + [llength [dict get $plan leakage]]}]
+    return [expr {$searches + [llength [dict get $plan jobs]] + [llength [dict get $plan pins]] \
+        + [llength [dict get $plan leakage]]}]
 }

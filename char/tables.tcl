@@ -6,7 +6,7 @@ namespace eval ibt::tables {}
 proc ibt::tables::expected {plan} {
     set names {}
     if {[dict get $plan search]} {
-        foreach output [dict get $plan outputs] {
+        foreach output [dict get $plan timed] {
             foreach search [ibt::plan::searches $plan $output] {
                 lappend names cmax_[lindex $search 0] cmaxslew_[lindex $search 0]
             }
@@ -18,6 +18,9 @@ proc ibt::tables::expected {plan} {
             lappend names [dict get $job name]_$key
         }
     }
+    foreach job [dict get $plan pins] {
+        lappend names [dict get $job name]_c1 [dict get $job name]_c2
+    }
     for {set k 0} {$k < [llength [dict get $plan leakage]]} {incr k} {
         lappend names leak$k
     }
@@ -28,7 +31,7 @@ proc ibt::tables::expected {plan} {
 # load must be the least of its searches' loads.
 proc ibt::tables::check_search {plan results} {
     set limit $ibt::grid::slew_limit
-    foreach output [dict get $plan outputs] {
+    foreach output [dict get $plan timed] {
         set node [string tolower $output]
         set least {}
         foreach search [ibt::plan::searches $plan $output] {
@@ -136,7 +139,7 @@ proc ibt::tables::resolve {plan results} {
         return $plan
     }
     set loads {}
-    foreach output [dict get $plan outputs] {
+    foreach output [dict get $plan timed] {
         set cmax [expr {[dict get $results cmax_[string tolower $output]] * 1e12}]
         dict set loads $output [ibt::grid::loads [format %.6g $cmax]]
     }
@@ -186,5 +189,22 @@ proc ibt::tables::arcs {plan results} {
         lappend tables $arcresult
         incr a
     }
-    return [dict create arcs $tables leakage $leakage]
+    return [dict create arcs $tables leakage $leakage pins [pin_charges $plan $results]]
+}
+
+# Input charge over swing (pF) of each pin that starts no arc, at each input
+# edge, the greatest over the states of the other inputs
+proc ibt::tables::pin_charges {plan results} {
+    set vdd [dict get $plan vdd]
+    set charges {}
+    foreach job [dict get $plan pins] {
+        set pin [dict get $job pin]
+        foreach k {1 2} edge {rise fall} {
+            set charge [expr {abs([dict get $results [dict get $job name]_c$k]) / $vdd * 1e12}]
+            if {![dict exists $charges $pin $edge] || $charge > [dict get $charges $pin $edge]} {
+                dict set charges $pin $edge $charge
+            }
+        }
+    }
+    return $charges
 }

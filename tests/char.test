@@ -433,4 +433,41 @@ test char-7.5 {a driver run that fails at the Liberty group leaves no cell file 
     list $failed [string match "*input A has no capacitance*" $line] [glob -nocomplain -directory $folder *.lib*]
 } {1 1 {}}
 
+test char-8.1 {the trimmed stage has one arc for each trim code and a capacitance run of each trim input in every state of the others} {
+    set plan [ibt::plan::make ibt_dlyt3_1 tt_025C_1v80 none.spice]
+    set pins [dict get $plan pins]
+    list [llength [dict get $plan arcs]] [lsort -unique [lmap job $pins {dict get $job pin}]] [llength $pins] \
+        [dict get [lindex $pins 0] state] [ibt::plan::count $plan]
+} {8 {T0 T1 T2} 24 {A 0 T1 0 T2 0} 472}
+
+test char-8.2 {a tie cell has no timed output, no search and one operating point} {
+    set plan [ibt::plan::make ibt_tie_1 tt_025C_1v80 none.spice]
+    list [dict get $plan timed] [dict get $plan jobs] [dict get $plan pins] [ibt::plan::count $plan] [ibt::tables::expected $plan]
+} {{} {} {} 1 leak0}
+
+test char-8.3 {a trim input's capacitance is its greatest charge over the states of the others, in either order} {
+    set plan [dict create vdd 1.8 pins [list [dict create name p0s0 pin T0] [dict create name p0s1 pin T0]]]
+    set result {}
+    foreach {first second} {1.8e-15 3.6e-15 3.6e-15 1.8e-15} {
+        set results [dict create p0s0_c1 $first p0s0_c2 -$first p0s1_c1 $second p0s1_c2 -$second]
+        lappend result [dict map {pin edges} [ibt::tables::pin_charges $plan $results] {
+            dict map {edge value} $edges {format %.4g $value}
+        }]
+    }
+    set result
+} {{T0 {rise 0.002 fall 0.002}} {T0 {rise 0.002 fall 0.002}}}
+
+test char-8.4 {a tie cell's Liberty group gives constant functions, no max_capacitance, no arc and one leakage figure} {
+    set plan [ibt::plan::make ibt_tie_1 tt_025C_1v80 none.spice]
+    set measured [dict create arcs {} leakage [list {} 0.25] pins {}]
+    set text [ibt::liberty::cell $plan $measured 4.7952]
+    list [regexp -all {function : "1";} $text] [regexp -all {function : "0";} $text] \
+        [regexp -all {max_capacitance|timing|leakage_power \(\)} $text] [regexp {cell_leakage_power : 0.25;} $text]
+} {1 1 0 1}
+
+test char-8.5 {an input with neither an arc nor a capacitance run is refused} {
+    set plan [dict create inputs {T0} pins {}]
+    error_of {ibt::liberty::inputs $plan [dict create arcs {} pins {}]}
+} {input T0 has no capacitance from any arc}
+
 cleanupTests
