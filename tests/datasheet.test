@@ -149,4 +149,8 @@ test datasheet-4.1 {a listed miss passes while its row stands, fails once mended
         [listed_miss release1:datasheet:nokit {{rise transition}} {}]
 } [list {} "mended, but release1:datasheet:hd_inv_1_rise_transition still stands in signoff/pending" {{rise transition}}]
 
+test datasheet-4.2 {a when names its trim code, and one that holds in several codes or none names none} {
+    lmap when {"!T2&!T1&!T0" "T2&!T1&T0" "T0&T1&T2" "T2" "T2&!T2"} {ibt::sheet::code_of $when}
+} {0 5 7 -1 -1}
+
 cleanupTests

@@ -32,12 +32,14 @@ Delay, output slew and internal energy are 7 by 7 tables in input slew and outpu
 
 `max_capacitance` is the load at which the slower output edge reaches a slew of 1.5 ns at tt, driven by the fastest input ramp (0.01 ns). The tt run searches for that load in every arc of the output and in every side state of that arc, each time by two runs at 0.05 pF and 0.3 pF and three secant steps. It refuses a search that ends more than 1% off 1.5 ns. The least load found is the output's `max_capacitance`, so the slowest state sets it. The ss Liberty uses the same load index and `max_capacitance`, which means that an ss table reaches output slews over 1.5 ns. Each drive strength therefore has its own load index.
 
+An output that no input switches (HI and LO of ibt_tie_1) has no load search, no max_capacitance and no arc. Its Liberty pin gives its constant function, and a cell with no input gives only `cell_leakage_power`, as the kit's own tie cell does.
+
 Each transient drives the related pin up and then down, and both output edges are measured. An arc with no `when` is run in every side-input state that lets its pin switch the output, and at every grid point the slowest state's delay is written, with the slew and energy of that state. ibt_mux2i_1's A0 and A1 arcs are run with the other data input at 0 and at 1. Its S arc is split by `when` into `A0&!A1` (positive unate) and `!A0&A1` (negative unate), so S is always measured while A0 and A1 differ.
 
 | Figure | How it is taken |
 |---|---|
 | internal_power | Charge from VPWR over the edge's window times VDD, less the leakage power of the state after the edge times the window, less the load's C x VDD^2 on a rising output |
-| rise_capacitance, fall_capacitance | Charge from the input source over the input edge's window, divided by VDD, at the middle grid point, the largest of the pin's arcs |
+| rise_capacitance, fall_capacitance | Charge from the input source over the input edge's window, divided by VDD, at the middle grid point, the largest of the pin's arcs. An input that starts no arc (a trim input of ibt_dlyt3_1) gets its own runs instead: it rises and falls at the middle input slew in every state of the other inputs, and the largest charge is taken |
 | capacitance | The mean of the two |
 | leakage_power | Supply current times VDD at an operating point, for every input state, with its `when` |
 | cell_leakage_power | The mean over all input states |
