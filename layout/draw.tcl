@@ -10,7 +10,7 @@ source [file join $ibt::draw::here .. tech rules.tcl]
 
 # Load one file for each step. The steps work in whole nanometres in plain Tcl,
 # so that tclsh can test them, and only render and write need Magic.
-foreach step {source place frame pads route metal plan paint write} {
+foreach step {source columns place frame pads halves route metal plan paint write} {
     source [file join $ibt::draw::here $step.tcl]
 }
 

@@ -1,25 +1,32 @@
 # Gate poly and gate contact pads
 
-# poly columns, one gate net from the n row through the p row, and the runs of gates on one net
+# Poly of every column and the runs of neighbouring gates on one net, as {net
+# x1 x2 part ends}. A shared column carries one net through both rows (part
+# both). A split column, and a column with a gate in one row, has a half over
+# each of its gates (part n or p), which ends poly.8 past its diffusion; ends
+# holds {x y} of each half's end, where the pad's stem joins it.
 proc ibt::draw::gate_polys {m rows centres} {
-    set half [expr {[dict get $m gate_length] / 2}]
     set shapes {}
     set runs {}
-    set previous ""
-    foreach n_gate [dict get $rows n gates] p_gate [dict get $rows p gates] x $centres {
-        set net [dict get $n_gate net]
-        if {[dict get $p_gate net] ne $net} {
-            error "gate at [um $x] is $net in the n row and [dict get $p_gate net] in the p row; the drawing library draws only shared gates"
+    set open [dict create]
+    foreach column [columns $rows] x $centres {
+        set next [dict create]
+        foreach piece [column_pieces $m $rows $column $x] {
+            lassign $piece part net rect end
+            lappend shapes [list poly {*}$rect $net]
+            lassign $rect x1 -> x2
+            # neighbouring gates of one part on one net share a pad
+            if {[dict exists $open $part] && [lindex $runs [dict get $open $part] 0] eq $net} {
+                set index [dict get $open $part]
+                lset runs $index 2 $x2
+                if {$end ne ""} { lset runs $index 4 [list {*}[lindex $runs $index 4] $end] }
+            } else {
+                set index [llength $runs]
+                lappend runs [list $net $x1 $x2 $part [expr {$end eq "" ? {} : [list $end]}]]
+            }
+            dict set next $part $index
         }
-        lappend shapes [list poly [expr {$x - $half}] [expr {[dict get $m n_bottom] - [dict get $m poly_extension]}] \
-            [expr {$x + $half}] [expr {[dict get $m p_top] + [dict get $m poly_extension]}] $net]
-        # neighbouring gates on one net share a pad
-        if {$net eq $previous} {
-            lset runs end 2 [expr {$x + $half}]
-        } else {
-            lappend runs [list $net [expr {$x - $half}] [expr {$x + $half}]]
-        }
-        set previous $net
+        set open $next
     }
     return [dict create shapes $shapes runs $runs]
 }
@@ -51,8 +58,9 @@ proc ibt::draw::pad_shapes {m net x y gx1 gx2 along {count 1}} {
         poly $poly li $li npc $npc]
 }
 
-# cut positions for any pad of a cell: leftmost first, then nearest the middle of the band
-proc ibt::draw::pad_candidates {state} {
+# Cut positions for any pad of a cell: leftmost first, then nearest the middle
+# of the band; for a half, nearest its own row first, then leftmost.
+proc ibt::draw::pad_candidates {state {part both}} {
     set m [dict get $state m]
     set band [expr {([dict get $m n_bottom] + [dict get $m p_top]) / 2}]
 
@@ -72,8 +80,21 @@ proc ibt::draw::pad_candidates {state} {
         lappend ys [list [expr {abs($y - $band)}] $y]
     }
     set ys [lmap pair [lsort -integer -index 0 $ys] {lindex $pair 1}]
-    set candidates {}
+    set xs {}
     for {set x 0} {$x <= [dict get $state width]} {incr x 10} {
+        lappend xs $x
+    }
+    set candidates {}
+    if {$part in {n p}} {
+        # the pad of a half stands as near its own row as it can, to leave its partner room
+        foreach y [lsort -integer [expr {$part eq "n" ? "-increasing" : "-decreasing"}] $ys] {
+            foreach x $xs {
+                lappend candidates [list $x $y]
+            }
+        }
+        return $candidates
+    }
+    foreach x $xs {
         foreach y $ys {
             lappend candidates [list $x $y]
         }
@@ -85,23 +106,21 @@ proc ibt::draw::pad_candidates {state} {
 # that a run of neighbouring gates on different nets leaves room for every pad.
 proc ibt::draw::place_pad {state run {candidates ""}} {
     set m [dict get $state m]
-    lassign $run net gx1 gx2
+    lassign $run net gx1 gx2 part
+    if {$part eq ""} {
+        set part both
+    }
     if {$candidates eq ""} {
-        set candidates [pad_candidates $state]
+        set candidates [pad_candidates $state $part]
     }
     set obstacles [pad_obstacles $state $net]
-    lassign [pad_window $m $obstacles $gx1 $gx2] low high
-    set two [nm [ibt::rules::two_cut_length poly]]
+    lassign [pad_window $m $obstacles $gx1 $gx2 $part] low high
+    set obstacles [near_obstacles $obstacles [expr {min($low, $gx1)}] [expr {max($high, $gx2)}]]
     foreach candidate $candidates {
         lassign $candidate x y
         if {$x < $low || $x > $high} continue
         foreach along {y x} {
-            # a poly bar that holds two cuts gets two
-            set pad [pad_shapes $m $net $x $y $gx1 $gx2 $along]
-            lassign [dict get $pad poly] px1 -> px2
-            if {$px2 - $px1 >= $two} {
-                set pad [pad_shapes $m $net $x $y $gx1 $gx2 $along 2]
-            }
+            set pad [pad_for $m $run $x $y $along]
             if {[pad_fits $state $obstacles $pad]} {
                 return $pad
             }
@@ -110,21 +129,66 @@ proc ibt::draw::place_pad {state run {candidates ""}} {
     error "no room for the gate contact of net $net"
 }
 
+# the pad of a run with its cut at x y: a half's, or a shared run's on its bar,
+# which gets two cuts where the bar holds two
+proc ibt::draw::pad_for {m run x y along} {
+    lassign $run net gx1 gx2 part
+    if {$part in {n p}} {
+        return [half_pad $m $net $x $y $run $along]
+    }
+    set pad [pad_shapes $m $net $x $y $gx1 $gx2 $along]
+    lassign [dict get $pad poly] px1 -> px2
+    if {$px2 - $px1 >= [nm [ibt::rules::two_cut_length poly]]} {
+        set pad [pad_shapes $m $net $x $y $gx1 $gx2 $along 2]
+    }
+    return $pad
+}
+
 # The cut of a pad stands between the neighbouring gate columns of other nets,
 # far enough from each for its poly to keep poly.2: the poly test of pad_fits
-# refuses every position outside, so the search skips them.
-proc ibt::draw::pad_window {m obstacles gx1 gx2} {
+# refuses every position outside, so the search skips them. The pad of a half
+# also stays between the other nets' gates of its own row, which keeps its bar
+# from crossing over them; the pad of a shared run stays between the gates of either row.
+proc ibt::draw::pad_window {m obstacles gx1 gx2 {part both}} {
     set reach [expr {[dict get $m poly_space] + [dict get $m cut_width] / 2 + [dict get $m pad_side]}]
     set low -1000000
     set high 1000000
     foreach rect [dict get $obstacles poly] {
         lassign $rect x1 y1 x2 y2
-        # only whole gate columns, which span every height a pad can take
-        if {$y1 > [dict get $m n_bottom] || $y2 < [dict get $m p_top]} continue
+        set in_n [expr {$y1 <= [dict get $m n_bottom]}]
+        set in_p [expr {$y2 >= [dict get $m p_top]}]
+        switch -- $part {
+            n       { set bounds $in_n }
+            p       { set bounds $in_p }
+            default { set bounds [expr {$in_n || $in_p}] }
+        }
+        if {!$bounds} continue
         if {$x2 <= $gx1} { set low [expr {max($low, $x2 + $reach)}] }
         if {$x1 >= $gx2} { set high [expr {min($high, $x1 - $reach)}] }
     }
     return [list $low $high]
+}
+
+# The obstacles that overlap x1 to x2 or stand within a margin of it. The pad
+# search looks only there, so this leaves out nothing that a pad could meet.
+proc ibt::draw::near_obstacles {obstacles x1 x2} {
+    set low [expr {$x1 - 1000}]
+    set high [expr {$x2 + 1000}]
+    set result [dict create]
+    dict for {layer rects} $obstacles {
+        set kept {}
+        if {$layer eq "li"} {
+            foreach {rect own} $rects {
+                if {[lindex $rect 2] >= $low && [lindex $rect 0] <= $high} { lappend kept $rect $own }
+            }
+        } else {
+            foreach rect $rects {
+                if {[lindex $rect 2] >= $low && [lindex $rect 0] <= $high} { lappend kept $rect }
+            }
+        }
+        dict set result $layer $kept
+    }
+    return $result
 }
 
 # what a pad of this net must keep clear of
@@ -138,6 +202,12 @@ proc ibt::draw::pad_obstacles {state net} {
         lassign $shape layer x1 y1 x2 y2 other
         if {$layer eq "poly" && $other ne $net} { dict lappend result poly [list $x1 $y1 $x2 $y2] }
         if {$layer in {ndc pdc pc}} { dict lappend result cut [list $x1 $y1 $x2 $y2] }
+    }
+    if {[dict exists $state reserves]} {
+        foreach reserve [dict get $state reserves] {
+            lassign $reserve other rect
+            if {$other ne $net} { dict lappend result poly $rect }
+        }
     }
     dict set result li [li_obstacles $state $net]
     return $result
@@ -154,15 +224,25 @@ proc ibt::draw::pad_fits {state obstacles pad} {
         || [lindex $npc 0] < [dict get $m npc_edge] || [lindex $npc 2] > $width - [dict get $m npc_edge]} {
         return 0
     }
+    # the strap and stems of a half are poly of the pad too
+    set polys [list $poly]
+    if {[dict exists $pad links]} {
+        lappend polys {*}[dict get $pad links]
+    }
     foreach {layer space} [list ndiff pad_to_ndiff pdiff pad_to_pdiff] {
         foreach rect [dict get $obstacles $layer] {
-            if {![clear $cut $rect [dict get $m $space]] || ![clear $poly $rect [dict get $m poly_to_diff]]} {
+            if {![clear $cut $rect [dict get $m $space]]} {
                 return 0
+            }
+            foreach shape $polys {
+                if {![clear $shape $rect [dict get $m poly_to_diff]]} { return 0 }
             }
         }
     }
     foreach rect [dict get $obstacles poly] {
-        if {![clear $poly $rect [dict get $m poly_space]]} { return 0 }
+        foreach shape $polys {
+            if {![clear $shape $rect [dict get $m poly_space]]} { return 0 }
+        }
     }
     foreach rect [dict get $obstacles cut] {
         if {![clear $cut $rect [dict get $m cut_space]]} { return 0 }
@@ -178,12 +258,23 @@ proc ibt::draw::pad_fits {state obstacles pad} {
 
 # place a pad for every run of gates and add its shapes
 proc ibt::draw::place_pads {state runs} {
-    # every pad of the cell looks through the same positions
-    set candidates [pad_candidates $state]
+    dict set state reserves [strap_reserves [dict get $state m] $runs]
+    # every pad of the cell looks through the same positions, in the order of its part
+    set candidates [dict create]
     foreach run $runs {
         set net [lindex $run 0]
-        set pad [place_pad $state $run $candidates]
+        set part [lindex $run 3]
+        if {$part eq ""} { set part both }
+        if {![dict exists $candidates $part]} {
+            dict set candidates $part [pad_candidates $state $part]
+        }
+        set pad [place_pad $state $run [dict get $candidates $part]]
         dict lappend state shapes [list poly {*}[dict get $pad poly] $net] [list li {*}[dict get $pad li] $net]
+        if {[dict exists $pad links]} {
+            foreach link [dict get $pad links] {
+                dict lappend state shapes [list poly {*}$link $net]
+            }
+        }
         foreach cut [dict get $pad cuts] {
             dict lappend state shapes [list pc {*}$cut $net]
         }

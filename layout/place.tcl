@@ -35,8 +35,8 @@ proc ibt::draw::row {devices kind} {
             }
             set left_region [expr {[llength $regions] - 1}]
             lappend regions [dict create net $right width_left $w width_right 0 end 1]
-            lappend gates [dict create net [dict get $device gate] w $w \
-                left $left_region right [expr {$left_region + 1}] device [dict get $device name]]
+            lappend gates [dict create net [dict get $device gate] w $w left $left_region \
+                right [expr {$left_region + 1}] device [dict get $device name] pair [partner $device]]
             set previous $device
         }
     }
@@ -93,63 +93,66 @@ proc ibt::draw::region_length {region} {
     return $length
 }
 
-# x of every gate centre and the cell width, from the drawn rules and any room asked in front of a gate
+# x of every column centre and the cell width, from the drawn rules and any room asked in front of a column
 proc ibt::draw::place_gates {rows {spread {}}} {
     set gate [nm $ibt::template::gate_length]
     set half [expr {$gate / 2}]
-    set edge [nm [ibt::rules::edge difftap.3]]
-    set space [rule difftap.3]
-    set n_count [llength [dict get $rows n gates]]
-    set p_count [llength [dict get $rows p gates]]
-    if {$n_count != $p_count} {
-        error "the n row has $n_count gates and the p row $p_count; the drawing library pairs them one to one"
-    }
-    if {$n_count == 0} {
+    set columns [columns $rows]
+    if {[llength $columns] == 0} {
         error "the cell has no gate"
     }
 
-    # each gate sits as far left as both rows allow
+    # each column sits as far left as its rows allow, and keeps poly.2 from the one before
     set centres {}
-    for {set i 0} {$i < $n_count} {incr i} {
+    set last [dict create n "" p ""]
+    foreach column $columns {
         set x 0
-        foreach kind {n p} {
-            set regions [dict get $rows $kind regions]
-            set this [lindex [dict get $rows $kind gates] $i]
-            set left [lindex $regions [dict get $this left]]
-            if {$i == 0} {
-                set need [expr {$edge + [region_length $left] + $half}]
-            } elseif {[lindex [dict get $rows $kind joins] [expr {$i - 1}]] eq "shared"} {
-                set need [expr {[lindex $centres end] + $gate + [region_length $left]}]
-            } else {
-                set before [lindex [dict get $rows $kind gates] [expr {$i - 1}]]
-                set right [lindex $regions [dict get $before right]]
-                set need [expr {[lindex $centres end] + $half + [region_length $right] \
-                    + $space + [region_length $left] + $half}]
-            }
-            if {$need > $x} {
-                set x $need
-            }
+        if {[llength $centres]} {
+            set x [expr {[lindex $centres end] + $gate + [rule poly.2]}]
         }
-        # room that the plan gives in front of this gate for pads and routes
-        if {$i < [llength $spread]} {
-            incr x [lindex $spread $i]
+        foreach kind {n p} i $column {
+            if {$i eq ""} continue
+            set x [expr {max($x, [gate_need $rows $kind $i [dict get $last $kind]])}]
+        }
+        # room that the plan gives in front of this column for pads and routes
+        if {[llength $centres] < [llength $spread]} {
+            incr x [lindex $spread [llength $centres]]
         }
         lappend centres $x
+        foreach kind {n p} i $column {
+            if {$i ne ""} { dict set last $kind $x }
+        }
     }
 
-    # the last region and the edge rule set the span
+    # the last region of each row and the edge rule set the span
     set span 0
     foreach kind {n p} {
-        set last [lindex [dict get $rows $kind gates] end]
-        set right [lindex [dict get $rows $kind regions] [dict get $last right]]
-        set need [expr {[lindex $centres end] + $half + [region_length $right] + $edge}]
-        if {$need > $span} {
-            set span $need
-        }
+        if {[dict get $last $kind] eq ""} continue
+        set final [lindex [dict get $rows $kind gates] end]
+        set right [lindex [dict get $rows $kind regions] [dict get $final right]]
+        set span [expr {max($span, [dict get $last $kind] + $half + [region_length $right] + [nm [ibt::rules::edge difftap.3]])}]
     }
     set site [nm $ibt::template::site_width]
     set sites [expr {($span + $site - 1) / $site}]
     return [dict create centres $centres span $span sites $sites width [expr {$sites * $site}]]
+}
+
+# least x of gate i of a row, from the row's gate before it at x before
+proc ibt::draw::gate_need {rows kind i before} {
+    set gate [nm $ibt::template::gate_length]
+    set half [expr {$gate / 2}]
+    set regions [dict get $rows $kind regions]
+    set this [lindex [dict get $rows $kind gates] $i]
+    set left [lindex $regions [dict get $this left]]
+    if {$i == 0} {
+        return [expr {[nm [ibt::rules::edge difftap.3]] + [region_length $left] + $half}]
+    }
+    if {[lindex [dict get $rows $kind joins] [expr {$i - 1}]] eq "shared"} {
+        return [expr {$before + $gate + [region_length $left]}]
+    }
+    set previous [lindex [dict get $rows $kind gates] [expr {$i - 1}]]
+    set right [lindex $regions [dict get $previous right]]
+    return [expr {$before + $half + [region_length $right] + [rule difftap.3] + [region_length $left] + $half}]
 }
 
 # least whole number of sites that holds a device list
@@ -263,9 +266,10 @@ proc ibt::draw::place_diffusion {m rows centres} {
         set gates [dict get $rows $kind gates]
         set regions [dict get $rows $kind regions]
         set rail [expr {$kind eq "n" ? "VGND" : "VPWR"}]
+        set xs [row_centres $rows $centres $kind]
 
         # channel under each gate
-        foreach gate $gates x $centres {
+        foreach gate $gates x $xs {
             lassign [y_span $kind [dict get $gate w]] y1 y2
             set rect [list [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]
             lappend shapes [list ${kind}diff {*}$rect ""]
@@ -273,7 +277,7 @@ proc ibt::draw::place_diffusion {m rows centres} {
         }
 
         # source and drain regions with their cuts
-        foreach region $regions span [region_spans $gates $centres $regions] {
+        foreach region $regions span [region_spans $gates $xs $regions] {
             lassign $span x1 x2 side
             set net [dict get $region net]
             foreach rect [region_diffusion $kind $region $x1 $x2] {

@@ -91,27 +91,9 @@ proc ibt::draw::plan_rows {cell rows spread {order ""}} {
     set state [dict create m $m width $width diffs [dict get $diffusion diffs] npcs {} pins {} \
         shapes [concat [frame $width] [dict get $diffusion shapes] [dict get $gates shapes]]]
 
-    # Join the nets that only diffusion reaches before the gate pads take room,
-    # then contact the gates, join the rest and give each port its pin.
+    # contact the gates, join the nets and give each port its pin
     set drains [lsort -unique [lmap column [dict get $diffusion columns] {dict get $column net}]]
-    set gate_nets [lsort -unique [lmap run [dict get $gates runs] {lindex $run 0}]]
-    set drain_only [lmap net $drains {expr {$net in $gate_nets || $net in {VGND VPWR} ? [continue] : $net}}]
-    foreach net [concat [lmap net $ports {expr {$net in $drain_only ? $net : [continue]}}] \
-            [lmap net $drain_only {expr {$net in $ports ? [continue] : $net}}]] {
-        set state [connect_net $state $net]
-    }
-    set state [place_pads $state [dict get $gates runs]]
-    if {$order eq ""} {
-        set order [tasks $ports $drain_only $gate_nets]
-    }
-    foreach task $order {
-        lassign $task kind net
-        if {[catch {
-            set state [expr {$kind eq "pin" ? [place_pin $state $net] : [connect_net $state $net]}]
-        } message]} {
-            error $message "" [list IBTTASK $order $task]
-        }
-    }
+    set state [route_cell $state $ports $drains [dict get $gates runs] $order]
     check_spacing $state
 
     # port labels in the order of the ports line
@@ -128,6 +110,38 @@ proc ibt::draw::plan_rows {cell rows spread {order ""}} {
     }
     return [dict create sites [dict get $placed sites] width $width shapes [dict get $state shapes] \
         labels [labels $ports $width $pins] hints [hints $width]]
+}
+
+# Join the nets that only diffusion reaches before the gate pads take room,
+# then contact the gates, join the rest and give each port its pin. A split or
+# one-row column has its pads in a part of the band only, so a cell with such
+# halves places its pads first and routes its drain nets round them.
+proc ibt::draw::route_cell {state ports drains runs order} {
+    set gate_nets [lsort -unique [lmap run $runs {lindex $run 0}]]
+    set drain_only [lmap net $drains {expr {$net in $gate_nets || $net in {VGND VPWR} ? [continue] : $net}}]
+    set halves [expr {[lsearch -exact -index 3 $runs n] >= 0 || [lsearch -exact -index 3 $runs p] >= 0}]
+    if {$halves} {
+        set state [place_pads $state $runs]
+    }
+    foreach net [concat [lmap net $ports {expr {$net in $drain_only ? $net : [continue]}}] \
+            [lmap net $drain_only {expr {$net in $ports ? [continue] : $net}}]] {
+        set state [connect_net $state $net]
+    }
+    if {!$halves} {
+        set state [place_pads $state $runs]
+    }
+    if {$order eq ""} {
+        set order [tasks $ports $drain_only $gate_nets]
+    }
+    foreach task $order {
+        lassign $task kind net
+        if {[catch {
+            set state [expr {$kind eq "pin" ? [place_pin $state $net] : [connect_net $state $net]}]
+        } message]} {
+            error $message "" [list IBTTASK $order $task]
+        }
+    }
+    return $state
 }
 
 # one label a port, numbered in port order; supplies go on rails and wells

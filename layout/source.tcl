@@ -50,6 +50,7 @@ proc ibt::draw::read_source {path} {
         }
         check_ports $path $result
         check_pair $path [dict get $result devices]
+        check_partners $path [dict get $result devices]
     }
     return $result
 }
@@ -70,6 +71,7 @@ proc ibt::draw::source_device {kind name args} {
             -gate    { dict set device gate $value }
             -left    { dict set device left $value }
             -right   { dict set device right $value }
+            -pair    { dict set device pair $value }
             default  { error "device $name: unknown option '$option'" }
         }
     }
@@ -87,6 +89,9 @@ proc ibt::draw::source_device {kind name args} {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $device $key]]} {
             error "device $name: -$key '[dict get $device $key]' is not a net name"
         }
+    }
+    if {[dict exists $device pair] && ![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $device pair]]} {
+        error "device $name: -pair '[dict get $device pair]' is not a device name or none"
     }
     dict set device w [nm [dict get $device w]]
     dict lappend collected devices $device

@@ -60,7 +60,7 @@ device n MN0 -w 0.74 -fingers 2 -gate A -left VGND -right Y
 device p MP0 -w 1.12 -gate A -left VPWR -right Y
 "]
     error_of {ibt::draw::plan [ibt::draw::read_source $path]}
-} {the n row has 2 gates and the p row 1; the drawing library pairs them one to one}
+} {the n row has 2 gates and the p row 1; the drawing library pairs them one to one, and a device in one row only takes -pair none}
 
 test draw-1.5 {a gate sits where the row that needs more room puts it, n row or p row} {
     # a diffusion break needs 0.075 + 0.325 + 0.29 + 0.325 + 0.075 = 1.09 um between gate
@@ -77,6 +77,13 @@ test draw-1.5 {a gate sits where the row that needs more room puts it, n row or 
     }
     set result
 } {{545 1635} {545 1635}}
+
+test draw-1.6 {a device in one row takes a column of its own, and makes the row counts differ} {
+    set cell [ibt::draw::read_source [case split_cap.tcl]]
+    set rows [ibt::draw::mark_contacts [dict create n [ibt::draw::row [dict get $cell devices] n] \
+        p [ibt::draw::row [dict get $cell devices] p]] [dict get $cell ports]]
+    list [ibt::draw::columns $rows] [dict get [ibt::draw::place_gates $rows] sites]
+} {{{0 0} {1 {}}} 4}
 
 test draw-2.1 {0.42 um is the least width} {
     nwidth 0.42
@@ -151,6 +158,82 @@ test draw-3.9 {an empty source is refused} -body {
     error_of {ibt::draw::read_source $path}
 } -match glob -result {cell source */empty.tcl: no device, tap or fill line}
 
+# a source of two devices whose second line ends in these options
+proc paired {options {n 0.42} {p 0.42}} {
+    set path [case_file paired.tcl "ports VGND VNB VPB VPWR HI LO
+device n MN0 -w $n -gate HI -left VGND -right LO
+device p MP0 -w $p -gate LO -left VPWR -right HI $options
+"]
+    return [string map [list "cell source $path: " "" "cell source $path line 3: " ""] \
+        [error_of {ibt::draw::read_source $path}]]
+}
+
+test draw-3.10 {a partner that is no device of the cell is refused} {
+    paired {-pair MN9}
+} {device MP0 pairs with MN9, which is no device of the cell}
+
+test draw-3.11 {a partner in the same row is refused} -body {
+    set path [case_file samerow.tcl "ports A VGND VNB VPB VPWR Y
+device n MN0 -w 0.42 -gate A -left VGND -right Y
+device n MN1 -w 0.42 -gate A -left Y -right VGND -pair MN0
+device p MP0 -w 1.12 -fingers 2 -gate A -left VPWR -right Y
+"]
+    error_of {ibt::draw::read_source $path}
+} -match glob -result {cell source */samerow.tcl: device MN1 pairs with MN0, which stands in the same row}
+
+test draw-3.12 {partners that name different devices are refused, either way round} -body {
+    set result {}
+    foreach {first second} {{-pair MP1} {-pair MN0} {-pair MP0} {-pair MN1}} {
+        set path [case_file crossed.tcl "ports A B VGND VNB VPB VPWR Y
+device n MN0 -w 0.42 -gate A -left VGND -right Y $first
+device n MN1 -w 0.42 -gate B -left Y -right VGND
+device p MP0 -w 0.42 -gate B -left VPWR -right Y $second
+device p MP1 -w 0.42 -gate A -left Y -right VPWR
+"]
+        lappend result [regsub {^cell source \S+: } [error_of {ibt::draw::read_source $path}] {}]
+    }
+    set result
+} -result {{device MP0 pairs with MN0, but MN0 pairs with MP1} {device MN0 pairs with MP0, but MP0 pairs with MN1}}
+
+test draw-3.13 {partners with different finger counts are refused} {
+    paired {-fingers 2 -pair MN0}
+} {device MP0 has 2 fingers and its partner MN0 1}
+
+test draw-3.14 {a -pair value that is no name is refused} {
+    paired {-pair 2x}
+} {device MP0: -pair '2x' is not a device name or none}
+
+test draw-3.15 {a device name used twice is refused} -body {
+    set path [case_file twice.tcl "ports A VGND VNB VPB VPWR Y
+device n MN0 -w 0.42 -gate A -left VGND -right Y
+device p MN0 -w 0.42 -gate A -left VPWR -right Y
+"]
+    error_of {ibt::draw::read_source $path}
+} -match glob -result {cell source */twice.tcl: device name MN0 is used twice}
+
+test draw-3.16 {a finger that pairs with a device stands over a finger of it} {
+    set path [case_file misplaced.tcl "ports A B VGND VNB VPB VPWR Y
+device n MN0 -w 0.42 -gate A -left VGND -right Y
+device n MN1 -w 0.42 -gate B -left Y -right VGND
+device p MP1 -w 0.42 -gate B -left VPWR -right Y -pair MN1
+device p MP0 -w 0.42 -gate A -left Y -right VPWR -pair MN0
+"]
+    error_of {ibt::draw::plan [ibt::draw::read_source $path]}
+} {device MP1 pairs with MN1, but a finger of it stands over a finger of MN0}
+
+test draw-3.17 {a split pair at the widest split pair is read, and 5 nm more is refused, either row the wider} {
+    list [paired {-pair MN0} 0.78 0.785] [paired {-pair MN0} 0.785 0.785] \
+        [paired {-pair MN0} 1.04 0.525] [paired {-pair MN0} 0.42 1.15]
+} {{no error} {n MN0 0.785 um and p MP0 0.785 um make 1.570 um in a split column, over the widest split pair 1.565 um that leaves room for two gate contacts (licon.14, licon.1, licon.8a, poly.2 and licon.9)} {no error} {n MN0 0.420 um and p MP0 1.150 um make 1.570 um in a split column, over the widest split pair 1.565 um that leaves room for two gate contacts (licon.14, licon.1, licon.8a, poly.2 and licon.9)}}
+
+test draw-3.18 {a shared pair named with -pair is not held to the split limit} {
+    set path [case_file named.tcl "ports A VGND VNB VPB VPWR Y
+device n MN0 -w 0.84 -gate A -left VGND -right Y
+device p MP0 -w 1.12 -gate A -left VPWR -right Y -pair MN0
+"]
+    list [error_of {ibt::draw::read_source $path}] [dict get [ibt::draw::plan [ibt::draw::read_source $path]] sites]
+} {{no error} 3}
+
 test draw-4.1 {every drain and source of ibt_inv_1 holds two cuts and the gate pad one} {
     set plan [ibt::draw::plan [ibt::draw::read_source [cell ibt_inv_1]]]
     list [llength [layer_shapes $plan ndc]] [llength [layer_shapes $plan pdc]] [llength [layer_shapes $plan pc]]
@@ -194,6 +277,17 @@ test draw-4.6 {clear holds at the spacing and fails 5 nm under it, either way ro
 test draw-4.7 {the nearest pin track stays inside the cell} {
     list [ibt::draw::track 0 1440] [ibt::draw::track 500 1440] [ibt::draw::track 1440 1440]
 } {240 720 1200}
+
+test draw-4.8 {ibt_tie_1 takes three sites, with a pad for each half of its split column, poly.2 apart} {
+    set plan [ibt::draw::plan [ibt::draw::read_source [cell ibt_tie_1]]]
+    set hi [layer_shapes $plan poly HI]
+    set lo [layer_shapes $plan poly LO]
+    set apart 1
+    foreach a $hi {
+        foreach b $lo { set apart [expr {$apart && [ibt::draw::clear $a $b 230]}] }
+    }
+    list [dict get $plan sites] [llength [layer_shapes $plan pc HI]] [llength [layer_shapes $plan pc LO]] $apart
+} {3 1 1 1}
 
 test draw-5.1 {the driver refuses a missing cell source and says so} {
     lassign [run_in_root bash [file join $::root layout draw.sh] no_such_cell \

@@ -349,4 +349,117 @@ test place-5.7 {the routing tasks: pins of drain nets, then each gate port and i
     ibt::draw::tasks {A0 A1 S VGND VNB VPB VPWR Y} {Y} {A0 A1 S Sb}
 } {{pin Y} {connect A0} {pin A0} {connect A1} {pin A1} {connect S} {pin S} {connect Sb}}
 
+# gates of a row as the place step sees them
+proc gate {net {pair ""} {device M}} { dict create net $net w 420 device $device pair $pair }
+
+test place-6.1 {rows pair one to one, and a one-row finger takes a column of its own where it comes, the n one first} {
+    set rows [dict create n [dict create gates [list [gate A] [gate C none] [gate B]]] \
+        p [dict create gates [list [gate D none] [gate A] [gate B]]]]
+    set both [dict create n [dict create gates [list [gate C none] [gate A]]] \
+        p [dict create gates [list [gate D none] [gate A]]]]
+    list [ibt::draw::columns [rows_of [cell ibt_nand2_1]]] [ibt::draw::columns $rows] [ibt::draw::columns $both]
+} {{{0 0} {1 1}} {{{} 0} {0 1} {1 {}} {2 2}} {{0 {}} {{} 0} {1 1}}}
+
+test place-6.2 {a row that runs out of fingers while the other has more is refused, either row} {
+    set result {}
+    foreach {n p} [list [list [gate A] [gate B]] [list [gate A]] [list [gate A]] [list [gate A] [gate B]]] {
+        lappend result [string range [error_of {ibt::draw::columns [dict create n [dict create gates $n] p [dict create gates $p]]}] 0 41]
+    }
+    set result
+} {{the n row has 2 gates and the p row 1; the} {the n row has 1 gates and the p row 2; the}}
+
+test place-6.3 {a finger that names a partner stands over a finger of it, named from either row} {
+    list [error_of {ibt::draw::check_column [gate A MP1 MN0] [gate A "" MP0]}] \
+        [error_of {ibt::draw::check_column [gate A "" MN0] [gate A MN1 MP0]}] \
+        [error_of {ibt::draw::check_column [gate A MP0 MN0] [gate B MN0 MP0]}]
+} {{device MN0 pairs with MP1, but a finger of it stands over a finger of MP0} {device MP0 pairs with MN1, but a finger of it stands over a finger of MN0} {no error}}
+
+test place-6.4 {a one-row column keeps poly.2 from the column before, and a row places from its own last gate} {
+    # the cap after the inverter shares VGND: 0.075 + 0.365 + 0.075 from the inverter's gate
+    set rows [rows_of [case split_cap.tcl]]
+    set placed [ibt::draw::place_gates $rows]
+    list [dict get $placed centres] [ibt::draw::row_centres $rows [dict get $placed centres] n] \
+        [ibt::draw::row_centres $rows [dict get $placed centres] p]
+} {{545 1060} {545 1060} 545}
+
+test place-6.5 {a shared column has one poly, a split column a half a row with its end, a one-row column one half} {
+    set m [ibt::draw::metrics]
+    set rows [dict create n [dict create gates [list [gate A] [gate B MP0 MN0] [gate C none]]] \
+        p [dict create gates [list [gate A] [gate D MN0 MP0]]]]
+    lmap column [ibt::draw::columns $rows] x {500 1000 1500} {ibt::draw::column_pieces $m $rows $column $x}
+} {{{both A {425 115 575 3215} {}}} {{n B {925 115 1075 835} {1000 835}} {p D {925 2495 1075 3215} {1000 2495}}} {{n C {1425 115 1575 835} {1500 835}}}}
+
+test place-6.6 {neighbouring halves on one net share a run, each part its own} {
+    set m [ibt::draw::metrics]
+    set rows [dict create n [dict create gates [list [gate T MP0 MN0] [gate T MP0 MN0] [gate A]]] \
+        p [dict create gates [list [gate Tb MN0 MP0] [gate Tb MN0 MP0] [gate A]]]]
+    dict get [ibt::draw::gate_polys $m $rows {500 970 1440}] runs
+} {{T 425 1045 n {{500 835} {970 835}}} {Tb 425 1045 p {{500 2495} {970 2495}}} {A 1365 1515 both {}}}
+
+test place-6.7 {a half's pad box moves out to touch a gate of its run under poly.2 away, not one 0.23 um away} {
+    # the box of a cut at x spans x +- 0.155 um; the gate's edge stands 0.005 um or 0.23 um off it
+    set m [ibt::draw::metrics]
+    set result {}
+    foreach gx {735 960} {
+        set pad [ibt::draw::half_pad $m A 500 1200 [list A [expr {$gx - 75}] [expr {$gx + 75}] n [list [list $gx 835]]] y]
+        lappend result [dict get $pad poly]
+    }
+    # the strap runs from the box over the run, and a stem joins each half to it
+    lappend result [dict get $pad links]
+} {{345 1015 660 1385} {345 1015 655 1385} {{345 1125 1035 1275} {885 835 1035 1125}}}
+
+test place-6.8 {a p half's stem comes down to its strap, and an end in the strap needs none} {
+    set m [ibt::draw::metrics]
+    set run [list B 925 1075 p [list {1000 2495} {1000 2300}]]
+    dict get [ibt::draw::half_pad $m B 1000 2200 $run x] links
+} {{845 2125 1155 2275} {925 2275 1075 2495} {925 2275 1075 2300}}
+
+test place-6.9 {each half keeps the room for its lowest or highest strap} {
+    # n: the cut 0.21 + 0.085 um over the diffusion and the strap 0.075 um over that;
+    # p: 0.255 + 0.085 um under it and 0.075 um under that
+    ibt::draw::strap_reserves [ibt::draw::metrics] {{T 425 575 n {{500 835}}} {Tb 425 575 p {{500 2495}}} {A 0 0 both {}}}
+} {{T {425 835 575 1055}} {Tb {425 2230 575 2495}}}
+
+test place-6.10 {a half's window is bounded by other nets' gates of its row, a shared run's by gates of either row} {
+    set m [ibt::draw::metrics]
+    # an n half at 0.3 um, a p half at 1.7 um, and a whole column at 2.5 um
+    set obstacles [dict create poly {{225 115 375 835} {1625 2495 1775 3215} {2425 115 2575 3215}}]
+    lmap part {n p both} {ibt::draw::pad_window $m $obstacles 1000 1150 $part}
+} {{760 2040} {-1000000 1240} {760 1240}}
+
+test place-6.11 {a half's pad looks nearest its own row first, then leftmost} {
+    set state [state_of {} [list {n 0 265 480 685} {p 0 2645 480 3065}] 480]
+    set n [ibt::draw::pad_candidates $state n]
+    set p [ibt::draw::pad_candidates $state p]
+    list [lrange $n 0 1] [lindex $n end] [lrange $p 0 1]
+} {{{0 980} {10 980}} {480 2300} {{0 2300} {10 2300}}}
+
+test place-6.12 {the pad search keeps every obstacle within 1 um of its window and drops those past it} {
+    set obstacles [dict create poly {{0 0 100 100} {2100 0 2200 100} {3201 0 3300 100}} li {{0 0 100 100} 1 {3201 0 3300 100} 0}]
+    ibt::draw::near_obstacles $obstacles 1100 2200
+} {poly {{0 0 100 100} {2100 0 2200 100}} li {{0 0 100 100} 1}}
+
+test place-6.13 {the pins of ibt_tie_1 reach two free met1 tracks, and each of its nets is one piece} {
+    set plan [plan_of ibt_tie_1]
+    set state [state_of [dict get $plan shapes] {} [dict get $plan width]]
+    set result {}
+    foreach label [dict get $plan labels] {
+        lassign $label pin layer t y
+        if {$layer ne "locali"} continue
+        set reached 0
+        foreach rect [layer_shapes $plan li $pin] {
+            set reached [expr {max($reached, [ibt::draw::tracks_reached $rect $t])}]
+        }
+        lappend result $pin [expr {$reached >= 2}] [ibt::draw::pin_reachable $state $pin $t $y] \
+            [llength [ibt::draw::components $state $pin]]
+    }
+    set result
+} {HI 1 1 1 LO 1 1 1}
+
+test place-6.14 {the load cell of ibt_dlyt3_1 pairs its transmission gates and needs 21 sites for its n row alone} {
+    set rows [rows_of [case split_dlyt3.tcl]]
+    set columns [ibt::draw::columns $rows]
+    list [llength $columns] [llength [lsearch -all -index 1 $columns {}]] [dict get [ibt::draw::place_gates $rows] sites]
+} {18 7 21}
+
 cleanupTests

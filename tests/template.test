@@ -66,6 +66,11 @@ test template-1.10 {the widest n and p fingers and the widest pair, against the 
     list [ibt::template::row_edge] [ibt::template::widest_n] [ibt::template::widest_p] [ibt::template::widest_pair]
 } {0.265 1.040 1.200 2.165}
 
+test template-1.11 {the widest split pair, against the rule values worked by hand} {
+    # 2.80 less licon.14 0.21, two cuts 0.34, licon.8a 0.10 twice, poly.2 0.23 and licon.9 0.255: 1.565 um
+    ibt::draw::widest_split
+} 1.565
+
 # a cell source of one inverter of these widths, and what reading it says
 proc read_inverter {n p} {
     set path [case_file inverter.tcl "ports A VGND VNB VPB VPWR Y

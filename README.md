@@ -47,7 +47,7 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 | Folder | Contents |
 |---|---|
 | `tech/` | The row template (`template.tcl`), the kit rules that drawing uses (`rules.tcl`) and the platform writer (`platform.tcl`) |
-| `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` contacts the gates, `route.tcl` joins nets on li1 and places pins, `metal.tcl` routes on met1 where li1 can't, `plan.tcl` plans a whole cell, trying other orders of its routes and other spreads of its gates where one fails, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, and one source `cells/CELL.tcl` a cell |
+| `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `columns.tcl` pairs the n and p rows into columns, with split and one-row columns, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` contacts the gates, `halves.tcl` draws the poly and pads of split and one-row columns, `route.tcl` joins nets on li1 and places pins, `metal.tcl` routes on met1 where li1 can't, `plan.tcl` plans a whole cell, trying other orders of its routes and other spreads of its gates where one fails, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, and one source `cells/CELL.tcl` a cell |
 | `checks/` | The own checks: the contact deck `contacts.drc`, the margin deck `margins.drc`, their rule-file reader `rules.rb` and the runner `run.tcl` |
 | `char/` | Characterisation: the cells' functions and arcs (`arcs.tcl`), the driver `char.tcl` with one file for each step (`plan.tcl` lists the transients, `deck.tcl` writes the ngspice deck, `search.tcl` its search for each output's greatest load, `run.tcl` runs it and reads the results, `tables.tcl` makes the tables, `liberty.tcl` writes a cell's Liberty group), `merge.tcl` for a corner's Liberty file, `verilog.tcl` for the models and `compare.tcl`, which compares two Liberty files table by table |
 | `datasheet/` | The datasheets: the kit cell map `kit.tcl`, the same-bench run `bench.tcl` with its deck `bench_deck.tcl`, the kit cells' device types `devices.tcl`, and the page writer `datasheet.tcl` with one file for each step (`read.tcl` reads Liberty cells, LEF sizes and CDL transistors, `interpolate.tcl` looks tables up between grid points, `figures.tcl` and `views.tcl` gather a cell's figures, `page.tcl`, `timing.tcl` and `summary.tcl` write the sections and the index) |

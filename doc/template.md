@@ -41,10 +41,11 @@ The drawing library draws every finger width from the least width up to the limi
 | Widest n finger | 1.040 um | diff/tap.9 with the margin (0.36 um) between the n diffusion and the nwell edge at y = 1.665 um: 1.665 - 0.36 - 0.265 |
 | Widest p finger | 1.200 um | diff/tap.8 with the margin (0.20 um) of nwell past the p diffusion: 3.065 - 1.665 - 0.20 |
 | Widest pair | 2.165 um | The cell's widest n finger and widest p finger together. Gate contacts stand in the one band between the n and the p diffusion, and the band must hold licon.14 with the margin (0.21 um) from the n diffusion, the 0.17 um cut, and licon.9 with the margin (0.255 um) from the p diffusion: 3.065 - 0.265 - 0.635 |
+| Widest split pair | 1.565 um | The n and the p finger of one split column together. Its two gate contacts stand one over the other, so the band holds licon.14 (0.21 um), a cut, licon.8a with the margin (0.10 um) twice, poly.2 with the margin (0.23 um) between the halves, a second cut and licon.9 (0.255 um): 3.065 - 0.265 - 1.235 |
 
 The rail li1 band bounds no width. A contact column whose li1, enclosed at its ends, would leave the inner li1 band is enclosed at its sides instead (li.5 allows either direction), and its cuts move up from the diffusion's edge where that keeps the column in the band; an n finger of 0.69 um is drawn that way.
 
-An inverter at both limits, N 1.04 um with P 1.20 um, is refused by the pair limit: the widest p that goes with N 1.04 um is 1.125 um, and the widest n that goes with P 1.20 um is 0.965 um. The sweep stage of `make test` (`tests/sweep.sh`) draws inverters of one, two and four fingers at every 0.1 um from 0.42 um up to each limit, at 0.65 um, and at the limit, each with the other width at 0.42 um and at the widest that the pair limit allows, together with the nine cases of design review, finding 26, and a case 5 nm past each limit. It judges the 95 drawn inverters and ibt_tap_1 with `signoff run signoff/sweep.toml --only drc,abutment,lvs,lef`.
+A split column at the split limit draws with either finger the wider (N 0.78 um with P 0.785 um, N 1.04 um with P 0.525 um and N 0.42 um with P 1.145 um), and 5 nm more is refused with the split limit's message. An inverter at both limits, N 1.04 um with P 1.20 um, is refused by the pair limit: the widest p that goes with N 1.04 um is 1.125 um, and the widest n that goes with P 1.20 um is 0.965 um. The sweep stage of `make test` (`tests/sweep.sh`) draws inverters of one, two and four fingers at every 0.1 um from 0.42 um up to each limit, at 0.65 um, and at the limit, each with the other width at 0.42 um and at the widest that the pair limit allows, together with the nine cases of design review, finding 26, and a case 5 nm past each limit. It judges the 95 drawn inverters and ibt_tap_1 with `signoff run signoff/sweep.toml --only drc,abutment,lvs,lef`.
 
 The sweep's abutment check lays a sample of 500 of the 18,528 side-by-side junctions between these 96 cells, not every junction. That is the most that `signoff` lays outside a release (a release lays up to 5,000), and `signoff` prints both counts in a note under its abutment line.
 
