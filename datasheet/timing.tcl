@@ -111,7 +111,8 @@ proc ibt::sheet::leakage_section {views} {
     set rows {}
     foreach state [dict keys $states(ours_tt_025C_1v80)] {
         set values [lmap view $order {dict get $states($view) $state}]
-        lappend rows [leakage_row [ibt::liberty::condition $state] $values]
+        set name [ibt::liberty::condition $state]
+        lappend rows [leakage_row [expr {$name eq "" ? "-" : $name}] $values]
     }
     set means [lmap view $order {mean [dict values $states($view)]}]
     lappend rows [leakage_row Mean $means]

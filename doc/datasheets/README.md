@@ -10,6 +10,7 @@ Each page gives one logic cell beside its nearest cell of the kit's hd library a
 | [ibt_buf_2](ibt_buf_2.md) | 7.9920 | 1.60 | 1.00 | 141.4 | 0.96 | 1.27 | 17.10 | 1.27 | 1.02 | 0.6358 | 161.62 | 8.48 |
 | [ibt_nand2_1](ibt_nand2_1.md) | 6.3936 | 1.70 | 1.33 | 97.9 | 0.86 | 1.09 | 4.99 | 1.36 | 0.65 | 0.2673 | 126.20 | 3.61 |
 | [ibt_mux2i_1](ibt_mux2i_1.md) | 12.7872 | 1.28 | 1.00 | 163.2 | 0.82 | 1.12 | 14.31 | 2.27 | 0.76 | 0.3963 | 67.27 | 1.18 |
+| [ibt_tie_1](ibt_tie_1.md) | 4.7952 | 1.28 | 1.00 | - | - | - | - | - | - | -2.498e-08 | - | - |
 
 ## Device types
 
@@ -22,8 +23,10 @@ Ibtrim uses sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 only. The compar
 | sky130_fd_sc_hd__buf_2 | kit CDL | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
 | sky130_fd_sc_hd__nand2_1 | kit CDL | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
 | sky130_fd_sc_hd__mux2i_1 | kit CDL | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
+| sky130_fd_sc_hd__conb_1 | kit CDL | sky130_fd_pr__res_generic_po |
 | sky130_fd_sc_hs__inv_1 | Magic extraction of the GDS | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
 | sky130_fd_sc_hs__inv_4 | Magic extraction of the GDS | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
 | sky130_fd_sc_hs__buf_2 | Magic extraction of the GDS | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
 | sky130_fd_sc_hs__nand2_1 | Magic extraction of the GDS | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
 | sky130_fd_sc_hs__mux2i_1 | Magic extraction of the GDS | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
+| sky130_fd_sc_hs__conb_1 | Magic extraction of the GDS | sky130_fd_pr__res_generic_po |
