@@ -31,7 +31,9 @@ export SKIP_CRIT_VT_SWAP = 1
 export GPL_TIMING_DRIVEN = 0
 # port buffering would add buffers on IN, EN, SEL and OUT
 export DONT_BUFFER_PORTS = 1
-# there is no tie cell and no constant
+# The netlist holds no constant yet. Tie repair stays off even when it does,
+# because repair_tie_fanout gives every tied pin a tie cell of its own and so
+# changes the instance count that the block is held to.
 export SKIP_REPAIR_TIE_FANOUT = 1
 # timing repair after clock tree synthesis and after global routing sizes and adds cells
 export SKIP_CTS_REPAIR_TIMING = 1
