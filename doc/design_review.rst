@@ -2,14 +2,16 @@ Design review
 =============
 
 The table holds the faults that were found in the plan before any cell was
-drawn (rows 1 to 14) and the faults found since (rows 15 to 32). For each fault
+drawn (rows 1 to 14) and the faults found since (rows 15 to 34). For each fault
 you will find the fix, or the reason why there is none, and the test or run
 that covers it. Where that test belongs to a later part of the work, the row
 names the test and the pending row that stands for it until it is built.
 
 The simulated and measured figures in the failing cases come from the design
 review's own simulations and estimates, which are not reproduced in this
-repository, unless the row names another source.
+repository, unless the row names another source. Rows 33 and 34 were entered
+by the project itself, from the work on a cheaper characterisation step and on
+the trimmed stage.
 
 .. list-table::
    :header-rows: 1
@@ -389,3 +391,27 @@ repository, unless the row names another source.
      - The datasheet index ``doc/datasheets/README.md``, written from
        ``datasheet/devices.tcl``, and ``tests/bench.test`` cases bench-5.1 to
        5.6 on its parsing and the Magic extraction.
+   * - 33
+     - The characterisation windows were to be cut to a few expected output
+       transitions. A node of ibt_mux2i_1's unselected branch floats and draws
+       supply current for tens of nanoseconds after an edge, so with windows of
+       five expected transitions its energies moved by 2.4% and its second
+       edge's delays by 0.7% against the 2 ps tables, in the trial runs made
+       for the cheaper step, which are not kept.
+     - medium
+     - The windows keep their lengths, and only the step follows the expected
+       output transition. Any later change of the windows moves ibt_mux2i_1's
+       tables by that much.
+     - ``tclsh char/compare.tcl`` between the committed Liberty before and
+       after the change; pending row ``release1:char:transient_cost``.
+   * - 34
+     - ibt_dlyt3_1 needs split gate columns for its transmission gates and
+       n-only columns for its capacitors: 18 n gates and 11 p gates in at
+       least 21 sites. At that spread the library's li1 straps and one-turn
+       met1 routes find no route for net L0, and a search over other spreads
+       and route orders ran past 25 minutes without an answer.
+     - high
+     - No fix yet. The router must plan the load nets, Y and the trim
+       complements together, or route on a grid with rip-up.
+     - ``tests/place.test`` case place-6.15, a listed miss; pending row
+       ``release1:cell:ibt_dlyt3_1``.

@@ -462,4 +462,12 @@ test place-6.14 {the load cell of ibt_dlyt3_1 pairs its transmission gates and n
     list [llength $columns] [llength [lsearch -all -index 1 $columns {}]] [dict get [ibt::draw::place_gates $rows] sites]
 } {18 7 21}
 
+# The trimmed stage's device list is a listed miss: at its tightest spread
+# the router finds no route for one of its load nets.
+test place-6.15 {the device list of ibt_dlyt3_1 draws at its tightest spread} {
+    set path [case split_dlyt3.tcl]
+    listed_miss release1:cell:ibt_dlyt3_1 \
+        [error_of {ibt::draw::plan_rows [ibt::draw::read_source $path] [rows_of $path] {}}] {no error}
+} {no error}
+
 cleanupTests
