@@ -153,4 +153,49 @@ test datasheet-4.2 {a when names its trim code, and one that holds in several co
     lmap when {"!T2&!T1&!T0" "T2&!T1&T0" "T0&T1&T2" "T2" "T2&!T2"} {ibt::sheet::code_of $when}
 } {0 5 7 -1 -1}
 
+# a case Liberty of a trimmed stage whose delay at every point is base + step * code (ns)
+proc trim_liberty {name base step {order {0 1 2 3 4 5 6 7}}} {
+    set groups {}
+    foreach code $order {
+        set when [join [lmap pin {T2 T1 T0} bit [list [expr {$code >> 2 & 1}] [expr {$code >> 1 & 1}] [expr {$code & 1}]] {
+            expr {$bit ? $pin : "!$pin"}
+        }] &]
+        set value [expr {$base + $step * $code}]
+        set tables {}
+        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+            append tables "                $kind (\"delay_2x2\") \{ index_1 (\"0.01, 1.0\"); index_2 (\"0.001, 0.1\");\
+                values (\"$value, $value\", \"$value, $value\"); \}\n"
+        }
+        append groups "            timing () \{ related_pin : \"A\"; timing_sense : \"negative_unate\"; when : \"$when\";\n$tables            \}\n"
+    }
+    set text "library (\"trim_case\") \{\n    time_unit : \"1ns\";\n    leakage_power_unit : \"1nW\";\n\
+        capacitive_load_unit (1, \"pf\");\n    lu_table_template (\"delay_2x2\") \{ variable_1 : input_net_transition;\
+        variable_2 : total_output_net_capacitance; \}\n    cell (\"case_trim\") \{\n        pin (\"Y\") \{\
+        direction : \"output\"; max_capacitance : 0.1;\n$groups        \}\n    \}\n\}\n"
+    set ibt::sheet::texts {}
+    return [case_file $name $text]
+}
+
+test datasheet-4.3 {the table of trim codes gives each code's delay and its step from the code below, whatever the file's order} {
+    set result {}
+    foreach order {{0 1 2 3 4 5 6 7} {7 3 5 1 6 2 4 0}} {
+        set tt [trim_liberty trim_tt.lib 0.1 0.01 $order]
+        set views [dict create ours_tt_025C_1v80 [list case_trim $tt [ibt::sheet::cell $tt case_trim]]]
+        set ss [trim_liberty trim_ss.lib 0.2 0.02 $order]
+        dict set views ours_ss_100C_1v60 [list case_trim $ss [ibt::sheet::cell $ss case_trim]]
+        set lines [split [ibt::sheet::trim_section $views] \n]
+        lappend result [lsearch -inline $lines "| 0 |*"] [lsearch -inline $lines "| 5 |*"] \
+            [regexp {d\(7\)/d\(0\) is 1.70 \(rise, tt_025C_1v80\)} [join $lines]]
+    }
+    set result
+} [lrepeat 2 {| 0 | 0 0 0 | 100.0 | - | 100.0 | - | 200.0 | - | 200.0 | - |} {| 5 | 1 0 1 | 150.0 | 10.0 | 150.0 | 10.0 | 300.0 | 20.0 | 300.0 | 20.0 |} 1]
+
+test datasheet-4.4 {a trimmed stage's Liberty that lacks a code is refused by name} {
+    set tt [trim_liberty trim_tt.lib 0.1 0.01 {0 1 2 3 4 5 6}]
+    set views [dict create ours_tt_025C_1v80 [list case_trim $tt [ibt::sheet::cell $tt case_trim]]]
+    set ss [trim_liberty trim_ss.lib 0.2 0.02]
+    dict set views ours_ss_100C_1v60 [list case_trim $ss [ibt::sheet::cell $ss case_trim]]
+    error_of {ibt::sheet::trim_section $views}
+} {the Liberty of case_trim at tt_025C_1v80 has no arc for trim code 7}
+
 cleanupTests
