@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach step {arcs logic liberty library} {
     source [file join $root char $step.tcl]
 }
-foreach step {kit read interpolate figures views page timing trim summary} {
+foreach step {kit devices read interpolate figures views page timing trim summary} {
     source [file join $root datasheet $step.tcl]
 }
 

@@ -82,31 +82,20 @@ proc ibt::sheet::size {path macro} {
     return [list $width $height]
 }
 
-# the transistors of a CDL subcircuit as {name model W L m} each
+# the transistors of a CDL subcircuit as {name model W L m} each, from the
+# element lines that the devices reader gives
 proc ibt::sheet::transistors {path cell} {
     if {![file readable $path]} {
         error "CDL $path is missing or unreadable"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set inside 0
+    set lines [ibt::devices::body [ibt::devices::slurp $path] $cell $path]
     set result {}
     foreach line $lines {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
-            set inside 1
-        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-            break
-        } elseif {$inside && [regexp -nocase {^M\S+} $line]} {
-            if {![regexp -nocase {^(M\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+w=([0-9.]+)\s+l=([0-9.]+)(?:\s+m=([0-9]+))?\s*$} \
-                    $line -> name model width length count]} {
-                error "can't read the transistor line '$line' of $cell in $path"
-            }
-            lappend result [list $name $model $width $length [expr {$count eq "" ? 1 : $count}]]
+        if {![regexp -nocase {^(M\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+w=([0-9.]+)\s+l=([0-9.]+)(?:\s+m=([0-9]+))?\s*$} \
+                $line -> name model width length count]} {
+            error "can't read the transistor line '$line' of $cell in $path"
         }
-    }
-    if {!$inside} {
-        error "CDL $path has no subcircuit $cell"
+        lappend result [list $name $model $width $length [expr {$count eq "" ? 1 : $count}]]
     }
     if {![llength $result]} {
         error "subcircuit $cell in $path holds no transistor"

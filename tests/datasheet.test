@@ -141,7 +141,7 @@ test datasheet-3.6 {the transistors of a schematic, and a subcircuit that the fi
     list [ibt::sheet::transistors [file join $::root cdl ibt_inv_4.cdl] ibt_inv_4] \
         [error_of {ibt::sheet::transistors [file join $::root cdl ibt_inv_4.cdl] ibt_inv_1}]
 } [list {{MMN0 sky130_fd_pr__nfet_01v8 0.74 0.15 4} {MMP0 sky130_fd_pr__pfet_01v8 1.12 0.15 4}} \
-    "CDL [file join $::root cdl ibt_inv_4.cdl] has no subcircuit ibt_inv_1"]
+    "ibt_inv_1 is missing from [file join $::root cdl ibt_inv_4.cdl]"]
 
 test datasheet-4.1 {a listed miss passes while its row stands, fails once mended, and an unlisted one fails} {
     set listed release1:datasheet:hd_inv_1_rise_transition
