@@ -46,12 +46,15 @@ lib:
 	tclsh char/verilog.tcl build/lib/ibtrim__tt_025C_1v80.lib build/verilog $(LOGIC_CELLS) || exit 1; \
 	echo "lib: $(words $(LOGIC_CELLS)) cells at $(words $(CORNERS)) corners in $$(( $$(date +%s) - start )) s"
 
-# Simulate each logic cell beside its hd cell, read the kit cells' device
-# types, and write the datasheets from the committed views
+# Read the kit cells' device types beside the extraction of the hd cells,
+# simulate each logic cell beside its hd cell with one deck a cell side by
+# side, and write the datasheets from the committed views
 datasheets:
 	@start=$$(date +%s); \
-	tclsh datasheet/bench.tcl $(LOGIC_CELLS) || exit 1; \
-	tclsh datasheet/devices.tcl $(LOGIC_CELLS) || exit 1; \
+	tclsh datasheet/devices.tcl $(LOGIC_CELLS) & devices=$$!; \
+	tclsh datasheet/bench.tcl extract $(LOGIC_CELLS); extracted=$$?; \
+	wait $$devices || exit 1; [ $$extracted -eq 0 ] || exit 1; \
+	printf '%s\n' $(CHAR_ORDER) | xargs -P $$(nproc) -I{} tclsh datasheet/bench.tcl run {} || exit 1; \
 	rm -f build/datasheets/*.md; \
 	tclsh datasheet/datasheet.tcl build/datasheets $(LOGIC_CELLS) || exit 1; \
 	echo "datasheets: $(words $(LOGIC_CELLS)) pages in $$(( $$(date +%s) - start )) s"

@@ -1,17 +1,7 @@
 # Reading an antenna report
 
 namespace eval ibt::antenna {}
-
-# the text of a report, or an error
-proc ibt::antenna::slurp {path} {
-    if {![file readable $path]} {
-        error "antenna report $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech files.tcl]
 
 # The report as {nets pins listed violations}: the counts of OpenROAD's closing
 # lines, the nets and the pins that the report lists with a violation, and one
@@ -60,7 +50,7 @@ proc ibt::antenna::parse {text} {
 
 # "no net violates an antenna ratio", or an error that names the violations
 proc ibt::antenna::verdict {path} {
-    lassign [parse [slurp $path]] nets pins listed violations
+    lassign [parse [ibt::files::read $path "antenna report $path is missing or unreadable"]] nets pins listed violations
     foreach kind {net pin} count [list $nets $pins] {
         set names [llength [lsort -unique [dict get $listed $kind]]]
         if {$count != $names} {

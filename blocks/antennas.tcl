@@ -18,7 +18,7 @@ proc check_block {odb report} {
     set nets $report.nets
     file delete -force $report $nets
     tee -variable counts -quiet [list check_antennas -report_file $nets]
-    set listed [ibt::antenna::slurp $nets]
+    set listed [ibt::files::read $nets "antenna report $nets is missing or unreadable"]
     file delete $nets
 
     # write the report with its header, the nets and the counts

@@ -3,15 +3,11 @@
 #
 #   tclsh blocks/summary.tcl LOGS
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech files.tcl]
+
 proc metrics {folder step} {
     set path [file join $folder $step.json]
-    if {![file readable $path]} {
-        error "no metrics $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [ibt::files::read $path "no metrics $path"]
 }
 
 # a number of a flat metrics object, found by its key

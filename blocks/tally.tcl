@@ -1,5 +1,7 @@
 # Counting a block's cells by master
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech files.tcl]
+
 namespace eval ibt::tally {
     # cells that the flow adds and the netlist never names
     variable physical {ibt_tap_1 ibt_fill_1}
@@ -7,12 +9,7 @@ namespace eval ibt::tally {
 
 # instances of a structural netlist, as a dict of master and count
 proc ibt::tally::netlist {path} {
-    if {![file readable $path]} {
-        error "netlist $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ibt::files::read $path "netlist $path is missing or unreadable"]
     set text [regsub -all {//[^\n]*} $text ""]
     set text [regsub -all {/\*.*?\*/} $text ""]
     set text [regsub -all {\mendmodule\M} $text ";"]

@@ -9,15 +9,11 @@ if {[info exists env(IBT_BUILD)]} {
 foreach step {arcs logic grid plan deck search run tables liberty} {
     source [file join $root char $step.tcl]
 }
+source [file join $root tech files.tcl]
 
 # the loads that the typical corner's search found, as written by its run
 proc read_loads {path} {
-    if {![file readable $path]} {
-        error "no load index at $path; characterise the $ibt::plan::typical corner first"
-    }
-    set channel [open $path r]
-    set loads [read $channel]
-    close $channel
+    set loads [ibt::files::read $path "no load index at $path; characterise the $ibt::plan::typical corner first"]
     if {[catch {dict size $loads}]} {
         error "can't read the load index at $path"
     }
@@ -25,16 +21,6 @@ proc read_loads {path} {
         ibt::grid::check $index
     }
     return $loads
-}
-
-# Write a file through a temporary name, so that a failed run leaves no
-# partial file for char/merge.tcl to pick up.
-proc write_whole {path text} {
-    set part $path.part
-    set channel [open $part w]
-    puts $channel $text
-    close $channel
-    file rename -force $part $path
 }
 
 proc characterise {root build cell corner} {
@@ -63,9 +49,9 @@ proc characterise {root build cell corner} {
     set plan [ibt::tables::resolve $plan $results]
     set measured [ibt::tables::arcs $plan $results]
     set area [ibt::liberty::area [file join $root lef $cell.lef]]
-    write_whole [file join $folder $cell.lib] [ibt::liberty::cell $plan $measured $area]
+    ibt::files::write [file join $folder $cell.lib] [ibt::liberty::cell $plan $measured $area]\n
     if {[dict get $plan search]} {
-        write_whole [file join $folder loads.txt] [dict get $plan loads]
+        ibt::files::write [file join $folder loads.txt] [dict get $plan loads]\n
     }
     set seconds [dict get $run seconds]
     puts "char: $cell $corner: $count in [format %.1f $seconds] s, [format %.3f [expr {$seconds / $count}]] s each"

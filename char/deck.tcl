@@ -1,5 +1,7 @@
 # The ngspice deck of one cell at one corner
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech files.tcl]
+
 namespace eval ibt::deck {
     # Largest time step (s) of a transient whose output moves fast. Trial
     # runs put the fastest slews 17% off the 1 ps result at 10 ps and within
@@ -263,12 +265,7 @@ proc ibt::deck::leakage {plan} {
 
 # the ports of the extracted subcircuit, in order
 proc ibt::deck::ports {netlist cell} {
-    if {![file readable $netlist]} {
-        error "netlist $netlist is missing or unreadable; run signoff extract signoff/ibtrim.toml $cell"
-    }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
+    set text [ibt::files::read $netlist "netlist $netlist is missing or unreadable; run signoff extract signoff/ibtrim.toml $cell"]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
         error "netlist $netlist holds no .subckt $cell"
     }

@@ -1,6 +1,7 @@
 # Writing Liberty
 
 namespace eval ibt::liberty {}
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech files.tcl]
 
 proc ibt::liberty::number {value} { format %.6g $value }
 
@@ -21,12 +22,7 @@ proc ibt::liberty::table {kind template slews loads rows indent} {
 
 # the area of a cell from its LEF SIZE line
 proc ibt::liberty::area {lef} {
-    if {![file readable $lef]} {
-        error "LEF $lef is missing or unreadable"
-    }
-    set channel [open $lef r]
-    set text [read $channel]
-    close $channel
+    set text [ibt::files::read $lef "LEF $lef is missing or unreadable"]
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "LEF $lef has no SIZE line"
     }

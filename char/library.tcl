@@ -1,6 +1,7 @@
 # Reading Liberty
 
 namespace eval ibt::library {}
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech files.tcl]
 
 # the words of a Liberty text: names, numbers, quoted strings and ( ) { } : ; ,
 proc ibt::library::tokens {text} {
@@ -70,12 +71,7 @@ proc ibt::library::statements {tokens at} {
 
 # the library group of a Liberty file
 proc ibt::library::read {path} {
-    if {![file readable $path]} {
-        error "Liberty $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [ibt::files::read $path "Liberty $path is missing or unreadable"]
     lassign [statements [tokens $text] 0] top at
     if {[llength $top] != 1 || [lindex $top 0 0] ne "group" || [lindex $top 0 1] ne "library"} {
         error "Liberty $path does not hold exactly one library group"

@@ -9,15 +9,11 @@ if {[info exists env(IBT_BUILD)]} {
 foreach step {arcs logic grid plan liberty library} {
     source [file join $root char $step.tcl]
 }
+source [file join $root tech files.tcl]
 
 # the text of one cell's group, refused unless it is exactly that cell's group
 proc cell_group {path cell} {
-    if {![file readable $path]} {
-        error "no Liberty group of $cell at $path; run tclsh char/char.tcl $cell CORNER"
-    }
-    set channel [open $path r]
-    set text [string trim [read $channel]]
-    close $channel
+    set text [string trim [ibt::files::read $path "no Liberty group of $cell at $path; run tclsh char/char.tcl $cell CORNER"]]
     if {$text eq ""} {
         error "the Liberty group of $cell at $path is empty"
     }
@@ -33,25 +29,22 @@ proc cell_group {path cell} {
     return "    $text"
 }
 
+# read the merged file back before it takes the place of the old one
+proc count_cells {count path} {
+    set written [llength [ibt::library::groups [ibt::library::read $path] cell]]
+    if {$written != $count} {
+        error "$path holds $written cells, not $count"
+    }
+}
+
 proc merge {build corner cells} {
     set groups [list [ibt::liberty::header $corner]]
     foreach cell $cells {
         lappend groups [cell_group [file join $build char $cell $corner $cell.lib] $cell]
     }
-    file mkdir [file join $build lib]
     set path [file join $build lib ibtrim__$corner.lib]
-    set channel [open $path.part w]
-    puts $channel [join $groups \n]
-    puts $channel "\}"
-    close $channel
-
-    # read the merged file back before it takes the place of the old one
-    set written [llength [ibt::library::groups [ibt::library::read $path.part] cell]]
-    if {$written != [llength $cells]} {
-        error "$path.part holds $written cells, not [llength $cells]"
-    }
-    file rename -force $path.part $path
-    puts "merge: $written cells into $path"
+    ibt::files::write $path "[join $groups \n]\n\}\n" [list count_cells [llength $cells]]
+    puts "merge: [llength $cells] cells into $path"
 }
 
 if {[llength $argv] < 2} {

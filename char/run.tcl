@@ -2,6 +2,8 @@
 
 namespace eval ibt::run {}
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech files.tcl]
+
 # Run a deck in its folder and return its results as a dict of name and
 # value. Every "ibt NAME = VALUE" line must parse, every expected name must
 # come, and ngspice must print no error.
@@ -36,9 +38,7 @@ proc ibt::run::finite {value} {
 
 # the results in an ngspice log, refusing errors, unparsed result lines and gaps
 proc ibt::run::read_log {log expected} {
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [ibt::files::read $log "ngspice log $log is missing or unreadable"]
     set results [dict create]
     set number 0
     foreach line [split $text \n] {

@@ -109,7 +109,8 @@ proc ibt::tables::leak_of {leakage state} {
 
 # One point of one state: delay and slew (ns), energy (pJ) and input charge
 # over swing (pF) of each output edge. The energy is what the supplies give
-# less the leakage after the edge and less the load's CV^2 where the cell charges it.
+# less the leakage after the edge and less half of the load's C VDD^2, which
+# is the kit's split: each edge carries half, so the sum of both is the same.
 proc ibt::tables::point {plan results job leakage} {
     set vdd [dict get $plan vdd]
     set name [dict get $job name]
@@ -121,10 +122,7 @@ proc ibt::tables::point {plan results job leakage} {
     foreach k {1 2} edge [ibt::deck::edges [dict get $job sense]] level {1 0} {
         set after [dict merge [dict get $job state] [dict create [dict get $job related] $level]]
         set leak [expr {[leak_of $leakage $after] * 1e-9 * $window}]
-        set energy [expr {-$vdd * [dict get $results ${name}_q$k] - $leak}]
-        if {$edge eq "rise"} {
-            set energy [expr {$energy - $load * $vdd * $vdd}]
-        }
+        set energy [expr {-$vdd * [dict get $results ${name}_q$k] - $leak - 0.5 * $load * $vdd * $vdd}]
         dict set result $edge [dict create delay [expr {[dict get $results ${name}_d$k] * 1e9}] \
             slew [expr {[dict get $results ${name}_s$k] * 1e9}] energy [expr {$energy * 1e12}] \
             charge [expr {abs([dict get $results ${name}_c$k]) / $vdd * 1e12}] \

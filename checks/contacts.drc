@@ -14,10 +14,11 @@ tap = input(65, 44)
 poly = input(66, 20)
 licon = input(66, 44)
 
-# source and drain regions split at the gates, taps, and gate contact pads
+# Source and drain regions split at the gates, taps, and gate contact pads.
+# Taps are merged first, because a tap drawn as two boxes is one node.
 nodes = {
   "diff" => (diff - poly),
-  "tap" => tap,
+  "tap" => tap.merged,
   "poly" => (poly - diff).interacting(licon)
 }
 

@@ -8,6 +8,7 @@ foreach step {arcs logic grid plan deck search run liberty} {
 foreach step {kit bench_deck} {
     source [file join $root datasheet $step.tcl]
 }
+source [file join $root tech files.tcl]
 
 namespace eval ibt::bench {
     variable root $::root
@@ -121,15 +122,6 @@ proc ibt::bench::table {figures} {
     return $lines
 }
 
-# write a file through a temporary name
-proc ibt::bench::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path.part w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.part $path
-}
-
 # extract the hd cells from the kit's GDS with signoff
 proc ibt::bench::extract {kitcells config} {
     variable root
@@ -138,7 +130,7 @@ proc ibt::bench::extract {kitcells config} {
     append text "\[library\]\ncells = \[[join [lmap name $kitcells {format {"%s"} $name}] {, }]\]\n" \
         "layout = \"\$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds\"\n" \
         "schematic = \"\$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl\"\n"
-    write [file join $root $config] $text
+    ibt::files::write [file join $root $config] $text
     foreach name $kitcells {
         file delete [file join $extracted $name.spice]
     }
@@ -158,35 +150,57 @@ proc ibt::bench::extract {kitcells config} {
     }
 }
 
-# extract the hd cells, run each pair and write its table
-proc ibt::bench::main {cells} {
+# the cells that have a same-bench row: a cell with no timing arc, such as a
+# tie cell, has none
+proc ibt::bench::benched {cells} {
+    lmap cell $cells {expr {[llength [ibt::plan::arcs $cell]] ? $cell : [continue]}}
+}
+
+# extract the hd cells of the benched cells with signoff
+proc ibt::bench::extract_all {cells} {
+    set start [clock milliseconds]
+    set kitcells [lmap cell [benched $cells] {ibt::kit::nearest $cell hd}]
+    extract $kitcells [file join build datasheets kit kit.toml]
+    puts "bench: extracted [llength $kitcells] hd cells in [expr {([clock milliseconds] - $start) / 1000.0}] s"
+}
+
+# run one cell beside its hd cell, which must be extracted, and write its table
+proc ibt::bench::run_cell {cell} {
     variable root
     variable slew
     variable load
-    set start [clock milliseconds]
-    # a cell with no timing arc, such as a tie cell, has no same-bench row
-    set cells [lmap cell $cells {expr {[llength [ibt::plan::arcs $cell]] ? $cell : [continue]}}]
-    set kitcells [lmap cell $cells {ibt::kit::nearest $cell hd}]
-    foreach cell $cells {
-        file delete [file join $root build datasheets bench $cell.txt]
+    set path [file join $root build datasheets bench $cell.txt]
+    file delete $path
+    if {![llength [benched [list $cell]]]} {
+        puts "bench: $cell has no timing arc, so no same-bench row"
+        return
     }
-    extract $kitcells [file join build datasheets kit kit.toml]
-    puts "bench: extracted [llength $kitcells] hd cells in [expr {([clock milliseconds] - $start) / 1000.0}] s"
-    foreach cell $cells kitcell $kitcells {
-        netlist $cell
-        set folder [file join $root build datasheets bench $cell]
-        set figures [run $cell $kitcell $slew $load $folder]
-        set lines [list "# Written by datasheet/bench.tcl; do not edit." {*}[table $figures]]
-        write [file join $root build datasheets bench $cell.txt] [join $lines \n]\n
-        puts "bench: $cell beside $kitcell: [dict get $figures transients] transients in [format %.1f [dict get $figures seconds]] s"
-    }
+    set kitcell [ibt::kit::nearest $cell hd]
+    netlist $cell
+    netlist $kitcell
+    set figures [run $cell $kitcell $slew $load [file join $root build datasheets bench $cell]]
+    set lines [list "# Written by datasheet/bench.tcl; do not edit." {*}[table $figures]]
+    ibt::files::write $path [join $lines \n]\n
+    puts "bench: $cell beside $kitcell: [dict get $figures transients] transients in [format %.1f [dict get $figures seconds]] s"
 }
 
 if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
     return
 }
-set cells [expr {[llength $argv] ? $argv : [dict keys $ibt::kit::cells]}]
-if {[catch {ibt::bench::main $cells} message]} {
+set usage "usage: tclsh datasheet/bench.tcl extract CELL... | run CELL"
+lassign $argv command
+set cells [lrange $argv 1 end]
+if {$command ni {extract run} || ![llength $cells] || ($command eq "run" && [llength $cells] != 1)} {
+    puts stderr $usage
+    exit 2
+}
+if {[catch {
+    if {$command eq "extract"} {
+        ibt::bench::extract_all $cells
+    } else {
+        ibt::bench::run_cell [lindex $cells 0]
+    }
+} message]} {
     puts stderr "bench: $message"
     exit 1
 }

@@ -3,19 +3,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root datasheet kit.tcl]
+source [file join $root tech files.tcl]
 
 namespace eval ibt::devices {
     variable root $::root
-}
-
-proc ibt::devices::slurp {path} {
-    if {![file readable $path]} {
-        error "$path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # the element lines of a cell's .subckt, continuation lines joined
@@ -68,7 +59,7 @@ proc ibt::devices::models {text cell path} {
 
 # the models of one cell in a SPICE or CDL file
 proc ibt::devices::of {path cell} {
-    models [slurp $path] $cell $path
+    models [ibt::files::read $path] $cell $path
 }
 
 # the Magic script that extracts the hs cells into a folder
@@ -120,7 +111,7 @@ proc ibt::devices::extract {cells folder} {
     if {![file exists $status]} {
         error "Magic left no status in $folder (see $log): $message"
     }
-    set result [string trim [slurp $status]]
+    set result [string trim [ibt::files::read $status]]
     if {$result ne "OK"} {
         error "Magic: $result (see $log)"
     }
@@ -152,10 +143,7 @@ proc ibt::devices::main {root cells} {
         lappend lines [join [list $cell magic {*}[of $netlist $cell]] " "]
     }
     puts "devices: [llength $hs] hs cells extracted by Magic"
-    set channel [open $path.part w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $path.part $path
+    ibt::files::write $path [join $lines \n]\n
     puts "devices: wrote $path in [expr {([clock milliseconds] - $start) / 1000.0}] s"
 }
 

@@ -1,5 +1,7 @@
 # Reading Liberty cells, LEF sizes and CDL transistors for the datasheets
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech files.tcl]
+
 namespace eval ibt::sheet {
     # library texts read so far, by path
     variable texts {}
@@ -11,12 +13,7 @@ namespace eval ibt::sheet {
 proc ibt::sheet::text {path} {
     variable texts
     if {![dict exists $texts $path]} {
-        if {![file readable $path]} {
-            error "Liberty $path is missing or unreadable"
-        }
-        set channel [open $path r]
-        dict set texts $path [read $channel]
-        close $channel
+        dict set texts $path [ibt::files::read $path "Liberty $path is missing or unreadable"]
     }
     return [dict get $texts $path]
 }
@@ -65,12 +62,7 @@ proc ibt::sheet::cell {path cell} {
 
 # width and height (um) of a macro in a LEF file
 proc ibt::sheet::size {path macro} {
-    if {![file readable $path]} {
-        error "LEF $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ibt::files::read $path "LEF $path is missing or unreadable"]
     set start [string first "MACRO $macro\n" $text]
     if {$start < 0} {
         error "LEF $path has no macro $macro"
@@ -85,10 +77,7 @@ proc ibt::sheet::size {path macro} {
 # the transistors of a CDL subcircuit as {name model W L m} each, from the
 # element lines that the devices reader gives
 proc ibt::sheet::transistors {path cell} {
-    if {![file readable $path]} {
-        error "CDL $path is missing or unreadable"
-    }
-    set lines [ibt::devices::body [ibt::devices::slurp $path] $cell $path]
+    set lines [ibt::devices::body [ibt::files::read $path "CDL $path is missing or unreadable"] $cell $path]
     set result {}
     foreach line $lines {
         if {![regexp -nocase {^(M\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+w=([0-9.]+)\s+l=([0-9.]+)(?:\s+m=([0-9]+))?\s*$} \
@@ -117,12 +106,8 @@ proc ibt::sheet::template {path name} {
 
 # the same-bench rows of a cell as {related sense edge our_delay our_transition hd_delay hd_transition state} each
 proc ibt::sheet::bench {path} {
-    if {![file readable $path]} {
-        error "same-bench results $path are missing; run tclsh datasheet/bench.tcl"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set text [ibt::files::read $path "same-bench results $path are missing; run tclsh datasheet/bench.tcl"]
+    set lines [split [string trim $text] \n]
     set rows {}
     foreach line $lines {
         if {[string match "#*" $line]} continue
@@ -143,19 +128,14 @@ proc ibt::sheet::bench {path} {
 
 # the device models of each kit cell as {cell {source models} ...}
 proc ibt::sheet::devices {path} {
-    if {![file readable $path]} {
-        error "device list $path is missing; run tclsh datasheet/devices.tcl"
-    }
-    set channel [open $path r]
+    set text [ibt::files::read $path "device list $path is missing; run tclsh datasheet/devices.tcl"]
     set result {}
-    foreach line [split [string trim [read $channel]] \n] {
+    foreach line [split [string trim $text] \n] {
         if {[string match "#*" $line]} continue
         if {[llength $line] < 3 || [lindex $line 1] ni {cdl magic}} {
-            close $channel
             error "can't read the device line '$line' of $path"
         }
         dict set result [lindex $line 0] [list [lindex $line 1] [lrange $line 2 end]]
     }
-    close $channel
     return $result
 }

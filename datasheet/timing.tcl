@@ -67,38 +67,44 @@ proc ibt::sheet::timing_section {views corner} {
     return $text
 }
 
-# Energy of each input's transitions at one point, both output edges, at tt and ss
+# Energy of each input's transitions at one point, both output edges and their
+# sum, at tt and ss
 proc ibt::sheet::energy_section {views} {
     variable slew
     variable energy_load
     lassign [dict get $views ours_tt_025C_1v80] cell path group
+    set order {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80 ours_ss_100C_1v60 hd_ss_100C_1v60}
     set rows {}
     if {![llength [arcs $group]]} {
         return "## Energy\n\n$cell has no input, so no input transition spends energy."
     }
     foreach arc [lsort -unique -index 1 [arcs $group]] {
         lassign $arc output related
+        set sums [lmap view $order {expr 0.0}]
         foreach edge {rise fall} {
-            set row [list $related "$output $edge"]
-            foreach view {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80 ours_ss_100C_1v60 hd_ss_100C_1v60} {
+            set figures [lmap view $order {
                 lassign [dict get $views $view] name view_path view_group
-                dict set energy $view [energy $view_path $view_group $output $related $edge $slew $energy_load]
-            }
-            lappend row [fj [dict get $energy ours_tt_025C_1v80]] [fj [dict get $energy hd_tt_025C_1v80]] \
-                [ratio [dict get $energy ours_tt_025C_1v80] [dict get $energy hd_tt_025C_1v80]] \
-                [fj [dict get $energy hs_tt_025C_1v80]] \
-                [ratio [dict get $energy ours_tt_025C_1v80] [dict get $energy hs_tt_025C_1v80]] \
-                [fj [dict get $energy ours_ss_100C_1v60]] [fj [dict get $energy hd_ss_100C_1v60]] \
-                [ratio [dict get $energy ours_ss_100C_1v60] [dict get $energy hd_ss_100C_1v60]]
-            lappend rows $row
+                energy $view_path $view_group $output $related $edge $slew $energy_load
+            }]
+            set sums [lmap sum $sums figure $figures {expr {$sum + $figure}}]
+            lappend rows [energy_row $related "$output $edge" $figures]
         }
+        lappend rows [energy_row $related "$output rise + fall" $sums]
     }
     set text "## Energy\n\nInternal energy in fJ of each output edge that an input causes, at an input transition\
-        of $slew ns and a load of $energy_load pF. It leaves out the load's own charge. Where an input has\
-        several internal power groups, the greatest is shown. A negative figure means that the supply takes\
+        of $slew ns and a load of $energy_load pF. Each edge leaves out half of the load's C x VDD^2, as the\
+        kit's own tables do, so rise and fall compare edge by edge. The rise + fall row is the energy of a whole\
+        input cycle less the load's C x VDD^2, which is the same in any split between the edges. Where an input\
+        has several internal power groups, the greatest is shown. A negative figure means that the supply takes\
         back more charge than it gives during that edge.\n\n"
     append text [table {Input Edge "Ibtrim tt" "hd tt" Ratio "hs tt" Ratio "Ibtrim ss" "hd ss" Ratio} $rows]
     return $text
+}
+
+# one energy row from the five views' figures
+proc ibt::sheet::energy_row {input edge values} {
+    lassign $values tt hd hs ss hd_ss
+    list $input $edge [fj $tt] [fj $hd] [ratio $tt $hd] [fj $hs] [ratio $tt $hs] [fj $ss] [fj $hd_ss] [ratio $ss $hd_ss]
 }
 
 # leakage of every input state and the mean, at tt and ss

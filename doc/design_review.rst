@@ -2,7 +2,7 @@ Design review
 =============
 
 The table holds the faults that were found in the plan before any cell was
-drawn (rows 1 to 14) and the faults found since (rows 15 to 34). For each fault
+drawn (rows 1 to 14) and the faults found since (rows 15 to 34 and 36). For each fault
 you will find the fix, or the reason why there is none, and the test or run
 that covers it. Where that test belongs to a later part of the work, the row
 names the test and the pending row that stands for it until it is built.
@@ -11,7 +11,8 @@ The simulated and measured figures in the failing cases come from the design
 review's own simulations and estimates, which are not reproduced in this
 repository, unless the row names another source. Rows 33 and 34 were entered
 by the project itself, from the work on a cheaper characterisation step and on
-the trimmed stage.
+the trimmed stage. Row 36 comes from measurements of the review of commit
+57bfeaa. Row 35 belongs to the grid router and is entered with it.
 
 .. list-table::
    :header-rows: 1
@@ -415,3 +416,20 @@ the trimmed stage.
        complements together, or route on a grid with rip-up.
      - ``tests/place.test`` case place-6.15, a listed miss; pending row
        ``release1:cell:ibt_dlyt3_1``.
+   * - 36
+     - The Liberty took the load's whole C x VDD^2 from the rising output
+       edge and nothing from the falling one. The kit takes half from each
+       edge, so at tt, 0.1 ns and 0.01 pF the datasheet showed ibt_inv_1
+       rising at 0.35 of sky130_fd_sc_hd__inv_1 (8.07 against 22.91 fJ),
+       while the rise plus fall sums were 6.81 and 5.49 fJ. OpenSTA adds half
+       of C x VDD^2 to each transition, so block power came out the same
+       either way, and so did ``signoff``'s rise plus fall energy check.
+     - medium
+     - Each output edge's internal energy is the supplies' energy less
+       leakage less half of the load's C x VDD^2, and each datasheet shows a
+       rise + fall row for every input.
+     - ``tests/char.test`` cases char-6.1 (a second simulation of ibt_inv_1
+       with half of C x VDD^2 worked out from the load index) and char-6.3 (a
+       copy of the Liberty with the old split fails), and
+       ``tests/datasheet.test`` case datasheet-2.4 (the rise + fall row of
+       ibt_inv_1 against the sums of the old pages).

@@ -4,9 +4,10 @@ namespace eval ibt::draw {
     variable here [file dirname [file normalize [info script]]]
 }
 
-# load the template and the kit rules
+# load the template, the kit rules and the file helpers
 source [file join $ibt::draw::here .. tech template.tcl]
 source [file join $ibt::draw::here .. tech rules.tcl]
+source [file join $ibt::draw::here .. tech files.tcl]
 
 # Load one file for each step. The steps work in whole nanometres in plain Tcl,
 # so that tclsh can test them, and only render and write need Magic.

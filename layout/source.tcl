@@ -2,12 +2,7 @@
 
 # read a cell source into a dict: kind, devices, ports, sites
 proc ibt::draw::read_source {path} {
-    if {![file readable $path]} {
-        error "cell source $path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [ibt::files::read $path "cell source $path is missing or unreadable"]
 
     # evaluate the source in a safe interpreter that knows only the cell words
     set worker [interp create -safe]

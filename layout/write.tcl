@@ -28,13 +28,7 @@ proc ibt::draw::write {name source build} {
 
 # put a generator line on top of a written file
 proc ibt::draw::stamp {path line} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set channel [open $path w]
-    puts $channel $line
-    puts -nonewline $channel $text
-    close $channel
+    ibt::files::write $path "$line\n[ibt::files::read $path]"
 }
 
 # the site LEF, from the template

@@ -7,27 +7,11 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech template.tcl]
+source [file join $root tech files.tcl]
 
 namespace eval ibt::platform {
     # files of the sky130hs platform that ibt130 takes as they are
     variable kept {fastroute.tcl setRC.tcl rcx_patterns.rules fill.json}
-}
-
-proc ibt::platform::slurp {path} {
-    if {![file readable $path]} {
-        error "$path is missing or unreadable"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc ibt::platform::put {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # the SITE blocks of a LEF text, and the text without them, as {sites rest first}
@@ -99,7 +83,7 @@ proc ibt::platform::cell_lef {paths} {
     set header ""
     set macros {}
     foreach path $paths {
-        set text [slurp $path]
+        set text [ibt::files::read $path]
         set start [string first "\nMACRO " $text]
         if {$start < 0} {
             error "$path holds no MACRO"
@@ -141,14 +125,14 @@ proc ibt::platform::write {root} {
     file mkdir $folder
 
     # the kit's layer rules with the ibtunit site and the wells, and the template's tracks
-    put [file join $folder lef ibt130.tlef] "# Written by tech/platform.tcl from sky130hs and lef/ibtrim_site.lef; do not edit.\n[tech_lef \
-        [slurp [file join $source lef sky130_fd_sc_hs.tlef]] [slurp [file join $root lef ibtrim_site.lef]]]"
-    put [file join $folder make_tracks.tcl] [tracks]
+    ibt::files::write [file join $folder lef ibt130.tlef] "# Written by tech/platform.tcl from sky130hs and lef/ibtrim_site.lef; do not edit.\n[tech_lef \
+        [ibt::files::read [file join $source lef sky130_fd_sc_hs.tlef]] [ibt::files::read [file join $root lef ibtrim_site.lef]]]"
+    ibt::files::write [file join $folder make_tracks.tcl] [tracks]
 
     # Ibtrim's own cells
     set lefs [lsort [glob -nocomplain -directory [file join $root lef] ibt_*.lef]]
-    put [file join $folder lef ibtrim_merged.lef] [cell_lef $lefs]
-    put [file join $folder lib ibtrim__tt_025C_1v80.lib] [slurp [file join $root lib ibtrim__tt_025C_1v80.lib]]
+    ibt::files::write [file join $folder lef ibtrim_merged.lef] [cell_lef $lefs]
+    ibt::files::write [file join $folder lib ibtrim__tt_025C_1v80.lib] [ibt::files::read [file join $root lib ibtrim__tt_025C_1v80.lib]]
     set names [lmap path $lefs {file rootname [file tail $path]}]
     foreach name $names {
         set gds [file join $root build gds $name.gds]
@@ -161,7 +145,7 @@ proc ibt::platform::write {root} {
 
     # the platform's own settings, and the sky130hs files that it keeps
     foreach name {config.mk pdn.tcl tapcell.tcl} {
-        put [file join $folder $name] [slurp [file join $root blocks platform $name]]
+        ibt::files::write [file join $folder $name] [ibt::files::read [file join $root blocks platform $name]]
     }
     variable kept
     foreach name $kept {
@@ -172,7 +156,7 @@ proc ibt::platform::write {root} {
     # of the final GDS landed on unmapped layers 1/0 to 12/0.
     set hd [file join $::env(FLOW_HOME) platforms sky130hd]
     file copy [file join $hd sky130hd.lyp] [file join $folder ibt130.lyp]
-    put [file join $folder ibt130.lyt] [klayout_tech [slurp [file join $hd sky130hd.lyt]] $folder]
+    ibt::files::write [file join $folder ibt130.lyt] [klayout_tech [ibt::files::read [file join $hd sky130hd.lyt]] $folder]
     puts "platform: ibt130 with [llength $names] cells in $folder"
 }
 

@@ -114,10 +114,10 @@ test bench-3.3 {a missing value, a nan, an empty value and an ngspice error are 
         lappend result [lindex [split [error_of {ibt::bench::from_log ibt_inv_1 sky130_fd_sc_hd__inv_1 0.1 0.01 $log}] :] 0]
     }
     set result
-} [list "no value of a0s0_ours_rise_transition in [file join $::root build tests scratch missing.txt]" \
-    "can't read [file join $::root build tests scratch nan.txt] line 11" \
-    "ngspice error in [file join $::root build tests scratch empty.txt] line 11" \
-    "ngspice error in [file join $::root build tests scratch error.txt] line 13"]
+} [list "no value of a0s0_ours_rise_transition in [scratch_path missing.txt]" \
+    "can't read [scratch_path nan.txt] line 11" \
+    "ngspice error in [scratch_path empty.txt] line 11" \
+    "ngspice error in [scratch_path error.txt] line 13"]
 
 test bench-3.4 {an output 2% of VDD from its rail has settled, and one just past has not} {
     set result {}

@@ -205,7 +205,7 @@ set site_lef [file join $::root lef ibtrim_site.lef]
 
 test block-4.1 {the platform's technology LEF defines nwell and pwell between its sites and its first routing layer} {
     set hs [file join $::env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs.tlef]
-    set text [ibt::platform::tech_lef [ibt::platform::slurp $hs] [ibt::platform::slurp $site_lef]]
+    set text [ibt::platform::tech_lef [ibt::files::read $hs] [ibt::files::read $site_lef]]
     list [regexp {\nLAYER nwell\n  TYPE MASTERSLICE ;\n  PROPERTY LEF58_TYPE "TYPE NWELL ;" ;\nEND nwell\n} $text] \
         [regexp {\nLAYER pwell\n  TYPE MASTERSLICE ;\n  PROPERTY LEF58_TYPE "TYPE PWELL ;" ;\nEND pwell\n} $text] \
         [expr {[string first "END ibtunit" $text] < [string first "LAYER nwell" $text]}] \
@@ -215,7 +215,7 @@ test block-4.1 {the platform's technology LEF defines nwell and pwell between it
 test block-4.2 {a technology LEF that defines nwell already, or has no LEF58_TYPE property, is refused} {
     set wells "PROPERTYDEFINITIONS\n  LAYER LEF58_TYPE STRING ;\nEND PROPERTYDEFINITIONS\nSITE unit\n  SIZE 0.48 BY 3.33 ;\nEND unit\nLAYER nwell\n  TYPE MASTERSLICE ;\nEND nwell\nLAYER li1\n  TYPE ROUTING ;\nEND li1\n"
     set plain "SITE unit\n  SIZE 0.48 BY 3.33 ;\nEND unit\nLAYER li1\n  TYPE ROUTING ;\nEND li1\n"
-    set site [ibt::platform::slurp $site_lef]
+    set site [ibt::files::read $site_lef]
     list [error_of {ibt::platform::tech_lef $wells $site}] [error_of {ibt::platform::tech_lef $plain $site}]
 } {{the technology LEF defines nwell already} {the technology LEF defines no LEF58_TYPE layer property}}
 

@@ -157,7 +157,7 @@ test char-4.3 {a Liberty text that does not close, and a LEF with no SIZE, are r
     set broken [case_file broken.lib "library (x) \{ cell (y) \{ area : 1;"]
     set lef [case_file nosize.lef "MACRO y\nEND y\n"]
     list [error_of {ibt::library::read $broken}] [error_of {ibt::liberty::area $lef}]
-} [list "Liberty group cell never closes its \{" "LEF [file join $::root build tests scratch nosize.lef] has no SIZE line"]
+} [list "Liberty group cell never closes its \{" "LEF [scratch_path nosize.lef] has no SIZE line"]
 
 test char-4.4 {a when becomes a Verilog condition} {
     ibt::verilog::expression "!A0&A1"
@@ -301,10 +301,14 @@ test char-5.7 {a constant output that carries a timing group is refused} {
     set message
 } {output HI of ibt_case_tie is constant but has a timing group}
 
+# Half of the load's C VDD^2 at load index 3 of ibt_inv_1 at tt, worked out
+# from the Liberty's index: 0.5 x 0.0101308 pF x 1.8 V x 1.8 V = 0.0164119 pJ.
+set half_load_energy 0.0164119
+set third_load 0.0101308
+
 # Energy and leakage of ibt_inv_1 at tt from a deck of the test's own, at slew
 # index 3 and load index 3 of the Liberty. Energy of an edge is the supply's
-# energy over its 5 ns window less leakage, and the rising edge also less the
-# load's C V^2.
+# energy over its 5 ns window less leakage and less half of the load's C VDD^2.
 proc inv_energy {liberty} {
     set library [ibt::library::read $liberty]
     set cell [lindex [ibt::library::groups $library cell ibt_inv_1] 0]
@@ -312,6 +316,9 @@ proc inv_energy {liberty} {
     set table [lindex [ibt::library::groups $power rise_power] 0]
     set slew [lindex [split [string map {" " ""} [lindex [lsearch -inline -index 1 [lindex $table 3] index_1] 2 0]] ,] 3]
     set load [lindex [split [string map {" " ""} [lindex [lsearch -inline -index 1 [lindex $table 3] index_2] 2 0]] ,] 3]
+    if {$load != $::third_load} {
+        error "load index 3 of ibt_inv_1 is $load pF, not the $::third_load pF that half_load_energy was worked out for"
+    }
     set ramp [expr {$slew / 0.6}]
     set folder [file join $::root build tests char_energy]
     file delete -force $folder
@@ -334,9 +341,34 @@ proc inv_energy {liberty} {
     set leak0 [expr {-1.8 * $measured(leak 0)}]
     set leak1 [expr {-1.8 * $measured(leak 1)}]
     set window 5e-9
-    set fall [expr {(-1.8 * $measured(charge fall) - $leak1 * $window) * 1e12}]
-    set rise [expr {(-1.8 * $measured(charge rise) - $leak0 * $window - $load * 1e-12 * 1.8 * 1.8) * 1e12}]
+    set fall [expr {(-1.8 * $measured(charge fall) - $leak1 * $window) * 1e12 - $::half_load_energy}]
+    set rise [expr {(-1.8 * $measured(charge rise) - $leak0 * $window) * 1e12 - $::half_load_energy}]
     return [dict create rise_power $rise fall_power $fall A0 [expr {$leak0 * 1e9}] A1 [expr {$leak1 * 1e9}]]
+}
+
+# ibt_inv_1's group with its energies moved to the old split, which took the
+# load's whole C VDD^2 from the rising edge and none from the falling one
+proc old_split {text} {
+    set start [string first {cell ("ibt_inv_1")} $text]
+    set end [string first {cell ("ibt_inv_4")} $text]
+    set lines {}
+    set sign 0
+    foreach line [split [string range $text $start $end-1] \n] {
+        if {[regexp {^\s*(rise|fall)_power \(} $line -> edge]} {
+            set sign [expr {$edge eq "rise" ? -1 : 1}]
+        } elseif {$sign && [regexp {index_2 \("([^"]*)"} $line -> loads]} {
+            set loads [split [string map {" " ""} $loads] ,]
+        } elseif {$sign && [regexp {^(\s*(?:values \()?)"([^"]*)"(.*)$} $line -> head numbers tail]} {
+            set moved [lmap value [split [string map {" " ""} $numbers] ,] load $loads {
+                format %g [expr {$value + $sign * 0.5 * $load * 1.8 * 1.8}]
+            }]
+            set line "$head\"[join $moved {, }]\"$tail"
+        } elseif {[string match *\}* $line]} {
+            set sign 0
+        }
+        lappend lines $line
+    }
+    return [string replace $text $start $end-1 [join $lines \n]]
 }
 
 # the figures of ibt_inv_1 in a Liberty that differ from a simulation by more than 3%
@@ -368,7 +400,7 @@ proc energy_misses {liberty simulated} {
     return $misses
 }
 
-test char-6.1 {a second simulation of ibt_inv_1 at tt agrees with the Liberty's rise and fall energy and leakage within 3%} {
+test char-6.1 {a second simulation of ibt_inv_1 at tt agrees with the Liberty's rise and fall energy, each less half of the load's C VDD^2, and leakage within 3%} {
     set ::inv_energy [inv_energy $typical]
     energy_misses $typical $::inv_energy
 } {}
@@ -385,7 +417,15 @@ test char-6.2 {a Liberty with ibt_inv_1's rise and fall energy exchanged fails t
     energy_misses $swapped $::inv_energy
 } {rise_power fall_power}
 
-test char-6.3 {a Liberty with no leakage group for A=1 fails the comparison} {
+test char-6.3 {a Liberty of ibt_inv_1 written with the old split of the load's energy fails the comparison} {
+    set channel [open $typical r]
+    set text [read $channel]
+    close $channel
+    set old [case_file old_split.lib [old_split $text]]
+    energy_misses $old $::inv_energy
+} {rise_power fall_power}
+
+test char-6.4 {a Liberty with no leakage group for A=1 fails the comparison} {
     set channel [open $typical r]
     set text [read $channel]
     close $channel

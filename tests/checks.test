@@ -227,10 +227,18 @@ test checks-2.3 {a tap 0.81 um long holds two cuts: one is a violation, and one 
 # the stack only), diffusion 0.17 + 2 * 0.06 (licon.5a) = 0.29 um, poly
 # 0.17 + 2 * 0.07 (licon.8) = 0.31 um. Each node is one two-cut length long,
 # holds one cut, and is drawn upright and turned. A tap 0.165 um wide can't
-# hold its cut inside, so that case passes with no cut at all.
-test checks-2.4 {a tap 0.81 um long holds two cuts from 0.17 um wide, and not at 0.165 um} {
+# hold a cut inside, so the under tap is 0.165 um wide with a 0.17 um square
+# where its one cut stands, drawn as one polygon. The earlier under case, a
+# plain 0.165 um strip whose cut stuck out of it, held no cut inside and
+# passed even with the deck's tap enclosure set to -0.01 um in a trial copy,
+# so it tested nothing that this case does not, and it was replaced.
+test checks-2.4 {a tap 0.81 um long holds two cuts from 0.17 um wide, and not at 0.165 um with its cut inside} {
     lmap name {under under_x at at_x over over_x} {contact tap_width_$name}
 } {0 0 1 1 1 1}
+
+test checks-2.8 {a tap of the two-cut length drawn as two boxes that meet is one node, and one cut on it is a violation} {
+    contact tap_two_boxes_one
+} 1
 
 test checks-2.5 {a diffusion 0.65 um long holds two cuts from 0.29 um wide, and not at 0.285 um} {
     lmap name {under under_x at at_x over over_x} {contact diff_width_$name}
@@ -243,7 +251,7 @@ test checks-2.6 {a poly pad 0.67 um long holds two cuts from 0.31 um wide, and n
 test checks-2.7 {the contact cell gives a violation in each case that asks for one and nowhere else} {
     set job [job contacts contacts]
     list [lindex [ran $job] 0] [deck $job] [report_misses $job]
-} {1 15 {}}
+} {1 16 {}}
 
 test checks-3.1 {every margin case at its drawn value passes} {
     set job [job margins margins_at]

@@ -15,11 +15,16 @@ proc run_in_root {args} {
     return [list 0 $output]
 }
 
-# write a text file under build/tests and return its path
+# the path of a file in this suite's scratch folder; each suite has its own,
+# because the suites run side by side
+proc scratch_path {name} {
+    file join $::root build tests scratch [file rootname [file tail $::argv0]] $name
+}
+
+# write a text file into the scratch folder and return its path
 proc case_file {name text} {
-    set folder [file join $::root build tests scratch]
-    file mkdir $folder
-    set path [file join $folder $name]
+    set path [scratch_path $name]
+    file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel

@@ -101,6 +101,26 @@ test datasheet-2.3 {of two internal power groups of one input the greater energy
     set result
 } {0.007 0.007}
 
+# The rise + fall row is the same in either split of the load's energy. The
+# pages of 57bfeaa, written with the old split, gave ibt_inv_1 8.07 and -1.26 fJ
+# at tt, a sum of 6.81 fJ, and sky130_fd_sc_hd__inv_1 22.91 and -17.42 fJ, a sum
+# of 5.49 fJ. Each edge now lies half of 0.01 pF x 1.8 V x 1.8 V = 16.2 fJ
+# away from its old figure, up on the rising edge and down on the falling one.
+test datasheet-2.4 {the energy rows of ibt_inv_1 at tt: each edge moved by half of C x VDD^2 and the rise + fall row unchanged} {
+    set text [ibt::sheet::energy_section [ibt::sheet::views $::root ibt_inv_1]]
+    foreach edge {rise fall {rise + fall}} {
+        set line [lsearch -inline [split $text \n] "| A | Y $edge |*"]
+        set figures($edge) [lmap field [lrange [split $line |] 3 4] {string trim $field}]
+    }
+    puts "  ibt_inv_1 energy at tt (fJ): rise $figures(rise), fall $figures(fall), rise + fall $figures(rise + fall)"
+    lassign $figures(rise) rise hd_rise
+    lassign $figures(fall) fall hd_fall
+    lassign $figures(rise + fall) sum hd_sum
+    list [expr {abs($rise - (8.07 + 16.2)) < 0.1}] [expr {abs($fall - (-1.26 - 16.2)) < 0.1}] \
+        [expr {abs($sum - 6.81) < 0.02}] [expr {abs($hd_sum - 5.49) < 0.02}] \
+        [expr {abs($sum - ($rise + $fall)) <= 0.011}]
+} {1 1 1 1 1}
+
 test datasheet-3.1 {a missing Liberty, a missing cell and a kit cell that the kit does not hold are refused by name} {
     set ibt::sheet::texts {}
     set saved $ibt::kit::cells
@@ -123,7 +143,7 @@ test datasheet-3.2 {a garbled table value and a table over load first are refuse
 test datasheet-3.3 {a library in other units is refused} {
     set path [case_liberty units.lib {@D1@ 0.1 @D2@ 0.1 @E1@ 0.004 @E2@ 0.004 {time_unit : "1ns"} {time_unit : "1ps"}}]
     error_of {ibt::sheet::cell $path case_first}
-} "Liberty [file join $::root build tests scratch units.lib] does not give time_unit as 1ns"
+} "Liberty [scratch_path units.lib] does not give time_unit as 1ns"
 
 test datasheet-3.4 {each input state must meet exactly one leakage group} {
     set path [case_liberty leakage.lib {@D1@ 0.1 @D2@ 0.1 @E1@ 0.004 @E2@ 0.004 {when : "!A"} {when : "A"}}]
@@ -134,8 +154,8 @@ test datasheet-3.5 {a same-bench line that does not parse and a device line of a
     set bench [case_file bench.txt "# Written by datasheet/bench.tcl; do not edit.\nA negative_unate rise 0.1 0.1 fast 0.1 -\n"]
     set devices [case_file devices.txt "sky130_fd_sc_hd__inv_1 guess sky130_fd_pr__nfet_01v8\n"]
     list [error_of {ibt::sheet::bench $bench}] [error_of {ibt::sheet::devices $devices}]
-} [list "same-bench line 'A negative_unate rise 0.1 0.1 fast 0.1 -' of [file join $::root build tests scratch bench.txt] holds 'fast', which is not a number" \
-    "can't read the device line 'sky130_fd_sc_hd__inv_1 guess sky130_fd_pr__nfet_01v8' of [file join $::root build tests scratch devices.txt]"]
+} [list "same-bench line 'A negative_unate rise 0.1 0.1 fast 0.1 -' of [scratch_path bench.txt] holds 'fast', which is not a number" \
+    "can't read the device line 'sky130_fd_sc_hd__inv_1 guess sky130_fd_pr__nfet_01v8' of [scratch_path devices.txt]"]
 
 test datasheet-3.6 {the transistors of a schematic, and a subcircuit that the file lacks} {
     list [ibt::sheet::transistors [file join $::root cdl ibt_inv_4.cdl] ibt_inv_4] \

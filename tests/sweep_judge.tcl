@@ -1,30 +1,22 @@
 # Width sweep judge
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech files.tcl]
+
 # rows of the pending list under sweep:draw:, as a list of case names
 proc sweep::pending {path} {
-    if {![file readable $path]} {
-        error "pending list $path is missing or unreadable"
-    }
-    set channel [open $path r]
     set names {}
-    foreach line [split [read $channel] \n] {
+    foreach line [split [ibt::files::read $path "pending list $path is missing or unreadable"] \n] {
         if {[regexp {^sweep:draw:(\S+)} $line -> name]} {
             lappend names $name
         }
     }
-    close $channel
     return $names
 }
 
 # the driver's verdict on one case, as {OK} or {FAIL message}; anything else is an error
 proc sweep::status {build name} {
     set path [file join $build mag $name.status]
-    if {![file readable $path]} {
-        error "no status from the driver"
-    }
-    set channel [open $path r]
-    set text [string trim [read $channel]]
-    close $channel
+    set text [string trim [ibt::files::read $path "no status from the driver"]]
     if {$text eq "OK"} {
         return [list OK]
     }

@@ -163,8 +163,20 @@ class Cell:
             index = self.layout.layer(*LAYERS[layer])
             self.cell.shapes(index).insert(db.DBox(x1 + dx, y1 + dy, x2 + dx, y2 + dy))
 
-    def case(self, name, rule, fails, shapes, dx=0.0, dy=0.0):
-        self.draw(shapes, dx, dy)
+    def draw_merged(self, shapes, dx=0.0, dy=0.0):
+        """Each layer's rectangles as one merged polygon, as a node drawn in one piece."""
+        regions = {}
+        for layer, x1, y1, x2, y2 in shapes:
+            box = db.DBox(x1 + dx, y1 + dy, x2 + dx, y2 + dy).to_itype(self.layout.dbu)
+            regions.setdefault(layer, db.Region()).insert(box)
+        for layer, region in regions.items():
+            self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region.merged())
+
+    def case(self, name, rule, fails, shapes, dx=0.0, dy=0.0, merged=False):
+        if merged:
+            self.draw_merged(shapes, dx, dy)
+        else:
+            self.draw(shapes, dx, dy)
         box = db.DBox()
         for _, x1, y1, x2, y2 in shapes:
             box += db.DBox(x1 + dx, y1 + dy, x2 + dx, y2 + dy)
@@ -241,15 +253,27 @@ def contact_cell(layout, rules, listing):
         cases.append((f"tap_{label}", fails, stack("tap", 0.19, lengths["tap"] - length, cuts, 0.14, 0.01)))
     # the least width that holds a cut: the cut and the enclosure across it
     across = {"diff": rules["rule"]["licon.5a"][0], "poly": rules["rule"]["licon.8"][0], "tap": 0.0}
+    merged = set()
     for kind, enclosure in across.items():
         least = round(CUT + 2 * enclosure, 3)
         end = (lengths[kind] - 2 * CUT - rules["rule"]["licon.2"][0]) / 2
         for label, width, fails in (("under", least - UNDER, 0), ("at", least, 1), ("over", least + 0.01, 1)):
             shapes = stack(kind, round(width, 3), lengths[kind], 1, end, (width - CUT) / 2)
+            if kind == "tap" and label == "under":
+                # A tap under the cut's own width can't hold its cut inside,
+                # so it is widened to the cut where the cut stands, and the
+                # deck's width test alone decides the case.
+                shapes = [(kind, 0.0, 0.0, round(width, 3), lengths[kind]), (kind, 0.0, end, CUT, end + CUT),
+                          square("licon", 0.0, end)]
+                merged |= {f"{kind}_width_{label}", f"{kind}_width_{label}_x"}
             cases.append((f"{kind}_width_{label}", fails, shapes))
             cases.append((f"{kind}_width_{label}_x", fails, turned(shapes)))
+    # a tap of the two-cut length drawn as two boxes that meet is one node
+    half = lengths["tap"] / 2
+    cases.append(("tap_two_boxes_one", 1, [("tap", 0.0, 0.0, 0.19, half), ("tap", 0.0, half, 0.19, lengths["tap"]),
+                                           square("licon", 0.01, 0.14)]))
     for k, (name, fails, shapes) in enumerate(cases):
-        cell.case(name, "two_cuts", fails, shapes, 3.0 * k, 0.0)
+        cell.case(name, "two_cuts", fails, shapes, 3.0 * k, 0.0, name in merged)
     cell.draw([("boundary", -1.0, -1.0, 3.0 * len(cases), 3.0)])
 
 

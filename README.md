@@ -11,12 +11,14 @@ Ibtrim draws and signs off trimmable delay cells for SKY130, so that each DLL, D
 | `make draw CELL=ibt_inv_1` | Redraws one cell |
 | `make checks` | Runs the contact and margin decks on every drawn cell (`make contacts` and `make margins` run one) |
 | `make lib` | Extracts and characterises the logic cells at tt and ss, and writes `build/lib/` and `build/verilog/` |
-| `make datasheets` | Simulates each logic cell beside its nearest hd cell on one bench, reads the kit cells' device types, and writes one page a cell with its index into `build/datasheets/` from the committed Liberty, LEF and CDL |
+| `make datasheets` | Simulates each logic cell beside its nearest hd cell on one bench, one deck a cell side by side, reads the kit cells' device types, and writes one page a cell with its index into `build/datasheets/` from the committed Liberty, LEF and CDL |
 | `make platform` | Writes the ORFS platform `ibt130` into `build/platform/ibt130/` |
 | `make block` | Writes the platform, places and routes the trimline block in `build/blocks/trimline/`, counts its cells against the netlist, checks the final block's antennas, and fails on a flow log that drops a well shape (ODB-0176 or ODB-0034) |
 | `make views` | Draws and characterises every cell, copies the built LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/`, and writes the datasheets into `doc/datasheets/` |
 
 `make test` also runs the width sweep (`tests/sweep.sh`): it writes inverters over the drawing library's whole width range into `build/sweep/`, draws them, checks that each case past a limit is refused with that limit's message, and judges the drawn ones with `signoff run signoff/sweep.toml --only drc,abutment,lvs,lef`. `signoff/sweep.toml` is written by `tclsh tests/sweep.tcl config`.
+
+The unit suites (`make unit`, `tclsh tests/all.tcl`) run side by side, one a core, and each suite's output is printed whole when it ends.
 
 `make test` ends on the suites' line `N passed, N failed` and fails when a suite fails or when `signoff` ends in FAIL or ERROR.
 
@@ -46,7 +48,7 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 
 | Folder | Contents |
 |---|---|
-| `tech/` | The row template (`template.tcl`), the kit rules that drawing uses (`rules.tcl`) and the platform writer (`platform.tcl`) |
+| `tech/` | The row template (`template.tcl`), the kit rules that drawing uses (`rules.tcl`), the file reader and writer that every step uses (`files.tcl`) and the platform writer (`platform.tcl`) |
 | `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `columns.tcl` pairs the n and p rows into columns, with split and one-row columns, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` contacts the gates, `halves.tcl` draws the poly and pads of split and one-row columns, `route.tcl` joins nets on li1 and places pins, `metal.tcl` routes on met1 where li1 can't, `plan.tcl` plans a whole cell, trying other orders of its routes and other spreads of its gates where one fails, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, and one source `cells/CELL.tcl` a cell |
 | `checks/` | The own checks: the contact deck `contacts.drc`, the margin deck `margins.drc`, their rule-file reader `rules.rb` and the runner `run.tcl` |
 | `char/` | Characterisation: the cells' functions and arcs (`arcs.tcl`), the driver `char.tcl` with one file for each step (`plan.tcl` lists the transients, `deck.tcl` writes the ngspice deck, `search.tcl` its search for each output's greatest load, `run.tcl` runs it and reads the results, `tables.tcl` makes the tables, `liberty.tcl` writes a cell's Liberty group), `merge.tcl` for a corner's Liberty file, `verilog.tcl` for the models and `compare.tcl`, which compares two Liberty files table by table |

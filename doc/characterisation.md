@@ -38,7 +38,7 @@ Each transient drives the related pin up and then down, and both output edges ar
 
 | Figure | How it is taken |
 |---|---|
-| internal_power | Charge from VPWR over the edge's window times VDD, less the leakage power of the state after the edge times the window, less the load's C x VDD^2 on a rising output |
+| internal_power | Charge from VPWR over the edge's window times VDD, less the leakage power of the state after the edge times the window, less half of the load's C x VDD^2 on every output edge. This is the split of the kit's own tables, and the one that OpenSTA assumes when it adds half of C x VDD^2 to each transition. The rise and fall figures then compare edge by edge with a kit cell, and their sum is the same as in any other split |
 | rise_capacitance, fall_capacitance | Charge from the input source over the input edge's window, divided by VDD, at the middle grid point, the largest of the pin's arcs. An input that starts no arc (a trim input of ibt_dlyt3_1) gets its own runs instead: it rises and falls at the middle input slew in every state of the other inputs, and the largest charge is taken |
 | capacitance | The mean of the two |
 | leakage_power | Supply current times VDD at an operating point, for every input state, with its `when` |

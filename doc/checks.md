@@ -24,7 +24,7 @@ The deck finds every node that can hold a cut:
 | Node | Found as | Two cuts need | Least width for a cut |
 |---|---|---|---|
 | Source or drain region | diffusion less poly, so each region between gates is a node | 0.65 um | 0.29 um |
-| Tap region | each tap shape | 0.81 um | 0.17 um |
+| Tap region | each tap, with touching tap shapes merged into one | 0.81 um | 0.17 um |
 | Gate contact pad | poly outside diffusion that holds a licon | 0.67 um | 0.31 um |
 
 A node can hold two cuts where, after the enclosure at the ends of a stack and the enclosure across it are taken off, the centres of two cuts one cut and one spacing apart still fit along x or along y. The end enclosures are the ones that set the two-cut lengths above. Across a stack the deck takes licon.5a plus the margin on diffusion, licon.8 plus the margin on poly, and nothing on a tap, because licon.7 asks its 0.12 um of tap in one direction only. The least width that holds a cut is therefore the cut with that enclosure on both sides. A node exactly that wide holds the stack on a single line of centres, and the deck counts it. A node that can hold two cuts and holds one is a violation. A node with no cut (the inner node of a series stack) is counted but is not a violation.
@@ -79,7 +79,7 @@ The edge rule keeps each layer half its spacing rule plus 0.01 um from the left 
 
 | Cell | Cases | What they hold |
 |---|---|---|
-| `contacts` | 27 | a drain, a poly pad and a tap at their two-cut length with two cuts and with one, and 5 nm under it with one, and each node kind with one cut at its least width, 5 nm under it and 0.01 um over it, upright and turned |
+| `contacts` | 28 | a drain, a poly pad and a tap at their two-cut length with two cuts and with one, and 5 nm under it with one, each node kind with one cut at its least width, 5 nm under it and 0.01 um over it, upright and turned, and a tap of the two-cut length drawn as two boxes that meet, with one cut. The tap 5 nm under its least width (0.165 um) is widened to 0.17 um where its cut stands, so that the cut lies inside it |
 | `margins_at` | 46 | each of the 29 rules at its drawn value, nsd.2, nsd.5a and nsd.5b once more on psdm, each edge layer at its clearance from the left and from the right edge (tap on the right, diffusion on the left), and li1 and met1 ending at each end of their bands |
 | `margins_under` | 52 | the same cases 5 nm under the value, or 5 nm into the band, and six shapes with no enclosing layer at all (a p diffusion and an n tap with no nwell, a diffusion and a tap with no implant, an mcon with no li1 and one with no met1) |
 
@@ -108,4 +108,4 @@ In one run of `tclsh tests/all.tcl checks.test`, the contact deck found 30 nodes
 | ibt_fill_1 | 0 | 0 | 0 | 0 | 0 |
 | ibt_tie_1 | 6 | 0 | 0 | 0 | 0 |
 
-The counts are the lines of `make checks` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). ibt_nand2_1's sixth node and four of ibt_mux2i_1's are the inner nodes of series stacks, which hold no cut. The p tap of ibt_tap_1 is 0.785 um long and holds one cut, which the 0.81 um rule allows. `make checks` on the cells in `build/gds`, with the decks after the width fix, printed the same counts. The row of ibt_tie_1 is from `make checks CELL=ibt_tie_1` on its first drawing, at commit a858014.
+The counts are the lines of `make checks` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). ibt_nand2_1's sixth node and four of ibt_mux2i_1's are the inner nodes of series stacks, which hold no cut. The p tap of ibt_tap_1 is 0.785 um long and holds one cut, which the 0.81 um rule allows. `make checks` on the cells in `build/gds`, with the decks after the width fix, printed the same counts, and so did `make contacts` after the deck began to merge touching tap shapes into one node. The row of ibt_tie_1 is from `make checks CELL=ibt_tie_1` on its first drawing, at commit a858014.

@@ -63,12 +63,13 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 
 ## Energy
 
-Internal energy in fJ of each output edge that an input causes, at an input transition of 0.1 ns and a load of 0.01 pF. It leaves out the load's own charge. Where an input has several internal power groups, the greatest is shown. A negative figure means that the supply takes back more charge than it gives during that edge.
+Internal energy in fJ of each output edge that an input causes, at an input transition of 0.1 ns and a load of 0.01 pF. Each edge leaves out half of the load's C x VDD^2, as the kit's own tables do, so rise and fall compare edge by edge. The rise + fall row is the energy of a whole input cycle less the load's C x VDD^2, which is the same in any split between the edges. Where an input has several internal power groups, the greatest is shown. A negative figure means that the supply takes back more charge than it gives during that edge.
 
 | Input | Edge | Ibtrim tt | hd tt | Ratio | hs tt | Ratio | Ibtrim ss | hd ss | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | X rise | 14.06 | 27.00 | 0.52 | 28.49 | 0.49 | 11.55 | 22.29 | 0.52 |
-| A | X fall | 20.14 | -0.16 | - | 5.18 | 3.89 | 16.10 | 0.32 | 51.03 |
+| A | X rise | 30.26 | 27.00 | 1.12 | 28.49 | 1.06 | 24.35 | 22.29 | 1.09 |
+| A | X fall | 3.94 | -0.16 | - | 5.18 | 0.76 | 3.30 | 0.32 | 10.46 |
+| A | X rise + fall | 34.21 | 26.84 | 1.27 | 33.67 | 1.02 | 27.65 | 22.60 | 1.22 |
 
 ## Leakage
 

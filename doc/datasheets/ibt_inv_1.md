@@ -61,12 +61,13 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 
 ## Energy
 
-Internal energy in fJ of each output edge that an input causes, at an input transition of 0.1 ns and a load of 0.01 pF. It leaves out the load's own charge. Where an input has several internal power groups, the greatest is shown. A negative figure means that the supply takes back more charge than it gives during that edge.
+Internal energy in fJ of each output edge that an input causes, at an input transition of 0.1 ns and a load of 0.01 pF. Each edge leaves out half of the load's C x VDD^2, as the kit's own tables do, so rise and fall compare edge by edge. The rise + fall row is the energy of a whole input cycle less the load's C x VDD^2, which is the same in any split between the edges. Where an input has several internal power groups, the greatest is shown. A negative figure means that the supply takes back more charge than it gives during that edge.
 
 | Input | Edge | Ibtrim tt | hd tt | Ratio | hs tt | Ratio | Ibtrim ss | hd ss | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | Y rise | 8.07 | 22.91 | 0.35 | 26.16 | 0.31 | 6.61 | 18.71 | 0.35 |
-| A | Y fall | -1.26 | -17.42 | - | -12.78 | - | -0.76 | -13.66 | - |
+| A | Y rise | 24.27 | 22.91 | 1.06 | 26.16 | 0.93 | 19.41 | 18.71 | 1.04 |
+| A | Y fall | -17.46 | -17.42 | - | -12.78 | - | -13.56 | -13.66 | - |
+| A | Y rise + fall | 6.81 | 5.49 | 1.24 | 13.37 | 0.51 | 5.85 | 5.04 | 1.16 |
 
 ## Leakage
 

@@ -61,12 +61,13 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 
 ## Energy
 
-Internal energy in fJ of each output edge that an input causes, at an input transition of 0.1 ns and a load of 0.01 pF. It leaves out the load's own charge. Where an input has several internal power groups, the greatest is shown. A negative figure means that the supply takes back more charge than it gives during that edge.
+Internal energy in fJ of each output edge that an input causes, at an input transition of 0.1 ns and a load of 0.01 pF. Each edge leaves out half of the load's C x VDD^2, as the kit's own tables do, so rise and fall compare edge by edge. The rise + fall row is the energy of a whole input cycle less the load's C x VDD^2, which is the same in any split between the edges. Where an input has several internal power groups, the greatest is shown. A negative figure means that the supply takes back more charge than it gives during that edge.
 
 | Input | Edge | Ibtrim tt | hd tt | Ratio | hs tt | Ratio | Ibtrim ss | hd ss | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | Y rise | 28.09 | 40.68 | 0.69 | 45.83 | 0.61 | 22.31 | 33.57 | 0.66 |
-| A | Y fall | -9.48 | -24.69 | - | -5.90 | - | -7.07 | -19.47 | - |
+| A | Y rise | 44.29 | 40.68 | 1.09 | 45.83 | 0.97 | 35.11 | 33.57 | 1.05 |
+| A | Y fall | -25.68 | -24.69 | - | -5.90 | - | -19.87 | -19.47 | - |
+| A | Y rise + fall | 18.61 | 15.98 | 1.16 | 39.93 | 0.47 | 15.24 | 14.10 | 1.08 |
 
 ## Leakage
 

@@ -107,16 +107,19 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 
 ## Energy
 
-Internal energy in fJ of each output edge that an input causes, at an input transition of 0.1 ns and a load of 0.01 pF. It leaves out the load's own charge. Where an input has several internal power groups, the greatest is shown. A negative figure means that the supply takes back more charge than it gives during that edge.
+Internal energy in fJ of each output edge that an input causes, at an input transition of 0.1 ns and a load of 0.01 pF. Each edge leaves out half of the load's C x VDD^2, as the kit's own tables do, so rise and fall compare edge by edge. The rise + fall row is the energy of a whole input cycle less the load's C x VDD^2, which is the same in any split between the edges. Where an input has several internal power groups, the greatest is shown. A negative figure means that the supply takes back more charge than it gives during that edge.
 
 | Input | Edge | Ibtrim tt | hd tt | Ratio | hs tt | Ratio | Ibtrim ss | hd ss | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A0 | Y rise | 15.59 | 22.89 | 0.68 | 36.08 | 0.43 | 12.89 | 18.46 | 0.70 |
-| A0 | Y fall | 2.55 | -12.06 | - | -11.85 | - | 2.25 | -9.04 | - |
-| A1 | Y rise | 14.86 | 22.85 | 0.65 | 35.38 | 0.42 | 12.30 | 18.32 | 0.67 |
-| A1 | Y fall | 5.11 | -10.62 | - | -11.69 | - | 4.69 | -7.95 | - |
-| S | Y rise | 25.08 | 25.57 | 0.98 | 57.03 | 0.44 | 20.40 | 20.55 | 0.99 |
-| S | Y fall | 22.66 | -10.83 | - | 7.41 | 3.06 | 18.29 | -8.04 | - |
+| A0 | Y rise | 31.79 | 22.89 | 1.39 | 36.08 | 0.88 | 25.69 | 18.46 | 1.39 |
+| A0 | Y fall | -13.65 | -12.06 | - | -11.85 | - | -10.55 | -9.04 | - |
+| A0 | Y rise + fall | 18.14 | 10.83 | 1.67 | 24.23 | 0.75 | 15.15 | 9.42 | 1.61 |
+| A1 | Y rise | 31.06 | 22.85 | 1.36 | 35.38 | 0.88 | 25.10 | 18.32 | 1.37 |
+| A1 | Y fall | -11.09 | -10.62 | - | -11.69 | - | -8.11 | -7.95 | - |
+| A1 | Y rise + fall | 19.96 | 12.23 | 1.63 | 23.69 | 0.84 | 16.99 | 10.36 | 1.64 |
+| S | Y rise | 41.28 | 25.57 | 1.61 | 57.03 | 0.72 | 33.20 | 20.55 | 1.62 |
+| S | Y fall | 6.46 | -10.83 | - | 7.41 | 0.87 | 5.49 | -8.04 | - |
+| S | Y rise + fall | 47.74 | 14.75 | 3.24 | 64.44 | 0.74 | 38.69 | 12.51 | 3.09 |
 
 ## Leakage
 

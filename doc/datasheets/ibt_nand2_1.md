@@ -76,14 +76,16 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 
 ## Energy
 
-Internal energy in fJ of each output edge that an input causes, at an input transition of 0.1 ns and a load of 0.01 pF. It leaves out the load's own charge. Where an input has several internal power groups, the greatest is shown. A negative figure means that the supply takes back more charge than it gives during that edge.
+Internal energy in fJ of each output edge that an input causes, at an input transition of 0.1 ns and a load of 0.01 pF. Each edge leaves out half of the load's C x VDD^2, as the kit's own tables do, so rise and fall compare edge by edge. The rise + fall row is the energy of a whole input cycle less the load's C x VDD^2, which is the same in any split between the edges. Where an input has several internal power groups, the greatest is shown. A negative figure means that the supply takes back more charge than it gives during that edge.
 
 | Input | Edge | Ibtrim tt | hd tt | Ratio | hs tt | Ratio | Ibtrim ss | hd ss | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | Y rise | 12.61 | 18.93 | 0.67 | 26.90 | 0.47 | 10.23 | 15.34 | 0.67 |
-| A | Y fall | -0.84 | -13.24 | - | -12.83 | - | -0.39 | -10.18 | - |
-| B | Y rise | 9.17 | 21.94 | 0.42 | 29.71 | 0.31 | 7.55 | 17.51 | 0.43 |
-| B | Y fall | -0.97 | -12.97 | - | -12.87 | - | -0.50 | -9.97 | - |
+| A | Y rise | 28.81 | 18.93 | 1.52 | 26.90 | 1.07 | 23.03 | 15.34 | 1.50 |
+| A | Y fall | -17.04 | -13.24 | - | -12.83 | - | -13.19 | -10.18 | - |
+| A | Y rise + fall | 11.78 | 5.69 | 2.07 | 14.07 | 0.84 | 9.84 | 5.15 | 1.91 |
+| B | Y rise | 25.37 | 21.94 | 1.16 | 29.71 | 0.85 | 20.35 | 17.51 | 1.16 |
+| B | Y fall | -17.17 | -12.97 | - | -12.87 | - | -13.30 | -9.97 | - |
+| B | Y rise + fall | 8.20 | 8.97 | 0.91 | 16.84 | 0.49 | 7.05 | 7.54 | 0.93 |
 
 ## Leakage
 
