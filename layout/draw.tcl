@@ -11,7 +11,7 @@ source [file join $ibt::draw::here .. tech files.tcl]
 
 # Load one file for each step. The steps work in whole nanometres in plain Tcl,
 # so that tclsh can test them, and only render and write need Magic.
-foreach step {source columns place frame pads halves route metal plan paint write} {
+foreach step {source columns place frame pads halves grid sites conflicts search negotiate wires route plan paint write} {
     source [file join $ibt::draw::here $step.tcl]
 }
 
@@ -59,6 +59,7 @@ proc ibt::draw::metrics {} {
     dict set m li_edge             [nm [ibt::rules::edge li.3]]
     dict set m mcon_width          [kit_rule ct.1]
     dict set m mcon_step           [expr {[kit_rule ct.1] + [rule ct.2]}]
+    dict set m mcon_space          [rule ct.2]
     dict set m mcon_li_enclosure   [rule ct.4]
     dict set m met1_width          [kit_rule met1.1]
     dict set m met1_enclosure      [rule met1.4]

@@ -63,25 +63,3 @@ proc ibt::draw::half_pad {m net x y run along} {
     dict set pad links $links
     return $pad
 }
-
-# Each half keeps the room for its own strap at the nearest place to its row
-# that a pad can take, so that no other net's pad walls its stem in.
-proc ibt::draw::strap_reserves {m runs} {
-    set half [expr {[dict get $m gate_length] / 2}]
-    set c [expr {[dict get $m cut_width] / 2}]
-    set result {}
-    foreach run $runs {
-        lassign $run net -> -> part ends
-        foreach end $ends {
-            lassign $end x y
-            if {$part eq "n"} {
-                set strap [expr {$y - [dict get $m poly_extension] + [dict get $m pad_to_ndiff] + $c + $half}]
-                lappend result [list $net [list [expr {$x - $half}] $y [expr {$x + $half}] $strap]]
-            } elseif {$part eq "p"} {
-                set strap [expr {$y + [dict get $m poly_extension] - [dict get $m pad_to_pdiff] - $c - $half}]
-                lappend result [list $net [list [expr {$x - $half}] $strap [expr {$x + $half}] $y]]
-            }
-        }
-    }
-    return $result
-}

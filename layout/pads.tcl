@@ -58,77 +58,6 @@ proc ibt::draw::pad_shapes {m net x y gx1 gx2 along {count 1}} {
         poly $poly li $li npc $npc]
 }
 
-# Cut positions for any pad of a cell: leftmost first, then nearest the middle
-# of the band; for a half, nearest its own row first, then leftmost.
-proc ibt::draw::pad_candidates {state {part both}} {
-    set m [dict get $state m]
-    set band [expr {([dict get $m n_bottom] + [dict get $m p_top]) / 2}]
-
-    # no cut can sit lower than the lowest n diffusion allows, nor higher than the highest p
-    set low [dict get $m p_top]
-    set high [dict get $m n_bottom]
-    foreach diff [dict get $state diffs] {
-        lassign $diff kind x1 y1 x2 y2
-        if {$kind eq "n"} {
-            set low [expr {min($low, $y2 + [dict get $m pad_to_ndiff] + [dict get $m cut_width] / 2)}]
-        } else {
-            set high [expr {max($high, $y1 - [dict get $m pad_to_pdiff] - [dict get $m cut_width] / 2)}]
-        }
-    }
-    set ys {}
-    for {set y [expr {$low / 5 * 5}]} {$y <= $high} {incr y 10} {
-        lappend ys [list [expr {abs($y - $band)}] $y]
-    }
-    set ys [lmap pair [lsort -integer -index 0 $ys] {lindex $pair 1}]
-    set xs {}
-    for {set x 0} {$x <= [dict get $state width]} {incr x 10} {
-        lappend xs $x
-    }
-    set candidates {}
-    if {$part in {n p}} {
-        # the pad of a half stands as near its own row as it can, to leave its partner room
-        foreach y [lsort -integer [expr {$part eq "n" ? "-increasing" : "-decreasing"}] $ys] {
-            foreach x $xs {
-                lappend candidates [list $x $y]
-            }
-        }
-        return $candidates
-    }
-    foreach x $xs {
-        foreach y $ys {
-            lappend candidates [list $x $y]
-        }
-    }
-    return $candidates
-}
-
-# Pads are placed from left to right, each as far left as the rules allow, so
-# that a run of neighbouring gates on different nets leaves room for every pad.
-proc ibt::draw::place_pad {state run {candidates ""}} {
-    set m [dict get $state m]
-    lassign $run net gx1 gx2 part
-    if {$part eq ""} {
-        set part both
-    }
-    if {$candidates eq ""} {
-        set candidates [pad_candidates $state $part]
-    }
-    set obstacles [pad_obstacles $state $net]
-    lassign [pad_window $m $obstacles $gx1 $gx2 $part] low high
-    set obstacles [near_obstacles $obstacles [expr {min($low, $gx1)}] [expr {max($high, $gx2)}]]
-    foreach candidate $candidates {
-        lassign $candidate x y
-        if {$x < $low || $x > $high} continue
-        foreach along {y x} {
-            set pad [pad_for $m $run $x $y $along]
-            if {[pad_fits $state $obstacles $pad]} {
-                return $pad
-            }
-        }
-    }
-    error "no room for the gate contact of net $net"
-}
-
 # the pad of a run with its cut at x y: a half's, or a shared run's on its bar,
 # which gets two cuts where the bar holds two
 proc ibt::draw::pad_for {m run x y along} {
@@ -254,31 +183,4 @@ proc ibt::draw::pad_fits {state obstacles pad} {
         }
     }
     return [li_fits $state [dict get $pad net] [dict get $pad li] [dict get $obstacles li]]
-}
-
-# place a pad for every run of gates and add its shapes
-proc ibt::draw::place_pads {state runs} {
-    dict set state reserves [strap_reserves [dict get $state m] $runs]
-    # every pad of the cell looks through the same positions, in the order of its part
-    set candidates [dict create]
-    foreach run $runs {
-        set net [lindex $run 0]
-        set part [lindex $run 3]
-        if {$part eq ""} { set part both }
-        if {![dict exists $candidates $part]} {
-            dict set candidates $part [pad_candidates $state $part]
-        }
-        set pad [place_pad $state $run [dict get $candidates $part]]
-        dict lappend state shapes [list poly {*}[dict get $pad poly] $net] [list li {*}[dict get $pad li] $net]
-        if {[dict exists $pad links]} {
-            foreach link [dict get $pad links] {
-                dict lappend state shapes [list poly {*}$link $net]
-            }
-        }
-        foreach cut [dict get $pad cuts] {
-            dict lappend state shapes [list pc {*}$cut $net]
-        }
-        dict lappend state npcs [dict get $pad npc]
-    }
-    return $state
 }

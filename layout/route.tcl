@@ -1,4 +1,61 @@
-# Routing nets on li1 and placing pins
+# Routing a placed cell on its grid
+
+# Route a placed cell: build the grid, its pad sites and pin bars, find the
+# conflicts, route every net by negotiated congestion and add the shapes. The
+# state gains the shapes, the pins and the router's counts (rounds, expansions).
+proc ibt::draw::route_grid {state ports columns runs limits} {
+    set m [dict get $state m]
+    set width [dict get $state width]
+    ibt::grid::reset
+    ibt::grid::make_rows $m
+
+    # columns at every contact column, gate, pin track and pad position
+    set xs [lmap column $columns {dict get $column cx}]
+    foreach run $runs {
+        lassign $run -> gx1 gx2
+        lappend xs [expr {($gx1 + $gx2) / 2}]
+    }
+    for {set t [nm $ibt::template::pin_x0]} {$t < $width} {incr t [nm $ibt::template::pin_x_pitch]} {
+        lappend xs $t
+    }
+    set base [lsort -integer -unique $xs]
+    set pad_xs {}
+    foreach run $runs {
+        set here [pad_xs $state $run $base]
+        lappend pad_xs $here
+        lappend xs {*}$here
+    }
+    ibt::grid::make_columns $xs
+    ibt::grid::make_li $m $width
+    ibt::grid::make_met1 $m $width
+    ibt::grid::fix_allowed $m [dict get $state shapes]
+
+    # the pad sites of every run, and the pin bars
+    set ys [pad_ys $state $ibt::grid::rows]
+    set sites {}
+    foreach run $runs here $pad_xs {
+        set found [pad_sites $state $run $here $ys]
+        if {![llength $found]} {
+            error "no room for the gate contact of net [lindex $run 0]"
+        }
+        lappend sites $found
+    }
+    dict set state sites $sites
+    set first $ibt::grid::count
+    set pins [pin_sites $m $width]
+    ibt::grid::fix_allowed $m [dict get $state shapes] $first
+
+    # conflicts, terminals and the rounds
+    ibt::grid::find_conflicts $m
+    set terminals [terminals $state $columns $runs $ports $pins]
+    lassign [ibt::route::negotiate $terminals $limits] rounds expansions
+    lassign [route_shapes] shapes placed
+    dict set state shapes [fill_notches $m [concat [dict get $state shapes] $shapes]]
+    dict set state pins $placed
+    dict set state rounds $rounds
+    dict set state expansions $expansions
+    return $state
+}
 
 # nearest li1 pin track to x inside a cell of this width
 proc ibt::draw::track {x width} {
@@ -132,169 +189,6 @@ proc ibt::draw::components {state net} {
     return [dict values $result]
 }
 
-# x positions of a li1-wide leg inside a rectangle
-proc ibt::draw::legs {rect w} {
-    lassign $rect x1 y1 x2 y2
-    if {$x2 - $x1 < $w} {
-        return {}
-    }
-    return [lsort -unique -integer [list $x1 [expr {$x2 - $w}] [expr {($x1 + $x2 - $w) / 10 * 5}]]]
-}
-
-# a leg from inside a rectangle to a strap at y1..y2, or nothing where the rectangle holds the strap
-proc ibt::draw::leg {rect x w y1 y2} {
-    lassign $rect -> ry1 -> ry2
-    if {$y1 >= $ry1 && $y2 <= $ry2} {
-        return {}
-    }
-    if {$y2 > $ry2} {
-        return [list [list $x [expr {max($ry1, $ry2 - $w)}] [expr {$x + $w}] $y2]]
-    }
-    return [list [list $x $y1 [expr {$x + $w}] [expr {min($ry2, $ry1 + $w)}]]]
-}
-
-# li1 rectangles that join a to b: a leg down or up from each, and a strap across
-proc ibt::draw::strap_route {state net a b} {
-    set m [dict get $state m]
-    set w [dict get $m li_width]
-    set middle [expr {([dict get $m n_bottom] + [dict get $m p_top]) / 2}]
-    set candidates {}
-    foreach xa [legs $a $w] {
-        foreach xb [legs $b $w] {
-            set sx1 [expr {min($xa, $xb)}]
-            set sx2 [expr {max($xa, $xb) + $w}]
-            for {set y [dict get $m inner_low]} {$y + $w <= [dict get $m inner_high]} {incr y 10} {
-                set rects [list [list $sx1 $y $sx2 [expr {$y + $w}]]]
-                lappend rects {*}[leg $a $xa $w $y [expr {$y + $w}]] {*}[leg $b $xb $w $y [expr {$y + $w}]]
-                # short routes first, and of those the ones that leave the middle free for pads
-                set cost [expr {[dict get $m height] / 2 - abs($y + $w / 2 - $middle)}]
-                foreach rect $rects {
-                    lassign $rect x1 y1 x2 y2
-                    incr cost [expr {4 * max($x2 - $x1, $y2 - $y1)}]
-                }
-                lappend candidates [list $cost $rects]
-            }
-        }
-    }
-    set obstacles [li_obstacles $state $net]
-    foreach candidate [lsort -integer -index 0 $candidates] {
-        set rects [lindex $candidate 1]
-        set fits 1
-        foreach rect $rects {
-            if {![li_fits $state $net $rect $obstacles]} { set fits 0; break }
-        }
-        if {$fits} {
-            return $rects
-        }
-    }
-    return {}
-}
-
-# join every piece of a net's li1 into one
-proc ibt::draw::connect_net {state net} {
-    # each route joins two groups, so there are never more rounds than pieces
-    set rounds [llength [net_li $state $net]]
-    while 1 {
-        set rects [net_li $state $net]
-        set groups [components $state $net]
-        if {[llength $groups] < 2} {
-            return $state
-        }
-        if {[incr rounds -1] < 0} {
-            error "net $net: its routes leave it in [llength $groups] pieces"
-        }
-        # try the nearest pairs between the first group and the rest
-        set first [lindex $groups 0]
-        set pairs {}
-        foreach i $first {
-            for {set j 0} {$j < [llength $rects]} {incr j} {
-                if {$j in $first} continue
-                lappend pairs [list [gap [lindex $rects $i] [lindex $rects $j]] $i $j]
-            }
-        }
-        # only the nearest few pairs are worth a search
-        set pairs [lrange [lsort -integer -index 0 $pairs] 0 3]
-        set route {}
-        foreach pair $pairs {
-            lassign $pair -> i j
-            set route [strap_route $state $net [lindex $rects $i] [lindex $rects $j]]
-            if {[llength $route]} break
-        }
-        if {[llength $route]} {
-            foreach rect $route {
-                dict lappend state shapes [list li {*}$rect $net]
-            }
-            continue
-        }
-        # no li1 route: go up to met1 for the nearest pair that has one
-        foreach pair $pairs {
-            lassign $pair -> i j
-            set route [met1_route $state $net [lindex $rects $i] [lindex $rects $j]]
-            if {[llength $route]} break
-        }
-        if {![llength $route]} {
-            error "no li1 or met1 route joins the pieces of net $net"
-        }
-        dict lappend state shapes {*}$route
-    }
-}
-
-# every pin bar: a pin track over two neighbouring met1 tracks
-proc ibt::draw::pin_bars {state} {
-    set c [expr {[dict get $state m li_width] / 2}]
-    set ys [met1_tracks]
-    set bars {}
-    for {set t [nm $ibt::template::pin_x0]} {$t < [dict get $state width]} {incr t [nm $ibt::template::pin_x_pitch]} {
-        for {set j 0} {$j + 1 < [llength $ys]} {incr j} {
-            lappend bars [list [expr {$t - $c}] [expr {[lindex $ys $j] - $c}] \
-                [expr {$t + $c}] [expr {[lindex $ys $j+1] + $c}] $t [lindex $ys $j]]
-        }
-    }
-    return $bars
-}
-
-# give a port its pin: grow a piece of the net over a pin bar, or else route a bar to the net
-proc ibt::draw::place_pin {state net} {
-    set best ""
-    set loose {}
-    set rects [net_li $state $net]
-    set obstacles [li_obstacles $state $net]
-    foreach bar [pin_bars $state] {
-        lassign $bar bx1 by1 bx2 by2 t y
-        if {![li_fits $state $net [lrange $bar 0 3] $obstacles] || ![pin_reachable $state $net $t $y]} continue
-        set nearest ""
-        foreach rect $rects {
-            lassign $rect x1 y1 x2 y2
-            set distance [gap $rect [lrange $bar 0 3]]
-            if {$nearest eq "" || $distance < $nearest} { set nearest $distance }
-            # a bar grows out of a piece that it overlaps or that stands too near to keep apart
-            if {$bx1 >= $x2 + [dict get $state m li_space] || $bx2 <= $x1 - [dict get $state m li_space]} continue
-            set grown [list [expr {min($x1, $bx1)}] [expr {min($y1, $by1)}] [expr {max($x2, $bx2)}] [expr {max($y2, $by2)}]]
-            set cost [expr {[area $grown] - [area $rect]}]
-            if {($best eq "" || $cost < [lindex $best 0]) && [li_fits $state $net $grown $obstacles]} {
-                set best [list $cost $grown $t $y]
-            }
-        }
-        lappend loose [list $nearest [lrange $bar 0 3] $t $y]
-    }
-    if {$best ne ""} {
-        lassign $best -> grown t y
-        dict lappend state shapes [list li {*}$grown $net]
-        dict set state pins $net [list locali $t $y]
-        return $state
-    }
-    foreach candidate [lrange [lsort -integer -index 0 $loose] 0 7] {
-        lassign $candidate -> bar t y
-        set trial $state
-        dict lappend trial shapes [list li {*}$bar $net]
-        if {![catch {connect_net $trial $net} joined]} {
-            dict set joined pins $net [list locali $t $y]
-            return $joined
-        }
-    }
-    error "pin $net: no pin track reaches $ibt::template::pin_least_tracks met1 tracks"
-}
-
 # no other net's met1 stands in the way of the two met1 tracks that reach a pin
 proc ibt::draw::pin_reachable {state net t y} {
     set m [dict get $state m]
@@ -312,23 +206,4 @@ proc ibt::draw::pin_reachable {state net t y} {
 proc ibt::draw::area {rect} {
     lassign $rect x1 y1 x2 y2
     return [expr {($x2 - $x1) * ($y2 - $y1)}]
-}
-
-# no two nets' li1 or poly come closer than their drawn spacing
-proc ibt::draw::check_spacing {state} {
-    set m [dict get $state m]
-    set space [dict create li [dict get $m li_space] poly [dict get $m poly_space]]
-    set shapes [dict get $state shapes]
-    set count [llength $shapes]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $shapes $i] layer ax1 ay1 ax2 ay2 net_a
-        if {![dict exists $space $layer]} continue
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $shapes $j] other bx1 by1 bx2 by2 net_b
-            if {$other ne $layer || $net_b eq $net_a} continue
-            if {![clear [list $ax1 $ay1 $ax2 $ay2] [list $bx1 $by1 $bx2 $by2] [dict get $space $layer]]} {
-                error "$layer of $net_a and $net_b come closer than [um [dict get $space $layer]] um"
-            }
-        }
-    }
 }
