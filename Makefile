@@ -12,7 +12,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 LONGEST := ibt_mux2i_1 ibt_nand2_1
 CHAR_ORDER := $(LONGEST) $(filter-out $(LONGEST),$(LOGIC_CELLS))
 
-.PHONY: all draw checks contacts margins lib datasheets platform block views test unit signoff clean
+.PHONY: all draw render checks contacts margins lib datasheets platform block views test unit signoff clean
 
 all: draw
 
@@ -22,6 +22,11 @@ draw:
 	mkdir -p build/mag; \
 	printf '%s\n' $(CELL) | xargs -P $$(nproc) -I{} bash layout/draw.sh {} || exit 1; \
 	echo "draw: $(words $(CELL)) cells in $$(( $$(date +%s) - start )) s"
+
+# picture each drawn cell with KLayout into build/render/
+render:
+	@mkdir -p build/render; \
+	for cell in $(CELL); do "$(PYTHON_EXE)" layout/render.py build/gds/$$cell.gds build/render/$$cell.png || exit 1; done
 
 # Run the own checks on every drawn cell side by side; each writes
 # build/checks/CELL.DECK.lyrdb, and the rule file comes from tech/rules.tcl

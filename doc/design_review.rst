@@ -2,7 +2,7 @@ Design review
 =============
 
 The table holds the faults that were found in the plan before any cell was
-drawn (rows 1 to 14) and the faults found since (rows 15 to 34 and 36). For each fault
+drawn (rows 1 to 14) and the faults found since (rows 15 to 41). For each fault
 you will find the fix, or the reason why there is none, and the test or run
 that covers it. Where that test belongs to a later part of the work, the row
 names the test and the pending row that stands for it until it is built.
@@ -11,8 +11,9 @@ The simulated and measured figures in the failing cases come from the design
 review's own simulations and estimates, which are not reproduced in this
 repository, unless the row names another source. Rows 33 and 34 were entered
 by the project itself, from the work on a cheaper characterisation step and on
-the trimmed stage. Row 36 comes from measurements of the review of commit
-57bfeaa. Row 35 belongs to the grid router and is entered with it.
+the trimmed stage. Rows 35 and 36 come from measurements of the review of
+commit 57bfeaa, and rows 37 to 41 from a reviewer of the plan of the grid
+router.
 
 .. list-table::
    :header-rows: 1
@@ -416,6 +417,26 @@ the trimmed stage. Row 36 comes from measurements of the review of commit
        complements together, or route on a grid with rip-up.
      - ``tests/place.test`` case place-6.15, a listed miss; pending row
        ``release1:cell:ibt_dlyt3_1``.
+   * - 35
+     - The device list of ibt_dlyt3_1 places in 21 sites, but the library's
+       li1 straps and one-turn met1 routes find no route for L0: a split
+       column's pads stand just above and below its contact, so no li1 leg
+       leaves it, and T1's met1 crosses the one track that its p contact
+       reaches. Routing L0 first moves the failure to L1, and a straight
+       vertical met1 moves it to T2. Kit functions drawn as device lists
+       (an and-or-invert, an or-and-invert and a transmission-gate mux)
+       were refused at "no room for the gate contact".
+     - high
+     - One grid router for every cell: resources with painted shapes, pads
+       chosen by the search, negotiated congestion with its limits by
+       count, and a refusal that names the nets.
+     - ``tests/router.test`` and ``tests/place.test`` (every cell redrawn at
+       its sites, place-5.3 on every pin), ``tests/functions.test`` (four
+       functions that the old router refused, each drawn and judged by
+       ``signoff``'s drawn checks on a configuration of its own). Not met:
+       ibt_dlyt3_1 plans only at 29 sites and more (place-6.15 and 6.16,
+       listed misses, pending rows ``release1:cell:ibt_dlyt3_1`` and
+       ``release1:router:dlyt3_widths``).
    * - 36
      - The Liberty took the load's whole C x VDD^2 from the rising output
        edge and nothing from the falling one. The kit takes half from each
@@ -431,5 +452,68 @@ the trimmed stage. Row 36 comes from measurements of the review of commit
      - ``tests/char.test`` cases char-6.1 (a second simulation of ibt_inv_1
        with half of C x VDD^2 worked out from the load index) and char-6.3 (a
        copy of the Liberty with the old split fails), and
-       ``tests/datasheet.test`` case datasheet-2.4 (the rise + fall row of
-       ibt_inv_1 against the sums of the old pages).
+       ``tests/datasheet.test`` case datasheet-2.4 (each edge of ibt_inv_1
+       on the page lies half of C x VDD^2 from the same Liberty moved to the
+       old split, and the rise + fall row is the same in both).
+   * - 37
+     - The drafted router case asked ibt_dlyt3_1 to plan with its main
+       inverter at N 1.04 um and P 1.2 um. Together they are 2.24 um, over
+       the widest pair of 2.165 um that leaves room for the gate contact in
+       the band between the rows, so the source is refused before routing,
+       and the sizing loop had no limit that would keep it from asking the
+       same.
+     - medium
+     - The cases use N 1.04 um with P 1.12 um, and two fingers of N 0.74 um
+       and P 1.12 um. The sizing loop keeps the widest n, p, pair and split
+       pair, and widens a device by fingers.
+     - ``tests/place.test`` case place-6.16 on the device lists
+       ``split_dlyt3_unit055.tcl``, ``split_dlyt3_unit074.tcl``,
+       ``split_dlyt3_main104.tcl`` and ``split_dlyt3_main2.tcl``, a listed
+       miss while the base list is one.
+   * - 38
+     - A plain Tcl shortest-path search costs about 17 us an expansion. On a
+       10 nm grid the ibt_dlyt3_1 placement has about 15,700 li1 nodes, and
+       a refusal that runs all 50 rounds takes minutes for one placement.
+       A 185 nm step alone leaves no pad pair for a four-finger split column
+       at a 0.74 um trim unit.
+     - high
+     - Rows every 0.185 um, so that every met1 track is a row, pad sites off
+       the grid computed from the rules, limits as arguments (50 rounds, a
+       stop after 8 rounds without fewer shared resources, 20,000 expansions
+       a search, 12 placements a cell), and each cell's counts printed.
+     - ``tests/router.test`` cases router-1.1 (two rounds) and router-1.3
+       (the expansion limit); the ``route:`` line of each cell in ``make
+       draw``, and the draw stage's time on two cores in the closing note.
+   * - 39
+     - Nodes of drawn width miss the enclosures: two nets dropping mcons in
+       one column on the tracks at 1.295 and 1.665 um keep 0.20 um between
+       li1 nodes but 0.16 um between the 0.21 um landings and 0.10 um
+       between the met1 boxes. Within one net, mcons 0.235 um apart break
+       ct.2, and parallel runs 0.185 um apart leave a notch. The spacing
+       check covered li1 and poly only.
+     - high
+     - Every node, mcon and pad site is a resource with the shapes that it
+       paints, conflicts are found between those shapes at the drawn
+       spacing, within one net for cuts too, notches of one net are filled
+       after routing, and the spacing check covers li1, poly, mcon and met1.
+     - ``tests/router.test`` cases router-2.2 to 2.4, and ``tests/place.test``
+       case place-3.9.
+   * - 40
+     - A pin was only a li1 piece over two met1 tracks. In ibt_mux2i_1, S
+       and Sb cross on the tracks at 1.665 and 1.295 um over the Y column,
+       and the cheapest Y pin spans those two tracks, so both of its access
+       pads lie under other nets' OBS and a block router can't reach Y.
+     - medium
+     - A pin bar carries its two met1 access pads as shapes that conflict
+       with every other net's met1 at the kit's 0.14 um.
+     - ``tests/router.test`` case router-2.5, and ``tests/place.test`` cases
+       place-5.3 and 6.13 on every pin of the redrawn cells.
+   * - 41
+     - The drafted test "the same source planned twice gives the same
+       shapes" runs twice in one deterministic Tcl process and can't fail.
+     - low
+     - The shapes of one cell are compared across two separate processes
+       and with a stored reference of its plan.
+     - ``tests/router.test`` case router-5.1 with
+       ``tests/cases/plan_ibt_inv_4.txt``, written by
+       ``tests/reference.tcl``.

@@ -21,4 +21,5 @@ if [ "$(head -c 2 "$status")" != "OK" ]; then
     echo "draw: $cell: $(cat "$status")" >&2
     exit 1
 fi
-echo "draw: $cell done"
+route=$(grep -m 1 '^route: ' "$log" | sed 's/^route: //')
+echo "draw: $cell done${route:+ ($route)}"

@@ -11,6 +11,8 @@ namespace eval ibt::grid {
     variable allowed
     variable adjacent
     variable place
+    # the pad and pin vertices, which a search passes through only from its sources
+    variable ends
     variable columns {}
     variable rows {}
     variable tracks {}
@@ -30,7 +32,7 @@ namespace eval ibt::grid {
 
 # forget the grid of the last placement
 proc ibt::grid::reset {} {
-    foreach name {kind shapes base allowed adjacent place li_node met1_node} {
+    foreach name {kind shapes base allowed adjacent place ends li_node met1_node} {
         variable $name
         array unset $name
         array set $name {}
@@ -50,9 +52,13 @@ proc ibt::grid::add {what shapes_list cost {where ""}} {
     variable allowed
     variable adjacent
     variable place
+    variable ends
     set id $count
     incr count
     set kind($id) $what
+    if {$what in {pad pin}} {
+        set ends($id) 1
+    }
     set shapes($id) $shapes_list
     set base($id) $cost
     set allowed($id) *

@@ -21,8 +21,8 @@ proc ibt::route::cost {id net} {
     variable distinct
     variable present
     variable tree
-    set allowed $ibt::grid::allowed($id)
-    if {$allowed ne "*" && $allowed ne $net} {
+    upvar #0 ibt::grid::allowed allowed ibt::grid::own_conflicts own_conflicts ibt::grid::base base
+    if {$allowed($id) ne "*" && $allowed($id) ne $net} {
         return -1
     }
     # two cuts of the net too close, or a notch in its poly, count as sharing
@@ -30,12 +30,12 @@ proc ibt::route::cost {id net} {
     if {[info exists own($id,$net)] && $own($id,$net) > 0} {
         incr share -1
     }
-    foreach other $ibt::grid::own_conflicts($id) {
+    foreach other $own_conflicts($id) {
         if {[info exists tree($other)]} {
             incr share
         }
     }
-    return [expr {$ibt::grid::base($id) + $history($id) + $present * $share}]
+    return [expr {$base($id) + $history($id) + $present * $share}]
 }
 
 # push {cost id} onto a binary heap held in the caller's variable
@@ -96,9 +96,14 @@ proc ibt::route::pop {name} {
 # vertex (an array name of the caller's). Pad and pin vertices are passed
 # through only where they are sources. The result is {source target
 # resources}, the resources being every vertex and edge after the source.
+# The search is A*: a vertex's distance to the box round the targets' li1
+# and met1 nodes, at the li1 cost, is a bound that no route beats, because
+# every edge costs at least its length at that rate.
 proc ibt::route::search {net sources targets_name limit} {
     upvar 1 $targets_name targets
+    upvar #0 ibt::grid::adjacent adjacent ibt::grid::ends ends
     variable expansions
+    set box [target_box targets]
     set heap {}
     array set best {}
     array set from {}
@@ -106,15 +111,16 @@ proc ibt::route::search {net sources targets_name limit} {
         if {![info exists best($vertex)] || $start < $best($vertex)} {
             set best($vertex) $start
             set from($vertex) {}
-            push heap $start $vertex
+            push heap [expr {$start + [bound $vertex $box]}] $vertex
         }
     }
     array set done {}
     set count 0
     while {[llength $heap]} {
-        lassign [pop heap] distance vertex
+        set vertex [lindex [pop heap] 1]
         if {[info exists done($vertex)]} continue
         set done($vertex) 1
+        set distance $best($vertex)
         if {[info exists targets($vertex)] && $from($vertex) ne ""} {
             incr expansions $count
             return [trace_back $vertex from]
@@ -123,12 +129,11 @@ proc ibt::route::search {net sources targets_name limit} {
             incr expansions $count
             error "net $net: the search passed $limit expansions" "" [list IBTLIMIT $net]
         }
-        set terminal [expr {$ibt::grid::kind($vertex) in {pad pin}}]
-        if {$terminal && $from($vertex) ne ""} continue
-        foreach pair $ibt::grid::adjacent($vertex) {
+        if {[info exists ends($vertex)] && $from($vertex) ne ""} continue
+        foreach pair $adjacent($vertex) {
             lassign $pair next edge
             if {[info exists done($next)]} continue
-            if {$ibt::grid::kind($next) in {pad pin} && ![info exists targets($next)]} continue
+            if {[info exists ends($next)] && ![info exists targets($next)]} continue
             set step [cost $next $net]
             if {$step < 0} continue
             if {$edge >= 0} {
@@ -140,12 +145,48 @@ proc ibt::route::search {net sources targets_name limit} {
             if {![info exists best($next)] || $total < $best($next)} {
                 set best($next) $total
                 set from($next) [list $vertex $edge]
-                push heap $total $next
+                push heap [expr {$total + [bound $next $box]}] $next
             }
         }
     }
     incr expansions $count
     return {}
+}
+
+# the box round the li1 and met1 nodes of the targets, and those that join pad and pin targets
+proc ibt::route::target_box {targets_name} {
+    upvar 1 $targets_name targets
+    set xs {}
+    set ys {}
+    foreach vertex [array names targets] {
+        set nodes [list $vertex]
+        if {$ibt::grid::kind($vertex) in {pad pin}} {
+            set nodes [lmap pair $ibt::grid::adjacent($vertex) {lindex $pair 0}]
+        }
+        foreach node $nodes {
+            if {$ibt::grid::kind($node) in {li met1}} {
+                lassign $ibt::grid::place($node) x y
+                lappend xs $x
+                lappend ys $y
+            }
+        }
+    }
+    if {![llength $xs]} {
+        return {}
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# the least cost from a li1 or met1 node to the box; nothing for other vertices
+proc ibt::route::bound {vertex box} {
+    if {$box eq "" || $ibt::grid::kind($vertex) ni {li met1}} {
+        return 0
+    }
+    lassign $box x1 y1 x2 y2
+    lassign $ibt::grid::place($vertex) x y
+    set dx [expr {$x < $x1 ? $x1 - $x : ($x > $x2 ? $x - $x2 : 0)}]
+    set dy [expr {$y < $y1 ? $y1 - $y : ($y > $y2 ? $y - $y2 : 0)}]
+    return [expr {($dx + $dy) * $ibt::grid::li_cost / 10}]
 }
 
 # the source, the target and the resources between them, from the search's links

@@ -155,6 +155,9 @@ proc ibt::draw::terminals {state columns runs ports pins} {
         set net [dict get $column net]
         if {$net in {VGND VPWR}} continue
         set nodes [ibt::grid::nodes_over [dict get $column cx] [dict get $column li]]
+        if {![llength $nodes]} {
+            error "the contact of net $net at [um [dict get $column cx]] um stands off the grid"
+        }
         dict lappend result $net [list contact {*}$nodes]
     }
     foreach run $runs sites [dict get $state sites] {

@@ -302,9 +302,9 @@ test char-5.7 {a constant output that carries a timing group is refused} {
 } {output HI of ibt_case_tie is constant but has a timing group}
 
 # Half of the load's C VDD^2 at load index 3 of ibt_inv_1 at tt, worked out
-# from the Liberty's index: 0.5 x 0.0101308 pF x 1.8 V x 1.8 V = 0.0164119 pJ.
-set half_load_energy 0.0164119
-set third_load 0.0101308
+# from the Liberty's index: 0.5 x 0.0101299 pF x 1.8 V x 1.8 V = 0.0164104 pJ.
+set half_load_energy 0.0164104
+set third_load 0.0101299
 
 # Energy and leakage of ibt_inv_1 at tt from a deck of the test's own, at slew
 # index 3 and load index 3 of the Liberty. Energy of an edge is the supply's
@@ -344,31 +344,6 @@ proc inv_energy {liberty} {
     set fall [expr {(-1.8 * $measured(charge fall) - $leak1 * $window) * 1e12 - $::half_load_energy}]
     set rise [expr {(-1.8 * $measured(charge rise) - $leak0 * $window) * 1e12 - $::half_load_energy}]
     return [dict create rise_power $rise fall_power $fall A0 [expr {$leak0 * 1e9}] A1 [expr {$leak1 * 1e9}]]
-}
-
-# ibt_inv_1's group with its energies moved to the old split, which took the
-# load's whole C VDD^2 from the rising edge and none from the falling one
-proc old_split {text} {
-    set start [string first {cell ("ibt_inv_1")} $text]
-    set end [string first {cell ("ibt_inv_4")} $text]
-    set lines {}
-    set sign 0
-    foreach line [split [string range $text $start $end-1] \n] {
-        if {[regexp {^\s*(rise|fall)_power \(} $line -> edge]} {
-            set sign [expr {$edge eq "rise" ? -1 : 1}]
-        } elseif {$sign && [regexp {index_2 \("([^"]*)"} $line -> loads]} {
-            set loads [split [string map {" " ""} $loads] ,]
-        } elseif {$sign && [regexp {^(\s*(?:values \()?)"([^"]*)"(.*)$} $line -> head numbers tail]} {
-            set moved [lmap value [split [string map {" " ""} $numbers] ,] load $loads {
-                format %g [expr {$value + $sign * 0.5 * $load * 1.8 * 1.8}]
-            }]
-            set line "$head\"[join $moved {, }]\"$tail"
-        } elseif {[string match *\}* $line]} {
-            set sign 0
-        }
-        lappend lines $line
-    }
-    return [string replace $text $start $end-1 [join $lines \n]]
 }
 
 # the figures of ibt_inv_1 in a Liberty that differ from a simulation by more than 3%
@@ -421,7 +396,7 @@ test char-6.3 {a Liberty of ibt_inv_1 written with the old split of the load's e
     set channel [open $typical r]
     set text [read $channel]
     close $channel
-    set old [case_file old_split.lib [old_split $text]]
+    set old [case_file old_split.lib [old_split $text ibt_inv_1 ibt_inv_4 1.8]]
     energy_misses $old $::inv_energy
 } {rise_power fall_power}
 

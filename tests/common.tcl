@@ -61,3 +61,29 @@ proc listed_miss {key result expected} {
     }
     return $result
 }
+
+# A Liberty text with one cell's energies moved to the old split, which took
+# the load's whole C VDD^2 from the rising edge and none from the falling one;
+# the cell's group runs up to the group of the cell named next
+proc old_split {text cell next vdd} {
+    set start [string first "cell (\"$cell\")" $text]
+    set end [string first "cell (\"$next\")" $text]
+    set lines {}
+    set sign 0
+    foreach line [split [string range $text $start $end-1] \n] {
+        if {[regexp {^\s*(rise|fall)_power \(} $line -> edge]} {
+            set sign [expr {$edge eq "rise" ? -1 : 1}]
+        } elseif {$sign && [regexp {index_2 \("([^"]*)"} $line -> loads]} {
+            set loads [split [string map {" " ""} $loads] ,]
+        } elseif {$sign && [regexp {^(\s*(?:values \()?)"([^"]*)"(.*)$} $line -> head numbers tail]} {
+            set moved [lmap value [split [string map {" " ""} $numbers] ,] load $loads {
+                format %g [expr {$value + $sign * 0.5 * $load * $vdd * $vdd}]
+            }]
+            set line "$head\"[join $moved {, }]\"$tail"
+        } elseif {[string match *\}* $line]} {
+            set sign 0
+        }
+        lappend lines $line
+    }
+    return [string replace $text $start $end-1 [join $lines \n]]
+}

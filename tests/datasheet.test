@@ -101,25 +101,46 @@ test datasheet-2.3 {of two internal power groups of one input the greater energy
     set result
 } {0.007 0.007}
 
-# The rise + fall row is the same in either split of the load's energy. The
-# pages of 57bfeaa, written with the old split, gave ibt_inv_1 8.07 and -1.26 fJ
-# at tt, a sum of 6.81 fJ, and sky130_fd_sc_hd__inv_1 22.91 and -17.42 fJ, a sum
-# of 5.49 fJ. Each edge now lies half of 0.01 pF x 1.8 V x 1.8 V = 16.2 fJ
-# away from its old figure, up on the rising edge and down on the falling one.
-test datasheet-2.4 {the energy rows of ibt_inv_1 at tt: each edge moved by half of C x VDD^2 and the rise + fall row unchanged} {
-    set text [ibt::sheet::energy_section [ibt::sheet::views $::root ibt_inv_1]]
+# The rise + fall row is the same in either split of the load's energy. A copy
+# of the committed Liberty files with ibt_inv_1 moved to the old split, which
+# took the whole C x VDD^2 from the rising edge, gives each edge half of
+# 0.01 pF x 1.8 V x 1.8 V = 16.2 fJ away at tt and of 0.01 pF x 1.6 V x 1.6 V
+# = 12.8 fJ at ss, up on the rising edge and down on the falling one.
+proc energy_rows {root} {
+    set ibt::sheet::texts {}
+    set text [ibt::sheet::energy_section [ibt::sheet::views $root ibt_inv_1]]
+    set result {}
     foreach edge {rise fall {rise + fall}} {
         set line [lsearch -inline [split $text \n] "| A | Y $edge |*"]
-        set figures($edge) [lmap field [lrange [split $line |] 3 4] {string trim $field}]
+        lassign [lmap field [lrange [split $line |] 3 end-1] {string trim $field}] tt hd hd_ratio hs hs_ratio ss
+        dict set result $edge [list $tt $ss]
     }
-    puts "  ibt_inv_1 energy at tt (fJ): rise $figures(rise), fall $figures(fall), rise + fall $figures(rise + fall)"
-    lassign $figures(rise) rise hd_rise
-    lassign $figures(fall) fall hd_fall
-    lassign $figures(rise + fall) sum hd_sum
-    list [expr {abs($rise - (8.07 + 16.2)) < 0.1}] [expr {abs($fall - (-1.26 - 16.2)) < 0.1}] \
-        [expr {abs($sum - 6.81) < 0.02}] [expr {abs($hd_sum - 5.49) < 0.02}] \
-        [expr {abs($sum - ($rise + $fall)) <= 0.011}]
-} {1 1 1 1 1}
+    return $result
+}
+
+test datasheet-2.4 {each energy edge of ibt_inv_1 lies half of C x VDD^2 from the old split, and rise + fall is the same} {
+    set old [file join $::root build tests datasheet_split]
+    file delete -force $old
+    file mkdir [file join $old lib]
+    foreach corner {tt_025C_1v80 ss_100C_1v60} vdd {1.8 1.6} {
+        set channel [open [file join $::root lib ibtrim__$corner.lib] r]
+        set text [read $channel]
+        close $channel
+        set channel [open [file join $old lib ibtrim__$corner.lib] w]
+        puts -nonewline $channel [old_split $text ibt_inv_1 ibt_inv_4 $vdd]
+        close $channel
+    }
+    set new [energy_rows $::root]
+    set before [energy_rows $old]
+    puts "  ibt_inv_1 energy (fJ) at tt and ss: $new, in the old split: $before"
+    set result {}
+    foreach edge {rise fall {rise + fall}} half {{16.2 12.8} {-16.2 -12.8} {0 0}} {
+        foreach now [dict get $new $edge] then [dict get $before $edge] expected $half {
+            lappend result [expr {abs($now - $then - $expected) <= 0.011}]
+        }
+    }
+    set result
+} {1 1 1 1 1 1}
 
 test datasheet-3.1 {a missing Liberty, a missing cell and a kit cell that the kit does not hold are refused by name} {
     set ibt::sheet::texts {}

@@ -120,9 +120,9 @@ test place-2.3 {two pads' npc keep 0.29 um or come under 0.25 um, where Magic me
     set result
 } {1 0 0 1}
 
-test place-2.4 {a pad with no room anywhere is refused with its net} {
+test place-2.4 {a run with no pad site anywhere is refused with its net} {
     set state [state_of {} [list {n 0 0 1920 3330}]]
-    error_of {ibt::draw::place_pad $state {A 900 1050}}
+    error_of {ibt::draw::route_grid $state {} {} {{A 900 1050 both {}}} [ibt::route::limits_with {}]}
 } {no room for the gate contact of net A}
 
 test place-2.5 {neighbouring gates on one net share a pad, a net split by another gate gets two} {
@@ -159,18 +159,16 @@ test place-2.8 {a pad of two cuts has them one cut and one spacing apart, under 
 } {{{915 1415 1085 1585} {1275 1415 1445 1585}} {915 1415 1445 1585} {845 1315 1515 1685} {815 1415 1545 1585} {815 1315 1545 1685}}
 
 test place-2.9 {a poly bar of 0.67 um with one cut gets two, one of 0.665 um keeps one} {
-    # the gate to the left keeps the cut 0.155 um inside the run's left end, and
-    # the bar grows by 5 nm to hold the second cut with its poly enclosure
+    # the cut stands 0.155 um inside the run's left end, so that the bar is the run
     set m [ibt::draw::metrics]
     set result {}
     foreach right {1665 1670} {
-        set state [state_of [list {poly 620 100 770 3230 B}] [list {n 0 265 3000 1005} {p 0 1945 3000 3065}] 3840]
-        set pad [ibt::draw::place_pad $state [list A 1000 $right]]
+        set pad [ibt::draw::pad_for $m [list A 1000 $right] 1155 1500 y]
         lassign [dict get $pad poly] x1 -> x2
         lappend result [expr {$x2 - $x1}] [llength [dict get $pad cuts]]
     }
     set result
-} {665 1 675 2}
+} {665 1 670 2}
 
 test place-3.1 {li1 keeps 0.19 um from another net in either order, and touches or keeps it from its own} {
     set a {500 1000 670 1500}
@@ -201,28 +199,23 @@ test place-3.3 {pieces join through touching li1, or through mcons and met1} {
     }
 } {2 1 1 1}
 
-test place-3.4 {a strap joins two columns of a net around another net's li1, or nothing where it is walled in} {
-    # B leaves room above it only, and none where it reaches the top of the band
-    set shapes [list {li 500 400 670 900 A} {li 1300 2000 1470 2500 A} {li 900 300 1100 2600 B}]
-    set route [ibt::draw::strap_route [state_of $shapes] A {500 400 670 900} {1300 2000 1470 2500}]
-    set walls [list {li 500 400 670 900 A} {li 1300 400 1470 900 A} {li 900 300 1100 3000 B}]
-    set walled [ibt::draw::strap_route [state_of $walls] A {500 400 670 900} {1300 400 1470 900}]
-    set clear 1
-    foreach rect $route {
-        set clear [expr {$clear && [ibt::draw::clear $rect {900 300 1100 2600} 190]}]
-    }
-    list [expr {[llength $route] > 0}] $clear $walled
-} {1 1 {}}
 
-test place-3.5 {a port's piece grows over a pin track and two met1 tracks} {
-    set state [ibt::draw::place_pin [state_of [list {li 300 1415 470 1785 A}]] A]
-    list [dict get $state pins A] [lindex [dict get $state shapes] end]
-} {{locali 240 1295} {li 155 1210 470 1785 A}}
 
-test place-3.6 {a pin with no track left is refused} {
+test place-3.5 {a pin bar is li1 on a pin track over two met1 tracks, with the met1 access of both kept} {
+    ibt::grid::reset
+    set m [ibt::draw::metrics]
+    ibt::grid::make_rows $m
+    ibt::grid::make_columns {240 720}
+    ibt::grid::make_li $m 960
+    set bar [lindex [ibt::draw::pin_sites $m 960] 1]
+    list $ibt::grid::place($bar) $ibt::grid::shapes($bar) [llength $ibt::grid::adjacent($bar)]
+} {{240 925} {{li 155 840 325 1380} {access 95 810 385 1040} {access 95 1180 385 1410}} 3}
+
+test place-3.6 {a pin with no free pin bar is refused with its net} {
     set state [state_of [list {li 300 1415 470 1785 A} {li 0 295 1920 1200 B} {li 0 2000 1920 3035 B}]]
-    error_of {ibt::draw::place_pin $state A}
-} {pin A: no pin track reaches 2 met1 tracks}
+    set columns [list [dict create kind n net A cx 385 li {300 1415 470 1785}]]
+    error_of {ibt::draw::route_grid $state {A} $columns {} [ibt::route::limits_with {}]}
+} {net A: no path reaches its pin terminal}
 
 test place-3.7 {another net's met1 keeps the kit's 0.14 um from a pin's met1 access, not 5 nm less} {
     # the access pad on track 1.295 um ends 0.115 um under it, at 1.180 um
@@ -239,67 +232,38 @@ test place-3.8 {two nets' li1 closer than 0.19 um stop the plan, either way roun
         lappend result [error_of {ibt::draw::check_spacing [state_of $pair]}]
     }
     set result
-} {{no error} {li of B and A come closer than 0.190 um}}
+} {{no error} {li of B and A come closer than 0.190 um at (0.455, 0.100, 0.625, 0.500) and (0.100, 0.100, 0.270, 0.500)}}
 
-test place-4.1 {met1 runs along one track, or along one and across to the other} {
-    # each mcon has its box, 0.05 um over it at the sides and 0.08 um at the ends,
-    # and the strap between them is 0.14 um wide
-    set m [ibt::draw::metrics]
-    set a [dict create x 500 y 925]
-    set turns [ibt::draw::met1_paths $m $a [dict create x 1500 y 1665]]
-    list [ibt::draw::met1_paths $m $a [dict create x 1500 y 925]] [llength $turns] [lrange [lindex $turns 0] 2 3]
-} {{{{335 790 665 1060} {1335 790 1665 1060} {500 855 1500 995}}} 2 {{430 855 1570 995} {1430 855 1570 1735}}}
-
-test place-4.2 {met1 keeps 0.16 um from another net's met1 and 0.08 um from the cell sides} {
-    set state [state_of [list {metal1 0 -240 1920 240 VGND}]]
-    lmap rect {{500 400 900 670} {500 395 900 665} {80 800 900 1070} {75 800 900 1070}} {
-        ibt::draw::met1_fits $state A $rect
+test place-3.9 {the spacing check covers mcon and met1 across nets, and cuts within a net} {
+    set result {}
+    foreach shapes [list {{metal1 0 800 500 940 A} {metal1 0 1100 500 1240 B}} \
+            {{metal1 0 800 500 940 A} {metal1 0 1095 500 1235 B}} \
+            {{mcon 0 800 170 970 A} {mcon 380 800 550 970 B}} {{mcon 0 800 170 970 A} {mcon 375 800 545 970 B}} \
+            {{mcon 0 800 170 970 A} {mcon 375 800 545 970 A}} {{pc 0 800 170 970 A} {pc 360 800 530 970 A}} \
+            {{pc 0 800 170 970 A} {pc 355 800 525 970 A}}] {
+        lappend result [string range [error_of {ibt::draw::check_spacing [state_of $shapes]}] 0 26]
     }
-} {1 0 1 0}
+    set result
+} {{no error} {metal1 of A and B come clos} {no error} {mcon of A and B come closer} {two mcon cuts of A come clo} {no error} {two pc cuts of A come close}}
 
-test place-4.3 {a landing encloses its mcon in li1 by 0.02 um on every side} {
-    set landing [lindex [ibt::draw::landings [state_of [list {li 500 400 670 1100 A}]] A {500 400 670 1100}] 0]
-    lassign [dict get $landing mcon] x1 y1 x2 y2
-    lassign [lindex [dict get $landing li] 0] lx1 ly1 lx2 ly2
-    list [expr {$x1 - $lx1}] [expr {$y1 - $ly1}] [expr {$lx2 - $x2}] [expr {$ly2 - $y2}] [expr {$x2 - $x1}]
-} {20 20 20 20 170}
 
-test place-4.4 {a met1 strap leaves the neighbouring track to a pin's met1 access, where an mcon box would not} {
-    # the strap on 0.925 um ends 0.07 um over it, 0.185 um under the access pad on 1.295 um;
-    # a strap as tall as the mcon box would end 0.12 um under it
-    set m [ibt::draw::metrics]
-    set strap [lindex [ibt::draw::met1_paths $m [dict create x 300 y 925] [dict create x 1700 y 925]] 0 2]
-    lmap rect [list $strap {300 790 1700 1060}] {
-        ibt::draw::pin_reachable [state_of [list [list metal1 {*}$rect B]]] A 960 1295
-    }
-} {1 0}
 
-test place-4.5 {a landing that faces its own piece across a gap under the li1 spacing leaves a notch unless its leg fills it} {
-    # the piece runs from x 0 to 0.53 um; the landing stands 15 nm under it
-    set piece {0 1415 530 1785}
-    list [ibt::draw::notch {0 1190 210 1400} $piece {{0 1190 170 1585}} 190] \
-        [ibt::draw::notch {0 1190 210 1400} $piece {{0 1190 210 1585}} 190] \
-        [ibt::draw::notch {0 1190 210 1415} $piece {} 190] \
-        [ibt::draw::notch {0 1015 210 1225} $piece {} 190] \
-        [ibt::draw::notch {545 1190 755 1400} $piece {} 190] \
-        [ibt::draw::notch {545 1500 755 1710} $piece {{530 1550 545 1650}} 190]
-} {1 0 0 0 1 1}
 
-test place-5.1 {ibt_mux2i_1 is refused in the first order of its routes and drawn after four of them go first} {
-    # one site more than the gates need, shared among the gaps between them: the
-    # search that ibt::draw::plan makes finds its layout at this spread
-    set cell [ibt::draw::read_source [cell ibt_mux2i_1]]
-    set rows [rows_of [cell ibt_mux2i_1]]
-    set first [error_of {ibt::draw::plan_rows $cell $rows {0 195 195 195 195}}]
-    list $first [dict get [ibt::draw::plan_orders $cell $rows {0 195 195 195 195}] sites]
-} {{no li1 or met1 route joins the pieces of net Sb} 8}
 
-test place-5.2 {ibt_buf_2 keeps the five sites that its devices need, with its input pin placed before the Ab route} {
+
+
+
+
+
+
+test place-5.1 {ibt_mux2i_1 plans in the eight sites that it took before the grid router} {
+    dict get [plan_of ibt_mux2i_1] sites
+} 8
+
+test place-5.2 {ibt_buf_2 keeps the five sites that its devices need} {
     set cell [ibt::draw::read_source [cell ibt_buf_2]]
-    set rows [rows_of [cell ibt_buf_2]]
-    list [ibt::draw::sites [dict get $cell devices] [dict get $cell ports]] [dict get [plan_of ibt_buf_2] sites] \
-        [error_of {ibt::draw::plan_rows $cell $rows {}}]
-} {5 5 {no li1 or met1 route joins the pieces of net Ab}}
+    list [ibt::draw::sites [dict get $cell devices] [dict get $cell ports]] [dict get [plan_of ibt_buf_2] sites]
+} {5 5}
 
 test place-5.3 {every pin of the drawn cells reaches two free met1 tracks on a pin track} {
     set result {}
@@ -334,20 +298,11 @@ test place-5.4 {each net of the drawn cells is one piece} {
     set result
 } {ibt_inv_4 A 1 ibt_inv_4 Y 1 ibt_buf_2 A 1 ibt_buf_2 Ab 1 ibt_buf_2 X 1 ibt_nand2_1 A 1 ibt_nand2_1 Y 1 ibt_nand2_1 B 1 ibt_mux2i_1 Y 1 ibt_mux2i_1 A0 1 ibt_mux2i_1 A1 1 ibt_mux2i_1 S 1 ibt_mux2i_1 Sb 1}
 
-test place-5.5 {a task that fails again after going first ends the search with the first error} {
-    # at this spread pin A1 fails, goes first, and fails again three orders later
-    set cell [ibt::draw::read_source [cell ibt_mux2i_1]]
-    error_of {ibt::draw::plan_orders $cell [rows_of [cell ibt_mux2i_1]] {0 0 300 0 0}}
-} {pin A1: no pin track reaches 2 met1 tracks}
 
-test place-5.6 {a failure outside the routing tasks ends the search at once} {
-    set cell [ibt::draw::read_source [cell ibt_mux2i_1]]
-    error_of {ibt::draw::plan_orders $cell [rows_of [cell ibt_mux2i_1]] {}}
-} {no room for the gate contact of net A0}
 
-test place-5.7 {the routing tasks: pins of drain nets, then each gate port and its pin, then inner gate nets} {
-    ibt::draw::tasks {A0 A1 S VGND VNB VPB VPWR Y} {Y} {A0 A1 S Sb}
-} {{pin Y} {connect A0} {pin A0} {connect A1} {pin A1} {connect S} {pin S} {connect Sb}}
+
+
+
 
 # gates of a row as the place step sees them
 proc gate {net {pair ""} {device M}} { dict create net $net w 420 device $device pair $pair }
@@ -414,11 +369,7 @@ test place-6.8 {a p half's stem comes down to its strap, and an end in the strap
     dict get [ibt::draw::half_pad $m B 1000 2200 $run x] links
 } {{845 2125 1155 2275} {925 2275 1075 2495} {925 2275 1075 2300}}
 
-test place-6.9 {each half keeps the room for its lowest or highest strap} {
-    # n: the cut 0.21 + 0.085 um over the diffusion and the strap 0.075 um over that;
-    # p: 0.255 + 0.085 um under it and 0.075 um under that
-    ibt::draw::strap_reserves [ibt::draw::metrics] {{T 425 575 n {{500 835}}} {Tb 425 575 p {{500 2495}}} {A 0 0 both {}}}
-} {{T {425 835 575 1055}} {Tb {425 2230 575 2495}}}
+
 
 test place-6.10 {a half's window is bounded by other nets' gates of its row, a shared run's by gates of either row} {
     set m [ibt::draw::metrics]
@@ -427,12 +378,7 @@ test place-6.10 {a half's window is bounded by other nets' gates of its row, a s
     lmap part {n p both} {ibt::draw::pad_window $m $obstacles 1000 1150 $part}
 } {{760 2040} {-1000000 1240} {760 1240}}
 
-test place-6.11 {a half's pad looks nearest its own row first, then leftmost} {
-    set state [state_of {} [list {n 0 265 480 685} {p 0 2645 480 3065}] 480]
-    set n [ibt::draw::pad_candidates $state n]
-    set p [ibt::draw::pad_candidates $state p]
-    list [lrange $n 0 1] [lindex $n end] [lrange $p 0 1]
-} {{{0 980} {10 980}} {480 2300} {{0 2300} {10 2300}}}
+
 
 test place-6.12 {the pad search keeps every obstacle within 1 um of its window and drops those past it} {
     set obstacles [dict create poly {{0 0 100 100} {2100 0 2200 100} {3201 0 3300 100}} li {{0 0 100 100} 1 {3201 0 3300 100} 0}]
@@ -463,11 +409,24 @@ test place-6.14 {the load cell of ibt_dlyt3_1 pairs its transmission gates and n
 } {18 7 21}
 
 # The trimmed stage's device list is a listed miss: at its tightest spread
-# the router finds no route for one of its load nets.
-test place-6.15 {the device list of ibt_dlyt3_1 draws at its tightest spread} {
+# the router leaves nets sharing resources when its rounds run out.
+test place-6.15 {the device list of ibt_dlyt3_1 plans at its tightest spread, in 21 sites} {
     set path [case split_dlyt3.tcl]
     listed_miss release1:cell:ibt_dlyt3_1 \
         [error_of {ibt::draw::plan_rows [ibt::draw::read_source $path] [rows_of $path] {}}] {no error}
 } {no error}
+
+# the widths that the sizing loop will ask of the trimmed stage, each at its tightest spread
+test place-6.16 {the device list of ibt_dlyt3_1 plans at other trim units and main inverters} {
+    set result {}
+    foreach variant {unit055 unit074 main104 main2} {
+        set path [case split_dlyt3_$variant.tcl]
+        set failed [catch {ibt::draw::plan_rows [ibt::draw::read_source $path] [rows_of $path] {}} message]
+        if {$failed} {
+            lappend result "$variant: $message"
+        }
+    }
+    listed_miss release1:router:dlyt3_widths $result {}
+} {}
 
 cleanupTests

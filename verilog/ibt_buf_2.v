@@ -3,6 +3,6 @@
 module ibt_buf_2 (input A, output X, inout VPWR, inout VGND, inout VPB, inout VNB);
   assign X = A;
   specify
-    (A => X) = (0.151129, 0.171101);
+    (A => X) = (0.15122, 0.171188);
   endspecify
 endmodule

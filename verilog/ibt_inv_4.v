@@ -3,6 +3,6 @@
 module ibt_inv_4 (input A, output Y, inout VPWR, inout VGND, inout VPB, inout VNB);
   assign Y = ~A;
   specify
-    (A => Y) = (0.0807861, 0.0572003);
+    (A => Y) = (0.0810314, 0.0573893);
   endspecify
 endmodule

@@ -3,9 +3,9 @@
 module ibt_mux2i_1 (input A0, input A1, input S, output Y, inout VPWR, inout VGND, inout VPB, inout VNB);
   assign Y = ~((A0 & ~S) | (A1 & S));
   specify
-    (A0 => Y) = (0.184643, 0.0952408);
-    (A1 => Y) = (0.161384, 0.112068);
-    if (A0 & ~A1) (S => Y) = (0.193696, 0.172656);
-    if (~A0 & A1) (S => Y) = (0.161807, 0.0995741);
+    (A0 => Y) = (0.184438, 0.0952215);
+    (A1 => Y) = (0.162502, 0.112482);
+    if (A0 & ~A1) (S => Y) = (0.191122, 0.168273);
+    if (~A0 & A1) (S => Y) = (0.164159, 0.100978);
   endspecify
 endmodule

@@ -3,7 +3,7 @@
 module ibt_nand2_1 (input A, input B, output Y, inout VPWR, inout VGND, inout VPB, inout VNB);
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.121303, 0.0949121);
-    (B => Y) = (0.113208, 0.0961978);
+    (A => Y) = (0.121706, 0.0952634);
+    (B => Y) = (0.113382, 0.0963175);
   endspecify
 endmodule

@@ -8,7 +8,8 @@ Ibtrim draws and signs off trimmable delay cells for SKY130, so that each DLL, D
 |---|---|
 | `make` | Draws every cell into `build/` (Magic, one process per cell) |
 | `make test` | Redraws every cell, runs the own checks, characterises the logic cells (`make lib`), writes the datasheets (`make datasheets`), routes the trimline block (`make block`), runs the unit suites and the width sweep, runs `signoff run signoff/ibtrim.toml` on the fresh build and prints `signoff/pending` |
-| `make draw CELL=ibt_inv_1` | Redraws one cell |
+| `make draw CELL=ibt_inv_1` | Redraws one cell; each cell prints the router's rounds, expansions and placements tried |
+| `make render` | Pictures every drawn cell (or `CELL=...`) with KLayout into `build/render/CELL.png` |
 | `make checks` | Runs the contact and margin decks on every drawn cell (`make contacts` and `make margins` run one) |
 | `make lib` | Extracts and characterises the logic cells at tt and ss, and writes `build/lib/` and `build/verilog/` |
 | `make datasheets` | Simulates each logic cell beside its nearest hd cell on one bench, one deck a cell side by side, reads the kit cells' device types, and writes one page a cell with its index into `build/datasheets/` from the committed Liberty, LEF and CDL |
@@ -49,7 +50,7 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 | Folder | Contents |
 |---|---|
 | `tech/` | The row template (`template.tcl`), the kit rules that drawing uses (`rules.tcl`), the file reader and writer that every step uses (`files.tcl`) and the platform writer (`platform.tcl`) |
-| `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `columns.tcl` pairs the n and p rows into columns, with split and one-row columns, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` contacts the gates, `halves.tcl` draws the poly and pads of split and one-row columns, `route.tcl` joins nets on li1 and places pins, `metal.tcl` routes on met1 where li1 can't, `plan.tcl` plans a whole cell, trying other orders of its routes and other spreads of its gates where one fails, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, and one source `cells/CELL.tcl` a cell |
+| `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `columns.tcl` pairs the n and p rows into columns, with split and one-row columns, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` and `halves.tcl` make the gate poly and the pads of shared, split and one-row columns, `grid.tcl` builds the routing grid of a placement, `sites.tcl` makes the pad sites, pin bars and terminals, `conflicts.tcl` finds which resources conflict, `search.tcl` finds a net's routes, `negotiate.tcl` routes every net again in rounds with negotiated congestion, `wires.tcl` turns the routes into shapes, fills a net's notches and checks the spacing, `route.tcl` runs those steps on one placement, `plan.tcl` plans a whole cell, trying other spreads of its gates where one fails, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, the KLayout picture `render.py`, and one source `cells/CELL.tcl` a cell |
 | `checks/` | The own checks: the contact deck `contacts.drc`, the margin deck `margins.drc`, their rule-file reader `rules.rb` and the runner `run.tcl` |
 | `char/` | Characterisation: the cells' functions and arcs (`arcs.tcl`), the driver `char.tcl` with one file for each step (`plan.tcl` lists the transients, `deck.tcl` writes the ngspice deck, `search.tcl` its search for each output's greatest load, `run.tcl` runs it and reads the results, `tables.tcl` makes the tables, `liberty.tcl` writes a cell's Liberty group), `merge.tcl` for a corner's Liberty file, `verilog.tcl` for the models and `compare.tcl`, which compares two Liberty files table by table |
 | `datasheet/` | The datasheets: the kit cell map `kit.tcl`, the same-bench run `bench.tcl` with its deck `bench_deck.tcl`, the kit cells' device types `devices.tcl`, and the page writer `datasheet.tcl` with one file for each step (`read.tcl` reads Liberty cells, LEF sizes and CDL transistors, `interpolate.tcl` looks tables up between grid points, `figures.tcl` and `views.tcl` gather a cell's figures, `page.tcl`, `timing.tcl` and `summary.tcl` write the sections and the index) |

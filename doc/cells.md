@@ -13,21 +13,66 @@ Each cell is drawn from its transistor list by the drawing library, which takes 
 | ibt_fill_1 | rails, wells and implants | none | 1 | 0.48 | 1.5984 | sky130_fd_sc_hd__fill_1 | 1.2512 | 1.28 |
 | ibt_tie_1 | HI = 1, LO = 0 through gates | N 0.42 (gate HI), P 0.42 (gate LO) in one split column | 3 | 1.44 | 4.7952 | sky130_fd_sc_hd__conb_1 | 3.7536 | 1.28 |
 
-The Ibtrim areas are the figures `CELL.area_um2` of `signoff run signoff/ibtrim.toml` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). The area of ibt_tie_1 is its figure `ibt_tie_1.area_um2` in a `signoff run --only drc,abutment,lvs,pex,lef,original` on a configuration that adds ibt_tie_1 to the library's cells, made when the cell was first drawn. The hd areas are the SIZE lines of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` (2.30 um by 2.72 um for inv_4, 1.84 um for buf_2, 1.38 um for inv_1, nand2_1 and conb_1, 3.68 um for mux2i_1, 0.46 um for the tap and fill cells). The ratio 1.28 of ibt_inv_1 comes wholly from the taller row and the wider site, because it has the same three tracks as sky130_fd_sc_hd__inv_1. The larger ratios of the other cells come from the drawn margin: a contacted region between two gates is 0.32 um long here, a shared region between fingers of unequal width 0.365 um, and a gate pad keeps 0.23 um of poly spacing from its neighbours, so neighbouring gates on different nets need room for their pads. Where the gates placed as far left as the rules allow leave no room for a pad or a route, the drawing library first tries its routes and pins in another order (the task that failed goes first, once each), then shares the width left in the last site among the gaps between gates, and only then takes one site more. ibt_buf_2 keeps its five sites by placing the pin of A before it routes Ab.
+The Ibtrim areas are the figures `CELL.area_um2` of `signoff run signoff/ibtrim.toml` (see the closing note of the grid router's change for the run). The hd areas are the SIZE lines of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` (2.30 um by 2.72 um for inv_4, 1.84 um for buf_2, 1.38 um for inv_1, nand2_1 and conb_1, 3.68 um for mux2i_1, 0.46 um for the tap and fill cells). The ratio 1.28 of ibt_inv_1 comes wholly from the taller row and the wider site, because it has the same three tracks as sky130_fd_sc_hd__inv_1. The larger ratios of the other cells come from the drawn margin: a contacted region between two gates is 0.32 um long here, a shared region between fingers of unequal width 0.365 um, and a gate pad keeps 0.23 um of poly spacing from its neighbours, so neighbouring gates on different nets need room for their pads. Every cell keeps the sites that it took before the grid router.
 
 ### ibt_mux2i_1
 
-Every poly column of ibt_mux2i_1 carries one net through the n and the p row, so the order of its gates is fixed: S, A0, Sb, A1, S, with the n device of the select inverter at the left end and its p device at the right end. S reaches the first and the last column, and Sb reaches the n diffusion at the left end, the middle column and the p diffusion at the right end, so both cross the Y column between the two branches. Both cross on met1: S on the track at 1.665 um and Sb on the track at 1.295 um. Each met1 strap is 0.14 um wide (met1.1) between the boxes around its mcons, so that the tracks next to it stay free for a block router's access to the pins (at the kit's met1.2 of 0.14 um). The layout is the one that the search finds at one site more than the gates need, shared among the four gaps, after four routing orders: the pin of Y, the route of S, the pin of A0 and the route of Sb go first. The pin of A1 grows down over the n diffusion between its gate and the last S gate.
+Every poly column of ibt_mux2i_1 carries one net through the n and the p row, so the order of its gates is fixed: S, A0, Sb, A1, S, with the n device of the select inverter at the left end and its p device at the right end. S reaches the first and the last column, and Sb reaches the n diffusion at the left end, the middle column and the p diffusion at the right end, so both cross the Y column between the two branches, and the router takes both over it on met1. The cell routes at one site more than its gates need, shared among the four gaps, which is the third placement that the router tries.
 
 ### ibt_tie_1
 
-ibt_tie_1 holds HI high through a pfet whose gate is LO, and LO low through an nfet whose gate is HI, so neither output is joined to a rail. Its one column is split: the poly is cut between the rows, the nfet's half carries HI and the pfet's half carries LO, and each half has its own gate contact. The cut keeps poly.2 plus the margin, and each half's pad keeps every rule of a gate contact. HI runs on li1 from its pad at the left of the column to the pfet's drain, and LO joins its pad to the nfet's drain on met1.
+ibt_tie_1 holds HI high through a pfet whose gate is LO, and LO low through an nfet whose gate is HI, so neither output is joined to a rail. Its one column is split: the poly is cut between the rows, the nfet's half carries HI and the pfet's half carries LO, and each half has its own gate contact. The cut keeps poly.2 plus the margin, and each half's pad keeps every rule of a gate contact.
+
+## Routing
+
+The drawing library places the gates and diffusion first, and then one router joins the nets of every cell on a grid that it builds for that placement. You give it nothing but the nets of the cell source. This section tells you what it does, so that you can read a refusal and change a source when one comes.
+
+### The grid
+
+The grid has a column at every diffusion contact column, every gate column, every pin track (x = 0.24 + 0.48k um) and every place where a gate pad may stand, and a row every 0.185 um from 0.555 um up to 2.775 um, so that every second row is a met1 track. A li1 node stands on every column and row that keeps the cell-edge rule, a met1 node on every column and met1 track, and an mcon joins the two wherever its 0.21 um li1 landing and its met1 box fit. Neighbouring nodes are joined by li1 or met1 edges of the layer's least width (0.17 um li1, 0.14 um met1). met2 is never used.
+
+Every node, edge, mcon, pad site and pin bar is a resource with the shapes that it paints. Two resources conflict where their shapes come closer than the drawn spacing of a layer (the kit's rule plus 0.02 um). Resources of different nets that conflict count as shared. Within one net, two mcon or licon cuts closer than their spacing, a notch in poly, and two pads whose npc gaps lie between Magic's merge distance and npc.2 conflict too. A resource that comes too near the fixed shapes of another net (its contact li1, the rails, the rail mcons) is that net's alone, or nobody's.
+
+### Terminals
+
+| Terminal | Where the router may join it |
+|---|---|
+| Diffusion contact stack | any li1 node of its own column that its li1 covers |
+| Gate run (neighbouring gates of one net and one part of a column) | one of its pad sites: a licon cut with its poly, li1 and npc at a position computed from the rules, on a column inside the run's window and at every grid row or at exactly the spacing from a diffusion edge, with its li1 along y or along x. The sixteen cheapest sites are offered, and the search picks one |
+| Port | a pin bar: li1 on a pin track over two neighbouring met1 tracks. The two met1 pads by which a block router reaches the pin are kept free of every other net's met1 at the kit's 0.14 um |
+
+A half of a split or one-row column prefers the pad site nearest its own row and its own gate, because its poly strap and stem grow with that distance and cross its partner's. A shared run prefers the middle of the band.
+
+### Negotiation
+
+Every net is routed by a shortest-path search that grows a tree from its first terminal to the nearest of the others, until all are reached. Each resource costs its length (li1 one unit each 10 nm, met1 three), an mcon 60 and a pad site or pin bar 20, plus its history cost and a sharing cost for each other net that uses it or one in conflict with it. All nets are ripped up and routed again in rounds, in a fixed order and with fixed tie-breaks, so a source always gives the same layout. Each round that a resource is still shared adds 100 to its history cost. The limits are counts:
+
+| Limit | Default |
+|---|---|
+| rounds | 50 |
+| rounds without fewer shared resources before the router stops | 8 |
+| node expansions of one search | 20,000 |
+| placements a cell | 12 |
+
+The first placement has every gate as far left as the rules allow. The next ones share the width left over in the last site, and then one, two and more sites, among the gaps between the gates. After routing, gaps under the spacing between two shapes of one net are filled, steps where two of its shapes overlap are grown to the layer's width, and the spacing check covers li1, poly, mcon and met1 of different nets and the cuts of one net. Each cell prints a line such as `route: 5 rounds, 4248 expansions, 3 placements tried, 8 sites` as it draws.
+
+### Refusals
+
+| Message | Meaning | What to change in the source |
+|---|---|---|
+| `nets A, B still share a resource after N rounds` | the nets named could not be routed apart at any placement tried | reorder the devices so that the nets named cross fewer columns, or split a long run of gates |
+| `net A: no path reaches its pad terminal` (or contact, pin) | every way to that terminal is taken by fixed shapes of other nets | move the device so that its gate or contact has a free neighbour column |
+| `no room for the gate contact of net A` | no pad site of the run clears the fixed shapes | widen the gap round the gate, or give the run more fingers on its net |
+| `the contact of net A at X um stands off the grid` | a contact column has no li1 node of its own | a fault of the drawing library: report it |
+| `net A: the search passed 20000 expansions` | one search ran out of its count | a fault of the drawing library on a cell this large: report it |
+
+Where the error names several placements (`(12 placements tried)`), it is the refusal of the first one.
 
 ## Split and one-row columns
 
 A cell source pairs its n and p devices finger by finger in the order of their lines, and a column whose n and p gates are the same net is one poly gate through both rows. Where a device's gate is a different net from its partner's, the p line names the partner with `-pair`, for example `device p MP0 -w 0.42 -gate LO -left VPWR -right HI -pair MN0`, and the column is split. Both devices of a pair have the same finger count. A device that stands in one row only, such as an nfet capacitor, takes `-pair none`, and each of its fingers gets a column of its own with nothing in the other row. A one-row finger stands where its line comes in its row, and where both rows have one at the same place, the n finger comes first.
 
-The half of a split or one-row column ends poly.8 past its own diffusion. Its pad stands in the band on its own side, as near its own row as the rules allow, with a strap as wide as a gate from the pad over the halves of its run and a stem from each half. A cell with such halves places its pads before it joins its drain nets. An n and a p finger in one split column may be at most 1.565 um wide together (`doc/template.md`, width range), and a source that asks for more is refused with that limit.
+The half of a split or one-row column ends poly.8 past its own diffusion. Its pad stands in the band on its own side, with a strap as wide as a gate from the pad over the halves of its run and a stem from each half, and the router chooses it as it chooses every other pad. An n and a p finger in one split column may be at most 1.565 um wide together (`doc/template.md`, width range), and a source that asks for more is refused with that limit.
 
 ## Ports
 

@@ -21,7 +21,7 @@ Capacitance in fF from each Liberty. The output rows give max_capacitance, which
 
 | Pin | Direction | Ibtrim tt | hd tt | Ratio | Ibtrim ss | hd ss | Ratio | hs tt | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | 1.98 | 1.73 | 1.14 | 1.94 | 1.69 | 1.15 | 2.73 | 0.72 |
+| A | input | 2.10 | 1.73 | 1.22 | 2.07 | 1.69 | 1.23 | 2.73 | 0.77 |
 | X | output, max_capacitance | 410.96 | 315.87 | 1.30 | 410.96 | 198.68 | 2.07 | 235.62 | 1.74 |
 
 ## Transistors
@@ -41,12 +41,12 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 
 | Arc | Edge | Load (pF) | Delay (ps) | hd | Ratio | hs | Ratio | Transition (ps) | hd | Ratio | hs | Ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A to X | X rise | 0.002 | 107.2 | 107.6 | 1.00 | 77.8 | 1.38 | 24.1 | 24.6 | 0.98 | 22.4 | 1.08 |
-| A to X | X rise | 0.01 | 131.0 | 137.7 | 0.95 | 103.8 | 1.26 | 50.3 | 60.0 | 0.84 | 53.3 | 0.94 |
-| A to X | X rise | 0.04 | 206.9 | 237.7 | 0.87 | 185.6 | 1.11 | 155.5 | 199.9 | 0.78 | 177.6 | 0.88 |
-| A to X | X fall | 0.002 | 130.4 | 135.4 | 0.96 | 99.2 | 1.31 | 22.7 | 22.1 | 1.03 | 16.6 | 1.36 |
-| A to X | X fall | 0.01 | 151.8 | 158.3 | 0.96 | 119.4 | 1.27 | 38.9 | 40.2 | 0.97 | 32.3 | 1.21 |
-| A to X | X fall | 0.04 | 205.1 | 215.4 | 0.95 | 164.6 | 1.25 | 90.2 | 100.5 | 0.90 | 79.3 | 1.14 |
+| A to X | X rise | 0.002 | 107.4 | 107.6 | 1.00 | 77.8 | 1.38 | 24.0 | 24.6 | 0.98 | 22.4 | 1.07 |
+| A to X | X rise | 0.01 | 131.1 | 137.7 | 0.95 | 103.8 | 1.26 | 50.2 | 60.0 | 0.84 | 53.3 | 0.94 |
+| A to X | X rise | 0.04 | 207.0 | 237.7 | 0.87 | 185.6 | 1.11 | 155.5 | 199.9 | 0.78 | 177.6 | 0.88 |
+| A to X | X fall | 0.002 | 130.6 | 135.4 | 0.96 | 99.2 | 1.32 | 22.6 | 22.1 | 1.02 | 16.6 | 1.36 |
+| A to X | X fall | 0.01 | 152.0 | 158.3 | 0.96 | 119.4 | 1.27 | 38.8 | 40.2 | 0.97 | 32.3 | 1.20 |
+| A to X | X fall | 0.04 | 205.1 | 215.4 | 0.95 | 164.6 | 1.25 | 90.1 | 100.5 | 0.90 | 79.3 | 1.14 |
 
 ## Timing at ss_100C_1v60
 
@@ -54,12 +54,12 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 
 | Arc | Edge | Load (pF) | Delay (ps) | hd | Ratio | Transition (ps) | hd | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| A to X | X rise | 0.002 | 154.2 | 176.5 | 0.87 | 35.2 | 41.7 | 0.85 |
-| A to X | X rise | 0.01 | 187.3 | 226.3 | 0.83 | 68.9 | 98.6 | 0.70 |
-| A to X | X rise | 0.04 | 286.4 | 388.4 | 0.74 | 201.0 | 318.7 | 0.63 |
-| A to X | X fall | 0.002 | 173.7 | 232.6 | 0.75 | 32.3 | 41.0 | 0.79 |
-| A to X | X fall | 0.01 | 204.4 | 273.4 | 0.75 | 56.3 | 74.6 | 0.75 |
-| A to X | X fall | 0.04 | 282.3 | 377.6 | 0.75 | 134.8 | 190.5 | 0.71 |
+| A to X | X rise | 0.002 | 154.5 | 176.5 | 0.88 | 35.1 | 41.7 | 0.84 |
+| A to X | X rise | 0.01 | 187.5 | 226.3 | 0.83 | 68.7 | 98.6 | 0.70 |
+| A to X | X rise | 0.04 | 286.5 | 388.4 | 0.74 | 200.9 | 318.7 | 0.63 |
+| A to X | X fall | 0.002 | 174.1 | 232.6 | 0.75 | 32.2 | 41.0 | 0.79 |
+| A to X | X fall | 0.01 | 204.7 | 273.4 | 0.75 | 56.2 | 74.6 | 0.75 |
+| A to X | X fall | 0.04 | 282.4 | 377.6 | 0.75 | 134.6 | 190.5 | 0.71 |
 
 ## Energy
 
@@ -67,9 +67,9 @@ Internal energy in fJ of each output edge that an input causes, at an input tran
 
 | Input | Edge | Ibtrim tt | hd tt | Ratio | hs tt | Ratio | Ibtrim ss | hd ss | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | X rise | 30.26 | 27.00 | 1.12 | 28.49 | 1.06 | 24.35 | 22.29 | 1.09 |
-| A | X fall | 3.94 | -0.16 | - | 5.18 | 0.76 | 3.30 | 0.32 | 10.46 |
-| A | X rise + fall | 34.21 | 26.84 | 1.27 | 33.67 | 1.02 | 27.65 | 22.60 | 1.22 |
+| A | X rise | 30.08 | 27.00 | 1.11 | 28.49 | 1.06 | 24.21 | 22.29 | 1.09 |
+| A | X fall | 4.07 | -0.16 | - | 5.18 | 0.79 | 3.42 | 0.32 | 10.83 |
+| A | X rise + fall | 34.15 | 26.84 | 1.27 | 33.67 | 1.01 | 27.63 | 22.60 | 1.22 |
 
 ## Leakage
 
@@ -87,5 +87,5 @@ One ngspice deck at tt simulates the extracted ibt_buf_2 and the extracted sky13
 
 | Arc | Edge | Side state | Ibtrim simulated (ps) | Ibtrim Liberty | Ratio | hd simulated | hd Liberty | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| A to X | X rise | - | 131.6 | 131.0 | 1.01 | 140.2 | 137.7 | 1.02 |
-| A to X | X fall | - | 152.7 | 151.8 | 1.01 | 173.1 | 158.3 | 1.09 |
+| A to X | X rise | - | 131.8 | 131.1 | 1.01 | 140.2 | 137.7 | 1.02 |
+| A to X | X fall | - | 152.9 | 152.0 | 1.01 | 173.1 | 158.3 | 1.09 |

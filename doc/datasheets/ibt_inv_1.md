@@ -21,8 +21,8 @@ Capacitance in fF from each Liberty. The output rows give max_capacitance, which
 
 | Pin | Direction | Ibtrim tt | hd tt | Ratio | Ibtrim ss | hd ss | Ratio | hs tt | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | 2.86 | 2.30 | 1.24 | 2.81 | 2.24 | 1.26 | 2.95 | 0.97 |
-| Y | output, max_capacitance | 205.27 | 181.28 | 1.13 | 205.27 | 115.37 | 1.78 | 164.05 | 1.25 |
+| A | input | 2.83 | 2.30 | 1.23 | 2.78 | 2.24 | 1.24 | 2.95 | 0.96 |
+| Y | output, max_capacitance | 205.23 | 181.28 | 1.13 | 205.23 | 115.37 | 1.78 | 164.05 | 1.25 |
 
 ## Transistors
 
@@ -39,12 +39,12 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 
 | Arc | Edge | Load (pF) | Delay (ps) | hd | Ratio | hs | Ratio | Transition (ps) | hd | Ratio | hs | Ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A to Y | Y rise | 0.002 | 55.0 | 63.2 | 0.87 | 43.8 | 1.25 | 42.1 | 40.1 | 1.05 | 35.3 | 1.19 |
-| A to Y | Y rise | 0.01 | 101.3 | 113.9 | 0.89 | 90.0 | 1.13 | 88.9 | 94.2 | 0.94 | 76.4 | 1.16 |
-| A to Y | Y rise | 0.04 | 248.7 | 283.4 | 0.88 | 211.6 | 1.18 | 301.4 | 334.1 | 0.90 | 251.2 | 1.20 |
-| A to Y | Y fall | 0.002 | 38.3 | 42.7 | 0.90 | 28.2 | 1.36 | 27.9 | 29.3 | 0.95 | 24.5 | 1.14 |
-| A to Y | Y fall | 0.01 | 72.3 | 80.6 | 0.90 | 65.5 | 1.10 | 52.0 | 58.1 | 0.90 | 50.5 | 1.03 |
-| A to Y | Y fall | 0.04 | 157.4 | 181.3 | 0.87 | 144.7 | 1.09 | 152.0 | 183.4 | 0.83 | 140.6 | 1.08 |
+| A to Y | Y rise | 0.002 | 55.2 | 63.2 | 0.87 | 43.8 | 1.26 | 42.3 | 40.1 | 1.05 | 35.3 | 1.20 |
+| A to Y | Y rise | 0.01 | 101.5 | 113.9 | 0.89 | 90.0 | 1.13 | 89.2 | 94.2 | 0.95 | 76.4 | 1.17 |
+| A to Y | Y rise | 0.04 | 248.8 | 283.4 | 0.88 | 211.6 | 1.18 | 301.7 | 334.1 | 0.90 | 251.2 | 1.20 |
+| A to Y | Y fall | 0.002 | 38.5 | 42.7 | 0.90 | 28.2 | 1.37 | 28.1 | 29.3 | 0.96 | 24.5 | 1.15 |
+| A to Y | Y fall | 0.01 | 72.4 | 80.6 | 0.90 | 65.5 | 1.11 | 52.2 | 58.1 | 0.90 | 50.5 | 1.03 |
+| A to Y | Y fall | 0.04 | 157.4 | 181.3 | 0.87 | 144.7 | 1.09 | 152.1 | 183.4 | 0.83 | 140.6 | 1.08 |
 
 ## Timing at ss_100C_1v60
 
@@ -52,12 +52,12 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 
 | Arc | Edge | Load (pF) | Delay (ps) | hd | Ratio | Transition (ps) | hd | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| A to Y | Y rise | 0.002 | 66.4 | 82.4 | 0.81 | 48.0 | 50.1 | 0.96 |
-| A to Y | Y rise | 0.01 | 121.3 | 153.2 | 0.79 | 110.2 | 140.8 | 0.78 |
-| A to Y | Y rise | 0.04 | 309.8 | 407.3 | 0.76 | 384.8 | 502.7 | 0.77 |
-| A to Y | Y fall | 0.002 | 56.9 | 74.2 | 0.77 | 32.6 | 36.9 | 0.88 |
-| A to Y | Y fall | 0.01 | 97.7 | 127.3 | 0.77 | 68.7 | 98.8 | 0.70 |
-| A to Y | Y fall | 0.04 | 223.9 | 316.0 | 0.71 | 231.3 | 349.8 | 0.66 |
+| A to Y | Y rise | 0.002 | 66.7 | 82.4 | 0.81 | 48.3 | 50.1 | 0.96 |
+| A to Y | Y rise | 0.01 | 121.5 | 153.2 | 0.79 | 110.6 | 140.8 | 0.79 |
+| A to Y | Y rise | 0.04 | 310.0 | 407.3 | 0.76 | 385.2 | 502.7 | 0.77 |
+| A to Y | Y fall | 0.002 | 57.1 | 74.2 | 0.77 | 32.8 | 36.9 | 0.89 |
+| A to Y | Y fall | 0.01 | 97.8 | 127.3 | 0.77 | 68.9 | 98.8 | 0.70 |
+| A to Y | Y fall | 0.04 | 224.0 | 316.0 | 0.71 | 231.5 | 349.8 | 0.66 |
 
 ## Energy
 
@@ -65,9 +65,9 @@ Internal energy in fJ of each output edge that an input causes, at an input tran
 
 | Input | Edge | Ibtrim tt | hd tt | Ratio | hs tt | Ratio | Ibtrim ss | hd ss | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | Y rise | 24.27 | 22.91 | 1.06 | 26.16 | 0.93 | 19.41 | 18.71 | 1.04 |
-| A | Y fall | -17.46 | -17.42 | - | -12.78 | - | -13.56 | -13.66 | - |
-| A | Y rise + fall | 6.81 | 5.49 | 1.24 | 13.37 | 0.51 | 5.85 | 5.04 | 1.16 |
+| A | Y rise | 24.31 | 22.91 | 1.06 | 26.16 | 0.93 | 19.44 | 18.71 | 1.04 |
+| A | Y fall | -17.39 | -17.42 | - | -12.78 | - | -13.51 | -13.66 | - |
+| A | Y rise + fall | 6.92 | 5.49 | 1.26 | 13.37 | 0.52 | 5.93 | 5.04 | 1.18 |
 
 ## Leakage
 
@@ -85,5 +85,5 @@ One ngspice deck at tt simulates the extracted ibt_inv_1 and the extracted sky13
 
 | Arc | Edge | Side state | Ibtrim simulated (ps) | Ibtrim Liberty | Ratio | hd simulated | hd Liberty | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| A to Y | Y rise | - | 101.3 | 101.3 | 1.00 | 137.0 | 113.9 | 1.20 |
-| A to Y | Y fall | - | 73.3 | 72.3 | 1.01 | 78.7 | 80.6 | 0.98 |
+| A to Y | Y rise | - | 101.4 | 101.5 | 1.00 | 137.0 | 113.9 | 1.20 |
+| A to Y | Y fall | - | 73.4 | 72.4 | 1.01 | 78.7 | 80.6 | 0.98 |

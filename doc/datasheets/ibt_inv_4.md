@@ -21,8 +21,8 @@ Capacitance in fF from each Liberty. The output rows give max_capacitance, which
 
 | Pin | Direction | Ibtrim tt | hd tt | Ratio | Ibtrim ss | hd ss | Ratio | hs tt | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | 11.01 | 9.00 | 1.22 | 10.82 | 8.97 | 1.21 | 10.82 | 1.02 |
-| Y | output, max_capacitance | 823.05 | 563.06 | 1.46 | 823.05 | 360.73 | 2.28 | 511.16 | 1.61 |
+| A | input | 10.86 | 9.00 | 1.21 | 10.68 | 8.97 | 1.19 | 10.82 | 1.00 |
+| Y | output, max_capacitance | 822.90 | 563.06 | 1.46 | 822.90 | 360.73 | 2.28 | 511.16 | 1.61 |
 
 ## Transistors
 
@@ -39,12 +39,12 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 
 | Arc | Edge | Load (pF) | Delay (ps) | hd | Ratio | hs | Ratio | Transition (ps) | hd | Ratio | hs | Ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A to Y | Y rise | 0.002 | 36.3 | 54.1 | 0.67 | 38.2 | 0.95 | 28.5 | 29.6 | 0.97 | 26.9 | 1.06 |
-| A to Y | Y rise | 0.01 | 54.1 | 75.1 | 0.72 | 58.5 | 0.93 | 41.8 | 46.5 | 0.90 | 43.5 | 0.96 |
-| A to Y | Y rise | 0.04 | 97.7 | 133.4 | 0.73 | 102.1 | 0.96 | 88.0 | 117.0 | 0.75 | 89.9 | 0.98 |
-| A to Y | Y fall | 0.002 | 24.0 | 26.3 | 0.91 | 16.5 | 1.46 | 19.0 | 20.2 | 0.94 | 17.9 | 1.06 |
-| A to Y | Y fall | 0.01 | 37.6 | 42.0 | 0.90 | 31.8 | 1.18 | 27.6 | 30.4 | 0.91 | 28.4 | 0.97 |
-| A to Y | Y fall | 0.04 | 68.4 | 77.3 | 0.88 | 64.2 | 1.06 | 50.9 | 59.7 | 0.85 | 51.9 | 0.98 |
+| A to Y | Y rise | 0.002 | 36.8 | 54.1 | 0.68 | 38.2 | 0.96 | 28.9 | 29.6 | 0.98 | 26.9 | 1.07 |
+| A to Y | Y rise | 0.01 | 54.5 | 75.1 | 0.73 | 58.5 | 0.93 | 42.0 | 46.5 | 0.90 | 43.5 | 0.97 |
+| A to Y | Y rise | 0.04 | 97.9 | 133.4 | 0.73 | 102.1 | 0.96 | 88.2 | 117.0 | 0.75 | 89.9 | 0.98 |
+| A to Y | Y fall | 0.002 | 24.3 | 26.3 | 0.92 | 16.5 | 1.48 | 19.2 | 20.2 | 0.95 | 17.9 | 1.07 |
+| A to Y | Y fall | 0.01 | 37.9 | 42.0 | 0.90 | 31.8 | 1.19 | 27.8 | 30.4 | 0.91 | 28.4 | 0.98 |
+| A to Y | Y fall | 0.04 | 68.5 | 77.3 | 0.89 | 64.2 | 1.07 | 51.1 | 59.7 | 0.86 | 51.9 | 0.98 |
 
 ## Timing at ss_100C_1v60
 
@@ -52,12 +52,12 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 
 | Arc | Edge | Load (pF) | Delay (ps) | hd | Ratio | Transition (ps) | hd | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| A to Y | Y rise | 0.002 | 45.0 | 72.8 | 0.62 | 32.5 | 33.9 | 0.96 |
-| A to Y | Y rise | 0.01 | 65.1 | 99.6 | 0.65 | 47.5 | 62.2 | 0.76 |
-| A to Y | Y rise | 0.04 | 117.5 | 189.6 | 0.62 | 107.7 | 181.8 | 0.59 |
-| A to Y | Y fall | 0.002 | 39.9 | 54.3 | 0.74 | 21.9 | 23.5 | 0.93 |
-| A to Y | Y fall | 0.01 | 55.7 | 72.9 | 0.76 | 32.2 | 37.7 | 0.86 |
-| A to Y | Y fall | 0.04 | 93.9 | 123.3 | 0.76 | 67.8 | 96.3 | 0.70 |
+| A to Y | Y rise | 0.002 | 45.5 | 72.8 | 0.62 | 32.9 | 33.9 | 0.97 |
+| A to Y | Y rise | 0.01 | 65.5 | 99.6 | 0.66 | 47.8 | 62.2 | 0.77 |
+| A to Y | Y rise | 0.04 | 117.7 | 189.6 | 0.62 | 108.0 | 181.8 | 0.59 |
+| A to Y | Y fall | 0.002 | 40.3 | 54.3 | 0.74 | 22.1 | 23.5 | 0.94 |
+| A to Y | Y fall | 0.01 | 56.0 | 72.9 | 0.77 | 32.4 | 37.7 | 0.86 |
+| A to Y | Y fall | 0.04 | 94.1 | 123.3 | 0.76 | 68.0 | 96.3 | 0.71 |
 
 ## Energy
 
@@ -65,9 +65,9 @@ Internal energy in fJ of each output edge that an input causes, at an input tran
 
 | Input | Edge | Ibtrim tt | hd tt | Ratio | hs tt | Ratio | Ibtrim ss | hd ss | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | Y rise | 44.29 | 40.68 | 1.09 | 45.83 | 0.97 | 35.11 | 33.57 | 1.05 |
-| A | Y fall | -25.68 | -24.69 | - | -5.90 | - | -19.87 | -19.47 | - |
-| A | Y rise + fall | 18.61 | 15.98 | 1.16 | 39.93 | 0.47 | 15.24 | 14.10 | 1.08 |
+| A | Y rise | 44.49 | 40.68 | 1.09 | 45.83 | 0.97 | 35.28 | 33.57 | 1.05 |
+| A | Y fall | -25.37 | -24.69 | - | -5.90 | - | -19.62 | -19.47 | - |
+| A | Y rise + fall | 19.12 | 15.98 | 1.20 | 39.93 | 0.48 | 15.66 | 14.10 | 1.11 |
 
 ## Leakage
 
@@ -85,5 +85,5 @@ One ngspice deck at tt simulates the extracted ibt_inv_4 and the extracted sky13
 
 | Arc | Edge | Side state | Ibtrim simulated (ps) | Ibtrim Liberty | Ratio | hd simulated | hd Liberty | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| A to Y | Y rise | - | 56.4 | 54.1 | 1.04 | 77.8 | 75.1 | 1.04 |
-| A to Y | Y fall | - | 39.4 | 37.6 | 1.05 | 42.9 | 42.0 | 1.02 |
+| A to Y | Y rise | - | 56.7 | 54.5 | 1.04 | 77.8 | 75.1 | 1.04 |
+| A to Y | Y fall | - | 39.6 | 37.9 | 1.05 | 42.9 | 42.0 | 1.02 |
