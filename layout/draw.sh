@@ -9,6 +9,7 @@ log=$build/mag/$cell.log
 status=$build/mag/$cell.status
 mkdir -p "$build/mag"
 rm -f "$status"
+start=$(date +%s%N)
 
 # magic exits 0 even when the script fails, so read the status file it leaves
 IBT_CELL=$cell IBT_SOURCE=$source_file IBT_BUILD=$build magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
@@ -22,4 +23,5 @@ if [ "$(head -c 2 "$status")" != "OK" ]; then
     exit 1
 fi
 route=$(grep -m 1 '^route: ' "$log" | sed 's/^route: //')
-echo "draw: $cell done${route:+ ($route)}"
+seconds=$(( ($(date +%s%N) - start) / 1000000 ))
+echo "draw: $cell done in $((seconds / 1000)).$(printf '%03d' $((seconds % 1000))) s${route:+ ($route)}"

@@ -116,22 +116,30 @@ proc ibt::grid::make_li {m width} {
                 [expr {$x + $half}] [expr {$y + $half}]]] 1 [list $x $y]]
         }
     }
+    make_edges li_node $rows li $half $li_cost
+}
+
+# Edges of one layer between each node and its neighbours to the right and
+# above, as wide as the layer, costing so much each 10 nm
+proc ibt::grid::make_edges {nodes ys layer half cost} {
+    variable columns
+    upvar 1 $nodes node
     foreach x $columns c [iota [llength $columns]] {
-        foreach y $rows r [iota [llength $rows]] {
-            if {![info exists li_node($c,$r)]} continue
+        foreach y $ys r [iota [llength $ys]] {
+            if {![info exists node($c,$r)]} continue
             set right [expr {$c + 1}]
-            if {[info exists li_node($right,$r)]} {
+            if {[info exists node($right,$r)]} {
                 set x2 [lindex $columns $right]
-                set id [add li_edge [list [list li [expr {$x - $half}] [expr {$y - $half}] [expr {$x2 + $half}] \
-                    [expr {$y + $half}]]] [expr {$li_cost * ($x2 - $x) / 10}]]
-                join $li_node($c,$r) $li_node($right,$r) $id
+                set id [add ${layer}_edge [list [list [expr {$layer eq "met1" ? "metal1" : "li"}] [expr {$x - $half}] \
+                    [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]]] [expr {$cost * ($x2 - $x) / 10}]]
+                join $node($c,$r) $node($right,$r) $id
             }
             set up [expr {$r + 1}]
-            if {[info exists li_node($c,$up)]} {
-                set y2 [lindex $rows $up]
-                set id [add li_edge [list [list li [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] \
-                    [expr {$y2 + $half}]]] [expr {$li_cost * ($y2 - $y) / 10}]]
-                join $li_node($c,$r) $li_node($c,$up) $id
+            if {[info exists node($c,$up)]} {
+                set y2 [lindex $ys $up]
+                set id [add ${layer}_edge [list [list [expr {$layer eq "met1" ? "metal1" : "li"}] [expr {$x - $half}] \
+                    [expr {$y - $half}] [expr {$x + $half}] [expr {$y2 + $half}]]] [expr {$cost * ($y2 - $y) / 10}]]
+                join $node($c,$r) $node($c,$up) $id
             }
         }
     }
@@ -172,25 +180,7 @@ proc ibt::grid::make_met1 {m width} {
             join $li_node($c,$r) $met1_node($c,$j) $id
         }
     }
-    foreach x $columns c [iota [llength $columns]] {
-        foreach y $tracks j [iota [llength $tracks]] {
-            if {![info exists met1_node($c,$j)]} continue
-            set right [expr {$c + 1}]
-            if {[info exists met1_node($right,$j)]} {
-                set x2 [lindex $columns $right]
-                set id [add met1_edge [list [list metal1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x2 + $half}] \
-                    [expr {$y + $half}]]] [expr {$met1_cost * ($x2 - $x) / 10}]]
-                join $met1_node($c,$j) $met1_node($right,$j) $id
-            }
-            set up [expr {$j + 1}]
-            if {[info exists met1_node($c,$up)]} {
-                set y2 [lindex $tracks $up]
-                set id [add met1_edge [list [list metal1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] \
-                    [expr {$y2 + $half}]]] [expr {$met1_cost * ($y2 - $y) / 10}]]
-                join $met1_node($c,$j) $met1_node($c,$up) $id
-            }
-        }
-    }
+    make_edges met1_node $tracks met1 $half $met1_cost
 }
 
 # the numbers from 0 to count - 1

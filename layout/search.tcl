@@ -47,13 +47,18 @@ proc ibt::route::push {name cost id} {
         set parent [expr {($i - 1) / 2}]
         set up [lindex $heap $parent]
         set item [lindex $heap $i]
-        if {[lindex $up 0] < [lindex $item 0] || ([lindex $up 0] == [lindex $item 0] && [lindex $up 1] <= [lindex $item 1])} {
+        if {[before $up $item]} {
             break
         }
         lset heap $parent $item
         lset heap $i $up
         set i $parent
     }
+}
+
+# whether heap item a comes no later than b: the lower cost, then the smaller id
+proc ibt::route::before {a b} {
+    expr {[lindex $a 0] < [lindex $b 0] || ([lindex $a 0] == [lindex $b 0] && [lindex $a 1] <= [lindex $b 1])}
 }
 
 # pop the least {cost id} from a heap, ties to the smaller id
@@ -74,15 +79,13 @@ proc ibt::route::pop {name} {
         set least $left
         set right [expr {$left + 1}]
         if {$right < $n} {
-            set a [lindex $heap $right]
-            set b [lindex $heap $left]
-            if {[lindex $a 0] < [lindex $b 0] || ([lindex $a 0] == [lindex $b 0] && [lindex $a 1] < [lindex $b 1])} {
+            if {![before [lindex $heap $left] [lindex $heap $right]]} {
                 set least $right
             }
         }
         set a [lindex $heap $least]
         set b [lindex $heap $i]
-        if {[lindex $b 0] < [lindex $a 0] || ([lindex $b 0] == [lindex $a 0] && [lindex $b 1] <= [lindex $a 1])} {
+        if {[before $b $a]} {
             break
         }
         lset heap $least $b

@@ -39,7 +39,7 @@ proc kinds {net} {
     lmap id $ibt::route::routes($net) {set ibt::grid::kind($id)}
 }
 
-test router-1.1 {a net walled in by another net's only route is refused with both names after 2 rounds} {
+test router-1.1 {a net whose only way out is another net's only route is refused with both names after 2 rounds} {
     # A runs from 0 to 2 and B from 3 to 4, and both must pass node 1
     ibt::grid::reset
     lassign [chain {500 1000 1500}] a0 a1 a2

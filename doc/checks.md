@@ -108,4 +108,4 @@ In one run of `tclsh tests/all.tcl checks.test`, the contact deck found 30 nodes
 | ibt_fill_1 | 0 | 0 | 0 | 0 | 0 |
 | ibt_tie_1 | 6 | 0 | 0 | 0 | 0 |
 
-The counts are the lines of `make checks` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). ibt_nand2_1's sixth node and four of ibt_mux2i_1's are the inner nodes of series stacks, which hold no cut. The p tap of ibt_tap_1 is 0.785 um long and holds one cut, which the 0.81 um rule allows. `make checks` on the cells in `build/gds`, with the decks after the width fix, printed the same counts, and so did `make contacts` after the deck began to merge touching tap shapes into one node. The row of ibt_tie_1 is from `make checks CELL=ibt_tie_1` on its first drawing, at commit a858014.
+The counts are the lines of `make checks` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). ibt_nand2_1's sixth node and four of ibt_mux2i_1's are the inner nodes of series stacks, which hold no cut. The p tap of ibt_tap_1 is 0.785 um long and holds one cut, which the 0.81 um rule allows. `make checks` on the cells in `build/gds`, with the decks after the width fix, printed the same counts, and so did `make contacts` after the deck began to merge touching tap shapes into one node, and on the cells redrawn by the grid router. The row of ibt_tie_1 is from `make checks CELL=ibt_tie_1` on its first drawing, at commit a858014.
