@@ -12,6 +12,7 @@ proc ibt::antenna::parse {text} {
     set listed [dict create net {} pin {}]
     set violations {}
     lassign {} net pin layer ratio
+    set judged 0
     set number {([0-9]+(?:\.[0-9]+)?)}
     foreach line [split $text \n] {
         if {[string trim $line] eq "" || [string match "# *" $line]} continue
@@ -20,16 +21,19 @@ proc ibt::antenna::parse {text} {
                 error "the antenna report counts violating ${kind}s twice"
             }
             dict set counts $kind $count
-        } elseif {[regexp {^Net: (\S+)$} $line -> net]} {
-            set pin ""
-            set layer ""
+        } elseif {[regexp {^Net: (\S+)$} $line -> next]} {
+            check_judged $net $judged
+            lassign [list $next "" "" "" 0] net pin layer ratio judged
         } elseif {[regexp {^  Pin: +(\S+) \(\S+\)$} $line -> pin]} {
+            lassign {"" ""} layer ratio
         } elseif {[regexp {^    Layer: (\S+)$} $line -> layer]} {
+            set ratio ""
         } elseif {[regexp "^      (?:Partial|Cumulative) area ratio: +$number\$" $line -> ratio]} {
         } elseif {[regexp "^      Required ratio: +$number \\((\[A-Za-z \]+)\\) ?(\\(VIOLATED\\))? ?\$" $line -> required rule flag]} {
             if {$ratio eq "" || $layer eq ""} {
                 error "the antenna report gives a required ratio with no ratio: '$line'"
             }
+            incr judged
             if {$flag ne "" || ($required > 0 && $ratio > $required)} {
                 lappend violations "$net at $pin on $layer, $ratio over $required ($rule)"
                 dict lappend listed net $net
@@ -40,12 +44,20 @@ proc ibt::antenna::parse {text} {
             error "can't read the antenna report line '$line'"
         }
     }
+    check_judged $net $judged
     foreach kind {net pin} {
         if {![dict exists $counts $kind]} {
             error "the antenna report holds no count of violating ${kind}s"
         }
     }
     return [list [dict get $counts net] [dict get $counts pin] $listed $violations]
+}
+
+# a net that the report lists must give at least one ratio with its required ratio
+proc ibt::antenna::check_judged {net judged} {
+    if {$net ne "" && !$judged} {
+        error "the antenna report lists net $net with no ratio and its required ratio"
+    }
 }
 
 # "no net violates an antenna ratio", or an error that names the violations

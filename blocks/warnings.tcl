@@ -43,8 +43,12 @@ proc check {folder} {
     if {![llength $paths]} {
         error "log folder $folder holds no log"
     }
+    # a log that the flow left empty says nothing, so it can't pass
     set found {}
     foreach path $paths {
+        if {[file size $path] == 0} {
+            error "log $path is empty"
+        }
         lappend found {*}[hits $path]
     }
 

@@ -48,7 +48,7 @@ proc characterise {root build cell corner} {
     }
     set plan [ibt::tables::resolve $plan $results]
     set measured [ibt::tables::arcs $plan $results]
-    set area [ibt::liberty::area [file join $root lef $cell.lef]]
+    set area [ibt::liberty::area [file join $root lef $cell.lef] $cell]
     ibt::files::write [file join $folder $cell.lib] [ibt::liberty::cell $plan $measured $area]\n
     if {[dict get $plan search]} {
         ibt::files::write [file join $folder loads.txt] [dict get $plan loads]\n

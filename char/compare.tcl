@@ -24,7 +24,7 @@ namespace eval ibt::compare {
 }
 
 proc ibt::compare::number {value} {
-    expr {[string is double -strict $value] && ![catch {expr {$value * 0.0}}]}
+    ibt::library::decimal $value
 }
 
 proc ibt::compare::kind {name} {
@@ -66,12 +66,19 @@ proc ibt::compare::figures {group {path {}} {table ""}} {
     }
     set result [dict create]
     set seen [dict create]
+    # a table's entries must be decimal numbers that fill its indexes
+    if {[lsearch -exact -index 1 [lindex $group 3] values] >= 0} {
+        ibt::library::table $group [join $path { / }]
+    }
     foreach item [lindex $group 3] {
         lassign $item type name
         switch -- $type {
             attr {
                 set value [lindex $item 2]
                 set kind [kind $name]
+                if {[dict exists $result [concat $path [list $name]]]} {
+                    error "[join $path { / }] gives $name twice"
+                }
                 if {$kind ne "text" && ![number $value]} {
                     error "[join [concat $path [list $name]] { / }] holds '$value', which is not a number"
                 }

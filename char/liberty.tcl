@@ -1,7 +1,7 @@
 # Writing Liberty
 
 namespace eval ibt::liberty {}
-source [file join [file dirname [file dirname [file normalize [info script]]]] tech files.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech lef.tcl]
 
 proc ibt::liberty::number {value} { format %.6g $value }
 
@@ -20,12 +20,9 @@ proc ibt::liberty::table {kind template slews loads rows indent} {
     return $lines
 }
 
-# the area of a cell from its LEF SIZE line
-proc ibt::liberty::area {lef} {
-    set text [ibt::files::read $lef "LEF $lef is missing or unreadable"]
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "LEF $lef has no SIZE line"
-    }
+# the area of a cell from the SIZE of its macro in its LEF
+proc ibt::liberty::area {lef cell} {
+    lassign [ibt::lef::size $lef $cell] width height
     return [format %.6g [expr {$width * $height}]]
 }
 

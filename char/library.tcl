@@ -97,6 +97,71 @@ proc ibt::library::attribute {group name {default ""}} {
 }
 
 # the values of a table group as a list of rows
+# whether a word is a decimal number as Liberty writes one; Tcl reads more
+# forms, such as 0x10 or 1_000, that no Liberty writer means
+proc ibt::library::decimal {value} {
+    regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+# the entries of a complex attribute's quoted strings, each a decimal number
+proc ibt::library::decimals {strings what} {
+    set result {}
+    foreach row $strings {
+        set entries [lmap value [split [string map {" " ""} $row] ,] {
+            if {![decimal $value]} {
+                error "$what holds '$value', which is not a decimal number"
+            }
+            set value
+        }]
+        lappend result $entries
+    }
+    return $result
+}
+
+# A table group's indexes and rows, as {index_1 index_2 rows}. Every entry
+# must be a decimal number, each index strictly ascending, and the values as
+# many rows as index_1 has points, each with as many entries as index_2 (a
+# table with one index has one row). where names the table in a refusal.
+proc ibt::library::table {table where} {
+    set found [dict create]
+    foreach item [lindex $table 3] {
+        lassign $item type name strings
+        if {$type ne "complex" || $name ni {index_1 index_2 values}} continue
+        if {[dict exists $found $name]} {
+            error "$where gives $name twice"
+        }
+        dict set found $name [decimals $strings "$name of $where"]
+    }
+    if {![dict exists $found values]} {
+        error "$where has no values"
+    }
+    set indexes {}
+    foreach name {index_1 index_2} {
+        set index [expr {[dict exists $found $name] ? [concat {*}[dict get $found $name]] : {}}]
+        foreach a [lrange $index 0 end-1] b [lrange $index 1 end] {
+            if {$b <= $a} {
+                error "$name of $where is not strictly ascending: $a then $b"
+            }
+        }
+        lappend indexes $index
+    }
+    lassign $indexes first second
+    set rows [dict get $found values]
+    if {[llength $second]} {
+        set shape [list [llength $first] [llength $second]]
+    } elseif {[llength $first]} {
+        set shape [list 1 [llength $first]]
+    } else {
+        set shape {1 1}
+    }
+    if {[llength $rows] != [lindex $shape 0] || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
+            || [llength [lindex $rows 0]] != [lindex $shape 1]} {
+        error "values of $where are [join [lmap row $rows {llength $row}] {, }] entries a row, not [lindex $shape 0]\
+            rows of [lindex $shape 1] as its indexes ask"
+    }
+    return [list $first $second $rows]
+}
+
 proc ibt::library::values {table} {
     foreach item [lindex $table 3] {
         if {[lindex $item 0] eq "complex" && [lindex $item 1] eq "values"} {

@@ -16,21 +16,17 @@ proc ibt::verilog::expression {function} {
     return [string map {! ~ & " & " | " | "} $function]
 }
 
-# the middle entry of a timing group's table, which must be a number
+# the middle entry of a timing group's table, every entry of which must be a number
 proc ibt::verilog::middle {timing kind} {
     set table [lindex [ibt::library::groups $timing $kind] 0]
     set related [ibt::library::attribute $timing related_pin]
     if {$table eq ""} {
         error "timing from $related has no $kind table"
     }
-    set rows [ibt::library::values $table]
+    lassign [ibt::library::table $table "the $kind table of timing from $related"] -> -> rows
     set i [expr {[llength $rows] / 2}]
     set j [expr {[llength [lindex $rows $i]] / 2}]
-    set value [lindex $rows $i $j]
-    if {![string is double -strict $value] || [catch {expr {$value * 0.0}}]} {
-        error "timing from $related has a $kind value '$value' that is not a number"
-    }
-    return $value
+    return [lindex $rows $i $j]
 }
 
 # the value of a function that no input changes, or "" where one does

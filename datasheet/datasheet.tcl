@@ -33,7 +33,8 @@ proc ibt::sheet::page {root build cell} {
     }
     lappend sections [energy_section $views] $leakage
     if {[llength [arcs $ours]]} {
-        lappend sections [bench_section $views [bench [file join $build datasheets bench $cell.txt]]]
+        set owed [lsort -unique [lmap arc [arcs $ours] {lrange $arc 1 2}]]
+        lappend sections [bench_section $views [bench [file join $build datasheets bench $cell.txt] $owed]]
     } else {
         lappend sections "## Same bench\n\n$cell has no timing arc, so it has no same-bench row."
     }
@@ -61,7 +62,8 @@ proc ibt::sheet::write {root build folder cells} {
         puts "datasheet: $cell"
     }
     set channel [open [file join $folder README.md] w]
-    puts -nonewline $channel [index_page $rows [devices [file join $build datasheets devices.txt]]]
+    set owed [lsort -unique [concat {*}[lmap cell $cells {list [ibt::kit::nearest $cell hd] [ibt::kit::nearest $cell hs]}]]]
+    puts -nonewline $channel [index_page $rows [devices [file join $build datasheets devices.txt] $owed]]
     close $channel
     puts "datasheet: [llength $cells] pages and their index in $folder"
 }

@@ -30,7 +30,7 @@ proc ibt::sheet::look_up {path group kind slew load} {
     if {![string match *transition* $first] || $second ne "total_output_net_capacitance"} {
         error "table $kind of template [lindex $table 2 0] runs over $first and $second"
     }
-    return [interpolate $table $slew $load]
+    return [interpolate $table $slew $load "Liberty $path"]
 }
 
 # The timing groups of an output from one related pin with one sense, and

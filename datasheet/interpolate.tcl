@@ -2,24 +2,23 @@
 
 namespace eval ibt::sheet {}
 
-# a number from a table, refused unless finite
+# a number of a results file, refused unless it is a decimal number
 proc ibt::sheet::number {value what} {
-    if {![string is double -strict $value] || [catch {expr {$value * 0.0}}]} {
+    if {![ibt::library::decimal $value]} {
         error "$what holds '$value', which is not a number"
     }
     return $value
 }
 
-# the points of an index of a table group
-proc ibt::sheet::index {table name} {
-    foreach item [lindex $table 3] {
-        if {[lindex $item 0] eq "complex" && [lindex $item 1] eq $name} {
-            return [lmap value [split [string map {" " ""} [join [lindex $item 2] ,]] ,] {
-                number $value "$name of [lindex $table 1]"
-            }]
-        }
-    }
-    error "table [lindex $table 1] has no $name"
+# a table's name for a refusal, with the file it comes from where known
+proc ibt::sheet::table_name {table where} {
+    expr {$where eq "" ? "table [lindex $table 1]" : "table [lindex $table 1] in $where"}
+}
+
+# the points of an index of a table group, every entry of the table checked
+proc ibt::sheet::index {table name {where ""}} {
+    lassign [ibt::library::table $table [table_name $table $where]] index_1 index_2
+    return [set $name]
 }
 
 # the position k of the grid interval that holds x, index(k) <= x <= index(k+1)
@@ -37,13 +36,11 @@ proc ibt::sheet::bracket {index x what} {
 # Bilinear interpolation of a table in input transition (ns) and load (pF).
 # Every variable_1 and variable_2 of the libraries read here is input
 # transition and output load, which ibt::sheet::templates holds them to.
-proc ibt::sheet::interpolate {table slew load} {
-    set slews [index $table index_1]
-    set loads [index $table index_2]
-    set rows [ibt::library::values $table]
-    if {[llength $rows] != [llength $slews] || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1
-            || [llength [lindex $rows 0]] != [llength $loads]} {
-        error "table [lindex $table 1] is not [llength $slews] by [llength $loads]"
+# Every entry of the table is checked, not only the four that a point uses.
+proc ibt::sheet::interpolate {table slew load {where ""}} {
+    lassign [ibt::library::table $table [table_name $table $where]] slews loads rows
+    if {[llength $slews] < 2 || [llength $loads] < 2} {
+        error "[table_name $table $where] is not a table in two indexes"
     }
     set i [bracket $slews $slew "input transition"]
     set j [bracket $loads $load "load"]
@@ -54,7 +51,7 @@ proc ibt::sheet::interpolate {table slew load} {
     set u [expr {($slew - $x0) / ($x1 - $x0)}]
     set v [expr {($load - $y0) / ($y1 - $y0)}]
     foreach {name a b} [list q00 $i $j q01 $i $j+1 q10 $i+1 $j q11 $i+1 $j+1] {
-        set $name [number [lindex $rows $a $b] "table [lindex $table 1]"]
+        set $name [lindex $rows $a $b]
     }
     return [expr {(1 - $u) * (1 - $v) * $q00 + (1 - $u) * $v * $q01 + $u * (1 - $v) * $q10 + $u * $v * $q11}]
 }

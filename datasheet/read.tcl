@@ -1,6 +1,8 @@
 # Reading Liberty cells, LEF sizes and CDL transistors for the datasheets
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tech files.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech lef.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech template.tcl]
 
 namespace eval ibt::sheet {
     # library texts read so far, by path
@@ -62,27 +64,26 @@ proc ibt::sheet::cell {path cell} {
 
 # width and height (um) of a macro in a LEF file
 proc ibt::sheet::size {path macro} {
-    set text [ibt::files::read $path "LEF $path is missing or unreadable"]
-    set start [string first "MACRO $macro\n" $text]
-    if {$start < 0} {
-        error "LEF $path has no macro $macro"
-    }
-    set end [string first "END $macro" $text $start]
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [string range $text $start $end] -> width height]} {
-        error "macro $macro in LEF $path has no SIZE"
-    }
-    return [list $width $height]
+    ibt::lef::size $path $macro
 }
 
 # the transistors of a CDL subcircuit as {name model W L m} each, from the
 # element lines that the devices reader gives
 proc ibt::sheet::transistors {path cell} {
     set lines [ibt::devices::body [ibt::files::read $path "CDL $path is missing or unreadable"] $cell $path]
+    set models [list $ibt::template::nfet_model $ibt::template::pfet_model]
     set result {}
     foreach line $lines {
         if {![regexp -nocase {^(M\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+w=([0-9.]+)\s+l=([0-9.]+)(?:\s+m=([0-9]+))?\s*$} \
                 $line -> name model width length count]} {
             error "can't read the transistor line '$line' of $cell in $path"
+        }
+        if {$model ni $models} {
+            error "transistor $name of $cell in $path is a $model, which is neither of the template's devices [join $models { and }]"
+        }
+        if {![ibt::library::decimal $width] || ![ibt::library::decimal $length] || $width <= 0 || $length <= 0
+                || ($count ne "" && $count < 1)} {
+            error "transistor $name of $cell in $path has w=$width l=$length m=[expr {$count eq "" ? 1 : $count}], not all above zero"
         }
         lappend result [list $name $model $width $length [expr {$count eq "" ? 1 : $count}]]
     }
@@ -104,8 +105,10 @@ proc ibt::sheet::template {path name} {
     return [list $first $second]
 }
 
-# the same-bench rows of a cell as {related sense edge our_delay our_transition hd_delay hd_transition state} each
-proc ibt::sheet::bench {path} {
+# The same-bench rows of a cell as {related sense edge our_delay
+# our_transition hd_delay hd_transition state} each: one row for each edge
+# of each {related sense} that the cell owes, and no other
+proc ibt::sheet::bench {path {owed {}}} {
     set text [ibt::files::read $path "same-bench results $path are missing; run tclsh datasheet/bench.tcl"]
     set lines [split [string trim $text] \n]
     set rows {}
@@ -123,11 +126,24 @@ proc ibt::sheet::bench {path} {
     if {![llength $rows]} {
         error "same-bench results $path hold no row"
     }
+    set keys [lmap row $rows {lrange $row 0 2}]
+    foreach key [lsort -unique $keys] {
+        if {[llength [lsearch -all -exact $keys $key]] > 1} {
+            error "same-bench results $path hold the row of [join $key { }] twice"
+        }
+    }
+    foreach pair $owed {
+        foreach edge {rise fall} {
+            if {[list {*}$pair $edge] ni $keys} {
+                error "same-bench results $path hold no row of [join $pair { }] $edge"
+            }
+        }
+    }
     return $rows
 }
 
 # the device models of each kit cell as {cell {source models} ...}
-proc ibt::sheet::devices {path} {
+proc ibt::sheet::devices {path {owed {}}} {
     set text [ibt::files::read $path "device list $path is missing; run tclsh datasheet/devices.tcl"]
     set result {}
     foreach line [split [string trim $text] \n] {
@@ -136,6 +152,14 @@ proc ibt::sheet::devices {path} {
             error "can't read the device line '$line' of $path"
         }
         dict set result [lindex $line 0] [list [lindex $line 1] [lrange $line 2 end]]
+    }
+    if {![dict size $result]} {
+        error "device list $path holds no row"
+    }
+    foreach cell $owed {
+        if {![dict exists $result $cell]} {
+            error "device list $path holds no row of $cell"
+        }
     }
     return $result
 }

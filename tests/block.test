@@ -301,4 +301,25 @@ test block-5.5 {the routed trimline's final block violates no antenna ratio, and
 } [list [list 0 "antennas: no net of $final violates an antenna ratio"] \
     [list 1 "antennas: FAIL database [file join $::root build tests nosuch.odb] is missing or unreadable"]]
 
+test block-6.1 {an antenna report that lists a net with no ratio lines is refused, though its counts are zero} {
+    antennas [case_file no_ratio.rpt [join [list "Net: EN" "  Pin:   u_gate/B (ibt_nand2_1)" "    Layer: met2" "" \
+        "\[INFO ANT-0002\] Found 0 net violations." "\[INFO ANT-0001\] Found 0 pin violations." ""] \n]]
+} {the antenna report lists net EN with no ratio and its required ratio}
+
+test block-6.2 {a ratio is never kept from one net for the next one's required ratio} {
+    # A's ratio stands alone, and EN's required ratio follows with no ratio of its own
+    antennas [case_file stale_ratio.rpt [join [list "Net: A" "  Pin:   u_inv/A (ibt_inv_1)" "    Layer: met2" \
+        "      Partial area ratio:  500.00" "Net: EN" "  Pin:   u_gate/B (ibt_nand2_1)" "    Layer: met2" \
+        "      Required ratio:  400.00 (Side area) " "" \
+        "\[INFO ANT-0002\] Found 0 net violations." "\[INFO ANT-0001\] Found 0 pin violations." ""] \n]]
+} {the antenna report lists net A with no ratio and its required ratio}
+
+test block-6.3 {a log folder whose only log is empty fails the warning check} {
+    set folder [file join $::root build tests logs_blank]
+    file delete -force $folder
+    file mkdir [file join $folder base]
+    close [open [file join $folder base 2_1_floorplan.log] w]
+    warnings $folder
+} [list 1 "warnings: FAIL log [file join $::root build tests logs_blank base 2_1_floorplan.log] is empty"]
+
 cleanupTests

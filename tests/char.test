@@ -156,8 +156,8 @@ test char-4.2 {each specify delay of ibt_nand2_1 is the middle entry of its tt t
 test char-4.3 {a Liberty text that does not close, and a LEF with no SIZE, are refused} {
     set broken [case_file broken.lib "library (x) \{ cell (y) \{ area : 1;"]
     set lef [case_file nosize.lef "MACRO y\nEND y\n"]
-    list [error_of {ibt::library::read $broken}] [error_of {ibt::liberty::area $lef}]
-} [list "Liberty group cell never closes its \{" "LEF [scratch_path nosize.lef] has no SIZE line"]
+    list [error_of {ibt::library::read $broken}] [error_of {ibt::liberty::area $lef y}]
+} [list "Liberty group cell never closes its \{" "macro y in LEF [scratch_path nosize.lef] has no SIZE"]
 
 test char-4.4 {a when becomes a Verilog condition} {
     ibt::verilog::expression "!A0&A1"
@@ -278,7 +278,7 @@ test char-5.3 {a renamed output pin is refused} {
 
 test char-5.4 {a table value that is not a number is refused} {
     error_of {case_model ibt_inv_1 {0.042 abc}}
-} {timing from A has a cell_rise value 'abc' that is not a number}
+} {values of the cell_rise table of timing from A holds 'abc', which is not a decimal number}
 
 test char-5.5 {a missing cell_fall table is refused} {
     error_of {case_model ibt_inv_1 {} {cell_fall \(.*?\n                \}\n}}

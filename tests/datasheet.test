@@ -159,7 +159,7 @@ test datasheet-3.2 {a garbled table value and a table over load first are refuse
     set turned [case_liberty turned.lib {@D1@ 0.1 @D2@ 0.1 @E1@ 0.004 @E2@ 0.004 @TEMPLATE@ load_first_2x2}]
     list [error_of {ibt::sheet::timing $garbled [ibt::sheet::cell $garbled case_first] Y A negative_unate rise 0.1 0.01}] \
         [error_of {ibt::sheet::timing $turned [ibt::sheet::cell $turned case_first] Y A negative_unate rise 0.1 0.01}]
-} {{table cell_rise holds 'abc', which is not a number} {table cell_rise of template load_first_2x2 runs over total_output_net_capacitance and input_net_transition}}
+} [list "values of table cell_rise in Liberty [scratch_path garbled.lib] holds 'abc', which is not a decimal number" {table cell_rise of template load_first_2x2 runs over total_output_net_capacitance and input_net_transition}]
 
 test datasheet-3.3 {a library in other units is refused} {
     set path [case_liberty units.lib {@D1@ 0.1 @D2@ 0.1 @E1@ 0.004 @E2@ 0.004 {time_unit : "1ns"} {time_unit : "1ps"}}]
@@ -183,6 +183,90 @@ test datasheet-3.6 {the transistors of a schematic, and a subcircuit that the fi
         [error_of {ibt::sheet::transistors [file join $::root cdl ibt_inv_4.cdl] ibt_inv_1}]
 } [list {{MMN0 sky130_fd_pr__nfet_01v8 0.74 0.15 4} {MMP0 sky130_fd_pr__pfet_01v8 1.12 0.15 4}} \
     "ibt_inv_1 is missing from [file join $::root cdl ibt_inv_4.cdl]"]
+
+# The committed typical Liberty with ibt_inv_1's first cell_rise table
+# changed by a substitution on its text: {pattern replacement}
+proc changed_typical {name pattern replacement} {
+    set channel [open $::typical r]
+    set text [read $channel]
+    close $channel
+    set start [string first {cell ("ibt_inv_1")} $text]
+    set table [string first {cell_rise (} $text $start]
+    set end [string first "\}" $text $table]
+    set group [string range $text $table $end]
+    if {![regsub $pattern $group $replacement group]} {
+        error "the pattern $pattern is not in the cell_rise table of ibt_inv_1"
+    }
+    set ibt::sheet::texts {}
+    return [case_file $name [string replace $text $table $end $group]]
+}
+
+# ibt_inv_1's rise delay at the datasheet's point from a Liberty file
+proc inv_rise {path} {
+    ibt::sheet::timing $path [ibt::sheet::cell $path ibt_inv_1] Y A negative_unate rise 0.1 0.01
+}
+
+test datasheet-5.1 {a table value that is not a number is refused by name, also where the point does not use it} {
+    # the first entry, at 0.01 ns and 0.0005 pF, lies outside the four round 0.1 ns and 0.01 pF
+    set path [changed_typical not_a_number.lib {(values \(")[^,]+} {\1abc}]
+    error_of {inv_rise $path}
+} "values of table cell_rise in Liberty [scratch_path not_a_number.lib] holds 'abc', which is not a decimal number"
+
+test datasheet-5.2 {a number form that Tcl reads and Liberty does not, such as 0x10, is refused} {
+    set path [changed_typical hexadecimal.lib {(values \(")[^,]+} {\10x10}]
+    error_of {inv_rise $path}
+} "values of table cell_rise in Liberty [scratch_path hexadecimal.lib] holds '0x10', which is not a decimal number"
+
+test datasheet-5.3 {an index that is not strictly ascending, or has a point twice, is refused} {
+    set turned [changed_typical turned_index.lib {(index_2 \("[^,]+), ([^,]+), ([^,]+),} {\1, \3, \2,}]
+    set twice [changed_typical twice_index.lib {(index_2 \("[^,]+), ([^,]+), ([^,]+),} {\1, \2, \2,}]
+    list [string match "index_2 of table cell_rise in Liberty * is not strictly ascending: * then *" [error_of {inv_rise $turned}]] \
+        [string match "index_2 of table cell_rise in Liberty * is not strictly ascending: * then *" [error_of {inv_rise $twice}]]
+} {1 1}
+
+test datasheet-5.4 {a LEF size of 0 by 0, or 0 by 3.33, is refused, and 0.001 by 3.33 is read} {
+    set lef [case_file zero.lef "MACRO ibt_inv_1\n  SIZE 0 BY 0 ;\nEND ibt_inv_1\n"]
+    set flat [case_file flat.lef "MACRO ibt_inv_1\n  SIZE 0 BY 3.33 ;\nEND ibt_inv_1\n"]
+    set thin [case_file thin.lef "MACRO ibt_inv_1\n  SIZE 0.001 BY 3.33 ;\nEND ibt_inv_1\n"]
+    list [error_of {ibt::sheet::size $lef ibt_inv_1}] [error_of {ibt::sheet::size $flat ibt_inv_1}] [ibt::sheet::size $thin ibt_inv_1]
+} [list "macro ibt_inv_1 in LEF [scratch_path zero.lef] has SIZE 0 BY 0, which has no area" \
+    "macro ibt_inv_1 in LEF [scratch_path flat.lef] has SIZE 0 BY 3.33, which has no area" {0.001 3.33}]
+
+test datasheet-5.5 {a LEF size that is no number is refused with the file and the macro} {
+    set lef [case_file garbled_size.lef "MACRO ibt_inv_1\n  SIZE 1.2.3 BY 3.33 ;\nEND ibt_inv_1\n"]
+    error_of {ibt::sheet::size $lef ibt_inv_1}
+} "macro ibt_inv_1 in LEF [scratch_path garbled_size.lef] has SIZE '1.2.3 BY 3.33 ;', which is not two numbers"
+
+test datasheet-5.6 {a transistor of another model, or of width 0, is refused} {
+    set model [case_file other_model.cdl ".subckt ibt_inv_1 A VGND VNB VPB VPWR Y\nMMN0 Y A VGND VNB nfet_bogus w=0.74 l=0.15\n.ends\n"]
+    set zero [case_file zero_width.cdl ".subckt ibt_inv_1 A VGND VNB VPB VPWR Y\nMMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0 l=0.15\n.ends\n"]
+    set least [case_file least_width.cdl ".subckt ibt_inv_1 A VGND VNB VPB VPWR Y\nMMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.001 l=0.15\n.ends\n"]
+    list [error_of {ibt::sheet::transistors $model ibt_inv_1}] [error_of {ibt::sheet::transistors $zero ibt_inv_1}] \
+        [ibt::sheet::transistors $least ibt_inv_1]
+} [list "transistor MMN0 of ibt_inv_1 in [scratch_path other_model.cdl] is a nfet_bogus, which is neither of the template's devices sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8" \
+    "transistor MMN0 of ibt_inv_1 in [scratch_path zero_width.cdl] has w=0 l=0.15 m=1, not all above zero" \
+    {{MMN0 sky130_fd_pr__nfet_01v8 0.001 0.15 1}}]
+
+test datasheet-5.7 {a device list with no row, or without a cell that a page owes, is refused} {
+    set empty [case_file no_devices.txt "#\n"]
+    set short [case_file short_devices.txt "sky130_fd_sc_hd__inv_1 cdl nfet_01v8 pfet_01v8_hvt\n"]
+    list [error_of {ibt::sheet::devices $empty {sky130_fd_sc_hd__inv_1}}] \
+        [error_of {ibt::sheet::devices $short {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hs__inv_1}}] \
+        [dict size [ibt::sheet::devices $short {sky130_fd_sc_hd__inv_1}]]
+} [list "device list [scratch_path no_devices.txt] holds no row" \
+    "device list [scratch_path short_devices.txt] holds no row of sky130_fd_sc_hs__inv_1" 1]
+
+test datasheet-5.8 {a same-bench file that lacks an arc, or holds a row twice, is refused} {
+    set header "# Written by datasheet/bench.tcl; do not edit.\n"
+    set rise "A negative_unate rise 0.1 0.1 0.1 0.1 -\n"
+    set fall "A negative_unate fall 0.1 0.1 0.1 0.1 -\n"
+    set lacking [case_file bench_lacking.txt "$header$rise"]
+    set twice [case_file bench_twice.txt "$header$rise$rise$fall"]
+    set whole [case_file bench_whole.txt "$header$rise$fall"]
+    list [error_of {ibt::sheet::bench $lacking {{A negative_unate}}}] [error_of {ibt::sheet::bench $twice {{A negative_unate}}}] \
+        [llength [ibt::sheet::bench $whole {{A negative_unate}}]]
+} [list "same-bench results [scratch_path bench_lacking.txt] hold no row of A negative_unate fall" \
+    "same-bench results [scratch_path bench_twice.txt] hold the row of A negative_unate rise twice" 2]
 
 test datasheet-4.1 {a listed miss passes while its row stands, fails once mended, and an unlisted one fails} {
     set listed release1:datasheet:hd_inv_1_rise_transition

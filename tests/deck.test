@@ -252,7 +252,32 @@ test deck-4.7 {a garbled table value or number, a changed function and a missing
     list [compare [case deck_compare.lib] $garbled] [lindex [compare [case deck_compare.lib] $attribute] 0] \
         [lindex [compare [case deck_compare.lib] $function] 0] \
         [compare [case deck_compare.lib] [file join $::root build tests none.lib]]
-} [list {1 {compare: library (deck_compare) / cell (ibt_case_a) / pin (Y) / timing () related_pin A / cell_rise (ibt_delay_2x2) / values holds '1.02x6', which is not a number}} 1 1 \
+} [list {1 {compare: values of library (deck_compare) / cell (ibt_case_a) / pin (Y) / timing () related_pin A / cell_rise (ibt_delay_2x2) holds '1.02x6', which is not a decimal number}} 1 1 \
     [list 1 "compare: Liberty [file join $::root build tests none.lib] is missing or unreadable"]]
+
+test deck-4.8 {compare refuses a table of another shape with the same number of values, in either file} {
+    # the delay table as one row of four against two rows of two, its indexes written to match
+    set channel [open [case deck_compare.lib] r]
+    set text [read $channel]
+    close $channel
+    set count [regsub {index_1 \("0.01, 1.5"\);(\s+)index_2 \("0.0005, 0.2053"\);(\s+)values \("0.0184, 1.0226", \\\n\s+"0.1405, 1.6197"\);} \
+        $text {index_1 ("0.01");\1index_2 ("0.0005, 0.2053, 0.3, 0.4");\2values ("0.0184, 1.0226, 0.1405, 1.6197");} text]
+    set reshaped [case_file reshaped.lib $text]
+    list $count [lindex [compare [case deck_compare.lib] $reshaped] 0] [lindex [compare $reshaped [case deck_compare.lib]] 0] \
+        [string match "*cell_rise (ibt_delay_2x2) / index_1 is index of 2 values in the reference and index of 1*" \
+            [exec sh -c "tclsh [file join $::root char compare.tcl] [case deck_compare.lib] $reshaped; true" 2>@1]]
+} {1 1 1 1}
+
+test deck-4.9 {compare refuses a values block that does not fill index_1 by index_2, in either file} {
+    # one value moved from the second row to the first
+    set moved [variant moved.lib {{"0.0184, 1.0226"} {"0.0184, 1.0226, 0.1405"} {"0.1405, 1.6197"} {"1.6197"}}]
+    list [compare [case deck_compare.lib] $moved] [lindex [compare $moved [case deck_compare.lib]] 0]
+} {{1 {compare: values of library (deck_compare) / cell (ibt_case_a) / pin (Y) / timing () related_pin A / cell_rise (ibt_delay_2x2) are 3, 1 entries a row, not 2 rows of 2 as its indexes ask}} 1}
+
+test deck-4.10 {compare refuses an attribute given twice in one group, in either file} {
+    set twice [variant twice.lib {{area : 4.7952;} {area : 99;
+        area : 4.7952;}}]
+    list [compare [case deck_compare.lib] $twice] [lindex [compare $twice [case deck_compare.lib]] 0]
+} {{1 {compare: library (deck_compare) / cell (ibt_case_a) gives area twice}} 1}
 
 cleanupTests
