@@ -13,7 +13,7 @@ Each cell is drawn from its transistor list by the drawing library, which takes 
 | ibt_fill_1 | rails, wells and implants | none | 1 | 0.48 | 1.5984 | sky130_fd_sc_hd__fill_1 | 1.2512 | 1.28 |
 | ibt_tie_1 | HI = 1, LO = 0 through gates | N 0.42 (gate HI), P 0.42 (gate LO) in one split column | 3 | 1.44 | 4.7952 | sky130_fd_sc_hd__conb_1 | 3.7536 | 1.28 |
 
-The Ibtrim areas are the figures `CELL.area_um2` of `signoff run signoff/ibtrim.toml` (see the closing note of the grid router's change for the run). The hd areas are the SIZE lines of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` (2.30 um by 2.72 um for inv_4, 1.84 um for buf_2, 1.38 um for inv_1, nand2_1 and conb_1, 3.68 um for mux2i_1, 0.46 um for the tap and fill cells). The ratio 1.28 of ibt_inv_1 comes wholly from the taller row and the wider site, because it has the same three tracks as sky130_fd_sc_hd__inv_1. The larger ratios of the other cells come from the drawn margin: a contacted region between two gates is 0.32 um long here, a shared region between fingers of unequal width 0.365 um, and a gate pad keeps 0.23 um of poly spacing from its neighbours, so neighbouring gates on different nets need room for their pads. Every cell keeps the sites that it took before the grid router.
+The Ibtrim areas are the figures `CELL.area_um2` of `signoff run signoff/ibtrim.toml` in the two-core CI run of commit 8ca8031 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME), the first with the grid router. The hd areas are the SIZE lines of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` (2.30 um by 2.72 um for inv_4, 1.84 um for buf_2, 1.38 um for inv_1, nand2_1 and conb_1, 3.68 um for mux2i_1, 0.46 um for the tap and fill cells). The ratio 1.28 of ibt_inv_1 comes wholly from the taller row and the wider site, because it has the same three tracks as sky130_fd_sc_hd__inv_1. The larger ratios of the other cells come from the drawn margin: a contacted region between two gates is 0.32 um long here, a shared region between fingers of unequal width 0.365 um, and a gate pad keeps 0.23 um of poly spacing from its neighbours, so neighbouring gates on different nets need room for their pads. Every cell keeps the sites that it took before the grid router.
 
 ### ibt_mux2i_1
 
@@ -55,6 +55,19 @@ Every net is routed by a shortest-path search that grows a tree from its first t
 | placements a cell | 12 |
 
 The first placement has every gate as far left as the rules allow. The next ones share the width left over in the last site, and then one, two and more sites, among the gaps between the gates. After routing, gaps under the spacing between two shapes of one net are filled, steps where two of its shapes overlap are grown to the layer's width, and the spacing check covers li1, poly, mcon and met1 of different nets and the cuts of one net. Each cell prints a line such as `route: 5 rounds, 4248 expansions, 3 placements tried, 8 sites` as it draws.
+
+### Functions that the router draws
+
+The router draws common static functions that need routes on both rows and in split columns. Their device lists stand in `tests/cases/`, and `tests/functions.test` draws them and judges them with `signoff`'s drawn checks (drc, abutment, lvs, pex, lef, original) on `tests/cases/functions.toml`. Every one passes. The sites are from the two-core CI run of commit 8ca8031.
+
+| Case | Function | Devices | Sites |
+|---|---|---|---|
+| ibt_case_aoi21 | Y = !((A1 & A2) \| B1), an inner node routed on each row | 6 | 6 |
+| ibt_case_oai21 | Y = !((A1 \| A2) & B1), series stacks in both rows | 6 | 6 |
+| ibt_case_tgmux | Y = S ? A1 : A0 through two transmission gates in split columns | 6 | 9 |
+| ibt_case_latch2 | Q takes D on the rising edge of CLK, a master-slave pair with feedback transmission gates | 20 | 21 |
+
+The device list of ibt_dlyt3_1 (`tests/cases/split_dlyt3.tcl`) does not route at its 21 sites yet. In trial runs of this change, which are not kept, it routed at 29 sites, the tenth placement, and at 21 to 28 sites the nets of its trim loads and their complements still shared resources after the rounds stopped, also with 48 pad sites a run or 50 rounds.
 
 ### Refusals
 
