@@ -142,17 +142,6 @@ proc ibt::draw::li_obstacles {state net} {
     return $result
 }
 
-# li1 rectangles of a net
-proc ibt::draw::net_li {state net} {
-    set rects {}
-    foreach shape [dict get $state shapes] {
-        if {[lindex $shape 0] eq "li" && [lindex $shape 5] eq $net} {
-            lappend rects [lrange $shape 1 4]
-        }
-    }
-    return $rects
-}
-
 # groups of a net's li1 rectangles that li1, or mcons and met1, join; as lists of indices
 proc ibt::draw::components {state net} {
     set items {}
