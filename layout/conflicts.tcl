@@ -39,17 +39,12 @@ proc ibt::grid::judge {m rule gap} {
     }
 }
 
-# the largest of the x and y gaps between two rectangles; negative where they overlap
-proc ibt::grid::gap {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    expr {max($bx1 - $ax2, $ax1 - $bx2, $by1 - $ay2, $ay1 - $by2)}
-}
-
 # Find every conflicting pair of resources. A li1 or met1 node needs no pair
-# of its own, because a route never uses a node without an edge, an mcon or
-# a pad that covers it, and their pairs are found. The shapes of each layer
-# group are swept along x, so each pair is compared once.
+# of its own, because a route reaches a node through an edge, an mcon or a
+# pin bar that covers it. The one exception is a contact's node that a pad
+# joins straight away, which lies on the contact's own li1, and the spacing
+# check after routing judges it. The shapes of each layer group are swept
+# along x, so each pair is compared once.
 proc ibt::grid::find_conflicts {m} {
     variable count
     variable shapes
@@ -143,7 +138,7 @@ proc ibt::grid::fix_allowed {m fixed {from 0}} {
                     foreach other $buckets($layer,$bx,$by) {
                         set net [lindex $other 5]
                         if {$net in $nets} continue
-                        if {[gap [lrange $shape 1 4] [lrange $other 1 4]] < [dict get $rules $layer]} {
+                        if {[ibt::draw::gap [lrange $shape 1 4] [lrange $other 1 4]] < [dict get $rules $layer]} {
                             lappend nets $net
                         }
                     }

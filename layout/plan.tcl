@@ -40,14 +40,7 @@ proc ibt::draw::spreads {rows most} {
         }
         if {$extra > 20 * $site} break
     }
-    return [lrange [lsort -unique -command compare_spreads $result] 0 [expr {$most - 1}]]
-}
-
-# order spreads by the room they add, the tight placement first
-proc ibt::draw::compare_spreads {a b} {
-    set sa [expr [join [concat 0 $a] +]]
-    set sb [expr [join [concat 0 $b] +]]
-    expr {$sa < $sb ? -1 : ($sa > $sb ? 1 : [string compare $a $b])}
+    return [lrange $result 0 [expr {$most - 1}]]
 }
 
 # the plan of a logic cell with its gates placed with this room in front of

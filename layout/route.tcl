@@ -9,7 +9,8 @@ proc ibt::draw::route_grid {state ports columns runs limits} {
     ibt::grid::reset
     ibt::grid::make_rows $m
 
-    # columns at every contact column, gate, pin track and pad position
+    # columns at every contact column, the middle of every gate run, every
+    # pin track and every pad position
     set xs [lmap column $columns {dict get $column cx}]
     foreach run $runs {
         lassign $run -> gx1 gx2

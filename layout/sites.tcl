@@ -1,8 +1,8 @@
 # Terminals of the nets: contact stacks, pad sites and pin bars
 
-# The x positions where a run's pad cut may stand: the gate columns of the run
-# and every other column inside its window, and the window's two ends, which
-# the rules set and no column need meet.
+# The x positions where a run's pad cut may stand: the run's middle, every
+# column inside its window, and the window's two ends, which the rules set and
+# no column need meet.
 proc ibt::draw::pad_xs {state run xs} {
     set m [dict get $state m]
     lassign $run net gx1 gx2 part

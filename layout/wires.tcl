@@ -47,9 +47,10 @@ proc ibt::draw::fill_notches {m shapes} {
 }
 
 # Two rectangles of one net whose corners stand nearer than the spacing,
-# measured straight across as the kit's deck measures, with nothing of the net beside the gap between their corners, get
-# a rectangle that reaches a width into each. A gap with the net on one side
-# is an inner corner of the net's outline, which needs nothing.
+# measured straight across as the kit's deck measures, with nothing of the
+# net beside the gap between their corners, get a rectangle that reaches a
+# width into each. A gap with the net on one side is an inner corner of the
+# net's outline, which needs nothing.
 proc ibt::draw::corner_fills {rects space width} {
     set fills {}
     set n [llength $rects]

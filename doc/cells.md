@@ -29,7 +29,7 @@ The drawing library places the gates and diffusion first, and then one router jo
 
 ### The grid
 
-The grid has a column at every diffusion contact column, every gate column, every pin track (x = 0.24 + 0.48k um) and every place where a gate pad may stand, and a row every 0.185 um from 0.555 um up to 2.775 um, so that every second row is a met1 track. A li1 node stands on every column and row that keeps the cell-edge rule, a met1 node on every column and met1 track, and an mcon joins the two wherever its 0.21 um li1 landing and its met1 box fit. Neighbouring nodes are joined by li1 or met1 edges of the layer's least width (0.17 um li1, 0.14 um met1). met2 is never used.
+The grid has a column at every diffusion contact column, the middle of every run of gates on one net, every pin track (x = 0.24 + 0.48k um) and every place where a gate pad may stand, and a row every 0.185 um from 0.555 um up to 2.775 um, so that every second row is a met1 track. A li1 node stands on every column and row that keeps the cell-edge rule, a met1 node on every column and met1 track, and an mcon joins the two wherever its 0.21 um li1 landing and its met1 box fit. Neighbouring nodes are joined by li1 or met1 edges of the layer's least width (0.17 um li1, 0.14 um met1). met2 is never used.
 
 Every node, edge, mcon, pad site and pin bar is a resource with the shapes that it paints. Two resources conflict where their shapes come closer than the drawn spacing of a layer (the kit's rule plus 0.02 um). Resources of different nets that conflict count as shared. Within one net, two mcon or licon cuts closer than their spacing, a notch in poly, and two pads whose npc gaps lie between Magic's merge distance and npc.2 conflict too. A resource that comes too near the fixed shapes of another net (its contact li1, the rails, the rail mcons) is that net's alone, or nobody's.
 
