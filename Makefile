@@ -6,10 +6,10 @@ ALL_CELLS := $(sort $(basename $(notdir $(wildcard layout/cells/*.tcl))))
 CELL ?= $(ALL_CELLS)
 VIEWS := lef
 # the cells with timing arcs, in the order of the Liberty files
-LOGIC_CELLS := ibt_inv_1 ibt_inv_4 ibt_buf_2 ibt_nand2_1 ibt_mux2i_1 ibt_tie_1
+LOGIC_CELLS := ibt_inv_1 ibt_inv_4 ibt_buf_2 ibt_nand2_1 ibt_mux2i_1 ibt_dlyt3_1 ibt_tie_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 # the same cells with the longest characterisations first, to keep the cores busy
-LONGEST := ibt_mux2i_1 ibt_nand2_1
+LONGEST := ibt_dlyt3_1 ibt_mux2i_1 ibt_nand2_1
 CHAR_ORDER := $(LONGEST) $(filter-out $(LONGEST),$(LOGIC_CELLS))
 
 .PHONY: all draw render checks contacts margins lib datasheets platform block views test unit signoff clean

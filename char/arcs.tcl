@@ -3,7 +3,12 @@
 namespace eval ibt::arcs {
     # Each logic cell: its inputs, and for each output its Liberty function and
     # arcs as {related_pin timing_sense when}. An arc with no when is measured
-    # at the slowest side-input state that sensitises it.
+    # at the slowest side-input state that sensitises it. A cell whose output
+    # moves slowly with no load at all names the least settling time of its
+    # windows (settle, ns). The trim loads of ibt_dlyt3_1 hang on Y: at code 7,
+    # the slowest input and the least load Y took 0.45 ns at tt, and the
+    # deck's 0.5 ns left its second edge 0.16 ns short of three transitions
+    # (the first tt run of the cell, not kept).
     variable cells {
         ibt_inv_1 {
             inputs {A}
@@ -32,6 +37,7 @@ namespace eval ibt::arcs {
         }
         ibt_dlyt3_1 {
             inputs {A T0 T1 T2}
+            settle 1.5
             outputs {Y {function "!A" arcs {
                 {A negative_unate "!T2&!T1&!T0"}
                 {A negative_unate "!T2&!T1&T0"}

@@ -99,15 +99,24 @@ proc ibt::deck::slowdown {plan} {
 }
 
 # the edge times of one grid transient (ns): first edge, ramp, second edge, end
-proc ibt::deck::times {slew j} {
+proc ibt::deck::times {plan slew j} {
     variable start
     variable settle
-    variable least_settle
     set last [expr {$ibt::grid::size - 1}]
     set share [expr {pow($ibt::grid::load_first / 0.05, double($last - $j) / $last)}]
     set ramp [expr {$slew / 0.6}]
-    set window [expr {$ramp + $least_settle + $settle * $share}]
+    set window [expr {$ramp + [least_settle $plan] + $settle * $share}]
     return [dict create t1 $start ramp $ramp t2 [expr {$start + $window}] stop [expr {$start + 2 * $window}]]
+}
+
+# The least settling time of a cell's windows (ns): the deck's, or a cell's
+# own where its output moves slowly with no load at all
+proc ibt::deck::least_settle {plan} {
+    variable least_settle
+    if {[dict exists $plan settle]} {
+        return [expr {max($least_settle, [dict get $plan settle])}]
+    }
+    return $least_settle
 }
 
 # let lines that choose the largest step span_m (s) from an expected output
@@ -205,7 +214,7 @@ proc ibt::deck::job {plan job} {
     variable keys
     set name [dict get $job name]
     set related [dict get $job related]
-    set t [times [dict get $job slew] [dict get $job j]]
+    set t [times $plan [dict get $job slew] [dict get $job j]]
     dict with t {}
     lassign [lmap time [list $t1 [expr {$t1 + $ramp}] $t2 [expr {$t2 + $ramp}] $stop] {ns $time}] rising risen falling fallen end
     set lines [list "* $name: $related to [dict get $job output] in [dict get $job state]"]
@@ -231,7 +240,7 @@ proc ibt::deck::pin_job {plan job} {
     variable least_step
     set name [dict get $job name]
     set pin [dict get $job pin]
-    set t [times [dict get $job slew] 0]
+    set t [times $plan [dict get $job slew] 0]
     dict with t {}
     lassign [lmap time [list $t1 [expr {$t1 + $ramp}] $t2 [expr {$t2 + $ramp}] $stop] {ns $time}] rising risen falling fallen end
     set lines [list "* $name: input charge of $pin in [dict get $job state]" "setplot const" \

@@ -115,9 +115,13 @@ proc ibt::plan::make {cell corner netlist {loads ""}} {
             ibt::grid::check [dict get $loads $output]
         }
     }
-    return [dict create cell $cell corner $corner {*}[corner $corner] netlist $netlist loads $loads \
+    set plan [dict create cell $cell corner $corner {*}[corner $corner] netlist $netlist loads $loads \
         inputs [dict get $description inputs] outputs $outputs timed $timed search $search arcs [arcs $cell] \
         jobs [jobs $cell $loads] pins [pin_jobs $cell] leakage [ibt::logic::states [dict get $description inputs]]]
+    if {[dict exists $description settle]} {
+        dict set plan settle [dict get $description settle]
+    }
+    return $plan
 }
 
 # the load searches of one output, one for each arc and side state that switch

@@ -65,7 +65,7 @@ proc ibt::tables::check_search {plan results} {
 proc ibt::tables::check_window {plan job results} {
     set tail $ibt::deck::tail
     set name [dict get $job name]
-    set t [ibt::deck::times [dict get $job slew] [dict get $job j]]
+    set t [ibt::deck::times $plan [dict get $job slew] [dict get $job j]]
     set window [expr {[dict get $t t2] - [dict get $t t1]}]
     set settle [expr {$window - [dict get $t ramp]}]
     set greatest [lindex [dict get $plan loads [dict get $job output]] end]
@@ -115,7 +115,7 @@ proc ibt::tables::point {plan results job leakage} {
     set vdd [dict get $plan vdd]
     set name [dict get $job name]
     check_window $plan $job $results
-    set t [ibt::deck::times [dict get $job slew] [dict get $job j]]
+    set t [ibt::deck::times $plan [dict get $job slew] [dict get $job j]]
     set window [expr {([dict get $t t2] - [dict get $t t1]) * 1e-9}]
     set load [expr {[dict get $job load] * 1e-12}]
     set result {}

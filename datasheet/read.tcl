@@ -106,8 +106,8 @@ proc ibt::sheet::template {path name} {
 }
 
 # The same-bench rows of a cell as {related sense edge our_delay
-# our_transition hd_delay hd_transition state} each: one row for each edge
-# of each {related sense} that the cell owes, and no other
+# our_transition hd_delay hd_transition state} each: a row for each edge of
+# each {related sense} that the cell owes, and never one state twice
 proc ibt::sheet::bench {path {owed {}}} {
     set text [ibt::files::read $path "same-bench results $path are missing; run tclsh datasheet/bench.tcl"]
     set lines [split [string trim $text] \n]
@@ -126,15 +126,18 @@ proc ibt::sheet::bench {path {owed {}}} {
     if {![llength $rows]} {
         error "same-bench results $path hold no row"
     }
-    set keys [lmap row $rows {lrange $row 0 2}]
+    # a trimmed stage has one row an edge for each trim state, told apart by its state
+    set keys [lmap row $rows {list {*}[lrange $row 0 2] [lindex $row 7]}]
     foreach key [lsort -unique $keys] {
         if {[llength [lsearch -all -exact $keys $key]] > 1} {
-            error "same-bench results $path hold the row of [join $key { }] twice"
+            set state [expr {[lindex $key 3] eq "-" ? "" : " in [lindex $key 3]"}]
+            error "same-bench results $path hold the row of [join [lrange $key 0 2] { }]$state twice"
         }
     }
+    set arcs [lmap key $keys {lrange $key 0 2}]
     foreach pair $owed {
         foreach edge {rise fall} {
-            if {[list {*}$pair $edge] ni $keys} {
+            if {[list {*}$pair $edge] ni $arcs} {
                 error "same-bench results $path hold no row of [join $pair { }] $edge"
             }
         }

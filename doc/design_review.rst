@@ -517,3 +517,43 @@ router.
      - ``tests/router.test`` case router-5.1 with
        ``tests/cases/plan_ibt_inv_4.txt``, written by
        ``tests/reference.tcl``.
+   * - 42
+     - At 29 sites the p row of ibt_dlyt3_1 has two VPWR regions between
+       gates 3.4 um and 2.7 um long, 0.42 um wide. The drawing library put
+       cuts in a column across a region's width only, so each held one
+       cut, and the contact deck refused both.
+     - medium
+     - A region between two gates that holds one cut across and is at
+       least 0.68 um long (two cuts, their spacing and licon.11 to each
+       gate) gets two cuts side by side about its middle.
+     - ``tests/place.test`` cases place-1.7 (0.67 um keeps one cut, 0.68 um
+       gets two) and place-1.8 (the two VPWR regions of ibt_dlyt3_1), and
+       ``make contacts`` on ibt_dlyt3_1.
+   * - 43
+     - The trim loads of ibt_dlyt3_1 hang on Y, so Y moves slowly with no
+       load at all: 0.45 ns at code 7, the slowest input and the least load
+       at tt. The windows of the deck grow with the load index from 0.5 ns
+       after the ramp, which left the second edge of that point 0.16 ns
+       short of the three transitions that the driver asks, and the run was
+       refused.
+     - medium
+     - A cell names a least settling time of its own in ``char/arcs.tcl``;
+       ibt_dlyt3_1 names 1.5 ns. The driver's refusal still guards every
+       point.
+     - ``tests/deck.test`` case deck-1.5, and ``make lib``.
+   * - 44
+     - The loads of ibt_dlyt3_1 are not binary weighted as drawn. On its
+       datasheet at tt (0.1 ns, 0.01 pF) switching in load 0 alone adds
+       11.6 ps to the rising delay, load 1 alone 16.4 ps and load 2 alone
+       30.9 ps, where 1 : 2 : 4 was meant, so the steps from an odd code
+       to the next even one are the small ones: 4.0 to 4.8 ps rising and
+       2.9 to 3.1 ps falling, against 10.5 to 12.2 ps and 4.5 to 5.2 ps
+       for the others. Each load net carries wiring of its own (L0 2.6 um
+       and L1 4.2 um of met1 at 29 sites) that does not scale with 2^k.
+     - medium
+     - Open. The locked rows judge the steps on the bench dlyt3, which is
+       not built yet. Shorter load nets, or capacitors weighted against the
+       wiring, would even the steps.
+     - The trim code table of ``doc/datasheets/ibt_dlyt3_1.md``; pending
+       rows ``ibtrim:spec:dlyt3_monotonic_rise`` and
+       ``ibtrim:spec:dlyt3_monotonic_fall``.

@@ -237,11 +237,27 @@ proc ibt::draw::region_diffusion {kind region x1 x2} {
     return [list [list $x1 $ly1 $step $ly2] [list $step $ry1 $x2 $ry2]]
 }
 
+# A region between two gates that holds one cut across its width but is long
+# enough for two along the row, at the two-cut length and licon.11 from each
+# gate, gets two side by side about its middle, one cut and one spacing apart.
+proc ibt::draw::side_by_side {m cut_rects length} {
+    set cut [dict get $m cut_width]
+    set space [dict get $m cut_space]
+    set need [expr {max([nm [ibt::rules::two_cut_length diff]], 2 * [dict get $m cut_to_gate] + 2 * $cut + $space)}]
+    if {[llength $cut_rects] != 1 || $length < $need} {
+        return $cut_rects
+    }
+    lassign [lindex $cut_rects 0] x1 y1 x2 y2
+    set shift [expr {($cut + $space) / 2}]
+    return [list [list [expr {$x1 - $shift}] $y1 [expr {$x2 - $shift}] $y2] \
+        [list [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2]]
+}
+
 # li1 over a column of cuts: enclosed at the ends where the band allows, else at the sides
 proc ibt::draw::column_li {m kind net rail cut_rects} {
     set enclosure [dict get $m li_enclosure]
     set x1 [lindex $cut_rects 0 0]
-    set x2 [lindex $cut_rects 0 2]
+    set x2 [lindex $cut_rects end 2]
     set low [expr {[lindex $cut_rects 0 1] - $enclosure}]
     set high [expr {[lindex $cut_rects end 3] + $enclosure}]
     if {$net eq $rail} {
@@ -297,6 +313,9 @@ proc ibt::draw::place_diffusion {m rows centres} {
                 set h [expr {max([dict get $region width_left], [dict get $region width_right])}]
             }
             set cut_rects [cuts $kind [expr {$net eq $rail}] $cx $h]
+            if {$side eq "both"} {
+                set cut_rects [side_by_side $m $cut_rects [expr {$x2 - $x1}]]
+            }
             foreach rect $cut_rects {
                 lappend shapes [list ${kind}dc {*}$rect $net]
             }

@@ -16,9 +16,9 @@ proc count {odb netlist} {
     return [list $failed [lindex [lsearch -all -inline -glob [split $output \n] "count: *"] end]]
 }
 
-test block-1.1 {the trimline netlist names its twelve cells by master} {
+test block-1.1 {the trimline netlist names its eighteen cells by master} {
     lsort -stride 2 [ibt::tally::netlist [file join $::root blocks trimline trimline.v]]
-} {ibt_buf_2 1 ibt_inv_1 8 ibt_inv_4 1 ibt_mux2i_1 1 ibt_nand2_1 1}
+} {ibt_buf_2 1 ibt_dlyt3_1 4 ibt_inv_1 8 ibt_inv_4 1 ibt_mux2i_1 1 ibt_nand2_1 1 ibt_tie_1 2}
 
 test block-1.2 {a netlist statement that is no instance, and a missing netlist, are refused} {
     set garbled [case_file garbled.v "module x (A);\n  input A;\n  ibt_inv_1 = A;\nendmodule\n"]
@@ -164,12 +164,14 @@ proc def_figures {path} {
 }
 
 # The summary's cell area is taken after placement, before the fills, so it is
-# the logic cells and the taps. On the committed block (make block at 60ba9e3)
-# that is 8 ibt_inv_1 of 1.44 um, one ibt_nand2_1 of 1.92 um, one ibt_mux2i_1 of
-# 3.84 um, one ibt_inv_4 of 2.88 um, one ibt_buf_2 of 2.40 um and 13 ibt_tap_1 of
-# 0.48 um, all 3.33 um high: (11.52 + 1.92 + 3.84 + 2.88 + 2.40 + 6.24) x 3.33
-# = 28.80 x 3.33 = 95.904 um2, printed 95.90. The core is 11 rows of 79 sites of
-# 0.48 um: 11 x 37.92 x 3.33 = 1389.0096 um2, printed 1389.01.
+# the logic cells and the taps. On the routed block (make block at the commit
+# that added ibt_dlyt3_1) that is 8 ibt_inv_1 of 1.44 um, 4 ibt_dlyt3_1 of
+# 13.92 um, 2 ibt_tie_1 of 1.44 um, one ibt_nand2_1 of 1.92 um, one ibt_mux2i_1
+# of 3.84 um, one ibt_inv_4 of 2.88 um, one ibt_buf_2 of 2.40 um and 14
+# ibt_tap_1 of 0.48 um, all 3.33 um high: (11.52 + 55.68 + 2.88 + 1.92 + 3.84 +
+# 2.88 + 2.40 + 6.72) x 3.33 = 87.84 x 3.33 = 292.5072 um2, printed 292.51. The
+# core is 12 rows of 87 sites of 0.48 um: 12 x 41.76 x 3.33 = 1668.7296 um2,
+# printed 1668.73.
 test block-3.6 {the routed trimline's cell and core area agree with the LEF sizes, instance counts and rows} {
     set printed [lindex [summary [file join $home logs ibt130 trimline base]] 1]
     regexp {core ([0-9.]+) um2, cells with taps ([0-9.]+) um2} $printed -> core cells
@@ -193,7 +195,7 @@ test block-3.6 {the routed trimline's cell and core area agree with the LEF size
         }
     }
     list [llength [dict get $block rows]] $differences
-} {11 {}}
+} {12 {}}
 
 # check a log folder for the well warnings; {exit-code last-line}
 proc warnings {folder} {

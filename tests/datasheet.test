@@ -268,6 +268,15 @@ test datasheet-5.8 {a same-bench file that lacks an arc, or holds a row twice, i
 } [list "same-bench results [scratch_path bench_lacking.txt] hold no row of A negative_unate fall" \
     "same-bench results [scratch_path bench_twice.txt] hold the row of A negative_unate rise twice" 2]
 
+test datasheet-5.9 {a trimmed stage's rows of one edge in two trim states are read, one state twice is refused} {
+    set header "# Written by datasheet/bench.tcl; do not edit.\n"
+    set code0 "A negative_unate rise 0.1 0.1 0.1 0.1 !T0&!T1&!T2\nA negative_unate fall 0.1 0.1 0.1 0.1 !T0&!T1&!T2\n"
+    set code1 "A negative_unate rise 0.2 0.1 0.1 0.1 T0&!T1&!T2\nA negative_unate fall 0.2 0.1 0.1 0.1 T0&!T1&!T2\n"
+    set both [case_file bench_codes.txt "$header$code0$code1"]
+    set again [case_file bench_code_twice.txt "$header$code0$code1$code1"]
+    list [llength [ibt::sheet::bench $both {{A negative_unate}}]] [error_of {ibt::sheet::bench $again {{A negative_unate}}}]
+} [list 4 "same-bench results [scratch_path bench_code_twice.txt] hold the row of A negative_unate fall in T0&!T1&!T2 twice"]
+
 test datasheet-4.1 {a listed miss passes while its row stands, fails once mended, and an unlisted one fails} {
     set listed release1:datasheet:hd_inv_1_rise_transition
     list [listed_miss $listed {{rise transition}} {}] [listed_miss $listed {} {}] \

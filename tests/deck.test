@@ -59,8 +59,9 @@ proc step_of {folder plan job} {
 }
 
 # the settling time of a grid job after its ramp (ns)
-proc settle_of {job} {
-    set t [ibt::deck::times [dict get $job slew] [dict get $job j]]
+proc settle_of {job {plan ""}} {
+    if {$plan eq ""} { set plan $::plan }
+    set t [ibt::deck::times $plan [dict get $job slew] [dict get $job j]]
     expr {[dict get $t t2] - [dict get $t t1] - [dict get $t ramp]}
 }
 
@@ -83,12 +84,22 @@ test deck-1.2 {the step follows the output's load, not the input ramp: unequal b
     set slow [job_at $plan 0 6]
     set fast_step [dict get [step_of $folder $plan $fast] step]
     set slow_step [dict get [step_of $folder $plan $slow] step]
-    set fast_window [dict get [ibt::deck::times 1.5 0] t2]
-    set slow_window [dict get [ibt::deck::times 0.01 6] t2]
+    set fast_window [dict get [ibt::deck::times $plan 1.5 0] t2]
+    set slow_window [dict get [ibt::deck::times $plan 0.01 6] t2]
     # the slow ramp has the longer ramp and the shorter window; the fast ramp the coarser step
     list [expr {$fast_step < $slow_step}] [expr {$fast_window < $slow_window}] \
-        [expr {[dict get [ibt::deck::times 1.5 0] ramp] > [dict get [ibt::deck::times 0.01 6] ramp]}]
+        [expr {[dict get [ibt::deck::times $plan 1.5 0] ramp] > [dict get [ibt::deck::times $plan 0.01 6] ramp]}]
 } {1 1 1}
+
+test deck-1.5 {a cell's own least settling time lengthens its short windows, and one under the deck's changes nothing} {
+    # ibt_dlyt3_1 asks 1.5 ns: its window at the least load settles 1.5 + 0.12 ns after its ramp
+    set dlyt3 [ibt::plan::make ibt_dlyt3_1 ss_100C_1v60 none.spice $loads]
+    set short [dict replace $plan settle 0.3]
+    set long [dict replace $plan settle 0.51]
+    lmap {p i j} [list $dlyt3 0 0 $dlyt3 0 6 $plan 0 0 $short 0 0 $long 0 0] {
+        format %.4g [settle_of [job_at $p $i $j] $p]
+    }
+} {1.62 13.5 0.62 0.62 0.63}
 
 test deck-1.3 {at tt the step comes from the search's loads through control vectors} {
     set tt [ibt::plan::make ibt_inv_1 tt_025C_1v80 none.spice]

@@ -83,6 +83,30 @@ test place-1.6 {room asked in front of a gate moves it and every gate after it} 
     list [dict get [ibt::draw::place_gates $rows {0 100}] centres] [dict get [ibt::draw::place_gates $rows {50 0}] centres]
 } {{545 1115} {595 1065}}
 
+
+test place-1.7 {a region of one cut across gets a second beside it from 0.68 um between its gates, not at 0.67 um} {
+    # 2 x 0.075 um to the gates + 2 x 0.17 um cuts + 0.19 um between them = 0.68 um
+    set m [ibt::draw::metrics]
+    set one [list {915 2810 1085 2980}]
+    set stacked [list {915 2450 1085 2620} {915 2810 1085 2980}]
+    list [ibt::draw::side_by_side $m $one 670] [ibt::draw::side_by_side $m $one 680] \
+        [ibt::draw::side_by_side $m $stacked 900] \
+        [ibt::draw::column_li $m p VPWR VPWR [ibt::draw::side_by_side $m $one 680]]
+} {{{915 2810 1085 2980}} {{735 2810 905 2980} {1095 2810 1265 2980}} {{915 2450 1085 2620} {915 2810 1085 2980}} {735 2710 1265 3330}}
+
+test place-1.8 {the long VPWR regions of ibt_dlyt3_1 hold two cuts side by side, its short VGND regions one} {
+    set rows [rows_of [cell ibt_dlyt3_1]]
+    set m [ibt::draw::metrics]
+    set centres [dict get [ibt::draw::place_gates $rows] centres]
+    set widths [dict create n {} p {}]
+    foreach column [dict get [ibt::draw::place_diffusion $m $rows $centres] columns] {
+        if {[dict get $column net] in {VGND VPWR}} {
+            lassign [dict get $column li] x1 -> x2
+            dict lappend widths [dict get $column kind] [expr {$x2 - $x1}]
+        }
+    }
+    list [dict get $widths p] [lsort -unique [dict get $widths n]]
+} {{530 530} 170}
 test place-2.1 {a pad is a cut with its poly, li1 and npc around it} {
     set pad [ibt::draw::pad_shapes [ibt::draw::metrics] A 1000 1500 925 1075 y]
     lmap key {cut poly li npc} {dict get $pad $key}
@@ -412,7 +436,7 @@ test place-6.14 {the load cell of ibt_dlyt3_1 pairs its transmission gates and n
 # the router leaves nets sharing resources when its rounds run out.
 test place-6.15 {the device list of ibt_dlyt3_1 plans at its tightest spread, in 21 sites} {
     set path [case split_dlyt3.tcl]
-    listed_miss release1:cell:ibt_dlyt3_1 \
+    listed_miss release1:router:dlyt3_21_sites \
         [error_of {ibt::draw::plan_rows [ibt::draw::read_source $path] [rows_of $path] {}}] {no error}
 } {no error}
 

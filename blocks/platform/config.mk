@@ -15,9 +15,9 @@ export TAP_CELL_NAME = ibt_tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export MIN_BUF_CELL_AND_PORTS = ibt_buf_2 A X
 
-# Ibtrim has no tie cell yet, so a block must hold no constant
-export TIEHI_CELL_AND_PORT =
-export TIELO_CELL_AND_PORT =
+# the tie cell that gives constants through gates
+export TIEHI_CELL_AND_PORT = ibt_tie_1 HI
+export TIELO_CELL_AND_PORT = ibt_tie_1 LO
 
 # floorplan
 export PLACE_SITE = ibtunit

@@ -9,9 +9,9 @@ export PLATFORM_DIR = $(IBT_ROOT)/build/platform/ibt130
 export SYNTH_NETLIST_FILES = $(IBT_ROOT)/blocks/trimline/trimline.v
 export SDC_FILE = $(IBT_ROOT)/blocks/trimline/trimline.sdc
 
-# The cells take about 80 um2. The core is made about 40 um square, so that
+# The cells take about 290 um2. The core is made about 42 um square, so that
 # it holds a met4 and a met5 strap of the power grid (27 um pitch).
-export CORE_UTILIZATION = 5
+export CORE_UTILIZATION = 15
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.40
@@ -31,9 +31,10 @@ export SKIP_CRIT_VT_SWAP = 1
 export GPL_TIMING_DRIVEN = 0
 # port buffering would add buffers on IN, EN, SEL and OUT
 export DONT_BUFFER_PORTS = 1
-# The netlist holds no constant yet. Tie repair stays off even when it does,
-# because repair_tie_fanout gives every tied pin a tie cell of its own and so
-# changes the instance count that the block is held to.
+# The fixed trim codes come from the netlist's own ibt_tie_1 instances, and
+# the platform names ibt_tie_1 as the tie cell. Tie repair stays off:
+# repair_tie_fanout gives every tied pin a tie cell of its own, which would
+# change the instance count that the block is held to.
 export SKIP_REPAIR_TIE_FANOUT = 1
 # timing repair after clock tree synthesis and after global routing sizes and adds cells
 export SKIP_CTS_REPAIR_TIMING = 1

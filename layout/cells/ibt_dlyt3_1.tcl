@@ -1,0 +1,24 @@
+# ibt_dlyt3_1: Y = !A, with a delay set by the trim code T2 T1 T0
+# Load k is a transmission gate of 2^k unit fingers from Y to Lk, n gate Tk
+# and p gate Tkb, in series with an nfet capacitor of 2^k unit fingers on Lk.
+# Each transmission gate stands in split columns that keep Y and Lk on shared
+# diffusion in both rows; the capacitors stand in the n row alone, with VGND
+# on both sides, and the trim inverters Tk to Tkb at the ends.
+ports A T0 T1 T2 VGND VNB VPB VPWR Y
+device n MN3 -w 0.42 -gate T2 -left T2b -right VGND
+device n MN9 -w 0.42 -fingers 4 -gate L2 -left VGND -right VGND -pair none
+device n MN0 -w 0.74 -gate A -left VGND -right Y
+device n MN8 -w 0.42 -fingers 4 -gate T2 -left Y -right L2
+device n MN6 -w 0.42 -fingers 2 -gate T1 -left Y -right L1
+device n MN4 -w 0.42 -gate T0 -left Y -right L0
+device n MN1 -w 0.42 -gate T0 -left T0b -right VGND
+device n MN5 -w 0.42 -gate L0 -left VGND -right VGND -pair none
+device n MN7 -w 0.42 -fingers 2 -gate L1 -left VGND -right VGND -pair none
+device n MN2 -w 0.42 -gate T1 -left VGND -right T1b
+device p MP3 -w 0.42 -gate T2 -left T2b -right VPWR
+device p MP0 -w 1.12 -gate A -left VPWR -right Y
+device p MP8 -w 0.42 -fingers 4 -gate T2b -left Y -right L2 -pair MN8
+device p MP6 -w 0.42 -fingers 2 -gate T1b -left Y -right L1 -pair MN6
+device p MP4 -w 0.42 -gate T0b -left Y -right L0 -pair MN4
+device p MP1 -w 0.42 -gate T0 -left T0b -right VPWR
+device p MP2 -w 0.42 -gate T1 -left VPWR -right T1b

@@ -17,7 +17,7 @@ Run the flow with the project's root as `IBT_ROOT` and a `WORK_HOME` of the bloc
     make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/blocks/NAME/config.mk \
         IBT_ROOT=$PWD WORK_HOME=$PWD/build/blocks/NAME NUM_CORES=$(nproc) OR_SEED=1
 
-The platform takes the committed `lef/` and `lib/` and the drawn `build/gds/`, so draw the cells before you write it. Ibtrim has no tie cell yet, so a block must not hold a constant.
+The platform takes the committed `lef/` and `lib/` and the drawn `build/gds/`, so draw the cells before you write it. A constant comes from an ibt_tie_1 instance of the netlist, whose HI and LO outputs hold their levels through transistor gates.
 
 ## The platform
 
@@ -25,7 +25,7 @@ The platform takes the committed `lef/` and `lib/` and the drawn `build/gds/`, s
 |---|---|
 | Technology LEF | `sky130_fd_sc_hs.tlef` of `$FLOW_HOME/platforms/sky130hs` with its sites `unit` and `unitdbl` replaced by `ibtunit` from `lef/ibtrim_site.lef`, and the layers `nwell` and `pwell` added ahead of li1. Every other layer and via rule is the file's own |
 | Site | `ibtunit`, 0.48 um by 3.33 um, CLASS CORE, SYMMETRY Y (`PLACE_SITE`) |
-| Cells | the seven cells of `lef/`, merged into `lef/ibtrim_merged.lef`, with `lib/ibtrim__tt_025C_1v80.lib` and the GDS of `build/gds/` |
+| Cells | the nine cells of `lef/`, merged into `lef/ibtrim_merged.lef`, with `lib/ibtrim__tt_025C_1v80.lib` and the GDS of `build/gds/` |
 | Tracks | `make_tracks.tcl`, written from the track table of `tech/template.tcl` (li1 and met2 0.48 um, met1 0.37 um, met3 0.74 um, met4 0.96 um, met5 3.33 um) |
 | Rails | met1 followpins 0.48 um wide on the cell rails, pitch 6.66 um |
 | Straps | met4 and met5, 1.6 um wide, 27.14 um and 27.2 um pitch, joined to the followpins through met4 |
@@ -49,7 +49,7 @@ The block exists to route every cell as the netlist places it, so the steps of t
 | `SKIP_PIN_SWAP`, `SKIP_GATE_CLONING`, `SKIP_BUFFER_REMOVAL`, `SKIP_LAST_GASP`, `SKIP_VT_SWAP`, `SKIP_CRIT_VT_SWAP` | 1 | the floorplan's `repair_timing` may not swap, clone or remove cells |
 | `GPL_TIMING_DRIVEN` | 0 | timing-driven placement calls `remove_buffers` |
 | `DONT_BUFFER_PORTS` | 1 | port buffering adds buffers on every port |
-| `SKIP_REPAIR_TIE_FANOUT` | 1 | there is no tie cell and no constant |
+| `SKIP_REPAIR_TIE_FANOUT` | 1 | `repair_tie_fanout` would give each of the six tied trim pins a tie cell of its own |
 | `SKIP_CTS_REPAIR_TIMING`, `SKIP_INCREMENTAL_REPAIR` | 1 | timing repair after clock tree synthesis and after global routing sizes and adds cells |
 | `SKIP_ANTENNA_REPAIR`, `SKIP_ANTENNA_REPAIR_POST_DRT` | 1 | antenna repair adds diodes, and Ibtrim has no diode cell |
 
@@ -96,27 +96,31 @@ On the trimline block `check_antennas -verbose` on the `6_final.odb` of `make bl
 
 ## The trimline block
 
-trimline is a small coarse-and-fine delay line. An ibt_nand2_1 gates IN with EN, eight ibt_inv_1 stages follow, an ibt_mux2i_1 picks the tap after four or after eight stages by SEL, and an ibt_inv_4 and an ibt_buf_2 drive OUT. The core is set by `CORE_UTILIZATION = 5`, which makes it about 40 um square so that it holds one met4 and one met5 strap of each supply.
+trimline is a small coarse-and-fine delay line. An ibt_nand2_1 gates IN with EN, and eight ibt_inv_1 stages and four ibt_dlyt3_1 stages follow. The first two trimmed stages take their code from the input ports TRIM2, TRIM1 and TRIM0. The third runs at code 5 and the fourth at code 2, each from an ibt_tie_1 of its own, so that the routed block uses every row cell. An ibt_mux2i_1 picks the tap after four inverter stages or the one after the trimmed stages by SEL, and an ibt_inv_4 and an ibt_buf_2 drive OUT. The core is set by `CORE_UTILIZATION = 15`, which makes it about 42 um square so that it holds one met4 and one met5 strap of each supply.
 
 | Figure | Value |
 |---|---|
-| Die area | 1828.42 um2 |
-| Core area | 1389.01 um2 (37.92 um by 36.63 um, 11 rows of 79 sites) |
-| Cells with taps | 95.90 um2, 6.9% of the core |
-| Routed wire length | 69 um (met1 38 um, met2 19 um, met3 11 um) |
+| Die area | 2156.21 um2 |
+| Core area | 1668.73 um2 (41.76 um by 39.96 um, 12 rows of 87 sites) |
+| Cells with taps | 292.51 um2, 17.5% of the core |
+| Routed wire length | 194 um (met1 49 um, met2 116 um, met3 27 um) |
 
 | Cell | Instances |
 |---|---|
 | ibt_nand2_1 | 1 |
 | ibt_inv_1 | 8 |
+| ibt_dlyt3_1 | 4 |
+| ibt_tie_1 | 2 |
 | ibt_mux2i_1 | 1 |
 | ibt_inv_4 | 1 |
 | ibt_buf_2 | 1 |
-| ibt_tap_1 | 13 |
-| ibt_fill_1 | 809 |
+| ibt_tap_1 | 14 |
+| ibt_fill_1 | 861 |
 
-`make block` at this tree on two cores (`taskset -c 0,1 make block` with an empty `build/blocks/trimline/`) gave the same `count:` and `block:` lines, and the whole stage took 32 s and 26 s in two runs. Its 19 logs hold no `ODB-0176` or `ODB-0034` line. The `make block` run at 60ba9e3 (8 threads), before the wells were defined, left 1051 such lines in its logs, 13 of `ODB-0176` and 1038 of `ODB-0034`.
+The flow is told that ibt_tie_1 is the tie cell (`TIEHI_CELL_AND_PORT` and `TIELO_CELL_AND_PORT` in the platform's `config.mk`), but tie repair stays off (`SKIP_REPAIR_TIE_FANOUT = 1`). `repair_tie_fanout` gives every tied pin a tie cell of its own, and the netlist's two tie cells feed six trim pins. A floorplan run of this tree with `SKIP_REPAIR_TIE_FANOUT=0` (not kept) logged `Inserted 3 tie ibt_tie_1 instances` once for LO and once for HI, which would change the instance count that the block is held to.
 
-The cell area is the sum over the masters other than ibt_fill_1 of the instance count times the LEF width times 3.33 um, which is 28.80 um times 3.33 um, or 95.904 um2. The core area is 11 rows of 79 sites of 0.48 um times 3.33 um, or 1389.0096 um2. `tests/block.test` computes both from the final DEF and the committed LEF and compares them with the summary within 0.01 um2.
+`make block` at this tree on two cores (`taskset -c 0,2 make block` with an empty `build/blocks/trimline/`) gave these `count:` and `block:` lines, and the whole stage took 51 s. Its 19 logs hold no `ODB-0176` or `ODB-0034` line. The `make block` run at 60ba9e3 (8 threads), before the wells were defined, left 1051 such lines in its logs, 13 of `ODB-0176` and 1038 of `ODB-0034`.
 
-The figures are the `count:` and `block:` lines of `make block` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME), and the wire length on each layer comes from that run's `5_2_route` log. `signoff run signoff/ibtrim.toml` judges the routed odb and GDS under `[routed]`: the block's DRC in Magic and in the kit's KLayout deck, its LVS in Netgen, and that it uses every row cell as now drawn.
+The cell area is the sum over the masters other than ibt_fill_1 of the instance count times the LEF width times 3.33 um, which is 87.84 um times 3.33 um, or 292.5072 um2. The core area is 12 rows of 87 sites of 0.48 um times 3.33 um, or 1668.7296 um2. `tests/block.test` computes both from the final DEF and the committed LEF and compares them with the summary within 0.01 um2.
+
+The figures are the `count:` and `block:` lines of that `make block` run, and the wire length on each layer comes from its `5_2_route` log. `signoff run signoff/ibtrim.toml` judges the routed odb and GDS under `[routed]`: the block's DRC in Magic and in the kit's KLayout deck, its LVS in Netgen, and that it uses every row cell as now drawn.

@@ -45,7 +45,7 @@ Each transient drives the related pin up and then down, and both output edges ar
 | cell_leakage_power | The mean over all input states |
 | area | The SIZE of the cell's committed LEF |
 
-The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. The windows are not cut shorter, because a node of ibt_mux2i_1's unselected branch floats and draws supply current for tens of nanoseconds after an edge, so its energies move with the length of the window. ngspice's largest time step is 2 ps wherever the expected output transition (the slew limit times the point's share of the greatest load) is under 150 ps. Above that, the largest step is a fiftieth of the expected transition, and two unconnected sources put time points along the input ramp and for 0.2 ns after it, because in trial runs of this change, which are not kept, coarse steps over the ramp put ibt_inv_1's fall energy 50% off. A step that grew with the input ramp instead moved ibt_buf_2's fast output edges after slow inputs by up to 7% in earlier trial runs, which are not kept either. The driver refuses a run whose window leaves fewer than three expected transitions after its ramp, whose output edge reaches 80% less than three of its own transitions before its window ends, or whose coarse step fits fewer than ten times into a measured transition.
+The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. A cell whose output moves slowly with no load at all names a longer least settling time in `char/arcs.tcl` (`settle`). ibt_dlyt3_1 names 1.5 ns, because its trim loads hang on Y: at code 7, the slowest input and the least load, Y took 0.45 ns to move at tt, and a window of 0.5 ns left its second edge 0.16 ns short of three transitions. The windows are not cut shorter, because a node of ibt_mux2i_1's unselected branch floats and draws supply current for tens of nanoseconds after an edge, so its energies move with the length of the window. ngspice's largest time step is 2 ps wherever the expected output transition (the slew limit times the point's share of the greatest load) is under 150 ps. Above that, the largest step is a fiftieth of the expected transition, and two unconnected sources put time points along the input ramp and for 0.2 ns after it, because in trial runs of this change, which are not kept, coarse steps over the ramp put ibt_inv_1's fall energy 50% off. A step that grew with the input ramp instead moved ibt_buf_2's fast output edges after slow inputs by up to 7% in earlier trial runs, which are not kept either. The driver refuses a run whose window leaves fewer than three expected transitions after its ramp, whose output edge reaches 80% less than three of its own transitions before its window ends, or whose coarse step fits fewer than ten times into a measured transition.
 
 `tclsh char/compare.tcl OLD NEW` compares two Liberty files table by table. Between the committed Liberty of commit ae70693 (2 ps everywhere) and `make lib` with the coarser steps, every delay and transition of the five cells moved by at most 0.06% and every energy by at most 0.32% of its table's largest value, at both corners. In that run `make lib` took 81 s on eight cores, against 166 s to 200 s before.
 
@@ -58,8 +58,9 @@ The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time th
 | ibt_buf_2 | X = A | A to X | 56 | 51 |
 | ibt_nand2_1 | Y = !(A & B) | A to Y, B to Y | 112 | 102 |
 | ibt_mux2i_1 | Y = !(S ? A1 : A0) | A0 to Y and A1 to Y in two side states each, S to Y under two `when` | 332 | 302 |
+| ibt_dlyt3_1 | Y = !A, delay set by T2 T1 T0 | A to Y under eight `when`, one for each trim code | 472 | 432 |
 
-A run count holds 49 transients for each arc and side state, one leakage operating point for each input state, and at tt five transients of the load search for each arc and side state. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
+A run count holds 49 transients for each arc and side state, one leakage operating point for each input state, one capacitance transient for each input that starts no arc (T0, T1 and T2 of ibt_dlyt3_1) in each state of the other inputs, and at tt five transients of the load search for each arc and side state. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
 
 ## Checks against a second simulation
 
