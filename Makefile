@@ -12,16 +12,31 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 LONGEST := ibt_dlyt3_1 ibt_mux2i_1 ibt_nand2_1
 CHAR_ORDER := $(LONGEST) $(filter-out $(LONGEST),$(LOGIC_CELLS))
 
-.PHONY: all draw render checks contacts margins lib datasheets platform block views test unit signoff clean
+.PHONY: all draw drawn render checks contacts margins lib datasheets platform block views test unit signoff clean
 
 all: draw
+
+# the cells in the order they are drawn, the longest first to keep the cores busy
+LONGEST_DRAW := ibt_dlyt3_1
+DRAW_ORDER = $(filter $(LONGEST_DRAW),$(CELL)) $(filter-out $(LONGEST_DRAW),$(CELL))
 
 # draw the cells, each in its own Magic process
 draw:
 	@start=$$(date +%s); \
 	mkdir -p build/mag; \
-	printf '%s\n' $(CELL) | xargs -P $$(nproc) -I{} bash layout/draw.sh {} || exit 1; \
+	printf '%s\n' $(DRAW_ORDER) | xargs -P $$(nproc) -I{} bash layout/draw.sh {} || exit 1; \
 	echo "draw: $(words $(CELL)) cells in $$(( $$(date +%s) - start )) s"
+
+# Draw the cells and run both own checks on each as soon as it is drawn, so
+# that the small cells are checked while a large one still draws
+drawn:
+	@start=$$(date +%s); \
+	mkdir -p build/mag; \
+	tclsh tech/rules.tcl build/checks/rules.txt || exit 1; \
+	printf '%s\n' $(DRAW_ORDER) | xargs -P $$(nproc) -I{} sh -c 'bash layout/draw.sh {} || exit 1; \
+		for deck in $(CHECK_DECKS); do tclsh checks/run.tcl $$deck {} build/gds/{}.gds build/checks/rules.txt \
+			build/checks/{}.$$deck.lyrdb || exit 1; done' || exit 1; \
+	echo "drawn: $(words $(CELL)) cells drawn and checked in $$(( $$(date +%s) - start )) s"
 
 # picture each drawn cell with KLayout into build/render/
 render:

@@ -434,9 +434,16 @@ router.
        its sites, place-5.3 on every pin), ``tests/functions.test`` (four
        functions that the old router refused, each drawn and judged by
        ``signoff``'s drawn checks on a configuration of its own). Not met:
-       ibt_dlyt3_1 plans only at 29 sites and more (place-6.15 and 6.16,
-       listed misses, pending rows ``release1:cell:ibt_dlyt3_1`` and
-       ``release1:router:dlyt3_widths``).
+       ibt_dlyt3_1 plans only at 29 sites (place-6.15 and 6.16, listed
+       misses, pending rows ``release1:router:dlyt3_21_sites`` and
+       ``release1:router:dlyt3_widths``). In trial runs that are not kept,
+       the multiplicative PathFinder cost, pad sites kept apart, one-cut
+       pads on shared runs and other net orders routed the list at 23 to 31
+       sites at best, erratically, and each moved ibt_mux2i_1 to 9 or 10
+       sites or the latch case to 22. Five nets cross the T0b column at
+       7.13 um, where the band between the contact rows holds four li1
+       tracks, so the 21-site placement may have no plan in this grid
+       model; that is not proven.
    * - 36
      - The Liberty took the load's whole C x VDD^2 from the rising output
        edge and nothing from the falling one. The kit takes half from each

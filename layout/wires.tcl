@@ -24,8 +24,9 @@ proc ibt::draw::route_shapes {} {
 # Close the notches of every net on li1 and met1. The net's rectangles,
 # its fixed ones too, cut the plane into cells along their edges; along each
 # band of cells, a run of empty cells shorter than the spacing with the net
-# on both sides is filled. A fill lies between two of the net's own shapes
-# in their band, so it comes no nearer another net than they do.
+# on both sides is filled. A notch fill lies between two of the net's own
+# shapes in their band, so it comes no nearer another net than they do; a
+# corner bar can, and the spacing check after routing judges it.
 proc ibt::draw::fill_notches {m shapes} {
     set rules [dict create li [dict get $m li_space] metal1 [dict get $m met1_space]]
     set groups [dict create]
@@ -48,8 +49,10 @@ proc ibt::draw::fill_notches {m shapes} {
 
 # Two rectangles of one net whose corners stand nearer than the spacing,
 # measured straight across as the kit's deck measures, with nothing of the
-# net beside the gap between their corners, get a rectangle that reaches a
-# width into each. A gap with the net on one side is an inner corner of the
+# net beside the gap between their corners, get a bar of the layer's width
+# across the gap, reaching a width into each along the gap's longer side and
+# centred on its shorter side, so that it stands out of their outline as
+# little as it can. A gap with the net on one side is an inner corner of the
 # net's outline, which needs nothing.
 proc ibt::draw::corner_fills {rects space width} {
     set fills {}
@@ -64,20 +67,33 @@ proc ibt::draw::corner_fills {rects space width} {
             if {$bx1 > $ax2 && $bx1 - $ax2 < $space} {
                 set dx [expr {$bx1 - $ax2}]
                 set beside [list [expr {$ax2 - 1}] [expr {$by1 + 1}] [expr {$bx1 + 1}] [expr {$ay2 - 1}]]
-                set fill [list [expr {$ax2 - $width}] [expr {$ay2 - $width}] [expr {$bx1 + $width}] [expr {$by1 + $width}]]
+                set left $ax2
+                set right $bx1
             } elseif {$bx2 < $ax1 && $ax1 - $bx2 < $space} {
                 set dx [expr {$ax1 - $bx2}]
                 set beside [list [expr {$ax1 + 1}] [expr {$by1 + 1}] [expr {$bx2 - 1}] [expr {$ay2 - 1}]]
-                set fill [list [expr {$bx2 - $width}] [expr {$ay2 - $width}] [expr {$ax1 + $width}] [expr {$by1 + $width}]]
+                set left $bx2
+                set right $ax1
             } else {
                 continue
             }
             lassign $beside p1x p1y p2x p2y
             if {hypot($dx, $dy) >= $space || [inside $p1x $p1y $rects] || [inside $p2x $p2y $rects]} continue
-            lappend fills $fill
+            lappend fills [corner_bar $left $ay2 $right $by1 $width]
         }
     }
     return [lsort -unique $fills]
+}
+
+# the bar of this width that joins the two corners of a gap from x1 y1 to x2 y2
+proc ibt::draw::corner_bar {x1 y1 x2 y2 width} {
+    set half [expr {$width / 2}]
+    if {$x2 - $x1 >= $y2 - $y1} {
+        set middle [expr {($y1 + $y2) / 2}]
+        return [list [expr {$x1 - $width}] [expr {$middle - $half}] [expr {$x2 + $width}] [expr {$middle - $half + $width}]]
+    }
+    set middle [expr {($x1 + $x2) / 2}]
+    return [list [expr {$middle - $half}] [expr {$y1 - $width}] [expr {$middle - $half + $width}] [expr {$y2 + $width}]]
 }
 
 # whether a point lies inside one of the rectangles

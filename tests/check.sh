@@ -19,11 +19,8 @@ stage() {
     return $code
 }
 
-# rebuild every cell from source
-stage draw make draw || status=1
-
-# run the contact and margin decks on every drawn cell
-stage checks make checks || status=1
+# rebuild every cell from source, and run the contact and margin decks on each as it is drawn
+stage drawn make drawn || status=1
 
 # characterise the logic cells and write the Liberty files and models
 stage lib make lib || status=1

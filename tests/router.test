@@ -169,6 +169,27 @@ proc reference {name} {
     exec tclsh [file join $::root tests reference.tcl] $name
 }
 
+test router-6.1 {two pieces of one net whose corners stand under li.3 apart get a bar of li1 width across the gap, either way} {
+    # corners 0.185 um and 0.015 um apart: 0.1856 um straight across, under 0.19 um
+    list [ibt::draw::corner_fills {{0 0 500 170} {685 185 855 600}} 190 170] \
+        [ibt::draw::corner_fills {{0 0 170 500} {185 685 600 855}} 190 170] \
+        [ibt::draw::corner_fills {{685 0 1185 170} {0 185 500 600}} 190 170]
+} {{{330 92 855 262}} {{92 330 262 855}} {{330 92 855 262}}}
+
+test router-6.2 {corners 0.1895 um apart straight across are joined, 0.1909 um apart are not, and an inner corner needs nothing} {
+    list [ibt::draw::corner_fills {{0 0 500 170} {634 304 804 600}} 190 170] \
+        [ibt::draw::corner_fills {{0 0 500 170} {635 305 805 600}} 190 170] \
+        [ibt::draw::corner_fills {{0 0 500 170} {685 185 855 600} {400 100 600 300}} 190 170]
+} {{{330 152 804 322}} {} {}}
+
+test router-6.3 {a gap of 0.189 um between two pieces of one net is filled, one of 0.19 um is not} {
+    list [ibt::draw::notch_fills {{0 0 300 170} {489 0 700 170}} 190] [ibt::draw::notch_fills {{0 0 300 170} {490 0 700 170}} 190]
+} {{{300 0 489 170}} {}}
+
+test router-6.4 {a step where two pieces of one net overlap by less than the width is grown to the width} {
+    ibt::draw::step_fills {{0 0 300 170} {200 100 370 600}} 170
+} {{200 100 370 270}}
+
 test router-5.1 {a source draws the same shapes in two separate processes and as the stored reference} {
     set first [reference ibt_inv_4]
     set second [reference ibt_inv_4]

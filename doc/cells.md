@@ -63,7 +63,7 @@ Every net is routed by a shortest-path search that grows a tree from its first t
 | node expansions of one search | 20,000 |
 | placements a cell | 12 |
 
-The first placement has every gate as far left as the rules allow. The next ones share the width left over in the last site, and then one, two and more sites, among the gaps between the gates. After routing, gaps under the spacing between two shapes of one net are filled, steps where two of its shapes overlap are grown to the layer's width, and the spacing check covers li1, poly, mcon and met1 of different nets and the cuts of one net. Each cell prints a line such as `route: 5 rounds, 4248 expansions, 3 placements tried, 8 sites` as it draws.
+The first placement has every gate as far left as the rules allow. The next ones share the width left over in the last site, and then one, two and more sites, among the gaps between the gates. After routing, gaps under the spacing between two shapes of one net are filled, steps where two of its shapes overlap are grown to the layer's width, two corners of one net that stand nearer than the spacing across a diagonal are joined by a bar of the layer's width, and the spacing check covers li1, poly, mcon and met1 of different nets and the cuts of one net. Each cell prints a line such as `route: 5 rounds, 4248 expansions, 3 placements tried, 8 sites` as it draws.
 
 ### Functions that the router draws
 
@@ -76,7 +76,7 @@ The router draws common static functions that need routes on both rows and in sp
 | ibt_case_tgmux | Y = S ? A1 : A0 through two transmission gates in split columns | 6 | 9 |
 | ibt_case_latch2 | Q takes D on the rising edge of CLK, a master-slave pair with feedback transmission gates | 20 | 21 |
 
-The device list of ibt_dlyt3_1 (`tests/cases/split_dlyt3.tcl`) does not route at its 21 sites yet. In trial runs of this change, which are not kept, it routed at 29 sites, the tenth placement, and at 21 to 28 sites the nets of its trim loads and their complements still shared resources after the rounds stopped, also with 48 pad sites a run or 50 rounds.
+The device list of ibt_dlyt3_1 (`tests/cases/split_dlyt3.tcl`, the same list as the cell's source) does not route at its 21 sites. The router plans it at 29 sites, the tenth placement, and at 21 to 28, 30 and 31 sites the nets of its trim loads and their complements still share resources when the rounds stop. In trial runs that are not kept, 48 pad sites a run, 50 rounds, other cost schedules, net orders and pad offers did not route it at 21 sites either.
 
 ### Refusals
 

@@ -84,3 +84,5 @@ The figures below are the `char:` lines of `make lib` in the two-core CI run of 
 | ibt_nand2_1 | 107 | 27.0 s | 102 | 29.1 s |
 | ibt_mux2i_1 | 307 | 158.0 s | 302 | 184.1 s |
 | All five | 582 | 264.1 s, 0.454 s a run | 557 | 281.5 s, 0.505 s a run |
+
+In the two-core CI run of commit 004969a, which added ibt_dlyt3_1, that cell took 220.6 s for its 472 runs at tt (0.467 s a run) and 225.0 s for its 432 runs at ss (0.521 s a run), about four times as long a run as ibt_mux2i_1 (0.123 s and 0.142 s), and it has 29 transistors against that cell's 10. Its two corners run one after the other on one core, so the stage took 449 s, over the 5 minutes that it may take on two cores. The comparison of its tt tables with a run at the fixed 2 ps step (`char/compare.tcl`, on a copy of the build of that commit, not kept) gave a worst difference of 0.034% in a transition and 0.025% of a table's largest energy; the fixed-step run took 520 s.
