@@ -12,7 +12,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 LONGEST := ibt_dlyt3_1 ibt_mux2i_1 ibt_nand2_1
 CHAR_ORDER := $(LONGEST) $(filter-out $(LONGEST),$(LOGIC_CELLS))
 
-.PHONY: all draw drawn render checks contacts margins lib datasheets platform block views test unit signoff clean
+.PHONY: all draw drawn render checks contacts margins lib trim-order datasheets platform block views test unit signoff clean
 
 all: draw
 
@@ -65,6 +65,10 @@ lib:
 	for corner in $(CORNERS); do tclsh char/merge.tcl $$corner $(LOGIC_CELLS) || exit 1; done; \
 	tclsh char/verilog.tcl build/lib/ibtrim__tt_025C_1v80.lib build/verilog $(LOGIC_CELLS) || exit 1; \
 	echo "lib: $(words $(LOGIC_CELLS)) cells at $(words $(CORNERS)) corners in $$(( $$(date +%s) - start )) s"
+
+# check that the committed tables of the trimmed stage rise with its trim code at every point
+trim-order:
+	@tclsh char/trim_order.tcl lib/ibtrim__tt_025C_1v80.lib lib/ibtrim__ss_100C_1v60.lib
 
 # Read the kit cells' device types beside the extraction of the hd cells,
 # simulate each logic cell beside its hd cell with one deck a cell side by

@@ -558,9 +558,13 @@ router.
        for the others. Each load net carries wiring of its own (L0 2.6 um
        and L1 4.2 um of met1 at 29 sites) that does not scale with 2^k.
      - medium
-     - Open. The locked rows judge the steps on the bench dlyt3, which is
-       not built yet. Shorter load nets, or capacitors weighted against the
-       wiring, would even the steps.
-     - The trim code table of ``doc/datasheets/ibt_dlyt3_1.md``; pending
-       rows ``ibtrim:spec:dlyt3_monotonic_rise`` and
-       ``ibtrim:spec:dlyt3_monotonic_fall``.
+     - Open. The bench dlyt3 meets the locked rows at both corners (least
+       steps 5.87 ps rising and 6.64 ps falling at tt), but the trim order
+       check fails on the committed Liberty, mostly from code 3 to 4.
+       A trial with the capacitors 0.74 um wide (drawn at 31 sites and
+       characterised at tt, not kept) still failed the check at 38 points,
+       the least at 0.87 of its limit, so wider capacitors alone do not
+       even the steps.
+     - The trim code table of ``doc/datasheets/ibt_dlyt3_1.md``,
+       ``tests/trim.test`` case trim-1.9 (a listed miss) and ``make
+       trim-order``; pending row ``release1:check:trim_order``.

@@ -62,6 +62,21 @@ The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time th
 
 A run count holds 49 transients for each arc and side state, one leakage operating point for each input state, one capacitance transient for each input that starts no arc (T0, T1 and T2 of ibt_dlyt3_1) in each state of the other inputs, and at tt five transients of the load search for each arc and side state. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
 
+## The trimmed stage
+
+ibt_dlyt3_1 carries one A to Y timing group for each trim code, each with its `when` (such as `T2&!T1&T0`) and each measured with the trim pins held in that state. T0, T1 and T2 have their capacitance and no arc.
+
+The bench `benches/dlyt3.sp` (`[[bench]]` dlyt3 of `signoff/ibtrim.toml`) drives a line of three ibt_dlyt3_1 stages with a 0.1 ns ramp and measures the middle stage's A to Y delay, for both output edges, at each of the eight codes. The code is a parameter that the deck steps with `alterparam` and `reset` in one ngspice session. It prints each delay, the least step from one code to the next (`least_step_rise_ps`, `least_step_fall_ps`) and d(7)/d(0) of each edge, and `signoff` runs it at both corners on the extracted netlist for the locked rows dlyt3_monotonic_rise and dlyt3_monotonic_fall (at least 4 ps). `signoff sim signoff/ibtrim.toml dlyt3` on the build of this tree gave:
+
+| Corner | Rise d(0) to d(7) (ps) | Least rise step | Fall d(0) to d(7) (ps) | Least fall step |
+|---|---|---|---|---|
+| tt_025C_1v80 | 71.6 to 167.0 | 5.87 ps | 62.8 to 132.6 | 6.64 ps |
+| ss_100C_1v60 | 102.9 to 227.7 | 7.55 ps | 100.1 to 212.7 | 10.73 ps |
+
+The steps are uneven. Switching in load 0 adds more delay than the one unit it stands for, so the steps from an odd code to the next even one are the small ones (design review, finding 44).
+
+`char/trim_order.tcl` (`make trim-order`) reads the committed Liberty of each corner, finds each ibt_dlyt3_1 table's code from its `when` alone, and requires at every point of the cell_rise and cell_fall tables a step from each code to the next that is above zero and at least half of the mean step (d(7) - d(0)) / 14 at that point. It refuses a file without the cell, a `when` that holds in no code or in several, a code or table that is missing or given twice, and a value that is not a number. On the committed Liberty it fails: 46 steps at tt and 34 at ss are under the limit, all but two from code 3 to code 4, the least at 0.84 of it. Those are the uneven steps of finding 44, and the check stays failing (pending row `release1:check:trim_order`) until the loads are weighted again.
+
 ## Checks against a second simulation
 
 `tests/char.test` simulates the extracted ibt_inv_1 a second time at tt, on a deck of its own, at slew index 3 and load index 3 (counted from 0, so the middle of the grid). It compares the rise energy, the fall energy and the leakage of each input state with the committed Liberty, and each must agree within 3%. The comparison fails on a copy of the Liberty in which the two energies are exchanged.
