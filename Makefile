@@ -55,13 +55,15 @@ checks contacts margins:
 			build/checks/rules.txt build/checks/"$$1"."$$0".lyrdb' || exit 1; \
 	echo "$@: $$decks on $(words $(CELL)) cells in $$(( $$(date +%s) - start )) s"
 
-# Extract every logic cell, characterise each at tt and then ss (ss takes the
-# tt loads) with one ngspice thread a run, merge each corner and write the models
+# Extract every logic cell, search each one's greatest loads at tt, then
+# characterise every cell at both corners side by side, the longest runs
+# first, with one ngspice thread a run; merge each corner and write the models
 lib:
 	@start=$$(date +%s); \
 	signoff extract signoff/ibtrim.toml $(LOGIC_CELLS) || exit 1; \
-	printf '%s\n' $(CHAR_ORDER) | xargs -P $$(nproc) -I{} sh -c \
-		'tclsh char/char.tcl {} tt_025C_1v80 && tclsh char/char.tcl {} ss_100C_1v60' || exit 1; \
+	printf '%s\n' $(CHAR_ORDER) | xargs -P $$(nproc) -I{} tclsh char/char.tcl {} search || exit 1; \
+	for cell in $(CHAR_ORDER); do for corner in ss_100C_1v60 tt_025C_1v80; do echo "$$cell $$corner"; done; done | \
+		xargs -P $$(nproc) -L 1 tclsh char/char.tcl || exit 1; \
 	for corner in $(CORNERS); do tclsh char/merge.tcl $$corner $(LOGIC_CELLS) || exit 1; done; \
 	tclsh char/verilog.tcl build/lib/ibtrim__tt_025C_1v80.lib build/verilog $(LOGIC_CELLS) || exit 1; \
 	echo "lib: $(words $(LOGIC_CELLS)) cells at $(words $(CORNERS)) corners in $$(( $$(date +%s) - start )) s"

@@ -5,10 +5,11 @@ namespace eval ibt::arcs {
     # arcs as {related_pin timing_sense when}. An arc with no when is measured
     # at the slowest side-input state that sensitises it. A cell whose output
     # moves slowly with no load at all names the least settling time of its
-    # windows (settle, ns). The trim loads of ibt_dlyt3_1 hang on Y: at code 7,
-    # the slowest input and the least load Y took 0.45 ns at tt, and the
-    # deck's 0.5 ns left its second edge 0.16 ns short of three transitions
-    # (the first tt run of the cell, not kept).
+    # windows at tt (settle, ns), which grows with the process's slowdown. The
+    # trim loads of ibt_dlyt3_1 hang on Y: at code 7, the slowest input and
+    # the least load Y took 0.45 ns at tt, and its second edge needed 0.66 ns
+    # of settling at tt and 0.98 ns at ss to end three transitions before its
+    # window did (the runs of its first Liberty, not kept).
     variable cells {
         ibt_inv_1 {
             inputs {A}
@@ -37,7 +38,7 @@ namespace eval ibt::arcs {
         }
         ibt_dlyt3_1 {
             inputs {A T0 T1 T2}
-            settle 1.5
+            settle 0.8
             outputs {Y {function "!A" arcs {
                 {A negative_unate "!T2&!T1&!T0"}
                 {A negative_unate "!T2&!T1&T0"}

@@ -11,9 +11,14 @@ foreach step {arcs logic grid plan deck search run tables liberty} {
 }
 source [file join $root tech files.tcl]
 
-# the loads that the typical corner's search found, as written by its run
+# the file of the load index that a cell's search writes and every corner reads
+proc loads_path {build cell} {
+    file join $build char $cell search loads.txt
+}
+
+# the loads that the search found, as written by its run
 proc read_loads {path} {
-    set loads [ibt::files::read $path "no load index at $path; characterise the $ibt::plan::typical corner first"]
+    set loads [ibt::files::read $path "no load index at $path; run the search of the cell first (tclsh char/char.tcl CELL search)"]
     if {[catch {dict size $loads}]} {
         error "can't read the load index at $path"
     }
@@ -23,36 +28,55 @@ proc read_loads {path} {
     return $loads
 }
 
-proc characterise {root build cell corner} {
-    set folder [file join $build char $cell $corner]
-    file delete -force $folder
-    file mkdir $folder
-    set typical [file join $build char $cell $ibt::plan::typical loads.txt]
-    set loads [expr {$corner eq $ibt::plan::typical ? "" : [read_loads $typical]}]
-    set plan [ibt::plan::make $cell $corner [file join $build extracted $cell.spice] $loads]
-
-    # write the deck and run every transient of the corner in one session
-    set count [ibt::plan::count $plan]
-    puts "char: $cell $corner: $count transients and operating points"
+# write a deck and run it in one ngspice session; the run's results and seconds
+proc simulate {folder cell plan} {
     set deck [file join $folder $cell.sp]
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set channel [open $deck w]
     puts -nonewline $channel [ibt::deck::text $plan $models]
     close $channel
-    set run [ibt::run::ngspice $folder $deck [ibt::tables::expected $plan]]
+    ibt::run::ngspice $folder $deck [ibt::tables::expected $plan]
+}
+
+# Search each output's greatest load at the typical corner in a session of
+# its own, and write the load index that both corners then take, so that
+# the corners can run side by side
+proc search {root build cell} {
+    set folder [file dirname [loads_path $build $cell]]
+    file delete -force $folder
+    file mkdir $folder
+    set plan [ibt::plan::make $cell $ibt::plan::typical [file join $build extracted $cell.spice]]
+    dict set plan jobs {}
+    dict set plan pins {}
+    dict set plan leakage {}
+    set count [ibt::plan::count $plan]
+    puts "char: $cell search: $count transients"
+    if {$count} {
+        set run [simulate $folder $cell $plan]
+        ibt::tables::check_search $plan [dict get $run results]
+        set plan [ibt::tables::resolve $plan [dict get $run results]]
+        puts "char: $cell search: $count in [format %.1f [dict get $run seconds]] s"
+    }
+    ibt::files::write [loads_path $build $cell] [dict get $plan loads]\n
+}
+
+proc characterise {root build cell corner} {
+    set folder [file join $build char $cell $corner]
+    file delete -force $folder
+    file mkdir $folder
+    set loads [read_loads [loads_path $build $cell]]
+    set plan [ibt::plan::make $cell $corner [file join $build extracted $cell.spice] $loads]
+
+    # write the deck and run every transient of the corner in one session
+    set count [ibt::plan::count $plan]
+    puts "char: $cell $corner: $count transients and operating points"
+    set run [simulate $folder $cell $plan]
     set results [dict get $run results]
 
     # the tables, and the cell's Liberty group
-    if {[dict get $plan search]} {
-        ibt::tables::check_search $plan $results
-    }
-    set plan [ibt::tables::resolve $plan $results]
     set measured [ibt::tables::arcs $plan $results]
     set area [ibt::liberty::area [file join $root lef $cell.lef] $cell]
     ibt::files::write [file join $folder $cell.lib] [ibt::liberty::cell $plan $measured $area]\n
-    if {[dict get $plan search]} {
-        ibt::files::write [file join $folder loads.txt] [dict get $plan loads]\n
-    }
     set seconds [dict get $run seconds]
     puts "char: $cell $corner: $count in [format %.1f $seconds] s, [format %.3f [expr {$seconds / $count}]] s each"
 }
@@ -61,10 +85,12 @@ if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info scr
     return
 }
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh char/char.tcl CELL CORNER (reads BUILD/extracted/CELL.spice and writes BUILD/char/CELL/CORNER, where BUILD is IBT_BUILD or build)"
+    puts stderr "usage: tclsh char/char.tcl CELL search|CORNER (reads BUILD/extracted/CELL.spice and writes BUILD/char/CELL/search or BUILD/char/CELL/CORNER, where BUILD is IBT_BUILD or build)"
     exit 2
 }
-if {[catch {characterise $root $build {*}$argv} message]} {
+lassign $argv cell corner
+set step [expr {$corner eq "search" ? [list search $root $build $cell] : [list characterise $root $build $cell $corner]}]
+if {[catch $step message]} {
     puts stderr "char: [lindex $argv 0] [lindex $argv 1]: $message"
     exit 1
 }

@@ -110,11 +110,12 @@ proc ibt::deck::times {plan slew j} {
 }
 
 # The least settling time of a cell's windows (ns): the deck's, or a cell's
-# own where its output moves slowly with no load at all
+# own at tt times the process's slowdown, where its output moves slowly with
+# no load at all
 proc ibt::deck::least_settle {plan} {
     variable least_settle
     if {[dict exists $plan settle]} {
-        return [expr {max($least_settle, [dict get $plan settle])}]
+        return [expr {max($least_settle, [dict get $plan settle] * [slowdown $plan])}]
     }
     return $least_settle
 }
@@ -218,7 +219,7 @@ proc ibt::deck::job {plan job} {
     dict with t {}
     lassign [lmap time [list $t1 [expr {$t1 + $ramp}] $t2 [expr {$t2 + $ramp}] $stop] {ns $time}] rising risen falling fallen end
     set lines [list "* $name: $related to [dict get $job output] in [dict get $job state]"]
-    lappend lines {*}[step [expected $plan $job]] {*}[ticks $ramp [format %ge-9 $t1] [format %ge-9 $t2]]
+    lappend lines {*}[step [transition $job [expected $plan $job]]] {*}[ticks $ramp [format %ge-9 $t1] [format %ge-9 $t2]]
     lappend lines {*}[drive $plan $related [dict get $job state] $rising $risen $falling $fallen $end]
     lappend lines "alter cl_[string tolower [dict get $job output]] = [farads [dict get $job load]]" [tran $end]
     lappend lines {*}[timing $plan $name $related [dict get $job output] [dict get $job sense]]
@@ -230,7 +231,27 @@ proc ibt::deck::job {plan job} {
     foreach key $keys {
         lappend lines "echo \"ibt ${name}_$key = \$&${name}_$key\""
     }
+    # keep the faster edge's transition in the const plot for the points after this one
+    lappend lines "let ${name}_low = ${name}_s1 * (${name}_s1 le ${name}_s2) + ${name}_s2 * (${name}_s1 gt ${name}_s2)" \
+        "set ${name}_low = \"\$&${name}_low\"" "setplot const" "let ${name}_low = \$${name}_low"
     return $lines
+}
+
+# The output transition that sets a grid job's step: the expected one, or
+# the faster edge measured at the same point one load or one input slew
+# lower, where that is longer. An edge gets no faster as the load or the
+# input slew grows, and a cell that loads its own output, as the trim loads
+# of ibt_dlyt3_1 do, moves slower than its share of the slew limit.
+proc ibt::deck::transition {job expected} {
+    set result "($expected)"
+    set name [dict get $job name]
+    foreach index {i j} {
+        set k [dict get $job $index]
+        if {$k == 0} continue
+        regsub "${index}\[0-9\]+" $name $index[expr {$k - 1}] before
+        set result "$result * ($result ge ${before}_low) + ${before}_low * ($result lt ${before}_low)"
+    }
+    return $result
 }
 
 # One capacitance run of an input that starts no arc: the pin rises and

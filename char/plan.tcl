@@ -100,7 +100,7 @@ proc ibt::plan::make {cell corner netlist {loads ""}} {
     set timed [lmap output $outputs {
         expr {[llength [dict get $description outputs $output arcs]] ? $output : [continue]}
     }]
-    set search [expr {$corner eq $typical}]
+    set search [expr {$corner eq $typical && $loads eq ""}]
     if {$search} {
         # the grid of the typical corner takes the loads that its own search finds
         set loads {}

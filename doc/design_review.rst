@@ -544,9 +544,11 @@ router.
        short of the three transitions that the driver asks, and the run was
        refused.
      - medium
-     - A cell names a least settling time of its own in ``char/arcs.tcl``;
-       ibt_dlyt3_1 names 1.5 ns. The driver's refusal still guards every
-       point.
+     - A cell names a least settling time of its own at tt in
+       ``char/arcs.tcl``, which grows with the process's slowdown;
+       ibt_dlyt3_1 names 0.8 ns, 1.2 ns at ss, where its slowest point
+       needed 0.66 ns at tt and 0.98 ns at ss. The driver's refusal still
+       guards every point.
      - ``tests/deck.test`` case deck-1.5, and ``make lib``.
    * - 44
      - The loads of ibt_dlyt3_1 are not binary weighted as drawn. On its
@@ -568,3 +570,20 @@ router.
      - The trim code table of ``doc/datasheets/ibt_dlyt3_1.md``,
        ``tests/trim.test`` case trim-1.9 (a listed miss) and ``make
        trim-order``; pending row ``release1:check:trim_order``.
+   * - 45
+     - With ibt_dlyt3_1 the lib stage took 449 s on two cores, over its 5
+       minutes: the cell's 472 runs at tt and 432 at ss took 221 s and 225 s
+       one after the other on one core, because ss takes the load index
+       that the tt session's search finds, and each run is about four times
+       as long as one of ibt_mux2i_1.
+     - medium
+     - The search of each cell runs in a session of its own and writes the
+       load index, and the two corners then run side by side. The step
+       follows the faster edge measured one load or one input slew lower
+       where that is longer than the expected transition. The cell's least
+       settling time scales with the process. The stage still takes about
+       five minutes, so the row stays open.
+     - ``tests/char.test`` case char-1.5, ``tests/deck.test`` cases deck-1.5
+       to 1.7, ``char/compare.tcl`` against a run of ibt_dlyt3_1 at the
+       fixed 2 ps step, and the ``lib:`` line of ``make lib``; pending row
+       ``release1:char:transient_cost``.

@@ -18,20 +18,29 @@ proc driver {build args} {
 test char-1.1 {the driver refuses a missing netlist with a non-zero exit} {
     set build [file join $::root build tests char_missing]
     file delete -force $build
-    lindex [driver $build ibt_inv_1 tt_025C_1v80] 0
+    lindex [driver $build ibt_inv_1 search] 0
 } 1
 
 test char-1.2 {the missing netlist is named in the driver's last line} {
     set build [file join $::root build tests char_missing]
-    string match "*netlist*ibt_inv_1.spice is missing*" [lindex [driver $build ibt_inv_1 tt_025C_1v80] 1]
+    string match "*netlist*ibt_inv_1.spice is missing*" [lindex [driver $build ibt_inv_1 search] 1]
 } 1
+
+test char-1.5 {a corner run before the search of its cell is refused, and names the missing load index} {
+    set build [file join $::root build tests char_nosearch]
+    file delete -force $build
+    file mkdir [file join $build extracted]
+    file copy [file join $::root tests cases bench_extracted.spice] [file join $build extracted ibt_inv_1.spice]
+    lassign [driver $build ibt_inv_1 tt_025C_1v80] failed message
+    list $failed [string match "*no load index at *search/loads.txt; run the search of the cell first*" $message]
+} {1 1}
 
 test char-1.3 {the driver refuses a netlist that ngspice rejects with a non-zero exit and the error line} {
     set build [file join $::root build tests char_rejected]
     file delete -force $build
     file mkdir [file join $build extracted]
     file copy [case char_garbled.spice] [file join $build extracted ibt_inv_1.spice]
-    lassign [driver $build ibt_inv_1 tt_025C_1v80] failed message
+    lassign [driver $build ibt_inv_1 search] failed message
     list $failed [string match "*ngspice error in *ngspice.log line *" $message]
 } {1 1}
 
@@ -438,9 +447,9 @@ test char-7.4 {merge refuses a cell file that holds another cell's group} {
 test char-7.5 {a driver run that fails at the Liberty group leaves no cell file behind} {
     set build [file join $::root build tests char_noload]
     file delete -force $build
-    file mkdir [file join $build extracted] [file join $build char ibt_inv_1 tt_025C_1v80]
+    file mkdir [file join $build extracted] [file join $build char ibt_inv_1 search]
     file copy [case char_noload.spice] [file join $build extracted ibt_inv_1.spice]
-    set channel [open [file join $build char ibt_inv_1 tt_025C_1v80 loads.txt] w]
+    set channel [open [file join $build char ibt_inv_1 search loads.txt] w]
     puts $channel {Y {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}}
     close $channel
     lassign [driver $build ibt_inv_1 ss_100C_1v60] failed line

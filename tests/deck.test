@@ -91,15 +91,35 @@ test deck-1.2 {the step follows the output's load, not the input ramp: unequal b
         [expr {[dict get [ibt::deck::times $plan 1.5 0] ramp] > [dict get [ibt::deck::times $plan 0.01 6] ramp]}]
 } {1 1 1}
 
-test deck-1.5 {a cell's own least settling time lengthens its short windows, and one under the deck's changes nothing} {
-    # ibt_dlyt3_1 asks 1.5 ns: its window at the least load settles 1.5 + 0.12 ns after its ramp
+test deck-1.5 {a cell's own least settling time grows with the process, and one under the deck's changes nothing} {
+    # ibt_dlyt3_1 asks 0.8 ns at tt, 1.2 ns at ss: its window at the least load settles 1.2 + 0.12 ns after its ramp
     set dlyt3 [ibt::plan::make ibt_dlyt3_1 ss_100C_1v60 none.spice $loads]
-    set short [dict replace $plan settle 0.3]
-    set long [dict replace $plan settle 0.51]
-    lmap {p i j} [list $dlyt3 0 0 $dlyt3 0 6 $plan 0 0 $short 0 0 $long 0 0] {
+    set dlyt3_tt [ibt::plan::make ibt_dlyt3_1 tt_025C_1v80 none.spice $loads]
+    # 0.33 and 0.34 ns at tt are 0.495 and 0.51 ns at ss, either side of the deck's 0.5 ns
+    set short [dict replace $plan settle 0.33]
+    set long [dict replace $plan settle 0.34]
+    lmap {p i j} [list $dlyt3 0 0 $dlyt3 0 6 $dlyt3_tt 0 0 $plan 0 0 $short 0 0 $long 0 0] {
         format %.4g [settle_of [job_at $p $i $j] $p]
     }
-} {1.62 13.5 0.62 0.62 0.63}
+} {1.32 13.2 0.92 0.62 0.62 0.63}
+
+test deck-1.6 {a grid job's step follows the longest of its expected transition and the faster edges one load and one slew lower} {
+    set folder [scratch deck_transition]
+    set job [job_at $plan 2 3]
+    set result {}
+    foreach {expected load slew} {1e-10 2e-10 3e-10 1e-10 3e-10 2e-10 4e-10 2e-10 3e-10} {
+        set lines [list "setplot const" "let a0s0i2j2_low = $load" "let a0s0i1j3_low = $slew" \
+            "let picked = [ibt::deck::transition $job $expected]" {echo "result picked $&picked"}]
+        lappend result [format %.3g [dict get [control $folder $lines] picked]]
+    }
+    set first [ibt::deck::transition [job_at $plan 0 0] 1e-10]
+    lappend result $first
+} {3e-10 3e-10 4e-10 (1e-10)}
+
+test deck-1.7 {a grid job keeps its faster edge's transition for the points after it} {
+    set lines [ibt::deck::job $plan [job_at $plan 1 2]]
+    lrange $lines end-3 end
+} {{let a0s0i1j2_low = a0s0i1j2_s1 * (a0s0i1j2_s1 le a0s0i1j2_s2) + a0s0i1j2_s2 * (a0s0i1j2_s1 gt a0s0i1j2_s2)} {set a0s0i1j2_low = "$&a0s0i1j2_low"} {setplot const} {let a0s0i1j2_low = $a0s0i1j2_low}}
 
 test deck-1.3 {at tt the step comes from the search's loads through control vectors} {
     set tt [ibt::plan::make ibt_inv_1 tt_025C_1v80 none.spice]

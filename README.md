@@ -12,7 +12,7 @@ Ibtrim draws and signs off trimmable delay cells for SKY130, so that each DLL, D
 | `make render` | Pictures every drawn cell (or `CELL=...`) with KLayout into `build/render/CELL.png` |
 | `make checks` | Runs the contact and margin decks on every drawn cell (`make contacts` and `make margins` run one) |
 | `make drawn` | Draws every cell and runs both decks on each cell as soon as it is drawn, the longest drawing first; `make test` uses it |
-| `make lib` | Extracts and characterises the logic cells at tt and ss, and writes `build/lib/` and `build/verilog/` |
+| `make lib` | Extracts the logic cells, searches each one's greatest loads at tt, characterises every cell at tt and ss side by side, and writes `build/lib/` and `build/verilog/` |
 | `make datasheets` | Simulates each logic cell beside its nearest hd cell on one bench, one deck a cell side by side, reads the kit cells' device types, and writes one page a cell with its index into `build/datasheets/` from the committed Liberty, LEF and CDL |
 | `make platform` | Writes the ORFS platform `ibt130` into `build/platform/ibt130/` |
 | `make block` | Writes the platform, places and routes the trimline block in `build/blocks/trimline/`, counts its cells against the netlist, checks the final block's antennas, and fails on a flow log that drops a well shape (ODB-0176 or ODB-0034) |

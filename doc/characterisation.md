@@ -1,14 +1,15 @@
 # Characterisation
 
-Each logic cell is characterised from the netlist that `signoff extract signoff/ibtrim.toml CELL` writes to `build/extracted/CELL.spice`, which is the netlist that `signoff` simulates again. `make lib` extracts the cells, runs `char/char.tcl` for every cell at tt and then at ss, merges each corner into `build/lib/ibtrim__CORNER.lib` (`char/merge.tcl`) and writes the Verilog models into `build/verilog/` (`char/verilog.tcl`). The runs of different cells go side by side, one ngspice thread each, up to the number of cores. `make views` copies the Liberty files and models over the committed `lib/` and `verilog/`, and `signoff`'s `rebuilt` check holds them equal to a fresh build.
+Each logic cell is characterised from the netlist that `signoff extract signoff/ibtrim.toml CELL` writes to `build/extracted/CELL.spice`, which is the netlist that `signoff` simulates again. `make lib` extracts the cells, runs the search of every cell's greatest loads (`char/char.tcl CELL search`), then runs `char/char.tcl` for every cell at both corners side by side, the longest runs first, merges each corner into `build/lib/ibtrim__CORNER.lib` (`char/merge.tcl`) and writes the Verilog models into `build/verilog/` (`char/verilog.tcl`). The runs of different cells go side by side, one ngspice thread each, up to the number of cores. `make views` copies the Liberty files and models over the committed `lib/` and `verilog/`, and `signoff`'s `rebuilt` check holds them equal to a fresh build.
 
 To characterise one cell at one corner, run:
 
     signoff extract signoff/ibtrim.toml ibt_nand2_1
+    tclsh char/char.tcl ibt_nand2_1 search
     tclsh char/char.tcl ibt_nand2_1 tt_025C_1v80
     tclsh char/char.tcl ibt_nand2_1 ss_100C_1v60
 
-The driver writes one deck, `build/char/CELL/CORNER/CELL.sp`, whose `.control` block runs every transient of the corner in one ngspice session with `set num_threads=1`. Each measurement comes back as a line `ibt NAME = VALUE` in `ngspice.log` in the same folder. The driver stops with a non-zero exit on an ngspice error line, on a result line that it can't read, on a measured value of nan or inf and on a measurement that never comes. It prints the count of transients and operating points before it starts and the time per run when it ends. The ss run needs the tt run of the same cell first, because it takes its load index from `build/char/CELL/tt_025C_1v80/loads.txt`.
+The driver writes one deck, `build/char/CELL/CORNER/CELL.sp`, whose `.control` block runs every transient of the corner in one ngspice session with `set num_threads=1`. Each measurement comes back as a line `ibt NAME = VALUE` in `ngspice.log` in the same folder. The driver stops with a non-zero exit on an ngspice error line, on a result line that it can't read, on a measured value of nan or inf and on a measurement that never comes. It prints the count of transients and operating points before it starts and the time per run when it ends. The search of a cell runs at tt in a session of its own and writes the load index to `build/char/CELL/search/loads.txt`, which both corners read, so a corner run needs the search of its cell first and is refused without it. The two corners of a cell then run side by side.
 
 The driver writes the cell's Liberty group under a temporary name and renames it to `CELL.lib` only when the group is complete. `char/merge.tcl` refuses a cell file that is empty or garbled.
 
@@ -45,7 +46,7 @@ Each transient drives the related pin up and then down, and both output edges ar
 | cell_leakage_power | The mean over all input states |
 | area | The SIZE of the cell's committed LEF |
 
-The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. A cell whose output moves slowly with no load at all names a longer least settling time in `char/arcs.tcl` (`settle`). ibt_dlyt3_1 names 1.5 ns, because its trim loads hang on Y: at code 7, the slowest input and the least load, Y took 0.45 ns to move at tt, and a window of 0.5 ns left its second edge 0.16 ns short of three transitions. The windows are not cut shorter, because a node of ibt_mux2i_1's unselected branch floats and draws supply current for tens of nanoseconds after an edge, so its energies move with the length of the window. ngspice's largest time step is 2 ps wherever the expected output transition (the slew limit times the point's share of the greatest load) is under 150 ps. Above that, the largest step is a fiftieth of the expected transition, and two unconnected sources put time points along the input ramp and for 0.2 ns after it, because in trial runs of this change, which are not kept, coarse steps over the ramp put ibt_inv_1's fall energy 50% off. A step that grew with the input ramp instead moved ibt_buf_2's fast output edges after slow inputs by up to 7% in earlier trial runs, which are not kept either. The driver refuses a run whose window leaves fewer than three expected transitions after its ramp, whose output edge reaches 80% less than three of its own transitions before its window ends, or whose coarse step fits fewer than ten times into a measured transition.
+The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. A cell whose output moves slowly with no load at all names a longer least settling time at tt in `char/arcs.tcl` (`settle`), which grows with the process's slowdown (1.5 at ss). ibt_dlyt3_1 names 0.8 ns, so 1.2 ns at ss, because its trim loads hang on Y: at code 7, the slowest input and the least load, Y took 0.45 ns to move at tt, and its second edge needed 0.66 ns of settling at tt and 0.98 ns at ss to end three transitions before its window did. The windows are not cut shorter, because a node of ibt_mux2i_1's unselected branch floats and draws supply current for tens of nanoseconds after an edge, so its energies move with the length of the window. ngspice's largest time step is 2 ps wherever the expected output transition is under 150 ps. That transition is the slew limit times the point's share of the greatest load, or the faster output edge measured at the same point one load index or one input slew lower, where that is longer, since an edge gets no faster as the load or the input slew grows. The measured bound matters for a cell that loads its own output, such as ibt_dlyt3_1. Above that, the largest step is a fiftieth of the expected transition, and two unconnected sources put time points along the input ramp and for 0.2 ns after it, because in trial runs of this change, which are not kept, coarse steps over the ramp put ibt_inv_1's fall energy 50% off. A step that grew with the input ramp instead moved ibt_buf_2's fast output edges after slow inputs by up to 7% in earlier trial runs, which are not kept either. The driver refuses a run whose window leaves fewer than three expected transitions after its ramp, whose output edge reaches 80% less than three of its own transitions before its window ends, or whose coarse step fits fewer than ten times into a measured transition.
 
 `tclsh char/compare.tcl OLD NEW` compares two Liberty files table by table. Between the committed Liberty of commit ae70693 (2 ps everywhere) and `make lib` with the coarser steps, every delay and transition of the five cells moved by at most 0.06% and every energy by at most 0.32% of its table's largest value, at both corners. In that run `make lib` took 81 s on eight cores, against 166 s to 200 s before.
 

@@ -24,7 +24,7 @@ Capacitance in fF from each Liberty. The output rows give max_capacitance, which
 | A | input | 2.90 | 2.30 | 1.26 | 2.85 | 2.24 | 1.27 | 2.95 | 0.98 |
 | T0 | input | 2.83 | - | - | 2.76 | - | - | - | - |
 | T1 | input | 4.68 | - | - | 4.58 | - | - | - | - |
-| T2 | input | 5.80 | - | - | 5.64 | - | - | - | - |
+| T2 | input | 5.80 | - | - | 5.63 | - | - | - | - |
 | Y | output, max_capacitance | 184.50 | 181.28 | 1.02 | 184.50 | 115.37 | 1.60 | 164.05 | 1.12 |
 
 ## Transistors
@@ -86,7 +86,7 @@ At an input transition of 0.1 ns, interpolated from each Liberty. Where a kit ce
 | A to Y when T2&T1&T0 | Y rise | 0.01 | 228.9 | 153.2 | 1.49 | 300.5 | 140.8 | 2.13 |
 | A to Y when T2&T1&T0 | Y rise | 0.04 | 421.7 | 407.3 | 1.04 | 580.0 | 502.7 | 1.15 |
 | A to Y when T2&T1&T0 | Y fall | 0.002 | 128.3 | 74.2 | 1.73 | 149.7 | 36.9 | 4.06 |
-| A to Y when T2&T1&T0 | Y fall | 0.01 | 166.5 | 127.3 | 1.31 | 192.1 | 98.8 | 1.94 |
+| A to Y when T2&T1&T0 | Y fall | 0.01 | 166.5 | 127.3 | 1.31 | 192.2 | 98.8 | 1.94 |
 | A to Y when T2&T1&T0 | Y fall | 0.04 | 299.0 | 316.0 | 0.95 | 355.5 | 349.8 | 1.02 |
 
 ## Trim codes
@@ -112,7 +112,7 @@ Internal energy in fJ of each output edge that an input causes, at an input tran
 |---|---|---|---|---|---|---|---|---|---|
 | A | Y rise | 76.71 | 22.91 | 3.35 | 26.16 | 2.93 | 61.40 | 18.71 | 3.28 |
 | A | Y fall | -3.10 | -17.42 | - | -12.78 | - | -1.64 | -13.66 | - |
-| A | Y rise + fall | 73.61 | 5.49 | 13.40 | 13.37 | 5.50 | 59.76 | 5.04 | 11.84 |
+| A | Y rise + fall | 73.61 | 5.49 | 13.40 | 13.37 | 5.50 | 59.76 | 5.04 | 11.85 |
 
 ## Leakage
 
