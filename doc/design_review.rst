@@ -557,8 +557,11 @@ router.
        30.9 ps, where 1 : 2 : 4 was meant, so the steps from an odd code
        to the next even one are the small ones: 4.0 to 4.8 ps rising and
        2.9 to 3.1 ps falling, against 10.5 to 12.2 ps and 4.5 to 5.2 ps
-       for the others. Each load net carries wiring of its own (L0 2.6 um
-       and L1 4.2 um of met1 at 29 sites) that does not scale with 2^k.
+       for the others. Each load net carries wiring of its own that does
+       not scale with 2^k: the extracted netlist puts 1.55 fF on L0, 1.69 fF
+       on L1 and 2.25 fF on L2, about as much as one unit of transmission
+       gate and capacitor adds (a 0.42 um by 0.15 um gate holds about
+       0.5 fF).
      - medium
      - Open. The bench dlyt3 meets the locked rows at both corners (least
        steps 5.87 ps rising and 6.64 ps falling at tt), but the trim order
@@ -566,7 +569,9 @@ router.
        A trial with the capacitors 0.74 um wide (drawn at 31 sites and
        characterised at tt, not kept) still failed the check at 38 points,
        the least at 0.87 of its limit, so wider capacitors alone do not
-       even the steps.
+       even the steps. A unit capacitor several times larger than the
+       wiring needs a longer channel, and the drawing library draws every
+       gate 0.15 um long.
      - The trim code table of ``doc/datasheets/ibt_dlyt3_1.md``,
        ``tests/trim.test`` case trim-1.9 (a listed miss) and ``make
        trim-order``; pending row ``release1:check:trim_order``.

@@ -135,6 +135,11 @@ test deck-1.4 {a grid job writes its times as ns text, the form the fixed-step d
     list [lsearch -inline -glob $lines "tran *"] [lsearch -inline -glob $lines "meas tran a0s0i0j6_q2 *"]
 } {{tran 2e-12 25.1333n 0 $&span_m} {meas tran a0s0i0j6_q2 integ i(vpwr) from=12.6167n to=25.1333n}}
 
+test deck-1.8 {a deck saves only the pins' voltages, the supply current and the inputs' currents} {
+    set tie [ibt::plan::make ibt_tie_1 tt_025C_1v80 none.spice]
+    list [ibt::deck::save $plan] [ibt::deck::save $tie]
+} {{save v(a) v(y) i(vpwr) i(vin_a)} {save v(hi) v(lo) i(vpwr)}}
+
 test deck-2.1 {with a coarse step the breakpoints of the ramp reach ngspice, and without them the ramp gets few points} {
     set folder [scratch deck_ticks]
     set ramp 0.0166667

@@ -9,7 +9,7 @@ To characterise one cell at one corner, run:
     tclsh char/char.tcl ibt_nand2_1 tt_025C_1v80
     tclsh char/char.tcl ibt_nand2_1 ss_100C_1v60
 
-The driver writes one deck, `build/char/CELL/CORNER/CELL.sp`, whose `.control` block runs every transient of the corner in one ngspice session with `set num_threads=1`. Each measurement comes back as a line `ibt NAME = VALUE` in `ngspice.log` in the same folder. The driver stops with a non-zero exit on an ngspice error line, on a result line that it can't read, on a measured value of nan or inf and on a measurement that never comes. It prints the count of transients and operating points before it starts and the time per run when it ends. The search of a cell runs at tt in a session of its own and writes the load index to `build/char/CELL/search/loads.txt`, which both corners read, so a corner run needs the search of its cell first and is refused without it. The two corners of a cell then run side by side.
+The driver writes one deck, `build/char/CELL/CORNER/CELL.sp`, whose `.control` block runs every transient of the corner in one ngspice session with `set num_threads=1`. Each measurement comes back as a line `ibt NAME = VALUE` in `ngspice.log` in the same folder. The deck keeps only the vectors that its measurements read, the pins' voltages, the supply current and the inputs' currents (`save`). In a trial run of ibt_dlyt3_1's tt deck, which is not kept, that took 148 s against 202 s with every node kept, and every result line was the same. The driver stops with a non-zero exit on an ngspice error line, on a result line that it can't read, on a measured value of nan or inf and on a measurement that never comes. It prints the count of transients and operating points before it starts and the time per run when it ends. The search of a cell runs at tt in a session of its own and writes the load index to `build/char/CELL/search/loads.txt`, which both corners read, so a corner run needs the search of its cell first and is refused without it. The two corners of a cell then run side by side.
 
 The driver writes the cell's Liberty group under a temporary name and renames it to `CELL.lib` only when the group is complete. `char/merge.tcl` refuses a cell file that is empty or garbled.
 
