@@ -139,8 +139,12 @@ router.
      - Each load is switched by a transmission gate, driven by an internal trim
        inverter, and has weight 2^k. The unit is sized for at least 4 ps per
        code on each edge at tt.
-     - Bench row dlyt3_monotonic on each edge, pending rows
-       ``release1:cell:ibt_dlyt3_1`` and ``release3:spec:dlyt3_monotonic``.
+     - The bench dlyt3 (``benches/dlyt3.sp``) and its locked rows
+       dlyt3_monotonic_rise and dlyt3_monotonic_fall in ``signoff run``: on
+       the drawn cell the least falling step is 6.64 ps at tt and 10.73 ps at
+       ss (``signoff sim signoff/ibtrim.toml dlyt3`` at the commit that added
+       the bench), and ``tests/trim.test`` case trim-2.3 recomputes both
+       least steps from the printed delays.
    * - 12
      - Six 7 by 7 constraint tables of the flop, with 12 bisection steps for
        each point, need about 3,500 transients per corner at about 0.5 s. That
@@ -287,8 +291,13 @@ router.
        the code by at least half the measured step at every grid point. The
        fault swap_trim_when exchanges two ``when`` strings and must fail it.
        Rows 27 and 29 change the patch and the step rule.
-     - trim_order tests and the fault swap_trim_when. Not built yet, pending
-       rows ``release1:check:trim_order`` and ``release1:fault:swap_trim_when``.
+     - ``tests/trim.test`` cases trim-1.1 to 1.8 and ``make trim-order``.
+       The committed Liberty fails the check (trim-1.9, a listed miss, pending
+       row ``release1:check:trim_order``, finding 44), so the fault
+       swap_trim_when, which must turn a passing check into a failing one,
+       is not written yet (pending row ``release1:fault:swap_trim_when``).
+       Case trim-1.6 plants the same swap in a Liberty of even steps and
+       sees it fail.
    * - 26
      - Single-finger inverters of random widths were drawn by
        ``layout/draw.sh`` and judged by ``signoff``'s drawn checks. Of 42
@@ -328,8 +337,10 @@ router.
        of ibt_dlyt3_1 in the committed typical Liberty and has no build. The
        trim order check reads the committed Liberty and maps each table to its
        code by its ``when`` alone.
-     - ``signoff`` faults check with the fault swap_trim_when. Not built yet,
-       pending row ``release1:fault:swap_trim_when``.
+     - The check reads each table's code from its ``when`` alone
+       (``tests/trim.test`` cases trim-1.5 and 1.6). The fault swap_trim_when
+       is not written yet, because the committed Liberty does not pass the
+       check (pending row ``release1:fault:swap_trim_when``).
    * - 28
      - The budget took 0.05 s for a short transient. The design review gives
        0.28 s to 0.46 s from the two-core CI run of commit 60ba9e3, because
@@ -361,9 +372,11 @@ router.
      - At each grid point each step must be greater than zero and at least
        half of that table's own mean step, (d(7) - d(0)) / 14. The bench
        keeps its absolute 4 ps rows at its own operating point.
-     - The trim order tests and the fault swap_trim_when. Not built yet,
-       pending rows ``release1:check:trim_order`` and
-       ``release1:fault:swap_trim_when``.
+     - ``tests/trim.test`` cases trim-1.1 (a step just over and just under
+       half the mean step), trim-1.2 (a step of zero or below) and trim-1.4
+       (one grid point past the limit). The fault swap_trim_when waits for
+       the committed Liberty to pass (pending rows
+       ``release1:check:trim_order`` and ``release1:fault:swap_trim_when``).
    * - 30
      - The repair asked ``char/verilog.tcl`` to fail on a Liberty cell with no
        timing group. ibt_tie_1 has constant outputs and no arc, so ``make lib``
@@ -586,9 +599,13 @@ router.
        load index, and the two corners then run side by side. The step
        follows the faster edge measured one load or one input slew lower
        where that is longer than the expected transition. The cell's least
-       settling time scales with the process. The stage still takes about
-       five minutes, so the row stays open.
+       settling time scales with the process. The deck saves only the
+       vectors that it measures. The stage took 294 s in the CI run of
+       commit 5dd5fc0, and every table of every cell lies within 0.07% of a
+       run at the fixed 2 ps step, every energy within 0.03% of its
+       table's largest value.
      - ``tests/char.test`` case char-1.5, ``tests/deck.test`` cases deck-1.5
-       to 1.7, ``char/compare.tcl`` against a run of ibt_dlyt3_1 at the
-       fixed 2 ps step, and the ``lib:`` line of ``make lib``; pending row
-       ``release1:char:transient_cost``.
+       to 1.8, ``char/compare.tcl`` against runs of every cell at both
+       corners at the fixed 2 ps step (not kept), and the ``lib:`` line of
+       ``make lib``; pending row ``release1:char:transient_cost`` for the
+       windows, which keep their lengths.

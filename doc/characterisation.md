@@ -52,16 +52,17 @@ The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time th
 
 ## Cells
 
-| Cell | Function | Arcs | Runs at tt | Runs at ss |
+| Cell | Function | Arcs | Search runs | Runs at each corner |
 |---|---|---|---|---|
-| ibt_inv_1 | Y = !A | A to Y | 56 | 51 |
-| ibt_inv_4 | Y = !A | A to Y | 56 | 51 |
-| ibt_buf_2 | X = A | A to X | 56 | 51 |
-| ibt_nand2_1 | Y = !(A & B) | A to Y, B to Y | 112 | 102 |
-| ibt_mux2i_1 | Y = !(S ? A1 : A0) | A0 to Y and A1 to Y in two side states each, S to Y under two `when` | 332 | 302 |
-| ibt_dlyt3_1 | Y = !A, delay set by T2 T1 T0 | A to Y under eight `when`, one for each trim code | 472 | 432 |
+| ibt_inv_1 | Y = !A | A to Y | 5 | 51 |
+| ibt_inv_4 | Y = !A | A to Y | 5 | 51 |
+| ibt_buf_2 | X = A | A to X | 5 | 51 |
+| ibt_nand2_1 | Y = !(A & B) | A to Y, B to Y | 10 | 102 |
+| ibt_mux2i_1 | Y = !(S ? A1 : A0) | A0 to Y and A1 to Y in two side states each, S to Y under two `when` | 30 | 302 |
+| ibt_dlyt3_1 | Y = !A, delay set by T2 T1 T0 | A to Y under eight `when`, one for each trim code | 40 | 432 |
+| ibt_tie_1 | HI = 1, LO = 0 | none | 0 | 1 |
 
-A run count holds 49 transients for each arc and side state, one leakage operating point for each input state, one capacitance transient for each input that starts no arc (T0, T1 and T2 of ibt_dlyt3_1) in each state of the other inputs, and at tt five transients of the load search for each arc and side state. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
+The search runs five transients for each arc and side state at tt. A corner's run count holds 49 transients for each arc and side state, one leakage operating point for each input state, and one capacitance transient for each input that starts no arc (T0, T1 and T2 of ibt_dlyt3_1) in each state of the other inputs. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
 
 ## The trimmed stage
 
@@ -76,7 +77,7 @@ The bench `benches/dlyt3.sp` (`[[bench]]` dlyt3 of `signoff/ibtrim.toml`) drives
 
 The steps are uneven. Switching in load 0 adds more delay than the one unit it stands for, so the steps from an odd code to the next even one are the small ones (design review, finding 44).
 
-`char/trim_order.tcl` (`make trim-order`) reads the committed Liberty of each corner, finds each ibt_dlyt3_1 table's code from its `when` alone, and requires at every point of the cell_rise and cell_fall tables a step from each code to the next that is above zero and at least half of the mean step (d(7) - d(0)) / 14 at that point. It refuses a file without the cell, a `when` that holds in no code or in several, a code or table that is missing or given twice, and a value that is not a number. On the committed Liberty it fails: 46 steps at tt and 34 at ss are under the limit, all but two from code 3 to code 4, the least at 0.84 of it. Those are the uneven steps of finding 44, and the check stays failing (pending row `release1:check:trim_order`) until the loads are weighted again.
+The project's trim order check on these tables is described in `doc/checks.md`.
 
 ## Checks against a second simulation
 
@@ -101,4 +102,6 @@ The figures below are the `char:` lines of `make lib` in the two-core CI run of 
 | ibt_mux2i_1 | 307 | 158.0 s | 302 | 184.1 s |
 | All five | 582 | 264.1 s, 0.454 s a run | 557 | 281.5 s, 0.505 s a run |
 
-In the two-core CI run of commit 004969a, which added ibt_dlyt3_1, that cell took 220.6 s for its 472 runs at tt (0.467 s a run) and 225.0 s for its 432 runs at ss (0.521 s a run), about four times as long a run as ibt_mux2i_1 (0.123 s and 0.142 s), and it has 29 transistors against that cell's 10. Its two corners run one after the other on one core, so the stage took 449 s, over the 5 minutes that it may take on two cores. The comparison of its tt tables with a run at the fixed 2 ps step (`char/compare.tcl`, on a copy of the build of that commit, not kept) gave a worst difference of 0.034% in a transition and 0.025% of a table's largest energy; the fixed-step run took 520 s.
+In the two-core CI run of commit 004969a, which added ibt_dlyt3_1, that cell took 220.6 s for its 472 runs at tt (0.467 s a run) and 225.0 s for its 432 runs at ss (0.521 s a run), about four times as long a run as ibt_mux2i_1 (0.123 s and 0.142 s), and it has 29 transistors against that cell's 10. Its two corners then ran one after the other on one core, so the stage took 449 s, over the 5 minutes that it may take on two cores. The comparison of its tt tables with a run at the fixed 2 ps step (`char/compare.tcl`, on a copy of the build of that commit, not kept) gave a worst difference of 0.034% in a transition and 0.025% of a table's largest energy; the fixed-step run took 520 s.
+
+The search in a session of its own, both corners side by side, the step from the neighbouring points' edges and the save line brought the stage to 294 s in the two-core CI run of commit 5dd5fc0. ibt_dlyt3_1 took 11.2 s for its search, 150.4 s at tt (0.348 s a run) and 170.3 s at ss (0.394 s a run). Runs of every cell at both corners at the fixed 2 ps step, on the extracted netlists and load indexes of that commit's build (`char/compare.tcl`, not kept), put every delay, transition and capacitance within 0.07% of the committed Liberty (the worst a transition of ibt_mux2i_1 at tt) and every energy within 0.03% of its table's largest value.

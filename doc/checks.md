@@ -73,6 +73,14 @@ A one-direction enclosure fails, as in the kit's deck, where two adjacent edges 
 
 The edge rule keeps each layer half its spacing rule plus 0.01 um from the left and right cell edge (areaid.standardc): diffusion and tap 0.145 um, poly 0.115 um, npc 0.145 um, li1 0.095 um and met1 0.08 um. li1 is checked between y = 0.295 um and 3.035 um and met1 between 0.24 um and 3.09 um, off the rails that run across the cell.
 
+## The trim order check
+
+`signoff` allows a Liberty delay to differ from ngspice by 5% or 2 ps, which is more than one trim step of ibt_dlyt3_1 at 100 ps, so its arcs check can't tell two neighbouring codes' tables apart. `make trim-order` runs `char/trim_order.tcl` on the committed Liberty of both corners instead. It finds each ibt_dlyt3_1 timing group's code from its `when` alone, never from its place in the file, and at every point of the cell_rise and cell_fall tables it requires the step from each code to the next to be above zero and at least half of the mean step at that point, (d(7) - d(0)) / 14. A limit taken from the bench's least step would fail a correct cell at the fastest input slews, where a table's step is about 0.45 of the bench's (design review, finding 29).
+
+The check refuses a file without the cell, a `when` that holds in no code or in several, a code or a table that is missing or given twice, and a value that is not a decimal number. It prints each failing step and, for each file, the count of failing steps and the least step as a share of its limit.
+
+On the committed Liberty it fails: 46 steps at tt and 34 at ss are under the limit, all but two from code 3 to code 4, the least at 0.84 of it. Those are the uneven steps of finding 44, and `tests/trim.test` case trim-1.9 lists the failure as a miss (pending row `release1:check:trim_order`) until the loads are weighted again.
+
 ## Tests
 
 `tests/checks.test` writes its cases with `tests/cases/checks_cases.py`, which reads the rule file and takes every value from it. The script writes `cases.gds`, `empty.gds` and the case list `cases.txt` into `build/tests/checks/`. Each line of the list gives a case's cell, name, rule, whether it must fail and its box. The cases of each deck share one cell, because every KLayout run takes about 2 s to start, and each case is told apart by its box. A case that must fail has to give a marker of its own rule inside its box, and a case that must pass has to give no marker there. A marker outside every box, a printed line that is neither a marker nor the summary, and a marker count that differs from the summary all fail the test.
