@@ -34,8 +34,7 @@ drawn:
 	mkdir -p build/mag; \
 	tclsh tech/rules.tcl build/checks/rules.txt || exit 1; \
 	printf '%s\n' $(DRAW_ORDER) | xargs -P $$(nproc) -I{} sh -c 'bash layout/draw.sh {} || exit 1; \
-		for deck in $(CHECK_DECKS); do tclsh checks/run.tcl $$deck {} build/gds/{}.gds build/checks/rules.txt \
-			build/checks/{}.$$deck.lyrdb || exit 1; done' || exit 1; \
+		for deck in $(CHECK_DECKS); do $(call run_check,$$deck,{}) || exit 1; done' || exit 1; \
 	echo "drawn: $(words $(CELL)) cells drawn and checked in $$(( $$(date +%s) - start )) s"
 
 # picture each drawn cell with KLayout into build/render/
@@ -46,13 +45,14 @@ render:
 # Run the own checks on every drawn cell side by side; each writes
 # build/checks/CELL.DECK.lyrdb, and the rule file comes from tech/rules.tcl
 CHECK_DECKS := contacts margins
+# one own check on one drawn cell: $(call run_check,DECK,CELL)
+run_check = tclsh checks/run.tcl $(1) $(2) build/gds/$(2).gds build/checks/rules.txt build/checks/$(2).$(1).lyrdb
 checks contacts margins:
 	@start=$$(date +%s); \
 	tclsh tech/rules.tcl build/checks/rules.txt || exit 1; \
 	decks="$(if $(filter checks,$@),$(CHECK_DECKS),$@)"; \
 	for deck in $$decks; do for cell in $(CELL); do echo "$$deck $$cell"; done; done | \
-		xargs -P $$(nproc) -L 1 sh -c 'tclsh checks/run.tcl "$$0" "$$1" build/gds/"$$1".gds \
-			build/checks/rules.txt build/checks/"$$1"."$$0".lyrdb' || exit 1; \
+		xargs -P $$(nproc) -L 1 sh -c '$(call run_check,"$$0","$$1")' || exit 1; \
 	echo "$@: $$decks on $(words $(CELL)) cells in $$(( $$(date +%s) - start )) s"
 
 # Extract every logic cell, search each one's greatest loads at tt, then

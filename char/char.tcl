@@ -45,10 +45,7 @@ proc search {root build cell} {
     set folder [file dirname [loads_path $build $cell]]
     file delete -force $folder
     file mkdir $folder
-    set plan [ibt::plan::make $cell $ibt::plan::typical [file join $build extracted $cell.spice]]
-    dict set plan jobs {}
-    dict set plan pins {}
-    dict set plan leakage {}
+    set plan [ibt::plan::search $cell [file join $build extracted $cell.spice]]
     set count [ibt::plan::count $plan]
     puts "char: $cell search: $count transients"
     if {$count} {

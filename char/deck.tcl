@@ -62,20 +62,14 @@ namespace eval ibt::deck {
 # a time in ns as ngspice text
 proc ibt::deck::ns {value} { format %.6gn $value }
 
-# a load as ngspice text: pF, or a control vector that holds farads
+# a load (pF) as ngspice text
 proc ibt::deck::farads {load} {
-    if {[string match {$&*} $load]} {
-        return $load
-    }
-    return [format %.7gp $load]
+    format %.7gp $load
 }
 
-# a load as an ngspice expression in farads: a number, or a control vector
+# a load (pF) as an ngspice expression in farads
 proc ibt::deck::load_expression {load} {
-    if {[string match {$&*} $load]} {
-        return [string range $load 2 end]
-    }
-    return [format %.7ge-12 $load]
+    format %.7ge-12 $load
 }
 
 # The expected output transition (s) of a grid point as an ngspice

@@ -16,6 +16,23 @@ proc ibt::logic::value {function inputs} {
     return [expr {$result ? 1 : 0}]
 }
 
+# the codes in which a when holds, each code read with the first pin as its most significant bit
+proc ibt::logic::codes {when pins} {
+    set found {}
+    for {set code 0} {$code < 1 << [llength $pins]} {incr code} {
+        set state {}
+        set shift [llength $pins]
+        foreach pin $pins {
+            incr shift -1
+            dict set state $pin [expr {$code >> $shift & 1}]
+        }
+        if {[value $when $state]} {
+            lappend found $code
+        }
+    }
+    return $found
+}
+
 # every assignment of these pins, as dicts, the first pin slowest to change
 proc ibt::logic::states {pins} {
     set result [list {}]

@@ -89,35 +89,48 @@ proc ibt::plan::pin_jobs {cell} {
     return $jobs
 }
 
-# The whole plan: the search for the greatest load of each output that an
-# input switches at the typical corner, or the loads that it found, then the
-# grid, the capacitance runs and leakage in every state. An output that no
-# input switches (a tie cell's) has no load index.
-proc ibt::plan::make {cell corner netlist {loads ""}} {
+# The plan of one corner: the grid, the capacitance runs and leakage in
+# every state, on the load index that the cell's search found. An output
+# that no input switches (a tie cell's) has no load index.
+proc ibt::plan::make {cell corner netlist loads} {
+    set plan [base $cell $corner $netlist]
+    foreach output [dict get $plan timed] {
+        if {![dict exists $loads $output]} {
+            error "$cell at $corner: no load index for $output from the search"
+        }
+        ibt::grid::check [dict get $loads $output]
+    }
+    set inputs [dict get $plan inputs]
+    dict set plan loads $loads
+    dict set plan search 0
+    dict set plan jobs [jobs $cell $loads]
+    dict set plan pins [pin_jobs $cell]
+    dict set plan leakage [ibt::logic::states $inputs]
+    return $plan
+}
+
+# The plan of a cell's search at the typical corner: the greatest load of
+# each output that an input switches, and no grid, capacitance or leakage run
+proc ibt::plan::search {cell netlist} {
     variable typical
+    set plan [base $cell $typical $netlist]
+    dict set plan loads {}
+    dict set plan search 1
+    dict set plan jobs {}
+    dict set plan pins {}
+    dict set plan leakage {}
+    return $plan
+}
+
+# what every plan of a cell holds: its corner, netlist, pins, arcs and its own settling time
+proc ibt::plan::base {cell corner netlist} {
     set description [ibt::arcs::cell $cell]
     set outputs [dict keys [dict get $description outputs]]
     set timed [lmap output $outputs {
         expr {[llength [dict get $description outputs $output arcs]] ? $output : [continue]}
     }]
-    set search [expr {$corner eq $typical && $loads eq ""}]
-    if {$search} {
-        # the grid of the typical corner takes the loads that its own search finds
-        set loads {}
-        foreach output $timed {
-            dict set loads $output [lmap j {0 1 2 3 4 5 6} {format {$&load_%s_%d} $output $j}]
-        }
-    } else {
-        foreach output $timed {
-            if {![dict exists $loads $output]} {
-                error "$cell at $corner: no load index for $output from the $typical corner"
-            }
-            ibt::grid::check [dict get $loads $output]
-        }
-    }
-    set plan [dict create cell $cell corner $corner {*}[corner $corner] netlist $netlist loads $loads \
-        inputs [dict get $description inputs] outputs $outputs timed $timed search $search arcs [arcs $cell] \
-        jobs [jobs $cell $loads] pins [pin_jobs $cell] leakage [ibt::logic::states [dict get $description inputs]]]
+    set plan [dict create cell $cell corner $corner {*}[corner $corner] netlist $netlist \
+        inputs [dict get $description inputs] outputs $outputs timed $timed arcs [arcs $cell]]
     if {[dict exists $description settle]} {
         dict set plan settle [dict get $description settle]
     }

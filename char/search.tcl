@@ -93,10 +93,6 @@ proc ibt::deck::searches {plan output} {
         error "output $output of [dict get $plan cell] has no arc to search its greatest load in"
     }
     lappend lines {*}[least $node $names]
-    set first [format %ge-12 $ibt::grid::load_first]
-    for {set j 0} {$j < $ibt::grid::size} {incr j} {
-        lappend lines "let load_${output}_$j = $first * (cmax_$node / $first) ^ ($j / [expr {$ibt::grid::size - 1}])"
-    }
     foreach name $names {
         lappend lines "echo \"ibt cmax_$name = \$&search_${name}_4_load\"" \
             "echo \"ibt cmaxslew_$name = \$&search_${name}_4_slew\""

@@ -131,20 +131,14 @@ proc ibt::tables::point {plan results job leakage} {
     return $result
 }
 
-# the plan with each job's load as a number (pF): the typical corner's come from its search
+# the search plan with the load index of each output that its search found (pF)
 proc ibt::tables::resolve {plan results} {
-    if {![dict get $plan search]} {
-        return $plan
-    }
     set loads {}
     foreach output [dict get $plan timed] {
         set cmax [expr {[dict get $results cmax_[string tolower $output]] * 1e12}]
         dict set loads $output [ibt::grid::loads [format %.6g $cmax]]
     }
     dict set plan loads $loads
-    dict set plan jobs [lmap job [dict get $plan jobs] {
-        dict set job load [lindex [dict get $loads [dict get $job output]] [dict get $job j]]
-    }]
     return $plan
 }
 

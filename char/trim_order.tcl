@@ -20,16 +20,7 @@ namespace eval ibt::trim {
 # holds in no code or in more than one is refused
 proc ibt::trim::code {when where} {
     variable pins
-    set found {}
-    for {set code 0} {$code < 8} {incr code} {
-        set state {}
-        foreach pin $pins shift {2 1 0} {
-            dict set state $pin [expr {$code >> $shift & 1}]
-        }
-        if {[ibt::logic::value $when $state]} {
-            lappend found $code
-        }
-    }
+    set found [ibt::logic::codes $when $pins]
     if {[llength $found] != 1} {
         error "$where: when \"$when\" holds in [expr {[llength $found] ? "codes [join $found {, }]" : "no code"}], not in one"
     }

@@ -8,16 +8,7 @@ namespace eval ibt::sheet {
 # the code (0 to 7) in which a when holds, or -1 where it holds in several or none
 proc ibt::sheet::code_of {when} {
     variable trim_pins
-    set found {}
-    for {set code 0} {$code < 8} {incr code} {
-        set state {}
-        foreach pin $trim_pins bit [list [expr {$code >> 2 & 1}] [expr {$code >> 1 & 1}] [expr {$code & 1}]] {
-            dict set state $pin $bit
-        }
-        if {[ibt::logic::value $when $state]} {
-            lappend found $code
-        }
-    }
+    set found [ibt::logic::codes $when $trim_pins]
     return [expr {[llength $found] == 1 ? [lindex $found 0] : -1}]
 }
 

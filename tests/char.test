@@ -233,7 +233,7 @@ proc nand_search {first second chosen} {
 }
 
 test char-4.6 {the search ends inside the 1% band around 1.5 ns on each side, and fails just past it} {
-    set plan [ibt::plan::make ibt_inv_1 tt_025C_1v80 none.spice]
+    set plan [ibt::plan::search ibt_inv_1 none.spice]
     set result {}
     foreach slew {1.514e-9 1.516e-9 1.486e-9 1.484e-9} {
         set results [dict create cmax_y_a0s0 2e-13 cmaxslew_y_a0s0 $slew cmax_y 2e-13 cmaxslew_y $slew]
@@ -243,13 +243,13 @@ test char-4.6 {the search ends inside the 1% band around 1.5 ns on each side, an
 } [list "no error" "the search for the greatest load of Y with A switching ended at an output slew of 1.516 ns" \
     "no error" "the search for the greatest load of Y with A switching ended at an output slew of 1.484 ns"]
 
-test char-4.7 {ibt_mux2i_1 searches its output's load in every arc and side state} {
-    set plan [ibt::plan::make ibt_mux2i_1 tt_025C_1v80 none.spice]
+test char-4.7 {ibt_mux2i_1 searches its output's load in every arc and side state, five runs each and nothing else} {
+    set plan [ibt::plan::search ibt_mux2i_1 none.spice]
     list [lmap search [ibt::plan::searches $plan Y] {lindex $search 0}] [ibt::plan::count $plan]
-} {{y_a0s0 y_a0s1 y_a1s0 y_a1s1 y_a2s0 y_a3s0} 332}
+} {{y_a0s0 y_a0s1 y_a1s0 y_a1s1 y_a2s0 y_a3s0} 30}
 
 test char-4.8 {the greatest load must be the least of the searches' loads, in either order} {
-    set plan [ibt::plan::make ibt_nand2_1 tt_025C_1v80 none.spice]
+    set plan [ibt::plan::search ibt_nand2_1 none.spice]
     list [error_of {ibt::tables::check_search $plan [nand_search {2e-13 1.5e-9} {3e-13 1.5e-9} {2e-13 1.5e-9}]}] \
         [error_of {ibt::tables::check_search $plan [nand_search {3e-13 1.5e-9} {2e-13 1.5e-9} {2e-13 1.5e-9}]}] \
         [error_of {ibt::tables::check_search $plan [nand_search {2e-13 1.5e-9} {3e-13 1.5e-9} {3e-13 1.5e-9}]}]
@@ -458,14 +458,19 @@ test char-7.5 {a driver run that fails at the Liberty group leaves no cell file 
 } {1 1 {}}
 
 test char-8.1 {the trimmed stage has one arc for each trim code and a capacitance run of each trim input in every state of the others} {
-    set plan [ibt::plan::make ibt_dlyt3_1 tt_025C_1v80 none.spice]
+    set plan [ibt::plan::make ibt_dlyt3_1 tt_025C_1v80 none.spice {Y {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}}]
     set pins [dict get $plan pins]
     list [llength [dict get $plan arcs]] [lsort -unique [lmap job $pins {dict get $job pin}]] [llength $pins] \
         [dict get [lindex $pins 0] state] [ibt::plan::count $plan]
-} {8 {T0 T1 T2} 24 {A 0 T1 0 T2 0} 472}
+} {8 {T0 T1 T2} 24 {A 0 T1 0 T2 0} 432}
+
+test char-8.5 {a corner's plan without a load index for a timed output is refused, one for a tie cell needs none} {
+    list [error_of {ibt::plan::make ibt_inv_1 ss_100C_1v60 none.spice {}}] \
+        [llength [dict get [ibt::plan::make ibt_tie_1 ss_100C_1v60 none.spice {}] leakage]]
+} {{ibt_inv_1 at ss_100C_1v60: no load index for Y from the search} 1}
 
 test char-8.2 {a tie cell has no timed output, no search and one operating point} {
-    set plan [ibt::plan::make ibt_tie_1 tt_025C_1v80 none.spice]
+    set plan [ibt::plan::make ibt_tie_1 tt_025C_1v80 none.spice {}]
     list [dict get $plan timed] [dict get $plan jobs] [dict get $plan pins] [ibt::plan::count $plan] [ibt::tables::expected $plan]
 } {{} {} {} 1 leak0}
 
@@ -482,7 +487,7 @@ test char-8.3 {a trim input's capacitance is its greatest charge over the states
 } {{T0 {rise 0.002 fall 0.002}} {T0 {rise 0.002 fall 0.002}}}
 
 test char-8.4 {a tie cell's Liberty group gives constant functions, no max_capacitance, no arc and one leakage figure} {
-    set plan [ibt::plan::make ibt_tie_1 tt_025C_1v80 none.spice]
+    set plan [ibt::plan::make ibt_tie_1 tt_025C_1v80 none.spice {}]
     set measured [dict create arcs {} leakage [list {} 0.25] pins {}]
     set text [ibt::liberty::cell $plan $measured 4.7952]
     list [regexp -all {function : "1";} $text] [regexp -all {function : "0";} $text] \

@@ -121,22 +121,13 @@ test deck-1.7 {a grid job keeps its faster edge's transition for the points afte
     lrange $lines end-3 end
 } {{let a0s0i1j2_low = a0s0i1j2_s1 * (a0s0i1j2_s1 le a0s0i1j2_s2) + a0s0i1j2_s2 * (a0s0i1j2_s1 gt a0s0i1j2_s2)} {set a0s0i1j2_low = "$&a0s0i1j2_low"} {setplot const} {let a0s0i1j2_low = $a0s0i1j2_low}}
 
-test deck-1.3 {at tt the step comes from the search's loads through control vectors} {
-    set tt [ibt::plan::make ibt_inv_1 tt_025C_1v80 none.spice]
-    set job [job_at $tt 0 5]
-    set folder [scratch deck_vectors]
-    set lines [list "setplot const" "let load_Y_5 = 0.0753e-12" "let load_Y_6 = 0.2053e-12" \
-        {*}[ibt::deck::step [ibt::deck::expected $tt $job]] {echo "result step $&span_m"}]
-    format %.4g [dict get [control $folder $lines] step]
-} 1.1e-11
-
 test deck-1.4 {a grid job writes its times as ns text, the form the fixed-step deck used} {
     set lines [ibt::deck::job $plan [job_at $plan 0 6]]
     list [lsearch -inline -glob $lines "tran *"] [lsearch -inline -glob $lines "meas tran a0s0i0j6_q2 *"]
 } {{tran 2e-12 25.1333n 0 $&span_m} {meas tran a0s0i0j6_q2 integ i(vpwr) from=12.6167n to=25.1333n}}
 
 test deck-1.8 {a deck saves only the pins' voltages, the supply current and the inputs' currents} {
-    set tie [ibt::plan::make ibt_tie_1 tt_025C_1v80 none.spice]
+    set tie [ibt::plan::make ibt_tie_1 tt_025C_1v80 none.spice {}]
     list [ibt::deck::save $plan] [ibt::deck::save $tie]
 } {{save v(a) v(y) i(vpwr) i(vin_a)} {save v(hi) v(lo) i(vpwr)}}
 
@@ -169,7 +160,7 @@ test deck-2.3 {a process with no known slowdown is refused} {
 
 test deck-2.4 {an output with no arc to search its greatest load in is refused} {
     dict set ibt::arcs::cells ibt_case_tie {inputs {} outputs {HI {function "1" arcs {}}}}
-    set tie [ibt::plan::make ibt_case_tie tt_025C_1v80 none.spice]
+    set tie [ibt::plan::search ibt_case_tie none.spice]
     set message [error_of {ibt::deck::searches $tie HI}]
     dict unset ibt::arcs::cells ibt_case_tie
     set message
