@@ -600,8 +600,9 @@ router.
        follows the faster edge measured one load or one input slew lower
        where that is longer than the expected transition. The cell's least
        settling time scales with the process. The deck saves only the
-       vectors that it measures. The stage took 294 s in the CI run of
-       commit 5dd5fc0, and every table of every cell lies within 0.07% of a
+       vectors that it measures. The stage took 294 s, 293 s and 306 s in
+       the CI runs of commits 5dd5fc0, ccb3d4d and 7d7a3c9, so it is not
+       reliably within its 5 minutes. Every table of every cell lies within 0.07% of a
        run at the fixed 2 ps step, every energy within 0.03% of its
        table's largest value.
      - ``tests/char.test`` case char-1.5, ``tests/deck.test`` cases deck-1.5

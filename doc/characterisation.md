@@ -104,4 +104,4 @@ The figures below are the `char:` lines of `make lib` in the two-core CI run of 
 
 In the two-core CI run of commit 004969a, which added ibt_dlyt3_1, that cell took 220.6 s for its 472 runs at tt (0.467 s a run) and 225.0 s for its 432 runs at ss (0.521 s a run), about four times as long a run as ibt_mux2i_1 (0.123 s and 0.142 s), and it has 29 transistors against that cell's 10. Its two corners then ran one after the other on one core, so the stage took 449 s, over the 5 minutes that it may take on two cores. The comparison of its tt tables with a run at the fixed 2 ps step (`char/compare.tcl`, on a copy of the build of that commit, not kept) gave a worst difference of 0.034% in a transition and 0.025% of a table's largest energy; the fixed-step run took 520 s.
 
-The search in a session of its own, both corners side by side, the step from the neighbouring points' edges and the save line brought the stage to 294 s in the two-core CI run of commit 5dd5fc0. ibt_dlyt3_1 took 11.2 s for its search, 150.4 s at tt (0.348 s a run) and 170.3 s at ss (0.394 s a run). Runs of every cell at both corners at the fixed 2 ps step, on the extracted netlists and load indexes of that commit's build (`char/compare.tcl`, not kept), put every delay, transition and capacitance within 0.07% of the committed Liberty (the worst a transition of ibt_mux2i_1 at tt) and every energy within 0.03% of its table's largest value.
+The search in a session of its own, both corners side by side, the step from the neighbouring points' edges and the save line brought the stage to 294 s in the two-core CI run of commit 5dd5fc0, and to 293 s and 306 s in those of ccb3d4d and 7d7a3c9, so it is not reliably within its 5 minutes. ibt_dlyt3_1 took 11.2 s for its search, 150.4 s at tt (0.348 s a run) and 170.3 s at ss (0.394 s a run). Runs of every cell at both corners at the fixed 2 ps step, on the extracted netlists and load indexes of that commit's build (`char/compare.tcl`, not kept), put every delay, transition and capacitance within 0.07% of the committed Liberty (the worst a transition of ibt_mux2i_1 at tt) and every energy within 0.03% of its table's largest value.
