@@ -14,12 +14,12 @@ MMP3 T2b T2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 MMN4 Y T0 L0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 MMP4 Y T0b L0 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 MMN5 VGND L0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-* load 1: two units
+* load 1: a transmission gate of two units and a capacitor of two 0.74 um fingers
 MMN6 Y T1 L1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
 MMP6 Y T1b L1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2
-MMN7 VGND L1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
-* load 2: four units
+MMN7 VGND L1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 m=2
+* load 2: a transmission gate of four units and a capacitor of four 0.74 um fingers
 MMN8 Y T2 L2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
 MMP8 Y T2b L2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4
-MMN9 VGND L2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
+MMN9 VGND L2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 m=4
 .ends

@@ -68,9 +68,11 @@ router.
      - high
      - Every fault has ``make draw CELL=NAME`` as its build, which redraws the
        patched cell alone in Magic.
-     - ``make draw CELL=NAME`` exists and redraws one cell. The faults are
-       pending rows ``release1:fault:swap_trim_lvs`` and
-       ``release1:fault:swap_trim_monotonic``.
+     - ``make draw CELL=NAME`` exists and redraws one cell. The faults
+       swap_trim_lvs and swap_trim_monotonic of ``signoff/ibtrim.toml`` build
+       with ``make draw CELL=ibt_dlyt3_1``, and ``signoff run --only faults``
+       on the commit that wrote them caught the first in lvs and the second in
+       the row dlyt3_monotonic_rise.
    * - 5
      - The drop_contact companion test ran ``signoff run --only drawn``, which
        takes in the routed block. That block still holds the unpatched
@@ -166,8 +168,10 @@ router.
      - The entry is tried as planned. If ``signoff`` reports the row as not
        run, the entry gets a 'tool:' row and the same bench runs on a Magic
        extraction of the patched GDS in its place.
-     - ``signoff`` faults check or the stand-in bench, pending row
-       ``release1:fault:swap_trim_monotonic``.
+     - ``signoff`` faults check. On the commit that wrote the entry,
+       ``signoff run --only faults`` simulated the bench on the patched cell
+       and reported the row dlyt3_monotonic_rise failed at -11.25 ps at ss,
+       so no stand-in bench is needed.
    * - 14
      - The rows of release 2 and 3 items keep the pending list from emptying
        until release 3 is done, and release 1 cannot be tagged on its own.
@@ -291,11 +295,9 @@ router.
        the code by at least half the measured step at every grid point. The
        fault swap_trim_when exchanges two ``when`` strings and must fail it.
        Rows 27 and 29 change the patch and the step rule.
-     - ``tests/trim.test`` cases trim-1.1 to 1.8 and ``make trim-order``.
-       The committed Liberty fails the check (trim-1.9, a listed miss, pending
-       row ``release1:check:trim_order``, finding 44), so the fault
-       swap_trim_when, which must turn a passing check into a failing one,
-       is not written yet (pending row ``release1:fault:swap_trim_when``).
+     - ``tests/trim.test`` cases trim-1.1 to 1.9, ``make trim-order``, and
+       the fault swap_trim_when of ``signoff/ibtrim.toml``, which exchanges
+       the ``when`` lines of codes 5 and 6 in the committed typical Liberty.
        Case trim-1.6 plants the same swap in a Liberty of even steps and
        sees it fail.
    * - 26
@@ -339,8 +341,8 @@ router.
        code by its ``when`` alone.
      - The check reads each table's code from its ``when`` alone
        (``tests/trim.test`` cases trim-1.5 and 1.6). The fault swap_trim_when
-       is not written yet, because the committed Liberty does not pass the
-       check (pending row ``release1:fault:swap_trim_when``).
+       of ``signoff/ibtrim.toml``: ``signoff run --only faults`` on the commit
+       that wrote it saw ``make trim-order`` fail with 'code 5 to 6 steps'.
    * - 28
      - The budget took 0.05 s for a short transient. The design review gives
        0.28 s to 0.46 s from the two-core CI run of commit 60ba9e3, because
@@ -374,9 +376,8 @@ router.
        keeps its absolute 4 ps rows at its own operating point.
      - ``tests/trim.test`` cases trim-1.1 (a step just over and just under
        half the mean step), trim-1.2 (a step of zero or below) and trim-1.4
-       (one grid point past the limit). The fault swap_trim_when waits for
-       the committed Liberty to pass (pending rows
-       ``release1:check:trim_order`` and ``release1:fault:swap_trim_when``).
+       (one grid point past the limit), trim-1.9 on the committed Liberty,
+       and the fault swap_trim_when.
    * - 30
      - The repair asked ``char/verilog.tcl`` to fail on a Liberty cell with no
        timing group. ibt_tie_1 has constant outputs and no arc, so ``make lib``
@@ -547,7 +548,8 @@ router.
        least 0.68 um long (two cuts, their spacing and licon.11 to each
        gate) gets two cuts side by side about its middle.
      - ``tests/place.test`` cases place-1.7 (0.67 um keeps one cut, 0.68 um
-       gets two) and place-1.8 (the two VPWR regions of ibt_dlyt3_1), and
+       gets two) and place-1.8 (the VPWR regions of ibt_dlyt3_1: at 27
+       sites one is long and gets two cuts side by side), and
        ``make contacts`` on ibt_dlyt3_1.
    * - 43
      - The trim loads of ibt_dlyt3_1 hang on Y, so Y moves slowly with no
@@ -576,18 +578,23 @@ router.
        gate and capacitor adds (a 0.42 um by 0.15 um gate holds about
        0.5 fF).
      - medium
-     - Open. The bench dlyt3 meets the locked rows at both corners (least
-       steps 5.87 ps rising and 6.64 ps falling at tt), but the trim order
-       check fails on the committed Liberty, mostly from code 3 to 4.
-       A trial with the capacitors 0.74 um wide (drawn at 31 sites and
-       characterised at tt, not kept) still failed the check at 38 points,
-       the least at 0.87 of its limit, so wider capacitors alone do not
-       even the steps. A unit capacitor several times larger than the
-       wiring needs a longer channel, and the drawing library draws every
-       gate 0.15 um long.
+     - Fixed. A trial with every capacitor 0.74 um wide (drawn at 31 sites
+       and characterised at tt, not kept) still failed the trim order check
+       at 38 points, the least at 0.87 of its limit, because load 0 grew
+       with the others. Now only the capacitor fingers of loads 1 and 2 are
+       0.74 um wide, load 0's stays 0.42 um, and the device list puts the
+       capacitors of loads 0 and 1 beside their own transmission gates. The
+       router plans that list at 27 sites, on the fourth placement, and the
+       extracted wiring is 0.68 fF on L0, 1.26 fF on L1 and 2.28 fF on L2.
+       On the datasheet at tt (0.1 ns, 0.01 pF) load 0 alone now adds
+       9.0 ps rising and 4.0 ps falling, load 1 16.3 and 7.8 ps, load 2
+       34.9 and 17.2 ps. The least step of the bench dlyt3 went from 5.87
+       to 12.6 ps rising and from 6.64 to 8.73 ps falling at tt (``signoff
+       sim signoff/ibtrim.toml dlyt3`` on the redrawn cell), and the trim
+       order check passes at both corners, its least step 1.41 times its
+       limit at tt and 1.43 times at ss.
      - The trim code table of ``doc/datasheets/ibt_dlyt3_1.md``,
-       ``tests/trim.test`` case trim-1.9 (a listed miss) and ``make
-       trim-order``; pending row ``release1:check:trim_order``.
+       ``tests/trim.test`` case trim-1.9 and ``make trim-order``.
    * - 45
      - With ibt_dlyt3_1 the lib stage took 449 s on two cores, over its 5
        minutes: the cell's 472 runs at tt and 432 at ss took 221 s and 225 s

@@ -94,7 +94,7 @@ test place-1.7 {a region of one cut across gets a second beside it from 0.68 um 
         [ibt::draw::column_li $m p VPWR VPWR [ibt::draw::side_by_side $m $one 680]]
 } {{{915 2810 1085 2980}} {{735 2810 905 2980} {1095 2810 1265 2980}} {{915 2450 1085 2620} {915 2810 1085 2980}} {735 2710 1265 3330}}
 
-test place-1.8 {the long VPWR regions of ibt_dlyt3_1 hold two cuts side by side, its short VGND regions one} {
+test place-1.8 {the long VPWR region of ibt_dlyt3_1 holds two cuts side by side, its short VPWR and VGND regions one} {
     set rows [rows_of [cell ibt_dlyt3_1]]
     set m [ibt::draw::metrics]
     set centres [dict get [ibt::draw::place_gates $rows] centres]
@@ -106,7 +106,7 @@ test place-1.8 {the long VPWR regions of ibt_dlyt3_1 hold two cuts side by side,
         }
     }
     list [dict get $widths p] [lsort -unique [dict get $widths n]]
-} {{530 530} 170}
+} {{530 170} 170}
 test place-2.1 {a pad is a cut with its poly, li1 and npc around it} {
     set pad [ibt::draw::pad_shapes [ibt::draw::metrics] A 1000 1500 925 1075 y]
     lmap key {cut poly li npc} {dict get $pad $key}

@@ -129,7 +129,7 @@ test trim-1.9 {the committed Liberty of each corner keeps the trim order at ever
             lappend result "$corner: $count failing steps, least step $least of half the mean step"
         }
     }
-    listed_miss release1:check:trim_order $result {}
+    set result
 } {}
 
 # The figures that signoff prints for one run of a bench, as a dict, from

@@ -100,10 +100,10 @@ trimline is a small coarse-and-fine delay line. An ibt_nand2_1 gates IN with EN,
 
 | Figure | Value |
 |---|---|
-| Die area | 2156.21 um2 |
-| Core area | 1668.73 um2 (41.76 um by 39.96 um, 12 rows of 87 sites) |
-| Cells with taps | 292.51 um2, 17.5% of the core |
-| Routed wire length | 194 um (met1 49 um, met2 116 um, met3 27 um) |
+| Die area | 2062.98 um2 |
+| Core area | 1630.37 um2 (40.80 um by 39.96 um, 12 rows of 85 sites) |
+| Cells with taps | 279.72 um2, 17.2% of the core |
+| Routed wire length | 166 um (met1 47 um, met2 82 um, met3 36 um) |
 
 | Cell | Instances |
 |---|---|
@@ -115,12 +115,12 @@ trimline is a small coarse-and-fine delay line. An ibt_nand2_1 gates IN with EN,
 | ibt_inv_4 | 1 |
 | ibt_buf_2 | 1 |
 | ibt_tap_1 | 14 |
-| ibt_fill_1 | 861 |
+| ibt_fill_1 | 845 |
 
 The flow is told that ibt_tie_1 is the tie cell (`TIEHI_CELL_AND_PORT` and `TIELO_CELL_AND_PORT` in the platform's `config.mk`), but tie repair stays off (`SKIP_REPAIR_TIE_FANOUT = 1`). `repair_tie_fanout` gives every tied pin a tie cell of its own, and the netlist's two tie cells feed six trim pins. A floorplan run of this tree with `SKIP_REPAIR_TIE_FANOUT=0` (not kept) logged `Inserted 3 tie ibt_tie_1 instances` once for LO and once for HI, which would change the instance count that the block is held to.
 
-`make block` at this tree on two cores (`taskset -c 0,2 make block` with an empty `build/blocks/trimline/`) gave these `count:` and `block:` lines, and the whole stage took 51 s. Its 19 logs hold no `ODB-0176` or `ODB-0034` line. The `make block` run at 60ba9e3 (8 threads), before the wells were defined, left 1051 such lines in its logs, 13 of `ODB-0176` and 1038 of `ODB-0034`.
+`make block` at the commit that weighted the trim loads of ibt_dlyt3_1 again (with all eight cores of this machine, after `make views`) gave these `count:` and `block:` lines, and the flow took 49 s. Its 19 logs hold no `ODB-0176` or `ODB-0034` line. The two-core CI runs of the closing note give the stage's time on two cores. The `make block` run at 60ba9e3 (8 threads), before the wells were defined, left 1051 such lines in its logs, 13 of `ODB-0176` and 1038 of `ODB-0034`.
 
-The cell area is the sum over the masters other than ibt_fill_1 of the instance count times the LEF width times 3.33 um, which is 87.84 um times 3.33 um, or 292.5072 um2. The core area is 12 rows of 87 sites of 0.48 um times 3.33 um, or 1668.7296 um2. `tests/block.test` computes both from the final DEF and the committed LEF and compares them with the summary within 0.01 um2.
+The cell area is the sum over the masters other than ibt_fill_1 of the instance count times the LEF width times 3.33 um, which is 84.00 um times 3.33 um, or 279.72 um2. The core area is 12 rows of 85 sites of 0.48 um times 3.33 um, or 1630.368 um2. `tests/block.test` computes both from the final DEF and the committed LEF and compares them with the summary within 0.01 um2.
 
 The figures are the `count:` and `block:` lines of that `make block` run, and the wire length on each layer comes from its `5_2_route` log. `signoff run signoff/ibtrim.toml` judges the routed odb and GDS under `[routed]`: the block's DRC in Magic and in the kit's KLayout deck, its LVS in Netgen, and that it uses every row cell as now drawn.

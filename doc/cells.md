@@ -11,10 +11,10 @@ Each cell is drawn from its transistor list by the drawing library, which takes 
 | ibt_mux2i_1 | Y = !(S ? A1 : A0) | two clocked-inverter branches N 0.74 P 1.12, select inverter N 0.42 P 0.65 | 8 | 3.84 | 12.7872 | sky130_fd_sc_hd__mux2i_1 | 10.0096 | 1.28 |
 | ibt_tap_1 | ties nwell to VPWR and substrate to VGND | n tap with two cuts, p tap with one | 1 | 0.48 | 1.5984 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.2512 | 1.28 |
 | ibt_fill_1 | rails, wells and implants | none | 1 | 0.48 | 1.5984 | sky130_fd_sc_hd__fill_1 | 1.2512 | 1.28 |
-| ibt_dlyt3_1 | Y = !A, delay set by T2 T1 T0 | inverter N 0.74 P 1.12, three trim inverters N 0.42 P 0.42, loads of 1, 2 and 4 units (transmission gate N 0.42 P 0.42 and nfet capacitor N 0.42 a unit) | 29 | 13.92 | 46.3536 | sky130_fd_sc_hd__inv_1 | 3.7536 | 12.35 |
+| ibt_dlyt3_1 | Y = !A, delay set by T2 T1 T0 | inverter N 0.74 P 1.12, three trim inverters N 0.42 P 0.42, loads of 1, 2 and 4 units (transmission gate N 0.42 P 0.42 a unit; nfet capacitor fingers N 0.42 for load 0, N 0.74 for loads 1 and 2) | 27 | 12.96 | 43.1568 | sky130_fd_sc_hd__inv_1 | 3.7536 | 11.50 |
 | ibt_tie_1 | HI = 1, LO = 0 through gates | N 0.42 (gate HI), P 0.42 (gate LO) in one split column | 3 | 1.44 | 4.7952 | sky130_fd_sc_hd__conb_1 | 3.7536 | 1.28 |
 
-The Ibtrim areas are the figures `CELL.area_um2` of `signoff run signoff/ibtrim.toml` in the two-core CI run of commit 8ca8031 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME), the first with the grid router, and for ibt_dlyt3_1 the figure of `signoff run signoff/ibtrim.toml` on the build of the commit that added it. The hd areas are the SIZE lines of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` (2.30 um by 2.72 um for inv_4, 1.84 um for buf_2, 1.38 um for inv_1, nand2_1 and conb_1, 3.68 um for mux2i_1, 0.46 um for the tap and fill cells). The ratio 1.28 of ibt_inv_1 comes wholly from the taller row and the wider site, because it has the same three tracks as sky130_fd_sc_hd__inv_1. The larger ratios of the other cells come from the drawn margin: a contacted region between two gates is 0.32 um long here, a shared region between fingers of unequal width 0.365 um, and a gate pad keeps 0.23 um of poly spacing from its neighbours, so neighbouring gates on different nets need room for their pads. Every cell keeps the sites that it took before the grid router.
+The Ibtrim areas are the figures `CELL.area_um2` of `signoff run signoff/ibtrim.toml` in the two-core CI run of commit 8ca8031 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME), the first with the grid router, and for ibt_dlyt3_1 the figure of `signoff run signoff/ibtrim.toml --only drawn` on the build of the commit that weighted its loads again. The hd areas are the SIZE lines of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` (2.30 um by 2.72 um for inv_4, 1.84 um for buf_2, 1.38 um for inv_1, nand2_1 and conb_1, 3.68 um for mux2i_1, 0.46 um for the tap and fill cells). The ratio 1.28 of ibt_inv_1 comes wholly from the taller row and the wider site, because it has the same three tracks as sky130_fd_sc_hd__inv_1. The larger ratios of the other cells come from the drawn margin: a contacted region between two gates is 0.32 um long here, a shared region between fingers of unequal width 0.365 um, and a gate pad keeps 0.23 um of poly spacing from its neighbours, so neighbouring gates on different nets need room for their pads. Every cell keeps the sites that it took before the grid router.
 
 ### ibt_mux2i_1
 
@@ -22,11 +22,11 @@ Every poly column of ibt_mux2i_1 carries one net through the n and the p row, so
 
 ### ibt_dlyt3_1
 
-ibt_dlyt3_1 is an inverter whose output Y carries three switched loads. Load k (k = 0, 1, 2) is a transmission gate of 2^k fingers from Y to its node Lk, whose n gate is Tk and whose p gate is Tkb from the cell's own trim inverter, in series with an nfet capacitor of 2^k fingers from Lk to VGND. A 1 on Tk switches its load onto Y, so the delay rises with the code T2 T1 T0 read as a binary number. Every trim device is 0.42 um wide.
+ibt_dlyt3_1 is an inverter whose output Y carries three switched loads. Load k (k = 0, 1, 2) is a transmission gate of 2^k fingers from Y to its node Lk, whose n gate is Tk and whose p gate is Tkb from the cell's own trim inverter, in series with an nfet capacitor of 2^k fingers from Lk to VGND. A 1 on Tk switches its load onto Y, so the delay rises with the code T2 T1 T0 read as a binary number. The transmission gates and trim inverters are 0.42 um wide. Load 0's capacitor finger is 0.42 um wide, and those of loads 1 and 2 are 0.74 um wide, because load 0's node and wiring weigh about as much as its capacitor: with every capacitor at 0.42 um, the step from code 3 to code 4 was half the others (design review, finding 44).
 
-The n row holds, from the left, the trim inverter of T2, the capacitor of L2, the main inverter, the transmission gates of loads 2, 1 and 0 on shared diffusion (Y, L2, Y, L2, Y, L1, Y, L0), then after one diffusion break the trim inverter of T0, the capacitors of L0 and L1 and the trim inverter of T1. Each transmission gate stands in split columns, its nfet half on Tk and its pfet half on Tkb, so the Y and Lk contacts of both rows line up. The capacitors stand in the n row alone. The p row has the main inverter's pfet, the pfets of the three trim inverters and the pfet halves of the transmission gates, so its two VPWR regions are long, and each holds two cuts side by side.
+The n row holds, from the left, the trim inverter of T2, the capacitor of L2, the main inverter, the transmission gates of loads 2 and 1 on shared diffusion (Y, L2, Y, L2, Y, L1, Y), the capacitor of L1, the transmission gate of load 0, the capacitor of L0, and the trim inverters of T0 and T1. Each transmission gate stands in split columns, its nfet half on Tk and its pfet half on Tkb, so the Y and Lk contacts of both rows line up. The capacitors stand in the n row alone, those of loads 0 and 1 beside their own gates, which keeps L0 to 0.68 fF of extracted wiring against 1.55 fF when its capacitor stood at the far end. The p row has the main inverter's pfet, the pfets of the three trim inverters and the pfet halves of the transmission gates, and of its two VPWR regions the long one holds two cuts side by side.
 
-The gates fit in 21 sites, but the router finds no plan there yet. It plans the cell at 29 sites, the tenth placement that it tries, with every gap 0.24 um wider than the rules need. Y joins its eight contacts through eight mcons and 8.2 um of met1, and T1, T1b and L1, whose devices stand at both ends of the right half, each run about 4 um on met1. Drawing the cell takes about 105 s of the `make draw` stage, which is nine failed placements and the one that routes. The layout is rendered by `make render CELL=ibt_dlyt3_1` into `build/render/`.
+The gates fit in fewer sites, but the router finds no plan there yet. It plans the cell at 27 sites, the fourth placement that it tries, in 7 rounds and 33,323 expansions (`make views` at the commit that weighted the loads again). The device list of issue 24's case (`tests/cases/split_dlyt3.tcl`, every trim device 0.42 um and the capacitors at the far end) is the router's test of 21 sites and stays apart from the cell's source. The layout is rendered by `make render CELL=ibt_dlyt3_1` into `build/render/`.
 
 ### ibt_tie_1
 
@@ -76,7 +76,7 @@ The router draws common static functions that need routes on both rows and in sp
 | ibt_case_tgmux | Y = S ? A1 : A0 through two transmission gates in split columns | 6 | 9 |
 | ibt_case_latch2 | Q takes D on the rising edge of CLK, a master-slave pair with feedback transmission gates | 20 | 21 |
 
-The device list of ibt_dlyt3_1 (`tests/cases/split_dlyt3.tcl`, the same list as the cell's source) does not route at its 21 sites. The router plans it at 29 sites, the tenth placement, and at 21 to 28, 30 and 31 sites the nets of its trim loads and their complements still share resources when the rounds stop. In trial runs that are not kept, 48 pad sites a run, 50 rounds, other cost schedules, net orders and pad offers did not route it at 21 sites either.
+The device list of issue 24's case (`tests/cases/split_dlyt3.tcl`, which the cell's source followed until its loads were weighted again) does not route at its 21 sites. The router plans it at 29 sites, the tenth placement, and at 21 to 28, 30 and 31 sites the nets of its trim loads and their complements still share resources when the rounds stop. In trial runs that are not kept, 48 pad sites a run, 50 rounds, other cost schedules, net orders and pad offers did not route it at 21 sites either.
 
 ### Refusals
 

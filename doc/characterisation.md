@@ -68,14 +68,14 @@ The search runs five transients for each arc and side state at tt. A corner's ru
 
 ibt_dlyt3_1 carries one A to Y timing group for each trim code, each with its `when` (such as `T2&!T1&T0`) and each measured with the trim pins held in that state. T0, T1 and T2 have their capacitance and no arc.
 
-The bench `benches/dlyt3.sp` (`[[bench]]` dlyt3 of `signoff/ibtrim.toml`) drives a line of three ibt_dlyt3_1 stages with a 0.1 ns ramp and measures the middle stage's A to Y delay, for both output edges, at each of the eight codes. The code is a parameter that the deck steps with `alterparam` and `reset` in one ngspice session. It prints each delay, the least step from one code to the next (`least_step_rise_ps`, `least_step_fall_ps`) and d(7)/d(0) of each edge, and `signoff` runs it at both corners on the extracted netlist for the locked rows dlyt3_monotonic_rise and dlyt3_monotonic_fall (at least 4 ps). `signoff sim signoff/ibtrim.toml dlyt3` on the build of this tree gave:
+The bench `benches/dlyt3.sp` (`[[bench]]` dlyt3 of `signoff/ibtrim.toml`) drives a line of three ibt_dlyt3_1 stages with a 0.1 ns ramp and measures the middle stage's A to Y delay, for both output edges, at each of the eight codes. The code is a parameter that the deck steps with `alterparam` and `reset` in one ngspice session. It prints each delay, the least step from one code to the next (`least_step_rise_ps`, `least_step_fall_ps`) and d(7)/d(0) of each edge, and `signoff` runs it at both corners on the extracted netlist for the locked rows dlyt3_monotonic_rise and dlyt3_monotonic_fall (at least 4 ps). `signoff sim signoff/ibtrim.toml dlyt3` on the build of the commit that weighted the loads again gave:
 
 | Corner | Rise d(0) to d(7) (ps) | Least rise step | Fall d(0) to d(7) (ps) | Least fall step |
 |---|---|---|---|---|
-| tt_025C_1v80 | 71.6 to 167.0 | 5.87 ps | 62.8 to 132.6 | 6.64 ps |
-| ss_100C_1v60 | 102.9 to 227.7 | 7.55 ps | 100.1 to 212.7 | 10.73 ps |
+| tt_025C_1v80 | 77.4 to 178.4 | 12.60 ps | 68.7 to 145.4 | 8.73 ps |
+| ss_100C_1v60 | 111.0 to 242.2 | 15.88 ps | 109.6 to 232.4 | 13.81 ps |
 
-The steps are uneven. Switching in load 0 adds more delay than the one unit it stands for, so the steps from an odd code to the next even one are the small ones (design review, finding 44).
+The steps are close to even: at tt they run from 12.6 to 15.4 ps rising and from 8.7 to 12.8 ps falling. Before the capacitors of loads 1 and 2 were widened, load 0 added more delay than the one unit it stands for, the least steps were 5.87 ps rising and 6.64 ps falling at tt, and the trim order check failed (design review, finding 44).
 
 The project's trim order check on these tables is described in `doc/checks.md`.
 

@@ -79,7 +79,7 @@ The edge rule keeps each layer half its spacing rule plus 0.01 um from the left 
 
 The check refuses a file without the cell, a `when` that holds in no code or in several, a code or a table that is missing or given twice, and a value that is not a decimal number. It prints each failing step and, for each file, the count of failing steps and the least step as a share of its limit.
 
-On the committed Liberty it fails: 46 steps at tt and 34 at ss are under the limit, all but two from code 3 to code 4, the least at 0.84 of it. Those are the uneven steps of finding 44, and `tests/trim.test` case trim-1.9 lists the failure as a miss (pending row `release1:check:trim_order`) until the loads are weighted again.
+On the committed Liberty it passes at both corners, and `tests/trim.test` case trim-1.9 runs it there: the least step is 1.41 times its limit at tt and 1.43 times at ss (`make trim-order` at the commit that weighted the loads of ibt_dlyt3_1 again). Before that commit it failed at 46 points at tt and 34 at ss, all but two from code 3 to code 4 (design review, finding 44). The fault swap_trim_when of `signoff/ibtrim.toml` exchanges the `when` lines of the code 5 and code 6 groups in the committed typical Liberty, and the check must then fail on the step from code 5 to code 6.
 
 ## Tests
 
@@ -102,6 +102,12 @@ In one run of `tclsh tests/all.tcl checks.test`, the contact deck found 30 nodes
 ## The fault margins_wrong_layers
 
 `tests/faults/margins_wrong_layers.patch` makes the margin deck read nwell from 64/5, which holds no shape but the VPB label, and nsdm from 93/20, which holds nothing. Every rule on those layers then finds nothing. Cases checks-5.1 and 5.2 in `tests/checks.test` plant it in a copy of `checks/` and run both margin cells with the copy. In `margins_under` the cases of difftap.9, difftap.10, difftap.11 and nsd.2 on nsdm then pass, and in `margins_at` every case with a p diffusion, an n tap or an n diffusion fails, because those shapes now lie outside their nwell or implant. In a copy of the project with the patch planted, `tclsh tests/all.tcl checks.test` fails and prints, for example, "case difftap.9 of margins_under does not fail for difftap.9". `signoff`'s faults check runs that command as the fault margins_wrong_layers.
+
+## The swap_trim faults
+
+`tests/faults/swap_trim.patch` exchanges the finger counts of loads 0 and 1 in `layout/cells/ibt_dlyt3_1.tcl`: load 0 gets two fingers of transmission gate and capacitor, load 1 one. Two entries of `signoff/ibtrim.toml` plant it and build with `make draw CELL=ibt_dlyt3_1`. swap_trim_lvs must fail `signoff`'s lvs, and swap_trim_monotonic its row dlyt3_monotonic_rise. The patched list plans at 32 sites. In `signoff run signoff/ibtrim.toml --only faults` on the commit that wrote them, lvs named the six devices whose widths differ, and the bench found the step from code 1 to code 2 at -11.25 ps at ss, where the row asks at least 4 ps. `signoff` extracted and simulated the patched cell although it fails LVS, so no stand-in bench was needed (design review, finding 13).
+
+`tests/faults/swap_trim_when.patch` exchanges the `when` lines of the code 5 and code 6 groups of ibt_dlyt3_1 in the committed typical Liberty, with no build. `make trim-order` must then fail. In the same `signoff` run it failed and printed 'code 5 to 6 steps', and on a copy of the Liberty patched by hand `char/trim_order.tcl` gave 98 failing steps at tt, the least -2.10 times its limit, and none at ss. The patch keeps one line of context on each side, the `related_pin` and `sdf_cond` lines, so a Liberty rebuilt with other figures still takes it.
 
 ## Counts
 
