@@ -7,9 +7,12 @@ namespace eval ibt::arcs {
     # moves slowly with no load at all names the least settling time of its
     # windows at tt (settle, ns), which grows with the process's slowdown. The
     # trim loads of ibt_dlyt3_1 hang on Y: at code 7, the slowest input and
-    # the least load Y took 0.45 ns at tt, and its second edge needed 0.66 ns
-    # of settling at tt and 0.98 ns at ss to end three transitions before its
-    # window did (the runs of its first Liberty, not kept).
+    # the least load Y took 0.47 ns at tt, and its second edge needed about
+    # 0.89 ns of settling at tt to end three transitions before its window did
+    # (trial runs of the cell with its loads weighted again, not kept). A
+    # cell with a floating node names how many expected output transitions
+    # its windows leave after that (transitions), where the deck's count is
+    # too few.
     variable cells {
         ibt_inv_1 {
             inputs {A}
@@ -29,6 +32,7 @@ namespace eval ibt::arcs {
         }
         ibt_mux2i_1 {
             inputs {A0 A1 S}
+            transitions 8
             outputs {Y {function "!((A0&!S)|(A1&S))" arcs {
                 {A0 negative_unate ""}
                 {A1 negative_unate ""}
@@ -38,7 +42,7 @@ namespace eval ibt::arcs {
         }
         ibt_dlyt3_1 {
             inputs {A T0 T1 T2}
-            settle 0.8
+            settle 0.9
             outputs {Y {function "!A" arcs {
                 {A negative_unate "!T2&!T1&!T0"}
                 {A negative_unate "!T2&!T1&T0"}

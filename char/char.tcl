@@ -10,6 +10,7 @@ foreach step {arcs logic grid plan deck search run tables liberty} {
     source [file join $root char $step.tcl]
 }
 source [file join $root tech files.tcl]
+source [file join $root tech models.tcl]
 
 # the file of the load index that a cell's search writes and every corner reads
 proc loads_path {build cell} {
@@ -31,7 +32,7 @@ proc read_loads {path} {
 # write a deck and run it in one ngspice session; the run's results and seconds
 proc simulate {folder cell plan} {
     set deck [file join $folder $cell.sp]
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set models [ibt::models::lines [dict get $plan process]]
     set channel [open $deck w]
     puts -nonewline $channel [ibt::deck::text $plan $models]
     close $channel

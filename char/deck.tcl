@@ -31,14 +31,18 @@ namespace eval ibt::deck {
     variable margin_spacing 4
     variable longest_ticks 600
     # Time before the first edge (ns), and after each ramp a settling time of
-    # least_settle plus up to settle (ns), which shrinks with the load index as
-    # the loads do for a greatest load of 0.05 pF. A node that floats in the
-    # unselected half of ibt_mux2i_1 draws supply current for tens of
-    # nanoseconds after an edge, so its energies and its second edge move with
-    # the window. In the same runs, settling times of five expected output
-    # transitions moved them by 2.4% and 0.7%, so the windows keep this length.
+    # least_settle plus transitions times the point's expected output
+    # transition, its share of the slew limit by load, at both corners. With
+    # five, the second edge of ibt_inv_1 at ss after the fastest ramp at the
+    # greatest load ended 5.6 ns before its window, under three of its own
+    # transitions of 1.91 ns (a trial run, not kept). A node that floats in
+    # the unselected half of ibt_mux2i_1 draws supply current for tens of
+    # nanoseconds after an edge, so its energies and its second edge move
+    # with the window: with five expected transitions they moved by 2.4% and
+    # 0.7% against windows of 12 ns at the greatest load, so that cell names a
+    # count of its own in char/arcs.tcl.
     variable start 0.1
-    variable settle 12.0
+    variable transitions 6
     variable least_settle 0.5
     # A window must leave tail expected output transitions after its ramp, at
     # the process's slowdown from tt, and each measured output edge must reach
@@ -92,15 +96,35 @@ proc ibt::deck::slowdown {plan} {
     return [dict get $slower $process]
 }
 
-# the edge times of one grid transient (ns): first edge, ramp, second edge, end
-proc ibt::deck::times {plan slew j} {
+# The expected output transition of a grid point (ns): the slew limit times
+# the point's share of the greatest load
+proc ibt::deck::expected_ns {plan job} {
+    set index [dict get $plan loads [dict get $job output]]
+    expr {$ibt::grid::slew_limit * [dict get $job load] / [lindex $index end]}
+}
+
+# The edge times of one transient (ns): first edge, ramp, second edge, end.
+# Each window is the ramp, the cell's least settling time, and the cell's
+# count of transitions of the expected output transition (ns).
+proc ibt::deck::times {plan slew expected} {
     variable start
-    variable settle
-    set last [expr {$ibt::grid::size - 1}]
-    set share [expr {pow($ibt::grid::load_first / 0.05, double($last - $j) / $last)}]
     set ramp [expr {$slew / 0.6}]
-    set window [expr {$ramp + [least_settle $plan] + $settle * $share}]
+    set window [expr {$ramp + [least_settle $plan] + [transitions $plan] * $expected}]
     return [dict create t1 $start ramp $ramp t2 [expr {$start + $window}] stop [expr {$start + 2 * $window}]]
+}
+
+# the edge times of one grid transient (ns)
+proc ibt::deck::job_times {plan job} {
+    times $plan [dict get $job slew] [expected_ns $plan $job]
+}
+
+# how many expected output transitions a cell's windows leave after the least settling time
+proc ibt::deck::transitions {plan} {
+    variable transitions
+    if {[dict exists $plan transitions]} {
+        return [dict get $plan transitions]
+    }
+    return $transitions
 }
 
 # The least settling time of a cell's windows (ns): the deck's, or a cell's
@@ -209,7 +233,7 @@ proc ibt::deck::job {plan job} {
     variable keys
     set name [dict get $job name]
     set related [dict get $job related]
-    set t [times $plan [dict get $job slew] [dict get $job j]]
+    set t [job_times $plan $job]
     dict with t {}
     lassign [lmap time [list $t1 [expr {$t1 + $ramp}] $t2 [expr {$t2 + $ramp}] $stop] {ns $time}] rising risen falling fallen end
     set lines [list "* $name: $related to [dict get $job output] in [dict get $job state]"]
@@ -249,8 +273,8 @@ proc ibt::deck::transition {job expected} {
 }
 
 # One capacitance run of an input that starts no arc: the pin rises and
-# falls at the least step, with the window of the least load, and only its
-# input charge is measured.
+# falls at the least step, with windows of the least settling time alone,
+# and only its input charge is measured.
 proc ibt::deck::pin_job {plan job} {
     variable least_step
     set name [dict get $job name]
@@ -312,7 +336,7 @@ proc ibt::deck::ports {netlist cell} {
     return [string trim $ports]
 }
 
-# the whole deck as text
+# the whole deck as text, with the model lines of the plan's process
 proc ibt::deck::text {plan models} {
     set cell [dict get $plan cell]
     set vdd [dict get $plan vdd]
@@ -324,8 +348,7 @@ proc ibt::deck::text {plan models} {
             default    { lappend nodes [string tolower $port] }
         }
     }
-    set lines [list "* $cell at [dict get $plan corner], written by char/char.tcl" \
-        ".lib \"$models\" [dict get $plan process]" \
+    set lines [list "* $cell at [dict get $plan corner], written by char/char.tcl" {*}$models \
         ".include \"[file normalize [dict get $plan netlist]]\"" \
         ".temp [dict get $plan temp]" \
         "vpwr vpwr 0 $vdd" "vgnd vgnd 0 0"]

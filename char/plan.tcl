@@ -122,7 +122,7 @@ proc ibt::plan::search {cell netlist} {
     return $plan
 }
 
-# what every plan of a cell holds: its corner, netlist, pins, arcs and its own settling time
+# what every plan of a cell holds: its corner, netlist, pins, arcs and its own windows
 proc ibt::plan::base {cell corner netlist} {
     set description [ibt::arcs::cell $cell]
     set outputs [dict keys [dict get $description outputs]]
@@ -131,8 +131,10 @@ proc ibt::plan::base {cell corner netlist} {
     }]
     set plan [dict create cell $cell corner $corner {*}[corner $corner] netlist $netlist \
         inputs [dict get $description inputs] outputs $outputs timed $timed arcs [arcs $cell]]
-    if {[dict exists $description settle]} {
-        dict set plan settle [dict get $description settle]
+    foreach key {settle transitions} {
+        if {[dict exists $description $key]} {
+            dict set plan $key [dict get $description $key]
+        }
     }
     return $plan
 }

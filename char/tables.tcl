@@ -65,11 +65,10 @@ proc ibt::tables::check_search {plan results} {
 proc ibt::tables::check_window {plan job results} {
     set tail $ibt::deck::tail
     set name [dict get $job name]
-    set t [ibt::deck::times $plan [dict get $job slew] [dict get $job j]]
+    set t [ibt::deck::job_times $plan $job]
     set window [expr {[dict get $t t2] - [dict get $t t1]}]
     set settle [expr {$window - [dict get $t ramp]}]
-    set greatest [lindex [dict get $plan loads [dict get $job output]] end]
-    set transition [expr {$ibt::grid::slew_limit * [dict get $job load] / $greatest * [ibt::deck::slowdown $plan]}]
+    set transition [expr {[ibt::deck::expected_ns $plan $job] * [ibt::deck::slowdown $plan]}]
     if {$settle < $tail * $transition} {
         error "the window of $name settles [format %.4g $settle] ns after its ramp, less than $tail times its expected output transition of [format %.4g $transition] ns"
     }
@@ -115,7 +114,7 @@ proc ibt::tables::point {plan results job leakage} {
     set vdd [dict get $plan vdd]
     set name [dict get $job name]
     check_window $plan $job $results
-    set t [ibt::deck::times $plan [dict get $job slew] [dict get $job j]]
+    set t [ibt::deck::job_times $plan $job]
     set window [expr {([dict get $t t2] - [dict get $t t1]) * 1e-9}]
     set load [expr {[dict get $job load] * 1e-12}]
     set result {}

@@ -9,6 +9,7 @@ foreach step {kit bench_deck} {
     source [file join $root datasheet $step.tcl]
 }
 source [file join $root tech files.tcl]
+source [file join $root tech models.tcl]
 
 namespace eval ibt::bench {
     variable root $::root
@@ -73,10 +74,11 @@ proc ibt::bench::figures {cell kitcell slew load results} {
 # Simulate one cell pair at one input slew (ns, 20% to 80%) and load (pF) in
 # one ngspice session; the figures of each arc, state, edge and side (ns).
 proc ibt::bench::run {cell kitcell slew load folder} {
+    variable corner
     file mkdir $folder
     set deck [file join $folder bench.sp]
     file delete $deck [file join $folder ngspice.log]
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set models [ibt::models::lines [dict get [ibt::plan::corner $corner] process]]
     set text [deck $cell $kitcell $slew $load $models]
     set channel [open $deck w]
     puts -nonewline $channel $text

@@ -106,7 +106,7 @@ proc ibt::bench::transients {cell} {
     return $result
 }
 
-# the whole deck of one cell pair as text
+# the whole deck of one cell pair as text, with the model lines of its process
 proc ibt::bench::deck {cell kitcell slew load models} {
     variable step
     variable sides
@@ -117,7 +117,7 @@ proc ibt::bench::deck {cell kitcell slew load models} {
     set inputs [dict get $description inputs]
     set outputs [dict keys [dict get $description outputs]]
     set lines [list "* $cell beside $kitcell, written by datasheet/bench.tcl" \
-        ".lib \"$models\" $process" ".temp $temp" "vpwr vpwr 0 $vdd" "vgnd vgnd 0 0"]
+        {*}$models ".temp $temp" "vpwr vpwr 0 $vdd" "vgnd vgnd 0 0"]
     foreach side $sides name [list $cell $kitcell] {
         lappend lines {*}[instance $side $name [netlist $name] $inputs $outputs $load]
     }

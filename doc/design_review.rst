@@ -561,9 +561,12 @@ router.
      - medium
      - A cell names a least settling time of its own at tt in
        ``char/arcs.tcl``, which grows with the process's slowdown;
-       ibt_dlyt3_1 names 0.8 ns, 1.2 ns at ss, where its slowest point
-       needed 0.66 ns at tt and 0.98 ns at ss. The driver's refusal still
-       guards every point.
+       ibt_dlyt3_1 named 0.8 ns, 1.2 ns at ss, where its slowest point
+       needed 0.66 ns at tt and 0.98 ns at ss. With its loads weighted
+       again (finding 44) and the windows following the expected
+       transition (finding 45), that point needed about 0.89 ns at tt, and
+       the cell names 0.9 ns. The driver's refusal still guards every
+       point.
      - ``tests/deck.test`` case deck-1.5, and ``make lib``.
    * - 44
      - The loads of ibt_dlyt3_1 are not binary weighted as drawn. On its

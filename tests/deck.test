@@ -61,7 +61,7 @@ proc step_of {folder plan job} {
 # the settling time of a grid job after its ramp (ns)
 proc settle_of {job {plan ""}} {
     if {$plan eq ""} { set plan $::plan }
-    set t [ibt::deck::times $plan [dict get $job slew] [dict get $job j]]
+    set t [ibt::deck::job_times $plan $job]
     expr {[dict get $t t2] - [dict get $t t1] - [dict get $t ramp]}
 }
 
@@ -76,7 +76,7 @@ test deck-1.1 {a fast output keeps the least step and a short window, a slow one
         lappend result [format %.3g [dict get $step step]] [dict get $step fine] [format %.4g $settle]
     }
     set result
-} {2e-12 1 0.62 3e-11 0 12.5 2e-12 1 0.62 3e-11 0 12.5}
+} {2e-12 1 0.5219 3e-11 0 9.5 2e-12 1 0.5219 3e-11 0 9.5}
 
 test deck-1.2 {the step follows the output's load, not the input ramp: unequal both ways} {
     set folder [scratch deck_unequal]
@@ -84,15 +84,16 @@ test deck-1.2 {the step follows the output's load, not the input ramp: unequal b
     set slow [job_at $plan 0 6]
     set fast_step [dict get [step_of $folder $plan $fast] step]
     set slow_step [dict get [step_of $folder $plan $slow] step]
-    set fast_window [dict get [ibt::deck::times $plan 1.5 0] t2]
-    set slow_window [dict get [ibt::deck::times $plan 0.01 6] t2]
+    set fast_times [ibt::deck::job_times $plan $fast]
+    set slow_times [ibt::deck::job_times $plan $slow]
     # the slow ramp has the longer ramp and the shorter window; the fast ramp the coarser step
-    list [expr {$fast_step < $slow_step}] [expr {$fast_window < $slow_window}] \
-        [expr {[dict get [ibt::deck::times $plan 1.5 0] ramp] > [dict get [ibt::deck::times $plan 0.01 6] ramp]}]
+    list [expr {$fast_step < $slow_step}] [expr {[dict get $fast_times t2] < [dict get $slow_times t2]}] \
+        [expr {[dict get $fast_times ramp] > [dict get $slow_times ramp]}]
 } {1 1 1}
 
 test deck-1.5 {a cell's own least settling time grows with the process, and one under the deck's changes nothing} {
-    # ibt_dlyt3_1 asks 0.8 ns at tt, 1.2 ns at ss: its window at the least load settles 1.2 + 0.12 ns after its ramp
+    # ibt_dlyt3_1 asks 0.9 ns at tt, 1.35 ns at ss: its window at the least load
+    # settles 1.35 ns and six expected transitions, 6 x 1.5 ns x 0.0005 / 0.2053, after its ramp
     set dlyt3 [ibt::plan::make ibt_dlyt3_1 ss_100C_1v60 none.spice $loads]
     set dlyt3_tt [ibt::plan::make ibt_dlyt3_1 tt_025C_1v80 none.spice $loads]
     # 0.33 and 0.34 ns at tt are 0.495 and 0.51 ns at ss, either side of the deck's 0.5 ns
@@ -101,7 +102,7 @@ test deck-1.5 {a cell's own least settling time grows with the process, and one 
     lmap {p i j} [list $dlyt3 0 0 $dlyt3 0 6 $dlyt3_tt 0 0 $plan 0 0 $short 0 0 $long 0 0] {
         format %.4g [settle_of [job_at $p $i $j] $p]
     }
-} {1.32 13.2 0.92 0.62 0.62 0.63}
+} {1.372 10.35 0.9219 0.5219 0.5219 0.5319}
 
 test deck-1.6 {a grid job's step follows the longest of its expected transition and the faster edges one load and one slew lower} {
     set folder [scratch deck_transition]
@@ -124,7 +125,19 @@ test deck-1.7 {a grid job keeps its faster edge's transition for the points afte
 test deck-1.4 {a grid job writes its times as ns text, the form the fixed-step deck used} {
     set lines [ibt::deck::job $plan [job_at $plan 0 6]]
     list [lsearch -inline -glob $lines "tran *"] [lsearch -inline -glob $lines "meas tran a0s0i0j6_q2 *"]
-} {{tran 2e-12 25.1333n 0 $&span_m} {meas tran a0s0i0j6_q2 integ i(vpwr) from=12.6167n to=25.1333n}}
+} {{tran 2e-12 19.1333n 0 $&span_m} {meas tran a0s0i0j6_q2 integ i(vpwr) from=9.61667n to=19.1333n}}
+
+test deck-1.9 {a window leaves the cell's own count of expected transitions, or the deck's six, after the least settling time} {
+    # ibt_mux2i_1 names eight; at the greatest load the expected transition is the slew limit
+    set mux [ibt::plan::make ibt_mux2i_1 tt_025C_1v80 none.spice [dict create Y [dict get $loads Y]]]
+    set mux_job [lindex [dict get $mux jobs] 0]
+    set mux_job [dict replace $mux_job load 0.2053 j 6]
+    set fewer [dict replace $plan transitions 4]
+    set more [dict replace $plan transitions 7]
+    lmap {p job} [list $mux $mux_job $plan [job_at $plan 0 6] $fewer [job_at $plan 0 6] $more [job_at $plan 0 6]] {
+        format %.4g [settle_of $job $p]
+    }
+} {12.5 9.5 6.5 11}
 
 test deck-1.8 {a deck saves only the pins' voltages, the supply current and the inputs' currents} {
     set tie [ibt::plan::make ibt_tie_1 tt_025C_1v80 none.spice {}]
@@ -177,8 +190,9 @@ test deck-2.5 {a search run within 0.01% of the slew limit stays, one just past 
     set result
 } {1.5e-13 1.50018e-13 1.5e-13 1.49982e-13}
 
-# A plan on a 0.032 pF index, whose job at load index 0 settles 0.62 ns
-# after its ramp, and results whose edges end early and take 20 ps.
+# A plan on a 0.032 pF index, whose job at 0.001 pF settles 0.5 ns and six
+# expected transitions of 0.046875 ns after its ramp, and results whose edges
+# end early and take 20 ps.
 set small [dict create process tt loads {Y {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}}]
 proc small_job {load} {
     dict create name x slew 0.01 j 0 output Y load $load
@@ -186,16 +200,17 @@ proc small_job {load} {
 set early [dict create x_m 2e-12 x_s1 2e-11 x_s2 2e-11 x_e1 2e-10 x_e2 9e-10]
 
 test deck-3.1 {a window that would end before three expected transitions is refused, just inside it passes} {
-    # 3 x 1.5 ns x load / 0.032 pF reaches the 0.62 ns settling time at 0.0044089 pF
-    list [error_of {ibt::tables::check_window $small [small_job 0.0044] $early}] \
-        [error_of {ibt::tables::check_window $small [small_job 0.0045] $early}]
-} {{no error} {the window of x settles 0.62 ns after its ramp, less than 3 times its expected output transition of 0.2109 ns}}
+    # with two transitions, 0.5 ns + 2 E falls under 3 E past E = 0.5 ns, a load of 0.0106667 pF
+    set two [dict replace $small transitions 2]
+    list [error_of {ibt::tables::check_window $two [small_job 0.0106] $early}] \
+        [error_of {ibt::tables::check_window $two [small_job 0.0107] $early}]
+} {{no error} {the window of x settles 1.503 ns after its ramp, less than 3 times its expected output transition of 0.5016 ns}}
 
 test deck-3.2 {an output edge that ends too near its window's end is refused, for either edge} {
-    # the first window ends at 0.7367 ns and the second at 1.373 ns
-    set late1 [dict replace $early x_e1 [expr {0.7366667e-9 - 5.9e-11}]]
-    set late2 [dict replace $early x_e2 [expr {1.3733333e-9 - 5.9e-11}]]
-    set inside [dict replace $early x_e1 [expr {0.7366667e-9 - 6.1e-11}] x_e2 [expr {1.3733333e-9 - 6.1e-11}]]
+    # the first window ends at 0.1 + 0.0166667 + 0.5 + 0.28125 = 0.8979167 ns and the second at 1.6958333 ns
+    set late1 [dict replace $early x_e1 [expr {0.8979167e-9 - 5.9e-11}]]
+    set late2 [dict replace $early x_e2 [expr {1.6958333e-9 - 5.9e-11}]]
+    set inside [dict replace $early x_e1 [expr {0.8979167e-9 - 6.1e-11}] x_e2 [expr {1.6958333e-9 - 6.1e-11}]]
     list [error_of {ibt::tables::check_window $small [small_job 0.001] $inside}] \
         [error_of {ibt::tables::check_window $small [small_job 0.001] $late1}] \
         [error_of {ibt::tables::check_window $small [small_job 0.001] $late2}]

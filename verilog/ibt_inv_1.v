@@ -3,6 +3,6 @@
 module ibt_inv_1 (input A, output Y, inout VPWR, inout VGND, inout VPB, inout VNB);
   assign Y = ~A;
   specify
-    (A => Y) = (0.111134, 0.0807083);
+    (A => Y) = (0.111132, 0.0807083);
   endspecify
 endmodule

@@ -3,7 +3,7 @@
 module ibt_nand2_1 (input A, input B, output Y, inout VPWR, inout VGND, inout VPB, inout VNB);
   assign Y = ~(A & B);
   specify
-    (A => Y) = (0.121706, 0.0952635);
-    (B => Y) = (0.113382, 0.0963176);
+    (A => Y) = (0.121703, 0.0952635);
+    (B => Y) = (0.11338, 0.0963176);
   endspecify
 endmodule

@@ -46,9 +46,13 @@ Each transient drives the related pin up and then down, and both output edges ar
 | cell_leakage_power | The mean over all input states |
 | area | The SIZE of the cell's committed LEF |
 
-The window of an edge lasts the input ramp, plus 0.5 ns, plus a settling time that is 12 ns at the greatest load and shrinks with the load index. A cell whose output moves slowly with no load at all names a longer least settling time at tt in `char/arcs.tcl` (`settle`), which grows with the process's slowdown (1.5 at ss). ibt_dlyt3_1 names 0.8 ns, so 1.2 ns at ss, because its trim loads hang on Y: at code 7, the slowest input and the least load, Y took 0.45 ns to move at tt, and its second edge needed 0.66 ns of settling at tt and 0.98 ns at ss to end three transitions before its window did. The windows are not cut shorter, because a node of ibt_mux2i_1's unselected branch floats and draws supply current for tens of nanoseconds after an edge, so its energies move with the length of the window. ngspice's largest time step is 2 ps wherever the expected output transition is under 150 ps. That transition is the slew limit times the point's share of the greatest load, or the faster output edge measured at the same point one load index or one input slew lower, where that is longer, since an edge gets no faster as the load or the input slew grows. The measured bound matters for a cell that loads its own output, such as ibt_dlyt3_1. Above that, the largest step is a fiftieth of the expected transition, and two unconnected sources put time points along the input ramp and for 0.2 ns after it, because in trial runs of this change, which are not kept, coarse steps over the ramp put ibt_inv_1's fall energy 50% off. A step that grew with the input ramp instead moved ibt_buf_2's fast output edges after slow inputs by up to 7% in earlier trial runs, which are not kept either. The driver refuses a run whose window leaves fewer than three expected transitions after its ramp, whose output edge reaches 80% less than three of its own transitions before its window ends, or whose coarse step fits fewer than ten times into a measured transition.
+The window of an edge lasts the input ramp, plus the cell's least settling time, plus six expected output transitions of the point. The expected transition is the slew limit times the point's share of the greatest load, so the windows at the greatest load settle 9.5 ns after their ramp, and those at the least load about 0.5 ns. The least settling time is 0.5 ns, or a longer one that a cell names at tt in `char/arcs.tcl` (`settle`), which grows with the process's slowdown (1.5 at ss). ibt_dlyt3_1 names 0.9 ns, so 1.35 ns at ss, because its trim loads hang on Y: at code 7, the slowest input and the least load, Y took 0.47 ns to move at tt, and its second edge needed about 0.89 ns of settling at tt to end three transitions before its window did. Six transitions are the fewest that leave three of an output's own transitions after its edge at ss: with five, ibt_inv_1's second edge at ss after the fastest ramp at the greatest load ended 5.6 ns before its window, under three of its 1.91 ns transitions. ibt_mux2i_1 names eight transitions (`transitions`), because a node of its unselected branch floats and draws supply current for tens of nanoseconds after an edge, so its energies move with the length of the window: eight give it 12.5 ns at the greatest load, as every cell had before the windows followed the expected transition. Those trial runs are not kept. ngspice's largest time step is 2 ps wherever the expected output transition is under 150 ps. That transition is the slew limit times the point's share of the greatest load, or the faster output edge measured at the same point one load index or one input slew lower, where that is longer, since an edge gets no faster as the load or the input slew grows. The measured bound matters for a cell that loads its own output, such as ibt_dlyt3_1. Above that, the largest step is a fiftieth of the expected transition, and two unconnected sources put time points along the input ramp and for 0.2 ns after it, because in trial runs of this change, which are not kept, coarse steps over the ramp put ibt_inv_1's fall energy 50% off. A step that grew with the input ramp instead moved ibt_buf_2's fast output edges after slow inputs by up to 7% in earlier trial runs, which are not kept either. The driver refuses a run whose window leaves fewer than three expected transitions after its ramp, whose output edge reaches 80% less than three of its own transitions before its window ends, or whose coarse step fits fewer than ten times into a measured transition.
 
 `tclsh char/compare.tcl OLD NEW` compares two Liberty files table by table. Between the committed Liberty of commit ae70693 (2 ps everywhere) and `make lib` with the coarser steps, every delay and transition of the five cells moved by at most 0.06% and every energy by at most 0.32% of its table's largest value, at both corners. In that run `make lib` took 81 s on eight cores, against 166 s to 200 s before.
+
+Runs of every cell at both corners at the fixed 2 ps step and with the windows that every cell had before (12 ns of settling at the greatest load), against runs with the windows above, the coarse steps and the kit's FET models alone (below), on the extracted netlists and load indexes of the build of the commit that weighted the loads of ibt_dlyt3_1 again, gave these worst differences (`char/compare.tcl` on each cell's merged Liberty; the runs are not kept): delays 0.27% and transitions 0.29%, both in ibt_mux2i_1's A1 arc at ss, capacitances 0.12% (ibt_nand2_1's A at ss), energies 0.053% of their table's largest value (ibt_mux2i_1 at ss) and leakage 0%. ibt_dlyt3_1's worst was 0.078%, a capacitance at ss.
+
+Each deck reads of the kit's models only what the cells use. `tech/models.tcl` takes the `.param` lines of the process's section of the kit's `sky130.lib.spice` and, of the files that the section includes, the parameter files and the global and FET model files, by the section's own names. Reading the whole section, with the kit's other devices and its legacy discrete models, took about 5 s of every ngspice session: ibt_tie_1's session, one operating point, took 5.4 s with it and 0.1 s without. The decks of the datasheets' same-bench runs take the same lines. `tests/models.test` runs an inverter of the kit's FETs (nfet_01v8, pfet_01v8 and pfet_01v8_hvt) with the whole section and with these lines at both corners and requires the same printed figures, and the reader refuses a missing library or section, a line it can't read, a missing model file and a section without the FET models.
 
 ## Cells
 

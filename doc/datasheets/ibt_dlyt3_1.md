@@ -110,9 +110,9 @@ Internal energy in fJ of each output edge that an input causes, at an input tran
 
 | Input | Edge | Ibtrim tt | hd tt | Ratio | hs tt | Ratio | Ibtrim ss | hd ss | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | Y rise | 82.70 | 22.91 | 3.61 | 26.16 | 3.16 | 65.75 | 18.71 | 3.51 |
+| A | Y rise | 82.69 | 22.91 | 3.61 | 26.16 | 3.16 | 65.74 | 18.71 | 3.51 |
 | A | Y fall | -2.35 | -17.42 | - | -12.78 | - | -0.91 | -13.66 | - |
-| A | Y rise + fall | 80.34 | 5.49 | 14.62 | 13.37 | 6.01 | 64.84 | 5.04 | 12.85 |
+| A | Y rise + fall | 80.34 | 5.49 | 14.62 | 13.37 | 6.01 | 64.83 | 5.04 | 12.85 |
 
 ## Leakage
 

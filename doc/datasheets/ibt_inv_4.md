@@ -21,7 +21,7 @@ Capacitance in fF from each Liberty. The output rows give max_capacitance, which
 
 | Pin | Direction | Ibtrim tt | hd tt | Ratio | Ibtrim ss | hd ss | Ratio | hs tt | Ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| A | input | 10.86 | 9.00 | 1.21 | 10.68 | 8.97 | 1.19 | 10.82 | 1.00 |
+| A | input | 10.86 | 9.00 | 1.21 | 10.67 | 8.97 | 1.19 | 10.82 | 1.00 |
 | Y | output, max_capacitance | 822.90 | 563.06 | 1.46 | 822.90 | 360.73 | 2.28 | 511.16 | 1.61 |
 
 ## Transistors
@@ -67,7 +67,7 @@ Internal energy in fJ of each output edge that an input causes, at an input tran
 |---|---|---|---|---|---|---|---|---|---|
 | A | Y rise | 44.49 | 40.68 | 1.09 | 45.83 | 0.97 | 35.28 | 33.57 | 1.05 |
 | A | Y fall | -25.37 | -24.69 | - | -5.90 | - | -19.62 | -19.47 | - |
-| A | Y rise + fall | 19.12 | 15.98 | 1.20 | 39.93 | 0.48 | 15.66 | 14.10 | 1.11 |
+| A | Y rise + fall | 19.12 | 15.98 | 1.20 | 39.93 | 0.48 | 15.65 | 14.10 | 1.11 |
 
 ## Leakage
 
