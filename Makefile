@@ -17,7 +17,7 @@ CHAR_ORDER := $(LONGEST) $(filter-out $(LONGEST),$(LOGIC_CELLS))
 all: draw
 
 # the cells in the order they are drawn, the longest first to keep the cores busy
-LONGEST_DRAW := ibt_dlyt3_1
+LONGEST_DRAW := ibt_dfrtp_1 ibt_dlyt3_1
 DRAW_ORDER = $(filter $(LONGEST_DRAW),$(CELL)) $(filter-out $(LONGEST_DRAW),$(CELL))
 
 # draw the cells, each in its own Magic process
@@ -57,7 +57,8 @@ checks contacts margins:
 
 # Extract every logic cell, search each one's greatest loads at tt, then
 # characterise every cell at both corners side by side, the longest runs
-# first, with one ngspice thread a run; merge each corner and write the models
+# first, with one ngspice thread a run; merge each corner and write the models,
+# and copy the functional models of the cells that have no Liberty yet
 lib:
 	@start=$$(date +%s); \
 	signoff extract signoff/ibtrim.toml $(LOGIC_CELLS) || exit 1; \
@@ -66,6 +67,7 @@ lib:
 		xargs -P $$(nproc) -L 1 tclsh char/char.tcl || exit 1; \
 	for corner in $(CORNERS); do tclsh char/merge.tcl $$corner $(LOGIC_CELLS) || exit 1; done; \
 	tclsh char/verilog.tcl build/lib/ibtrim__tt_025C_1v80.lib build/verilog $(LOGIC_CELLS) || exit 1; \
+	cp verilog/functional/*.v build/verilog/ || exit 1; \
 	echo "lib: $(words $(LOGIC_CELLS)) cells at $(words $(CORNERS)) corners in $$(( $$(date +%s) - start )) s"
 
 # check that the committed tables of the trimmed stage rise with its trim code at every point

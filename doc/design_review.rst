@@ -361,8 +361,10 @@ router.
        that keeps every table within 0.5% of the 2 ps result.
      - The two-core CI time of each change that adds or grows a stage
        (``taskset -c 0,1 bash .ci/run`` on a fresh clone) and the time per
-       run in the ``char:`` lines of ``make lib``. Not built yet, pending rows
-       ``release1:char:transient_cost`` and ``release3:budget:ci_two_cores``.
+       run in the ``char:`` lines of ``make lib``. The windows follow the
+       expected transition since commit d06cc20 (finding 45). Releases 2
+       and 3 are not in the budget yet, pending row
+       ``release3:budget:ci_two_cores``.
    * - 29
      - The trim order check asked each table step to be at least half the
        bench's least step. The bench step includes the slower input edge from
@@ -415,11 +417,16 @@ router.
        edge's delays by 0.7% against the 2 ps tables, in the trial runs made
        for the cheaper step, which are not kept.
      - medium
-     - The windows keep their lengths, and only the step follows the expected
-       output transition. Any later change of the windows moves ibt_mux2i_1's
-       tables by that much.
-     - ``tclsh char/compare.tcl`` between the committed Liberty before and
-       after the change; pending row ``release1:char:transient_cost``.
+     - The windows kept their lengths at first, and only the step followed
+       the expected output transition. Since commit d06cc20 each window
+       follows its point's expected transition, and ibt_mux2i_1 names eight
+       transitions in ``char/arcs.tcl`` against the deck's six, which gives
+       it the old 12.5 ns at the greatest load; its tables then lie within
+       0.3% of the fixed 2 ps runs with the old windows, its energies within
+       0.06% of their tables' largest value (finding 45).
+     - ``tclsh char/compare.tcl`` against runs of every cell at both corners
+       at the fixed 2 ps step with the old windows (not kept), and
+       ``tests/deck.test`` case deck-1.9.
    * - 34
      - ibt_dlyt3_1 needs split gate columns for its transmission gates and
        n-only columns for its capacitors: 18 n gates and 11 p gates in at
@@ -611,12 +618,44 @@ router.
        where that is longer than the expected transition. The cell's least
        settling time scales with the process. The deck saves only the
        vectors that it measures. The stage took 294 s, 293 s and 306 s in
-       the CI runs of commits 5dd5fc0, ccb3d4d and 7d7a3c9, so it is not
-       reliably within its 5 minutes. Every table of every cell lies within 0.07% of a
-       run at the fixed 2 ps step, every energy within 0.03% of its
-       table's largest value.
+       the CI runs of commits 5dd5fc0, ccb3d4d and 7d7a3c9, so it was not
+       reliably within its 5 minutes. Then each window came to follow its
+       point's expected output transition (six transitions after the least
+       settling time, eight for ibt_mux2i_1 with its floating node), and
+       each deck came to read the kit's FET models alone, which cut every
+       session by about 5 s. The stage took 206 s in the CI run of commit
+       d06cc20. Every delay and transition of every cell lies within 0.3%
+       of runs at the fixed 2 ps step with the old windows, every energy
+       within 0.06% of its table's largest value.
      - ``tests/char.test`` case char-1.5, ``tests/deck.test`` cases deck-1.5
-       to 1.8, ``char/compare.tcl`` against runs of every cell at both
-       corners at the fixed 2 ps step (not kept), and the ``lib:`` line of
-       ``make lib``; pending row ``release1:char:transient_cost`` for the
-       windows, which keep their lengths.
+       to 1.9, ``tests/models.test``, ``char/compare.tcl`` against runs of
+       every cell at both corners at the fixed 2 ps step (not kept), and
+       the ``lib:`` line of ``make lib``.
+   * - 46
+     - The first drawing of ibt_dfrtp_1 broke li.3 in KLayout and Magic and
+       in the margin deck: ckb had two pieces of li1 0.055 um apart. One was
+       the fill of a 10 by 5 nm step between a pad's li1 and a strap, grown
+       to the li1 width where neither stood, and the notch fills had been
+       worked out from the net's pieces before the step fills were added.
+       The router's spacing check after routing judges two nets, not the
+       gaps within one.
+     - high
+     - The step fills come first, and the notch fills are worked out from
+       the net's pieces with them. Every earlier cell drew the same shapes
+       as before (Magic files compared line by line, their time stamps
+       aside).
+     - ``tests/router.test`` case router-6.5 (it fails without the change),
+       and ``signoff``'s drc and ``make checks`` on ibt_dfrtp_1.
+   * - 47
+     - ibt_dfrtp_1 routes at 25 sites, the eighth placement that the router
+       tries, and drawing it took 135 s, which alone passes the 2 minutes
+       that drawing and the own checks may take on two cores
+       (``../shared/architecture.md``, "Budgets"). ibt_dlyt3_1 took about
+       27 s for its fourth placement.
+     - medium
+     - A source may name its least width with a line ``sites N``, and the
+       router then starts at the placement of N sites. The two cells name
+       the widths that they routed at, and draw the same shapes in 9 s
+       together.
+     - ``tests/place.test`` cases place-7.1 and 7.2, the ``draw:`` lines
+       of ``make drawn``, and the ``drawn`` stage time of ``make test``.

@@ -10,7 +10,7 @@ proc ibt::draw::plan_logic {cell {given {}}} {
         [dict get $cell ports]]
     set first ""
     set tried 0
-    foreach spread [spreads $rows [dict get $limits placements]] {
+    foreach spread [spreads $rows [dict get $limits placements] [dict get $cell sites]] {
         incr tried
         if {![catch {plan_rows $cell $rows $spread $limits} plan]} {
             puts "route: [dict get $plan rounds] rounds, [dict get $plan expansions] expansions,\
@@ -24,13 +24,20 @@ proc ibt::draw::plan_logic {cell {given {}}} {
     error "$first ($tried placements tried)"
 }
 
-# the room asked in front of each gate for each placement the router tries
-proc ibt::draw::spreads {rows most} {
+# The room asked in front of each gate for each placement the router tries,
+# from the tightest, or from the cell's least width in sites where that is wider
+proc ibt::draw::spreads {rows most {least 0}} {
     set tight [place_gates $rows]
     set count [llength [dict get $tight centres]]
     set site [nm $ibt::template::site_width]
     set result [list {}]
-    for {set extra 0} {[llength $result] < $most} {incr extra $site} {
+    set extra 0
+    if {$least > [dict get $tight sites]} {
+        set result {}
+        set extra [expr {($least - [dict get $tight sites]) * $site}]
+    }
+    set last [expr {$extra + 20 * $site}]
+    for {} {[llength $result] < $most} {incr extra $site} {
         set spare [expr {[dict get $tight width] - [dict get $tight span] + $extra}]
         if {$count > 1 && $spare > 0} {
             set share [expr {$spare / ($count - 1) / 5 * 5}]
@@ -38,7 +45,7 @@ proc ibt::draw::spreads {rows most} {
         } elseif {$extra > 0} {
             lappend result [list $spare]
         }
-        if {$extra > 20 * $site} break
+        if {$extra > $last} break
     }
     return [lrange $result 0 [expr {$most - 1}]]
 }

@@ -6,7 +6,7 @@ proc ibt::draw::read_source {path} {
 
     # evaluate the source in a safe interpreter that knows only the cell words
     set worker [interp create -safe]
-    foreach word {device ports tap fill} {
+    foreach word {device ports sites tap fill} {
         interp alias $worker $word {} ibt::draw::source_$word
     }
     variable collected [dict create kind logic devices {} ports {} sites 0]
@@ -146,10 +146,29 @@ proc ibt::draw::source_ports {args} {
     return
 }
 
+# The least width of a logic cell in sites: the router tries no placement
+# narrower than this, so that a cell that routes only with room to spare is
+# not first tried in every tighter placement
+proc ibt::draw::source_sites {args} {
+    variable collected
+    set count [lindex $args 0]
+    if {[llength $args] != 1 || ![string is integer -strict $count] || $count < 1} {
+        error "sites: one whole number from 1, not '[join $args]'"
+    }
+    if {[dict get $collected sites]} {
+        error "sites: given twice"
+    }
+    dict set collected sites $count
+    return
+}
+
 proc ibt::draw::source_tap {args} {
     variable collected
     if {[llength $args]} {
         error "tap takes no options"
+    }
+    if {[dict get $collected sites]} {
+        error "tap: a tap cell is one site wide and takes no sites line"
     }
     dict set collected kind tap
     dict set collected sites 1

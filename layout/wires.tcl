@@ -24,9 +24,12 @@ proc ibt::draw::route_shapes {} {
 # Close the notches of every net on li1 and met1. The net's rectangles,
 # its fixed ones too, cut the plane into cells along their edges; along each
 # band of cells, a run of empty cells shorter than the spacing with the net
-# on both sides is filled. A notch fill lies between two of the net's own
-# shapes in their band, so it comes no nearer another net than they do; a
-# corner bar can, and the spacing check after routing judges it.
+# on both sides is filled. The steps are filled first, because a step fill
+# can stand beside neither of its two rectangles and open a notch of its own
+# (in ibt_dfrtp_1 a 0.055 um gap to a pad of ckb). A notch fill lies between
+# two of the net's own shapes in their band, so it comes no nearer another
+# net than they do; a corner bar can, and the spacing check after routing
+# judges it.
 proc ibt::draw::fill_notches {m shapes} {
     set rules [dict create li [dict get $m li_space] metal1 [dict get $m met1_space]]
     set groups [dict create]
@@ -38,7 +41,8 @@ proc ibt::draw::fill_notches {m shapes} {
     dict for {key rects} $groups {
         lassign [split $key ,] layer net
         set width [dict get $m [expr {$layer eq "li" ? "li_width" : "met1_width"}]]
-        set fills [lsort -unique [concat [step_fills $rects $width] [notch_fills $rects [dict get $rules $layer]]]]
+        set steps [step_fills $rects $width]
+        set fills [lsort -unique [concat $steps [notch_fills [concat $rects $steps] [dict get $rules $layer]]]]
         set rects [concat $rects $fills]
         foreach rect [concat $fills [corner_fills $rects [dict get $rules $layer] $width]] {
             lappend shapes [list $layer {*}$rect $net]

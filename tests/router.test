@@ -190,6 +190,16 @@ test router-6.4 {a step where two pieces of one net overlap by less than the wid
     ibt::draw::step_fills {{0 0 300 170} {200 100 370 600}} 170
 } {{200 100 370 270}}
 
+test router-6.5 {a step fill that stands beside neither of its rectangles leaves no notch to another piece of the net} {
+    # the pad's li1 and a strap meet in a 10 by 5 nm step; its fill reaches 0.055 um from the next pad
+    set m [ibt::draw::metrics]
+    set rects {{0 0 210 210} {200 -165 370 5} {425 10 595 290}}
+    set shapes [ibt::draw::fill_notches $m [lmap r $rects {list li {*}$r ckb}]]
+    set after [lmap s $shapes {lrange $s 1 4}]
+    list [ibt::draw::step_fills $rects 170] [ibt::draw::notch_fills [concat $rects [ibt::draw::step_fills $rects 170]] 170] \
+        [ibt::draw::notch_fills $after 170]
+} {{{200 0 370 170}} {{370 10 425 170}} {}}
+
 test router-5.1 {a source draws the same shapes in two separate processes and as the stored reference} {
     set first [reference ibt_inv_4]
     set second [reference ibt_inv_4]

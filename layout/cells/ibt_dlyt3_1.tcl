@@ -11,6 +11,8 @@
 # load 0, to keep the step from code 3 to code 4 as large as the others
 # (design review finding 44).
 ports A T0 T1 T2 VGND VNB VPB VPWR Y
+# at 25 and 26 sites nets still share resources when the router's rounds stop
+sites 27
 device n MN3 -w 0.42 -gate T2 -left T2b -right VGND
 device n MN9 -w 0.74 -fingers 4 -gate L2 -left VGND -right VGND -pair none
 device n MN0 -w 0.74 -gate A -left VGND -right Y

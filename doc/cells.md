@@ -12,6 +12,7 @@ Each cell is drawn from its transistor list by the drawing library, which takes 
 | ibt_tap_1 | ties nwell to VPWR and substrate to VGND | n tap with two cuts, p tap with one | 1 | 0.48 | 1.5984 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.2512 | 1.28 |
 | ibt_fill_1 | rails, wells and implants | none | 1 | 0.48 | 1.5984 | sky130_fd_sc_hd__fill_1 | 1.2512 | 1.28 |
 | ibt_dlyt3_1 | Y = !A, delay set by T2 T1 T0 | inverter N 0.74 P 1.12, three trim inverters N 0.42 P 0.42, loads of 1, 2 and 4 units (transmission gate N 0.42 P 0.42 a unit; nfet capacitor fingers N 0.42 for load 0, N 0.74 for loads 1 and 2) | 27 | 12.96 | 43.1568 | sky130_fd_sc_hd__inv_1 | 3.7536 | 11.50 |
+| ibt_dfrtp_1 | Q takes D at the rising edge of CLK, Q = 0 while RESET_B = 0 | clock inverters N 0.42 P 0.42, transmission gates N 0.42 P 0.42, two NAND2 and a feedback inverter N 0.42 P 0.42, output inverter N 0.74 P 1.12 (24 devices) | 25 | 12.00 | 39.9600 | sky130_fd_sc_hd__dfrtp_1 | 25.0240 | 1.60 |
 | ibt_tie_1 | HI = 1, LO = 0 through gates | N 0.42 (gate HI), P 0.42 (gate LO) in one split column | 3 | 1.44 | 4.7952 | sky130_fd_sc_hd__conb_1 | 3.7536 | 1.28 |
 
 The Ibtrim areas are the figures `CELL.area_um2` of `signoff run signoff/ibtrim.toml` in the two-core CI run of commit 8ca8031 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME), the first with the grid router, and for ibt_dlyt3_1 the figure of `signoff run signoff/ibtrim.toml --only drawn` on the build of the commit that weighted its loads again. The hd areas are the SIZE lines of `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef` (2.30 um by 2.72 um for inv_4, 1.84 um for buf_2, 1.38 um for inv_1, nand2_1 and conb_1, 3.68 um for mux2i_1, 0.46 um for the tap and fill cells). The ratio 1.28 of ibt_inv_1 comes wholly from the taller row and the wider site, because it has the same three tracks as sky130_fd_sc_hd__inv_1. The larger ratios of the other cells come from the drawn margin: a contacted region between two gates is 0.32 um long here, a shared region between fingers of unequal width 0.365 um, and a gate pad keeps 0.23 um of poly spacing from its neighbours, so neighbouring gates on different nets need room for their pads. Every cell keeps the sites that it took before the grid router.
@@ -27,6 +28,16 @@ ibt_dlyt3_1 is an inverter whose output Y carries three switched loads. Load k (
 The n row holds, from the left, the trim inverter of T2, the capacitor of L2, the main inverter, the transmission gates of loads 2 and 1 on shared diffusion (Y, L2, Y, L2, Y, L1, Y), the capacitor of L1, the transmission gate of load 0, the capacitor of L0, and the trim inverters of T0 and T1. Each transmission gate stands in split columns, its nfet half on Tk and its pfet half on Tkb, so the Y and Lk contacts of both rows line up. The capacitors stand in the n row alone, those of loads 0 and 1 beside their own gates, which keeps L0 to 0.68 fF of extracted wiring against 1.55 fF when its capacitor stood at the far end. The p row has the main inverter's pfet, the pfets of the three trim inverters and the pfet halves of the transmission gates, and of its two VPWR regions the long one holds two cuts side by side.
 
 The gates fit in fewer sites, but the router finds no plan there yet. It plans the cell at 27 sites, the fourth placement that it tries, in 7 rounds and 33,323 expansions (`make views` at the commit that weighted the loads again). The device list of issue 24's case (`tests/cases/split_dlyt3.tcl`, every trim device 0.42 um and the capacitors at the far end) is the router's test of 21 sites and stays apart from the cell's source. The layout is rendered by `make render CELL=ibt_dlyt3_1` into `build/render/`.
+
+### ibt_dfrtp_1
+
+ibt_dfrtp_1 is the TDC's sampling flop. It does in function what sky130_fd_sc_hd__dfrtp_1 does, and was drawn from its own list. Two inverters make ckb = !CLK and ck = !ckb. The master passes D to m1 through a transmission gate while CLK is low, and m2 = !(m1 & RESET_B) from a NAND2; while CLK is high a small inverter and a transmission gate feed m2 back to m1. The slave passes m2 to s1 while CLK is high, Q = !s1 comes from the output inverter (N 0.74 um, P 1.12 um), and while CLK is low f2 = !(Q & RESET_B) from a second NAND2 feeds back to s1 through a transmission gate. A low RESET_B sets m2 and f2 high, so s1 is high and Q is low in either clock phase, and a rising edge while RESET_B is low changes nothing. Every other device is 0.42 um wide, 24 devices in all.
+
+The gates stand in twelve columns, from the left: the output inverter (s1, at 0.545 um), the slave's NAND2 (RESET_B and Q), the slave's feedback gate (ckb over ck), the slave's input gate (ck over ckb), the master's NAND2 (m1 and RESET_B), the master's feedback inverter (m2), its feedback gate (ck over ckb), the input gate (ckb over ck), and the clock inverters (CLK, then ckb at 11.44 um). The four transmission gates stand in split columns, whose n and p halves take the two clock phases. The n row runs as one shared diffusion from the output inverter to the input gate, with VGND regions between the stages, and the two clock inverters stand apart. The p row breaks four times, where the parallel pfets of a NAND2 need VPWR on both sides and at the clock inverters.
+
+The rules fit the columns in 19 sites. The router finds no plan at 19 to 24 sites, and plans the cell at 25, with the 6 sites to spare shared among the eleven gaps. The source names `sites 25`, so the router starts there (see Refusals). The sky130hs platform's dfrtp_1 takes 23 sites of 0.48 um at the same height, without the drawn margin of a contacted region (0.32 um) and of the gate pads. On met1 run ckb (3.4 um to 11.0 um) and ck (4.1 um to 9.0 um) to the four transmission gates, RESET_B (1.1 um to 6.5 um) between the two NAND2, m1 (5.4 um to 8.6 um) from the input gate to the master's NAND2 and feedback gate, s1 (0.6 um to 3.6 um) from the slave's gates to the output inverter, Q (0.1 um to 2.3 um) to the slave's NAND2, and m2 from the master's NAND2 to its feedback inverter. The figures come from the plan of `make draw CELL=ibt_dfrtp_1` at the commit that added the cell, and `make render CELL=ibt_dfrtp_1` renders it into `build/render/`.
+
+`tests/flop.test` runs the flop as `signoff extract` gives it, at tt (1.8 V, 25 C) and ss (1.6 V, 100 C): Q takes D at each rising edge, stays low while RESET_B is low across a rising edge in either clock phase, and keeps its value while D moves between edges. `signoff`'s logic check compares it with its functional Verilog model (`verilog/functional/ibt_dfrtp_1.v`, which `make lib` copies to `build/verilog/`) at both corners. Its Liberty, its timing checks and its place in the trimline block are the next issue, so the liberty, arcs and routed items of the cell stand in `signoff/pending`.
 
 ### ibt_tie_1
 
@@ -89,6 +100,8 @@ The device list of issue 24's case (`tests/cases/split_dlyt3.tcl`, which the cel
 | `net A: the search passed 20000 expansions` | one search ran out of its count | a fault of the drawing library on a cell this large: report it |
 
 Where the error names several placements (`(12 placements tried)`), it is the refusal of the first one.
+
+A source may name its least width with a line `sites N`. The router then tries no placement narrower than N sites: its first placement is the one of N sites, and it goes on from there one site at a time. A cell that routes only with room to spare, such as ibt_dfrtp_1 (25 sites, where its gates fit in 19) or ibt_dlyt3_1 (27, where they fit in 25), names the width it routes at, so that drawing it does not first route and refuse every tighter placement: ibt_dfrtp_1 took 135 s to draw without the line and ibt_dlyt3_1 about 27 s, and the two take 9 s together with it (`make draw` at the commit that added the line), with the same shapes. A line that is not one whole number from 1, or a second `sites` line, is refused.
 
 ## Split and one-row columns
 

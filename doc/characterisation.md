@@ -95,17 +95,17 @@ The writer refuses a Liberty cell whose output has no timing group, unless the o
 
 ## Run times
 
-The figures below are the `char:` lines of `make lib` in the two-core CI run of commit 29e3ab8 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME). Each session first reads the kit's models, so a cell with few runs shows a longer time per run. The cells run side by side with the longest first, and the stage took 347 s in that run. That run came before the load search ran in every side state, so its tt counts of ibt_nand2_1 and ibt_mux2i_1 are lower than those in the table of cells.
+The figures below are the `char:` lines of `make lib` in the two-core CI run of commit d06cc20 (`taskset -c 0,1 bash .ci/run` on a fresh clone with an empty HOME), the first with the windows that follow the expected transition and the kit's FET models alone. The cells run side by side with the longest first, after the searches, and the stage took 206 s in that run, against its 5 minutes.
 
-| Cell | Runs at tt | Session at tt | Runs at ss | Session at ss |
-|---|---|---|---|---|
-| ibt_inv_1 | 56 | 17.8 s | 51 | 18.0 s |
-| ibt_inv_4 | 56 | 33.4 s | 51 | 24.2 s |
-| ibt_buf_2 | 56 | 27.9 s | 51 | 26.1 s |
-| ibt_nand2_1 | 107 | 27.0 s | 102 | 29.1 s |
-| ibt_mux2i_1 | 307 | 158.0 s | 302 | 184.1 s |
-| All five | 582 | 264.1 s, 0.454 s a run | 557 | 281.5 s, 0.505 s a run |
+| Cell | Search runs | Search | Runs at tt | Session at tt | Runs at ss | Session at ss |
+|---|---|---|---|---|---|---|
+| ibt_inv_1 | 5 | 0.3 s | 51 | 1.7 s | 51 | 1.8 s |
+| ibt_inv_4 | 5 | 0.5 s | 51 | 3.3 s | 51 | 3.4 s |
+| ibt_buf_2 | 5 | 0.3 s | 51 | 2.8 s | 51 | 3.7 s |
+| ibt_nand2_1 | 10 | 0.6 s | 102 | 5.4 s | 102 | 5.0 s |
+| ibt_mux2i_1 | 30 | 2.4 s | 302 | 37.4 s | 302 | 40.2 s |
+| ibt_dlyt3_1 | 40 | 6.8 s | 432 | 127.2 s | 432 | 155.6 s |
+| ibt_tie_1 | 0 | - | 1 | 0.1 s | 1 | 0.1 s |
+| All seven | 95 | 11.2 s | 990 | 177.9 s | 990 | 209.8 s |
 
-In the two-core CI run of commit 004969a, which added ibt_dlyt3_1, that cell took 220.6 s for its 472 runs at tt (0.467 s a run) and 225.0 s for its 432 runs at ss (0.521 s a run), about four times as long a run as ibt_mux2i_1 (0.123 s and 0.142 s), and it has 29 transistors against that cell's 10. Its two corners then ran one after the other on one core, so the stage took 449 s, over the 5 minutes that it may take on two cores. The comparison of its tt tables with a run at the fixed 2 ps step (`char/compare.tcl`, on a copy of the build of that commit, not kept) gave a worst difference of 0.034% in a transition and 0.025% of a table's largest energy; the fixed-step run took 520 s.
-
-The search in a session of its own, both corners side by side, the step from the neighbouring points' edges and the save line brought the stage to 294 s in the two-core CI run of commit 5dd5fc0, and to 293 s and 306 s in those of ccb3d4d and 7d7a3c9, so it is not reliably within its 5 minutes. ibt_dlyt3_1 took 11.2 s for its search, 150.4 s at tt (0.348 s a run) and 170.3 s at ss (0.394 s a run). Runs of every cell at both corners at the fixed 2 ps step, on the extracted netlists and load indexes of that commit's build (`char/compare.tcl`, not kept), put every delay, transition and capacitance within 0.07% of the committed Liberty (the worst a transition of ibt_mux2i_1 at tt) and every energy within 0.03% of its table's largest value.
+That is 2,075 runs in 398.9 s of sessions, 0.192 s a run. In the run of commit e33e4b5, before these two changes, the same cells took 271 s, with 5 to 8 s for each session of a small cell, most of it spent reading the kit's whole model section, and 148.1 s and 161.0 s for ibt_dlyt3_1 as it was drawn then. In the run of commit b2879e5, with ibt_dlyt3_1 redrawn but the windows and models as before, the stage took 248 s and ibt_dlyt3_1 127.9 s at tt and 137.2 s at ss. In the run of d06cc20 its least settling time was 0.9 ns at tt and 1.35 ns at ss, against 0.8 ns and 1.2 ns in b2879e5, and trial runs shared the machine's other cores during it, so the two runs do not tell how much the windows alone saved on that cell.

@@ -9,7 +9,7 @@ The values below are held in `tech/template.tcl` (the template) and `tech/rules.
 | Item | Value |
 |---|---|
 | Site | `ibtunit`, 0.48 um by 3.33 um, CLASS CORE, SYMMETRY Y |
-| Cell width | never given in the cell source. The drawing library places the devices at the drawn rules and takes the least whole number of sites that holds them and keeps the edge rule (ibt_inv_1 takes 3 sites) |
+| Cell width | The drawing library places the devices at the drawn rules and takes the least whole number of sites that holds them and keeps the edge rule (ibt_inv_1 takes 3 sites). A source may name a least width with a `sites N` line, where the router needs room to spare (ibt_dlyt3_1 27 sites, ibt_dfrtp_1 25) |
 | Rows | flipped every other row (MX), sharing rails |
 | met1 rails | 0.48 um wide over the full cell width, centred on y = 0 (VGND) and y = 3.33 um (VPWR) |
 | Rail li1 | 0.21 um wide under each rail, which encloses each rail mcon by 0.02 um |
