@@ -155,6 +155,9 @@ proc ibt::draw::source_sites {args} {
     if {[llength $args] != 1 || ![string is integer -strict $count] || $count < 1} {
         error "sites: one whole number from 1, not '[join $args]'"
     }
+    if {[dict get $collected kind] ne "logic"} {
+        error "sites: a [dict get $collected kind] cell takes no sites line"
+    }
     if {[dict get $collected sites]} {
         error "sites: given twice"
     }
@@ -187,6 +190,9 @@ proc ibt::draw::source_fill {args} {
     }
     if {![string is integer -strict $sites] || $sites < 1} {
         error "fill: -sites must be a whole number from 1, not '$sites'"
+    }
+    if {[dict get $collected sites]} {
+        error "fill: a fill cell takes its width from -sites, not from a sites line"
     }
     dict set collected kind fill
     dict set collected sites $sites

@@ -461,14 +461,17 @@ test place-7.1 {a least width in sites starts the placements there, one site at 
         [expr {[ibt::draw::spreads $rows 3 19] eq [ibt::draw::spreads $rows 3]}]
 } {19 {25 26 27} 1 1}
 
-test place-7.2 {a sites line gives the least width; a garbled or second one, and one in a tap source, are refused} {
+test place-7.2 {a sites line gives the least width; a garbled or second one, and one in a tap or fill source, are refused} {
     set body "ports A VGND VNB VPB VPWR Y\ndevice n MN0 -w 0.74 -gate A -left VGND -right Y\ndevice p MP0 -w 1.12 -gate A -left VPWR -right Y\n"
     set result [list [dict get [ibt::draw::read_source [case_file sites.tcl "sites 4\n$body"]] sites]]
     foreach {name line} {word "sites x" zero "sites 0" two "sites 4 5" twice "sites 4\nsites 5"} {
         set message [error_of {ibt::draw::read_source [case_file sites_$name.tcl "$line\n$body"]}]
         lappend result [regsub {^cell source .*sites_\w+\.tcl } $message {}]
     }
-    lappend result [regsub {^cell source .*\.tcl } [error_of {ibt::draw::read_source [case_file sites_tap.tcl "sites 2\ntap\n"]}] {}]
-} {4 {line 1: sites: one whole number from 1, not 'x'} {line 1: sites: one whole number from 1, not '0'} {line 1: sites: one whole number from 1, not '4 5'} {line 2: sites: given twice} {line 2: tap: a tap cell is one site wide and takes no sites line}}
+    foreach {name text} {tap "sites 2\ntap\n" tap_after "tap\nsites 2\n" fill "sites 2\nfill -sites 2\n" fill_after "fill\nsites 2\n"} {
+        lappend result [regsub {^cell source .*\.tcl } [error_of {ibt::draw::read_source [case_file sites_$name.tcl $text]}] {}]
+    }
+    set result
+} {4 {line 1: sites: one whole number from 1, not 'x'} {line 1: sites: one whole number from 1, not '0'} {line 1: sites: one whole number from 1, not '4 5'} {line 2: sites: given twice} {line 2: tap: a tap cell is one site wide and takes no sites line} {line 2: sites: a tap cell takes no sites line} {line 2: fill: a fill cell takes its width from -sites, not from a sites line} {line 2: sites: a fill cell takes no sites line}}
 
 cleanupTests
