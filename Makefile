@@ -5,12 +5,16 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 ALL_CELLS := $(sort $(basename $(notdir $(wildcard layout/cells/*.tcl))))
 CELL ?= $(ALL_CELLS)
 VIEWS := lef
-# the cells with timing arcs, in the order of the Liberty files
+# the logic cells, each with a datasheet, and the flops, which have none
+# yet; together, in the order of the Liberty files, the characterised cells
 LOGIC_CELLS := ibt_inv_1 ibt_inv_4 ibt_buf_2 ibt_nand2_1 ibt_mux2i_1 ibt_dlyt3_1 ibt_tie_1
+FLOP_CELLS := ibt_dfrtp_1
+CHAR_CELLS := $(LOGIC_CELLS) $(FLOP_CELLS)
 CORNERS := tt_025C_1v80 ss_100C_1v60
 # the same cells with the longest characterisations first, to keep the cores busy
-LONGEST := ibt_dlyt3_1 ibt_mux2i_1 ibt_nand2_1
-CHAR_ORDER := $(LONGEST) $(filter-out $(LONGEST),$(LOGIC_CELLS))
+LONGEST := ibt_dlyt3_1 ibt_dfrtp_1 ibt_mux2i_1 ibt_nand2_1
+CHAR_ORDER := $(LONGEST) $(filter-out $(LONGEST),$(CHAR_CELLS))
+SHEET_ORDER := $(filter $(LOGIC_CELLS),$(CHAR_ORDER))
 
 .PHONY: all draw drawn render checks contacts margins lib trim-order datasheets platform block views test unit signoff clean
 
@@ -57,18 +61,16 @@ checks contacts margins:
 
 # Extract every logic cell, search each one's greatest loads at tt, then
 # characterise every cell at both corners side by side, the longest runs
-# first, with one ngspice thread a run; merge each corner and write the models,
-# and copy the functional models of the cells that have no Liberty yet
+# first, with one ngspice thread a run; merge each corner and write the models
 lib:
 	@start=$$(date +%s); \
-	signoff extract signoff/ibtrim.toml $(LOGIC_CELLS) || exit 1; \
+	signoff extract signoff/ibtrim.toml $(CHAR_CELLS) || exit 1; \
 	printf '%s\n' $(CHAR_ORDER) | xargs -P $$(nproc) -I{} tclsh char/char.tcl {} search || exit 1; \
 	for cell in $(CHAR_ORDER); do for corner in ss_100C_1v60 tt_025C_1v80; do echo "$$cell $$corner"; done; done | \
 		xargs -P $$(nproc) -L 1 tclsh char/char.tcl || exit 1; \
-	for corner in $(CORNERS); do tclsh char/merge.tcl $$corner $(LOGIC_CELLS) || exit 1; done; \
-	tclsh char/verilog.tcl build/lib/ibtrim__tt_025C_1v80.lib build/verilog $(LOGIC_CELLS) || exit 1; \
-	cp verilog/functional/*.v build/verilog/ || exit 1; \
-	echo "lib: $(words $(LOGIC_CELLS)) cells at $(words $(CORNERS)) corners in $$(( $$(date +%s) - start )) s"
+	for corner in $(CORNERS); do tclsh char/merge.tcl $$corner $(CHAR_CELLS) || exit 1; done; \
+	tclsh char/verilog.tcl build/lib/ibtrim__tt_025C_1v80.lib build/verilog $(CHAR_CELLS) || exit 1; \
+	echo "lib: $(words $(CHAR_CELLS)) cells at $(words $(CORNERS)) corners in $$(( $$(date +%s) - start )) s"
 
 # check that the committed tables of the trimmed stage rise with its trim code at every point
 trim-order:
@@ -82,7 +84,7 @@ datasheets:
 	tclsh datasheet/devices.tcl $(LOGIC_CELLS) & devices=$$!; \
 	tclsh datasheet/bench.tcl extract $(LOGIC_CELLS); extracted=$$?; \
 	wait $$devices || exit 1; [ $$extracted -eq 0 ] || exit 1; \
-	printf '%s\n' $(CHAR_ORDER) | xargs -P $$(nproc) -I{} tclsh datasheet/bench.tcl run {} || exit 1; \
+	printf '%s\n' $(SHEET_ORDER) | xargs -P $$(nproc) -I{} tclsh datasheet/bench.tcl run {} || exit 1; \
 	rm -f build/datasheets/*.md; \
 	tclsh datasheet/datasheet.tcl build/datasheets $(LOGIC_CELLS) || exit 1; \
 	echo "datasheets: $(words $(LOGIC_CELLS)) pages in $$(( $$(date +%s) - start )) s"

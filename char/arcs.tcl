@@ -12,7 +12,7 @@ namespace eval ibt::arcs {
     # (trial runs of the cell with its loads weighted again, not kept). A
     # cell with a floating node names how many expected output transitions
     # its windows leave after that (transitions), where the deck's count is
-    # too few.
+    # too few. A flop names its clock, data, clear and output pins (flop).
     variable cells {
         ibt_inv_1 {
             inputs {A}
@@ -53,6 +53,12 @@ namespace eval ibt::arcs {
                 {A negative_unate "T2&T1&!T0"}
                 {A negative_unate "T2&T1&T0"}
             }}}
+        }
+        ibt_dfrtp_1 {
+            inputs {CLK D RESET_B}
+            flop {clock CLK data D clear RESET_B output Q}
+            settle 1.0
+            outputs {Q {function "IQ" arcs {}}}
         }
         ibt_tie_1 {
             inputs {}

@@ -6,7 +6,7 @@ set build [file join $root build]
 if {[info exists env(IBT_BUILD)]} {
     set build [file normalize $env(IBT_BUILD)]
 }
-foreach step {arcs logic grid plan deck search run tables liberty} {
+foreach step {arcs logic grid plan deck search run tables liberty flop flop_plan flop_tables flop_liberty} {
     source [file join $root char $step.tcl]
 }
 source [file join $root tech files.tcl]
@@ -29,14 +29,20 @@ proc read_loads {path} {
     return $loads
 }
 
+# whether a cell is a flop, whose runs, tables and Liberty group are its own
+proc flop {cell} {
+    dict exists [ibt::arcs::cell $cell] flop
+}
+
 # write a deck and run it in one ngspice session; the run's results and seconds
 proc simulate {folder cell plan} {
     set deck [file join $folder $cell.sp]
     set models [ibt::models::lines [dict get $plan process]]
+    set flop [dict exists $plan flop]
     set channel [open $deck w]
-    puts -nonewline $channel [ibt::deck::text $plan $models]
+    puts -nonewline $channel [expr {$flop ? [ibt::flop::text $plan $models] : [ibt::deck::text $plan $models]}]
     close $channel
-    ibt::run::ngspice $folder $deck [ibt::tables::expected $plan]
+    ibt::run::ngspice $folder $deck [expr {$flop ? [ibt::flop::expected $plan] : [ibt::tables::expected $plan]}]
 }
 
 # Search each output's greatest load at the typical corner in a session of
@@ -46,12 +52,14 @@ proc search {root build cell} {
     set folder [file dirname [loads_path $build $cell]]
     file delete -force $folder
     file mkdir $folder
-    set plan [ibt::plan::search $cell [file join $build extracted $cell.spice]]
-    set count [ibt::plan::count $plan]
+    set netlist [file join $build extracted $cell.spice]
+    set flop [flop $cell]
+    set plan [expr {$flop ? [ibt::flop::search_plan $cell $netlist] : [ibt::plan::search $cell $netlist]}]
+    set count [expr {$flop ? [ibt::flop::count $plan] : [ibt::plan::count $plan]}]
     puts "char: $cell search: $count transients"
     if {$count} {
         set run [simulate $folder $cell $plan]
-        ibt::tables::check_search $plan [dict get $run results]
+        [expr {$flop ? "ibt::flop::check_search" : "ibt::tables::check_search"}] $plan [dict get $run results]
         set plan [ibt::tables::resolve $plan [dict get $run results]]
         puts "char: $cell search: $count in [format %.1f [dict get $run seconds]] s"
     }
@@ -63,18 +71,24 @@ proc characterise {root build cell corner} {
     file delete -force $folder
     file mkdir $folder
     set loads [read_loads [loads_path $build $cell]]
-    set plan [ibt::plan::make $cell $corner [file join $build extracted $cell.spice] $loads]
+    set netlist [file join $build extracted $cell.spice]
+    set flop [flop $cell]
+    set plan [expr {$flop ? [ibt::flop::plan $cell $corner $netlist $loads] : [ibt::plan::make $cell $corner $netlist $loads]}]
 
     # write the deck and run every transient of the corner in one session
-    set count [ibt::plan::count $plan]
+    set count [expr {$flop ? [ibt::flop::count $plan] : [ibt::plan::count $plan]}]
     puts "char: $cell $corner: $count transients and operating points"
     set run [simulate $folder $cell $plan]
     set results [dict get $run results]
 
     # the tables, and the cell's Liberty group
-    set measured [ibt::tables::arcs $plan $results]
     set area [ibt::liberty::area [file join $root lef $cell.lef] $cell]
-    ibt::files::write [file join $folder $cell.lib] [ibt::liberty::cell $plan $measured $area]\n
+    if {$flop} {
+        set group [ibt::flop::liberty $plan [ibt::flop::tables $plan $results] $area]
+    } else {
+        set group [ibt::liberty::cell $plan [ibt::tables::arcs $plan $results] $area]
+    }
+    ibt::files::write [file join $folder $cell.lib] $group\n
     set seconds [dict get $run seconds]
     puts "char: $cell $corner: $count in [format %.1f $seconds] s, [format %.3f [expr {$seconds / $count}]] s each"
 }

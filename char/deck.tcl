@@ -336,8 +336,10 @@ proc ibt::deck::ports {netlist cell} {
     return [string trim $ports]
 }
 
-# the whole deck as text, with the model lines of the plan's process
-proc ibt::deck::text {plan models} {
+# The lines of a deck up to its first run: the models of the plan's process,
+# the netlist, the supplies, a source on each input, a load on each output,
+# the tick sources, the cell and the start of the control block
+proc ibt::deck::head {plan models} {
     set cell [dict get $plan cell]
     set vdd [dict get $plan vdd]
     set nodes {}
@@ -364,6 +366,12 @@ proc ibt::deck::text {plan models} {
         lappend lines "vtick$k tick$k 0 pwl(0 0 1 0)" "rtick$k tick$k 0 1meg"
     }
     lappend lines "x1 $nodes $cell" "" ".control" "set num_threads=1" "set noaskquit" [save $plan]
+    return $lines
+}
+
+# the whole deck as text, with the model lines of the plan's process
+proc ibt::deck::text {plan models} {
+    set lines [head $plan $models]
     if {[dict get $plan search]} {
         foreach output [dict get $plan timed] {
             lappend lines {*}[searches $plan $output]

@@ -67,6 +67,39 @@ proc ibt::verilog::output {group cell output function inputs} {
     return [list "  assign $output = [expression $function];" $paths]
 }
 
+# The state, clocked assignment and paths of a flop: the clock's rising
+# edge takes the data, and the clear, active low, holds the output low. Its
+# paths are those of the clock's rising edge and of the clear's falling
+# edge, from the Liberty's timing groups of those pins.
+proc ibt::verilog::flop {group cell roles} {
+    dict with roles {}
+    set pin [lindex [ibt::library::groups $group pin $output] 0]
+    if {$pin eq ""} {
+        error "the Liberty cell $cell has no pin $output"
+    }
+    set paths {}
+    foreach related [list $clock $clear] {
+        set timing ""
+        foreach candidate [ibt::library::groups $pin timing] {
+            if {[ibt::library::attribute $candidate related_pin] eq $related} {
+                set timing $candidate
+            }
+        }
+        if {$timing eq ""} {
+            error "output $output of $cell has no timing group from $related"
+        }
+        if {$related eq $clock} {
+            lappend paths "    (posedge $clock => ($output +: $data)) = ([middle $timing cell_rise], [middle $timing cell_fall]);"
+        } else {
+            set fall [middle $timing cell_fall]
+            lappend paths "    (negedge $clear => ($output +: 1'b0)) = ($fall, $fall);"
+        }
+    }
+    set body [list "  always @(posedge $clock or negedge $clear)" "    if (!$clear)" "      $output <= 1'b0;" \
+        "    else" "      $output <= $data;"]
+    return [list $body $paths]
+}
+
 # the model of one cell, its path delays taken from its Liberty group
 proc ibt::verilog::model {library cell} {
     set description [ibt::arcs::cell $cell]
@@ -76,9 +109,16 @@ proc ibt::verilog::model {library cell} {
     }
     set inputs [dict get $description inputs]
     set outputs [dict keys [dict get $description outputs]]
-    set ports [concat [lmap pin $inputs {string cat "input " $pin}] [lmap pin $outputs {string cat "output " $pin}] \
+    set flop [dict exists $description flop]
+    set ports [concat [lmap pin $inputs {string cat "input " $pin}] \
+        [lmap pin $outputs {string cat [expr {$flop ? "output reg " : "output "}] $pin}] \
         {{inout VPWR} {inout VGND} {inout VPB} {inout VNB}}]
     set lines [list "module $cell ([join $ports {, }]);"]
+    if {$flop} {
+        lassign [flop $group $cell [dict get $description flop]] body paths
+        lappend lines {*}$body "  specify" {*}$paths "  endspecify" "endmodule"
+        return [join $lines \n]
+    }
     set paths {}
     foreach output $outputs {
         lassign [output $group $cell $output [dict get $description outputs $output function] $inputs] assign more

@@ -659,3 +659,34 @@ router.
        together.
      - ``tests/place.test`` cases place-7.1 and 7.2, the ``draw:`` lines
        of ``make drawn``, and the ``drawn`` stage time of ``make test``.
+   * - 48
+     - The drawing library wrote every port that stands on diffusion as an
+       output. D of ibt_dfrtp_1 enters through a transmission gate, so its
+       LEF pin was an output, and ``signoff``'s liberty check found D an
+       input in the Liberty and an output in the LEF.
+     - medium
+     - A source may name ports that are inputs although they stand on
+       diffusion with a line ``inputs PORT ...``; ibt_dfrtp_1 names D.
+     - ``tests/place.test`` case place-7.3 and ``signoff``'s liberty check.
+   * - 49
+     - The first clear arc of ibt_dfrtp_1 ran with CLK low and D high only.
+       With CLK high the slave's feedback gate is off and Q falls through
+       the master, so ``signoff``'s arcs check found RESET_B to Q 7.6%
+       slower at tt and 11.6% slower at ss, from CLK high and D low.
+     - high
+     - The clear arc runs in each of the four side states of CLK and D,
+       and each point takes the slowest, as an arc of a logic cell with no
+       ``when`` does.
+     - ``tests/flopchar.test`` case flopchar-1.1 and ``signoff``'s arcs
+       check on ibt_dfrtp_1.
+   * - 50
+     - The first energy spans of the clock arc ran from each rising clock
+       edge to the data's next edge, so they held the clock's fall too:
+       134.5 fJ for rise plus fall at tt, the fastest slew and the least
+       load, where ``signoff`` measured 82.08 fJ.
+     - medium
+     - A rising edge's span ends at the clock's fall, and the clock's fall
+       and each data edge have spans of their own, which the CLK and D
+       pins' internal power give.
+     - ``signoff``'s arcs check on ibt_dfrtp_1 and ``tests/flopchar.test``
+       case flopchar-3.1 (the energy of a span by hand).

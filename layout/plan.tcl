@@ -80,7 +80,7 @@ proc ibt::draw::plan_rows {cell rows spread {limits ""}} {
         if {![dict exists $pins $port]} {
             error "port $port has no pin drawn"
         }
-        set direction [expr {$port in $drains ? "output" : "input"}]
+        set direction [expr {$port in $drains && $port ni [dict get $cell inputs] ? "output" : "input"}]
         dict set pins $port [list {*}[dict get $pins $port] $direction signal]
     }
     return [dict create sites [dict get $placed sites] width $width shapes [dict get $state shapes] \

@@ -6,10 +6,10 @@ proc ibt::draw::read_source {path} {
 
     # evaluate the source in a safe interpreter that knows only the cell words
     set worker [interp create -safe]
-    foreach word {device ports sites tap fill} {
+    foreach word {device ports inputs sites tap fill} {
         interp alias $worker $word {} ibt::draw::source_$word
     }
-    variable collected [dict create kind logic devices {} ports {} sites 0]
+    variable collected [dict create kind logic devices {} ports {} inputs {} sites 0]
     set command ""
     set first 0
     set number 0
@@ -44,6 +44,11 @@ proc ibt::draw::read_source {path} {
             error "cell source $path: no device, tap or fill line"
         }
         check_ports $path $result
+        foreach pin [dict get $result inputs] {
+            if {$pin ni [dict get $result ports]} {
+                error "cell source $path: input $pin is not a port"
+            }
+        }
         check_pair $path [dict get $result devices]
         check_partners $path [dict get $result devices]
     }
@@ -143,6 +148,17 @@ proc ibt::draw::source_ports {args} {
         error "ports: no port named"
     }
     dict set collected ports $args
+    return
+}
+
+# The ports that are inputs although they stand on diffusion, as the data
+# input of a transmission gate; any other port on diffusion is an output
+proc ibt::draw::source_inputs {args} {
+    variable collected
+    if {![llength $args]} {
+        error "inputs: no port named"
+    }
+    dict set collected inputs $args
     return
 }
 

@@ -474,4 +474,19 @@ test place-7.2 {a sites line gives the least width; a garbled or second one, and
     set result
 } {4 {line 1: sites: one whole number from 1, not 'x'} {line 1: sites: one whole number from 1, not '0'} {line 1: sites: one whole number from 1, not '4 5'} {line 2: sites: given twice} {line 2: tap: a tap cell is one site wide and takes no sites line} {line 2: sites: a tap cell takes no sites line} {line 2: fill: a fill cell takes its width from -sites, not from a sites line} {line 2: sites: a fill cell takes no sites line}}
 
+test place-7.3 {a port named in an inputs line is an input pin though it stands on diffusion, and one that is no port is refused} {
+    # a transmission gate from A to Y with its own inverter of S
+    set body "ports A S VGND VNB VPB VPWR Y\ndevice n MN1 -w 0.42 -gate S -left Sb -right VGND\ndevice n MN0 -w 0.42 -gate S -left A -right Y
+device p MP1 -w 0.42 -gate S -left Sb -right VPWR\ndevice p MP0 -w 0.42 -gate Sb -left A -right Y -pair MN0\n"
+    set directions {}
+    foreach {name head} {plain "" named "inputs A\n"} {
+        set plan [ibt::draw::plan [ibt::draw::read_source [case_file inputs_$name.tcl "$head$body"]]]
+        lappend directions [lmap label [dict get $plan labels] {
+            expr {[lindex $label 0] in {A Y} ? "[lindex $label 0] [lindex $label 4]" : [continue]}
+        }]
+    }
+    lappend directions [regsub {^cell source \S+ } [error_of {ibt::draw::read_source [case_file inputs_wrong.tcl "inputs B\n$body"]}] {}] \
+        [regsub {^cell source \S+ } [error_of {ibt::draw::read_source [case_file inputs_empty.tcl "inputs\n$body"]}] {}]
+} {{{A output} {Y output}} {{A input} {Y output}} {input B is not a port} {line 1: inputs: no port named}}
+
 cleanupTests

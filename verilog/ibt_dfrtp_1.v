@@ -1,6 +1,4 @@
-// ibt_dfrtp_1: functional model with the asynchronous reset and no timing.
-// make lib copies this file to build/verilog, and make views to verilog/,
-// until the cell's Liberty gives char/verilog.tcl its timing (issue 19).
+// Written by char/verilog.tcl from the tt_025C_1v80 Liberty; do not edit.
 `timescale 1ns / 1ps
 module ibt_dfrtp_1 (input CLK, input D, input RESET_B, output reg Q, inout VPWR, inout VGND, inout VPB, inout VNB);
   always @(posedge CLK or negedge RESET_B)
@@ -8,4 +6,8 @@ module ibt_dfrtp_1 (input CLK, input D, input RESET_B, output reg Q, inout VPWR,
       Q <= 1'b0;
     else
       Q <= D;
+  specify
+    (posedge CLK => (Q +: D)) = (0.398479, 0.363746);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.390443, 0.390443);
+  endspecify
 endmodule

@@ -9,6 +9,8 @@
 # slave's input gate, the master's NAND, feedback and input gate, and the
 # clock inverters.
 ports CLK D RESET_B VGND VNB VPB VPWR Q
+# D enters through the master's transmission gate, on diffusion, and is an input
+inputs D
 # at 19 to 24 sites nets still share resources when the router's rounds stop
 sites 25
 device n MN7 -w 0.74 -gate s1 -left Q -right VGND

@@ -12,7 +12,7 @@ Ibtrim draws and signs off trimmable delay cells for SKY130, so that each DLL, D
 | `make render` | Pictures every drawn cell (or `CELL=...`) with KLayout into `build/render/CELL.png` |
 | `make checks` | Runs the contact and margin decks on every drawn cell (`make contacts` and `make margins` run one) |
 | `make drawn` | Draws every cell and runs both decks on each cell as soon as it is drawn, the longest drawing first; `make test` uses it |
-| `make lib` | Extracts the logic cells, searches each one's greatest loads at tt, characterises every cell at tt and ss side by side, and writes `build/lib/` and `build/verilog/`; a cell without a Liberty yet (ibt_dfrtp_1) gets its functional model from `verilog/functional/` |
+| `make lib` | Extracts the logic cells and the flop, searches each one's greatest loads at tt, characterises every cell at tt and ss side by side, and writes `build/lib/` and `build/verilog/` |
 | `make datasheets` | Simulates each logic cell beside its nearest hd cell on one bench, one deck a cell side by side, reads the kit cells' device types, and writes one page a cell with its index into `build/datasheets/` from the committed Liberty, LEF and CDL |
 | `make platform` | Writes the ORFS platform `ibt130` into `build/platform/ibt130/` |
 | `make block` | Writes the platform, places and routes the trimline block in `build/blocks/trimline/`, counts its cells against the netlist, checks the final block's antennas, and fails on a flow log that drops a well shape (ODB-0176 or ODB-0034) |
@@ -41,7 +41,7 @@ The signoff configuration is `signoff/ibtrim.toml`. It includes the locked speci
 | Schematic | written as a source | `cdl/CELL.cdl` |
 | Extracted netlist | `build/extracted/CELL.spice` (`signoff extract`) | never |
 | Liberty, tt and ss | `build/lib/ibtrim__CORNER.lib` (`make lib`) | `lib/ibtrim__CORNER.lib` |
-| Verilog model with specify, or a functional model without timing | `build/verilog/CELL.v` (`make lib`) | `verilog/CELL.v` |
+| Verilog model with specify | `build/verilog/CELL.v` (`make lib`) | `verilog/CELL.v` |
 | Datasheet and its index | `build/datasheets/CELL.md`, `README.md` (`make datasheets`) | `doc/datasheets/` |
 
 The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fails on a stale one. The same holds for `lib/`, `verilog/` and `doc/datasheets/`. After a change to the drawing or the characterisation, run `make views` and commit `lef/`, `lib/`, `verilog/` and `doc/datasheets/`.
@@ -53,7 +53,7 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 | `tech/` | The row template (`template.tcl`), the kit rules that drawing uses (`rules.tcl`), the file reader and writer that every step uses (`files.tcl`), the LEF size reader of the characterisation and the datasheets (`lef.tcl`), the kit's FET model lines of a process for every deck (`models.tcl`) and the platform writer (`platform.tcl`) |
 | `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `columns.tcl` pairs the n and p rows into columns, with split and one-row columns, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` and `halves.tcl` make the gate poly and the pads of shared, split and one-row columns, `grid.tcl` builds the routing grid of a placement, `sites.tcl` makes the pad sites, pin bars and terminals, `conflicts.tcl` finds which resources conflict, `search.tcl` finds a net's routes, `negotiate.tcl` routes every net again in rounds with negotiated congestion, `wires.tcl` turns the routes into shapes, fills a net's notches and checks the spacing, `route.tcl` runs those steps on one placement, `plan.tcl` plans a whole cell, trying other spreads of its gates where one fails, from the least width in sites that the source may name, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, the KLayout picture `render.py`, and one source `cells/CELL.tcl` a cell |
 | `checks/` | The own checks: the contact deck `contacts.drc`, the margin deck `margins.drc`, their rule-file reader `rules.rb` and the runner `run.tcl` |
-| `char/` | Characterisation: the cells' functions and arcs (`arcs.tcl`), the driver `char.tcl` with one file for each step (`plan.tcl` lists the transients, `deck.tcl` writes the ngspice deck, `search.tcl` its search for each output's greatest load, `run.tcl` runs it and reads the results, `tables.tcl` makes the tables, `liberty.tcl` writes a cell's Liberty group), `merge.tcl` for a corner's Liberty file, `verilog.tcl` for the models and `compare.tcl`, which compares two Liberty files table by table |
+| `char/` | Characterisation: the cells' functions and arcs (`arcs.tcl`), the driver `char.tcl` with one file for each step (`plan.tcl` lists the transients, `flop_plan.tcl`, `flop.tcl`, `flop_tables.tcl` and `flop_liberty.tcl` do the same steps for a flop, `deck.tcl` writes the ngspice deck, `search.tcl` its search for each output's greatest load, `run.tcl` runs it and reads the results, `tables.tcl` makes the tables, `liberty.tcl` writes a cell's Liberty group), `merge.tcl` for a corner's Liberty file, `verilog.tcl` for the models and `compare.tcl`, which compares two Liberty files table by table |
 | `datasheet/` | The datasheets: the kit cell map `kit.tcl`, the same-bench run `bench.tcl` with its deck `bench_deck.tcl`, the kit cells' device types `devices.tcl`, and the page writer `datasheet.tcl` with one file for each step (`read.tcl` reads Liberty cells, LEF sizes and CDL transistors, `interpolate.tcl` looks tables up between grid points, `figures.tcl` and `views.tcl` gather a cell's figures, `page.tcl`, `timing.tcl` and `summary.tcl` write the sections and the index) |
 | `cdl/`, `verilog/`, `lef/`, `lib/` | Schematics, Verilog models, LEF abstracts and Liberty files |
 | `blocks/` | The platform's own files (`platform/config.mk`, `pdn.tcl`, `tapcell.tcl`), the trimline block (`trimline/`), the cell count `count.tcl` (OpenROAD) with `tally.tcl`, the antenna check `antennas.tcl` (OpenROAD) with `antenna_report.tcl`, the log check `warnings.tcl`, and `summary.tcl` |

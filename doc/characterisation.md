@@ -83,6 +83,21 @@ The steps are close to even: at tt they run from 12.6 to 15.4 ps rising and from
 
 The project's trim order check on these tables is described in `doc/checks.md`.
 
+## The flop
+
+ibt_dfrtp_1 names its clock, data, clear and output pins in `char/arcs.tcl` (`flop`), and `char/flop_plan.tcl`, `char/flop.tcl`, `char/flop_tables.tcl` and `char/flop_liberty.tcl` plan, run, tabulate and write it in the driver's one ngspice session a corner. Every run starts with RESET_B low, which clears Q, and releases it at 0.05 ns.
+
+- Search: the CLK to Q run at the fastest clock slew, at 0.05 pF and 0.3 pF and three secant steps, as for a logic cell's arcs.
+- Clock arc, at each clock slew and load: D is high, CLK rises (Q rises), falls, D falls halfway through the clock's low level, CLK rises again (Q falls), falls, and D rises. CLK stays high for its ramp, the least settling time (1.0 ns at tt, 1.5 ns at ss) and six expected output transitions, and low for its ramp and the least settling time.
+- Clear arc, at each clear slew and load, in each of the four side states of CLK and D: a clock edge with D high sets Q, CLK and D take the side state, RESET_B falls (Q falls) and rises again, and Q must stay low to the end. Each point takes the slowest side state, as an arc of a logic cell with no `when` does; `signoff`'s arcs check named CLK high with D low as the slowest, 7.6% slower at tt than the one state that a first trial ran.
+- Leakage: one run for each of the twelve states of CLK, D, RESET_B and Q that the flop can hold, which sets the state and reads the supply current 2 ns after the last input moved. Each run must end with Q at its state's level.
+
+The energies follow the spans of the runs. A rising clock edge's energy, which the Q pin's internal power from CLK gives, runs from the edge to the clock's fall; `signoff` takes it so, and a first trial that ran on to the data's edge gave 134.5 fJ for rise plus fall at tt, the fastest slew and the least load, where `signoff` measured 82.08 fJ. The clock's fall (the CLK pin's fall_power, the mean of its two falls) and each data edge (the D pin's internal power) have spans of their own, taken at the middle point, and so does the clear's release (the RESET_B pin's rise_power). The clear's fall, with Q's, is the Q pin's fall_power from RESET_B. Pin capacitances are the charge over swing of each pin's edges at the middle point.
+
+The step and the breakpoints follow the logic cells': the largest step is a fiftieth of the expected output transition, or 2 ps under 150 ps, and breakpoints cut the ramps of the measured edge's pin. The driver refuses a run whose output edge ends less than three of its own transitions before its span, whose coarse step fits fewer than ten times into that edge, and a clear run whose Q is not low at its end.
+
+The Liberty group holds the `ff` state (next_state D, clocked_on CLK, clear !RESET_B), CLK as the clock, a `rising_edge` arc (non_unate) and a `clear` arc (positive_unate, cell_fall only) on Q, and the leakage of the twelve states. `char/verilog.tcl` writes the model with the clocked assignment and the clear, and the paths `(posedge CLK => (Q +: D))` and `(negedge RESET_B => (Q +: 1'b0))` at the middle point. Setup, hold, recovery, removal and the least pulse widths are not characterised yet; `signoff`'s liberty check names setup and hold of D as missing, and that item stands in `signoff/pending`.
+
 ## Checks against a second simulation
 
 `tests/char.test` simulates the extracted ibt_inv_1 a second time at tt, on a deck of its own, at slew index 3 and load index 3 (counted from 0, so the middle of the grid). It compares the rise energy, the fall energy and the leakage of each input state with the committed Liberty, and each must agree within 3%. The comparison fails on a copy of the Liberty in which the two energies are exchanged.
