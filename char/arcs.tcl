@@ -12,7 +12,8 @@ namespace eval ibt::arcs {
     # (trial runs of the cell with its loads weighted again, not kept). A
     # cell with a floating node names how many expected output transitions
     # its windows leave after that (transitions), where the deck's count is
-    # too few. A flop names its clock, data, clear and output pins (flop).
+    # too few. A flop names its clock, data, clear and output pins and the
+    # latch nodes of its master and slave, which a clear sets high (flop).
     variable cells {
         ibt_inv_1 {
             inputs {A}
@@ -56,7 +57,7 @@ namespace eval ibt::arcs {
         }
         ibt_dfrtp_1 {
             inputs {CLK D RESET_B}
-            flop {clock CLK data D clear RESET_B output Q}
+            flop {clock CLK data D clear RESET_B output Q master m2 slave s1}
             settle 1.0
             outputs {Q {function "IQ" arcs {}}}
         }

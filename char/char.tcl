@@ -6,7 +6,7 @@ set build [file join $root build]
 if {[info exists env(IBT_BUILD)]} {
     set build [file normalize $env(IBT_BUILD)]
 }
-foreach step {arcs logic grid plan deck search run tables liberty flop flop_plan flop_tables flop_liberty} {
+foreach step {arcs logic grid plan deck search run tables liberty flop flop_deck flop_plan flop_tables flop_constraints flop_bisect flop_liberty} {
     source [file join $root char $step.tcl]
 }
 source [file join $root tech files.tcl]
@@ -77,14 +77,22 @@ proc characterise {root build cell corner} {
 
     # write the deck and run every transient of the corner in one session
     set count [expr {$flop ? [ibt::flop::count $plan] : [ibt::plan::count $plan]}]
-    puts "char: $cell $corner: $count transients and operating points"
+    set bisections [expr {$flop ? [llength [dict get $plan constraints]] : 0}]
+    puts "char: $cell $corner: $count transients and operating points[expr {$bisections ? " and $bisections bisections" : ""}]"
     set run [simulate $folder $cell $plan]
     set results [dict get $run results]
+    if {$bisections} {
+        set runs [ibt::flop::bisection_runs $plan $results]
+        puts "char: $cell $corner: the bisections took $runs transients"
+        incr count $runs
+    }
 
     # the tables, and the cell's Liberty group
     set area [ibt::liberty::area [file join $root lef $cell.lef] $cell]
     if {$flop} {
-        set group [ibt::flop::liberty $plan [ibt::flop::tables $plan $results] $area]
+        set measured [ibt::flop::tables $plan $results]
+        dict set measured constraints [ibt::flop::constraint_tables $plan $results]
+        set group [ibt::flop::liberty $plan $measured $area]
     } else {
         set group [ibt::liberty::cell $plan [ibt::tables::arcs $plan $results] $area]
     }

@@ -36,7 +36,47 @@ proc ibt::flop::input_pins {plan measured} {
         if {[dict exists $measured inputs $pin]} {
             lappend lines {*}[input_power [dict get $measured inputs $pin]]
         }
-        lappend lines "        }"
+        lappend lines {*}[constraint_groups $plan $measured $pin] "        }"
+    }
+    return $lines
+}
+
+# The constraint groups of an input: setup and hold of the data, recovery
+# and removal of the clear, each against the clock's rising edge, with a
+# 3 by 3 table in the clock's and the pin's slews for each of the pin's edges
+proc ibt::flop::constraint_groups {plan measured pin} {
+    if {![dict exists $measured constraints]} {
+        return {}
+    }
+    set tables [dict get $measured constraints]
+    set slews [slews_3]
+    set groups [dict create [dict get $plan flop data] {setup_rising {rise setup_rise fall setup_fall} \
+        hold_rising {rise hold_rise fall hold_fall}} [dict get $plan flop clear] {recovery_rising {rise recovery} \
+        removal_rising {rise removal}} [dict get $plan flop clock] {}]
+    set widths [dict create [dict get $plan flop clock] {width_high min_pulse_width_high width_low min_pulse_width_low} \
+        [dict get $plan flop clear] {width_clear min_pulse_width_low}]
+    if {![dict exists $groups $pin]} {
+        return {}
+    }
+    set lines {}
+    if {[dict exists $widths $pin]} {
+        dict for {kind attribute} [dict get $widths $pin] {
+            if {![dict exists $tables $kind]} {
+                error "the pulse width $kind of $pin has no value"
+            }
+            lappend lines "            $attribute : [ibt::liberty::number [dict get $tables $kind]];"
+        }
+    }
+    dict for {type edges} [dict get $groups $pin] {
+        lappend lines "            timing () {" "                related_pin : \"[dict get $plan flop clock]\";" \
+            "                timing_type : \"$type\";"
+        dict for {edge kind} $edges {
+            if {![dict exists $tables $kind]} {
+                error "the constraint $kind of $pin has no table"
+            }
+            lappend lines {*}[ibt::liberty::table ${edge}_constraint ibt_constraint_3x3 $slews $slews [dict get $tables $kind] 16]
+        }
+        lappend lines "            }"
     }
     return $lines
 }

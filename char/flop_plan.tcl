@@ -15,6 +15,7 @@ proc ibt::flop::plan {cell corner netlist loads} {
     dict set plan jobs [jobs $plan]
     dict set plan pins {}
     dict set plan leakage [states $plan]
+    dict set plan constraints [constraint_jobs $plan]
     return $plan
 }
 
@@ -26,6 +27,7 @@ proc ibt::flop::search_plan {cell netlist} {
     dict set plan jobs {}
     dict set plan pins {}
     dict set plan leakage {}
+    dict set plan constraints {}
     return $plan
 }
 
@@ -38,7 +40,7 @@ proc ibt::flop::base {cell corner netlist} {
     }
     set plan [ibt::plan::base $cell $corner $netlist]
     set roles [dict get $description flop]
-    foreach role {clock data clear output} {
+    foreach role {clock data clear output master slave} {
         if {![dict exists $roles $role]} {
             error "flop $cell names no $role pin"
         }
@@ -56,9 +58,19 @@ proc ibt::flop::base {cell corner netlist} {
     return $plan
 }
 
-# how many transients the plan runs: five for the search, one a job and one a leakage state
+# how many transients the plan runs before its bisections: five for the
+# search, one a job and one a leakage state
 proc ibt::flop::count {plan} {
     expr {([dict get $plan search] ? 5 : 0) + [llength [dict get $plan jobs]] + [llength [dict get $plan leakage]]}
+}
+
+# how many runs the bisections took, each with its nominal run where it has one
+proc ibt::flop::bisection_runs {plan results} {
+    set runs 0
+    foreach job [dict get $plan constraints] {
+        incr runs [expr {int([dict get $results [dict get $job name]_runs]) + ([dict get $job spec judge] eq "pushout" && [dict get $job a] == 0)}]
+    }
+    return $runs
 }
 
 # The search must end at the slew limit within 1%, and give its load as the output's

@@ -159,6 +159,8 @@ proc ibt::liberty::header {corner} {
         "    lu_table_template (\"ibt_delay_7x7\") {" "        variable_1 : input_net_transition;" \
         "        variable_2 : total_output_net_capacitance;" "        index_1 ($slews);" "        index_2 ($places);" "    }" \
         "    power_lut_template (\"ibt_energy_7x7\") {" "        variable_1 : input_transition_time;" \
-        "        variable_2 : total_output_net_capacitance;" "        index_1 ($slews);" "        index_2 ($places);" "    }"]
+        "        variable_2 : total_output_net_capacitance;" "        index_1 ($slews);" "        index_2 ($places);" "    }" \
+        "    lu_table_template (\"ibt_constraint_3x3\") {" "        variable_1 : related_pin_transition;" \
+        "        variable_2 : constrained_pin_transition;" "        index_1 ([row {1 2 3}]);" "        index_2 ([row {1 2 3}]);" "    }"]
     return [join $lines \n]
 }

@@ -97,7 +97,44 @@ proc ibt::verilog::flop {group cell roles} {
     }
     set body [list "  always @(posedge $clock or negedge $clear)" "    if (!$clear)" "      $output <= 1'b0;" \
         "    else" "      $output <= $data;"]
-    return [list $body $paths]
+    return [list $body [concat $paths [checks $group $cell $roles]]]
+}
+
+# the timing group of an input pin of a Liberty cell with this timing type
+proc ibt::verilog::constraint {group cell pin type} {
+    set group [lindex [ibt::library::groups $group pin $pin] 0]
+    foreach timing [ibt::library::groups $group timing] {
+        if {[ibt::library::attribute $timing timing_type] eq $type} {
+            return $timing
+        }
+    }
+    error "input $pin of $cell has no $type group"
+}
+
+# an attribute of an input pin of a Liberty cell that must be a decimal number
+proc ibt::verilog::pin_number {group cell pin name} {
+    set value [ibt::library::attribute [lindex [ibt::library::groups $group pin $pin] 0] $name]
+    if {[catch {ibt::library::decimal $value}] || $value eq ""} {
+        error "input $pin of $cell has no number for $name: '$value'"
+    }
+    return $value
+}
+
+# The timing checks of a flop at the middle of its constraint tables: setup
+# and hold of each data edge, recovery and removal of the clear, and the
+# least pulse widths of the clock's high and low and of the clear's low
+proc ibt::verilog::checks {group cell roles} {
+    dict with roles {}
+    set setup [constraint $group $cell $data setup_rising]
+    set hold [constraint $group $cell $data hold_rising]
+    set recovery [constraint $group $cell $clear recovery_rising]
+    set removal [constraint $group $cell $clear removal_rising]
+    list "    \$setuphold(posedge $clock, posedge $data, [middle $setup rise_constraint], [middle $hold rise_constraint]);" \
+        "    \$setuphold(posedge $clock, negedge $data, [middle $setup fall_constraint], [middle $hold fall_constraint]);" \
+        "    \$recrem(posedge $clear, posedge $clock, [middle $recovery rise_constraint], [middle $removal rise_constraint]);" \
+        "    \$width(posedge $clock, [pin_number $group $cell $clock min_pulse_width_high]);" \
+        "    \$width(negedge $clock, [pin_number $group $cell $clock min_pulse_width_low]);" \
+        "    \$width(negedge $clear, [pin_number $group $cell $clear min_pulse_width_low]);"
 }
 
 # the model of one cell, its path delays taken from its Liberty group

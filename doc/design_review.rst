@@ -159,7 +159,9 @@ router.
      - The ``char:`` lines of ``make lib`` give the count of transients and
        operating points of each run before it starts and its time per run
        when it ends, and ``make test`` prints each stage's time. The flop's
-       3 by 3 tables wait for pending row ``release1:cell:ibt_dfrtp_1``.
+       driver prints its bisections before the run and the transients that
+       they took after it; at tt they took 620 runs for 57 bisections
+       (``char/char.tcl`` on the build of the commit that added them).
    * - 13
      - ``signoff extract`` writes no netlist for a cell that fails LVS. The
        swap_trim patch fails LVS on purpose, so its monotonic bench may have
@@ -228,10 +230,14 @@ router.
      - Removal of RESET_B cannot be found by a clock-to-Q push-out, because in
        that case Q must not move at all.
      - high
-     - Removal is bisected on Q staying low, within a stated glitch limit and
-       with the latches settled at 0. Setup, hold and recovery keep the
-       push-out. One point on each side of the removal limit is tested.
-     - Not built yet, pending row ``release1:char:removal``.
+     - Removal is bisected on Q staying under 10% of VDD for 1 ns after the
+       clock's edge, with the master's and the slave's latch nodes (m2 and
+       s1 of ibt_dfrtp_1) then above 90% of VDD, their cleared values.
+       Setup, hold and recovery keep the push-out. One point on each side of
+       the removal limit is tested.
+     - ``char/flop_constraints.tcl`` and ``tests/flop.test`` case flop-2.1,
+       which runs the extracted flop 2 ps on each side of every committed
+       constraint.
    * - 20
      - The CI budget leaves out releases 2 and 3. Two more blocks and the TDC
        bench take CI past 60 minutes on two cores.

@@ -16,9 +16,9 @@ proc count {odb netlist} {
     return [list $failed [lindex [lsearch -all -inline -glob [split $output \n] "count: *"] end]]
 }
 
-test block-1.1 {the trimline netlist names its eighteen cells by master} {
+test block-1.1 {the trimline netlist names its nineteen cells by master} {
     lsort -stride 2 [ibt::tally::netlist [file join $::root blocks trimline trimline.v]]
-} {ibt_buf_2 1 ibt_dlyt3_1 4 ibt_inv_1 8 ibt_inv_4 1 ibt_mux2i_1 1 ibt_nand2_1 1 ibt_tie_1 2}
+} {ibt_buf_2 1 ibt_dfrtp_1 1 ibt_dlyt3_1 4 ibt_inv_1 8 ibt_inv_4 1 ibt_mux2i_1 1 ibt_nand2_1 1 ibt_tie_1 2}
 
 test block-1.2 {a netlist statement that is no instance, and a missing netlist, are refused} {
     set garbled [case_file garbled.v "module x (A);\n  input A;\n  ibt_inv_1 = A;\nendmodule\n"]
@@ -165,13 +165,14 @@ proc def_figures {path} {
 
 # The summary's cell area is taken after placement, before the fills, so it is
 # the logic cells and the taps. On the routed block (make block at the commit
-# that weighted the trim loads of ibt_dlyt3_1 again) that is 8 ibt_inv_1 of
-# 1.44 um, 4 ibt_dlyt3_1 of 12.96 um, 2 ibt_tie_1 of 1.44 um, one ibt_nand2_1
-# of 1.92 um, one ibt_mux2i_1 of 3.84 um, one ibt_inv_4 of 2.88 um, one
-# ibt_buf_2 of 2.40 um and 14 ibt_tap_1 of 0.48 um, all 3.33 um high: (11.52 +
-# 51.84 + 2.88 + 1.92 + 3.84 + 2.88 + 2.40 + 6.72) x 3.33 = 84.00 x 3.33 =
-# 279.72 um2, printed 279.72. The core is 12 rows of 85 sites of 0.48 um:
-# 12 x 40.80 x 3.33 = 1630.368 um2, printed 1630.37.
+# that added the sampling ibt_dfrtp_1) that is 8 ibt_inv_1 of 1.44 um, 4
+# ibt_dlyt3_1 of 12.96 um, 2 ibt_tie_1 of 1.44 um, one ibt_nand2_1 of 1.92 um,
+# one ibt_mux2i_1 of 3.84 um, one ibt_inv_4 of 2.88 um, one ibt_buf_2 of
+# 2.40 um, one ibt_dfrtp_1 of 12.00 um and 21 ibt_tap_1 of 0.48 um, all
+# 3.33 um high: (11.52 + 51.84 + 2.88 + 1.92 + 3.84 + 2.88 + 2.40 + 12.00 +
+# 10.08) x 3.33 = 99.36 x 3.33 = 330.8688 um2, printed 330.87. The core is
+# 12 rows of 91 sites of 0.48 um: 12 x 43.68 x 3.33 = 1745.4528 um2, printed
+# 1745.45.
 test block-3.6 {the routed trimline's cell and core area agree with the LEF sizes, instance counts and rows} {
     set printed [lindex [summary [file join $home logs ibt130 trimline base]] 1]
     regexp {core ([0-9.]+) um2, cells with taps ([0-9.]+) um2} $printed -> core cells

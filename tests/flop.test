@@ -3,6 +3,10 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root tech models.tcl]
+foreach step {arcs logic grid plan deck search run tables liberty library flop flop_deck flop_plan flop_tables flop_constraints flop_bisect flop_liberty} {
+    source [file join $::root char $step.tcl]
+}
+source [file join $::root char verilog.tcl]
 
 # the extracted flop, from signoff extract into this suite's scratch folder
 proc extracted_flop {} {
@@ -61,6 +65,76 @@ test flop-1.1 {the extracted flop samples D at each rising edge and clears while
 test flop-1.2 {a missing netlist and a sample time past the run are refused} {
     list [string match "no level of Q at 40 ns*" [error_of {flop_levels [extracted_flop] {tt 1.8 25} {40}}]] \
         [string match "*none.spice*" [error_of {flop_levels [scratch_path none.spice] {tt 1.8 25} {1}}]]
+} {1 1}
+
+# The constraint of a kind in the committed typical Liberty (ns): the middle
+# entry of a table, or a pulse width
+proc liberty_constraint {kind} {
+    set library [ibt::library::read [file join $::root lib ibtrim__tt_025C_1v80.lib]]
+    set cell [lindex [ibt::library::groups $library cell ibt_dfrtp_1] 0]
+    switch -- $kind {
+        width_high  { return [ibt::verilog::pin_number $cell ibt_dfrtp_1 CLK min_pulse_width_high] }
+        width_low   { return [ibt::verilog::pin_number $cell ibt_dfrtp_1 CLK min_pulse_width_low] }
+        width_clear { return [ibt::verilog::pin_number $cell ibt_dfrtp_1 RESET_B min_pulse_width_low] }
+    }
+    set where [dict create setup_rise {D setup_rising rise_constraint} setup_fall {D setup_rising fall_constraint} \
+        hold_rise {D hold_rising rise_constraint} hold_fall {D hold_rising fall_constraint} \
+        recovery {RESET_B recovery_rising rise_constraint} removal {RESET_B removal_rising rise_constraint}]
+    lassign [dict get $where $kind] pin type table
+    ibt::verilog::middle [ibt::verilog::constraint $cell ibt_dfrtp_1 $pin $type] $table
+}
+
+# Whether the extracted flop passes each kind's judgement at its committed
+# constraint plus and minus a margin (ns), at the constraint's middle slews,
+# or at the fastest for a pulse width, in one ngspice session at tt
+proc sides {netlist kinds margin} {
+    set plan [ibt::flop::plan ibt_dfrtp_1 tt_025C_1v80 $netlist {Q {0.0005 0.001 0.002 0.004 0.008 0.016 0.2}}]
+    set lines [ibt::deck::head $plan [ibt::models::lines tt]]
+    lappend lines "save v(x1.m2) v(x1.s1)"
+    set values {}
+    foreach job [dict get $plan constraints] {
+        set kind [dict get $job kind]
+        if {$kind ni $kinds} continue
+        set width [string match width_* $kind]
+        if {!$width && ([dict get $job a] != 1 || [dict get $job c] != 1)} continue
+        set value [liberty_constraint $kind]
+        dict set values $kind $value
+        foreach side {above below} sign {+ -} {
+            set n ${kind}_$side
+            if {[dict get $job spec judge] eq "pushout"} {
+                lappend lines "setplot const" "let ${n}_x = [format %ge-9 $ibt::flop::far]" {*}[ibt::flop::trial $plan $job $n 1]
+            }
+            lappend lines "setplot const" "let ${n}_x = [format %ge-9 [expr "$value $sign $margin"]]" \
+                {*}[ibt::flop::trial $plan $job $n 0] "echo \"result $n \$&${n}_pass\""
+        }
+    }
+    lappend lines "quit" ".endc" ".end"
+    set deck [case_file sides.sp [join $lines \n]\n]
+    set output [exec sh -c "cd [list [file dirname $deck]] && ngspice -b [list $deck]" 2>@1]
+    set result {}
+    foreach kind $kinds {
+        foreach side {above below} {
+            if {![regexp -line "^result ${kind}_$side (\\S+)$" $output -> pass]} {
+                error "no judgement of $kind $side its limit in the run of $deck"
+            }
+            lappend result ${kind}_$side [expr {int($pass)}]
+        }
+    }
+    return $result
+}
+
+test flop-2.1 {at each committed constraint and pulse width plus 2 ps the extracted flop works, and 2 ps short of it it does not} {
+    sides [extracted_flop] {setup_rise setup_fall hold_rise hold_fall recovery removal width_high width_low width_clear} 0.002
+} {setup_rise_above 1 setup_rise_below 0 setup_fall_above 1 setup_fall_below 0 hold_rise_above 1 hold_rise_below 0 hold_fall_above 1 hold_fall_below 0 recovery_above 1 recovery_below 0 removal_above 1 removal_below 0 width_high_above 1 width_high_below 0 width_low_above 1 width_low_below 0 width_clear_above 1 width_clear_below 0}
+
+test flop-2.2 {the committed Verilog model's setup of D rising is the middle entry of the typical Liberty's setup table} {
+    set channel [open [file join $::root verilog ibt_dfrtp_1.v] r]
+    set model [read $channel]
+    close $channel
+    if {![regexp {\$setuphold\(posedge CLK, posedge D, (\S+), (\S+)\);} $model -> setup hold]} {
+        error "no setuphold of D rising in the model"
+    }
+    list [expr {$setup == [liberty_constraint setup_rise]}] [expr {$hold == [liberty_constraint hold_rise]}]
 } {1 1}
 
 cleanupTests

@@ -1,7 +1,7 @@
 # Characterisation of a flop: its plan, windows, refusals, energies and views
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach step {arcs logic grid plan deck search run tables liberty library flop flop_plan flop_tables flop_liberty} {
+foreach step {arcs logic grid plan deck search run tables liberty library flop flop_deck flop_plan flop_tables flop_constraints flop_bisect flop_liberty} {
     source [file join $::root char $step.tcl]
 }
 source [file join $::root char verilog.tcl]
@@ -25,12 +25,13 @@ test flopchar-1.1 {a flop runs a clock arc at each slew and load, a clear arc th
     set cleared [lmap s [dict get $plan leakage] {expr {[dict get $s RESET_B] ? [continue] : [dict get $s Q]}}]
     list [llength $jobs] [llength [lsearch -all -regexp [lmap j $jobs {dict get $j name}] {^c}]] \
         [dict get [lindex $jobs end] name] [llength [dict get $plan leakage]] [lsort -unique $cleared] \
-        [ibt::flop::count $plan] [ibt::flop::count [ibt::flop::search_plan ibt_dfrtp_1 none.spice]]
-} {245 49 r3_6_6 12 0 257 5}
+        [ibt::flop::count $plan] [ibt::flop::count [ibt::flop::search_plan ibt_dfrtp_1 none.spice]] \
+        [llength [dict get $plan constraints]]
+} {245 49 r3_6_6 12 0 257 5 57}
 
 test flopchar-1.2 {a cell that is no flop, a flop with a role missing and a role off its pins are refused} {
     dict set ibt::arcs::cells ibt_case_flop {inputs {CK D R} flop {clock CK data D output Q} outputs {Q {function "IQ" arcs {}}}}
-    dict set ibt::arcs::cells ibt_case_flop2 {inputs {CK D} flop {clock CK data D clear R output Q} outputs {Q {function "IQ" arcs {}}}}
+    dict set ibt::arcs::cells ibt_case_flop2 {inputs {CK D} flop {clock CK data D clear R output Q master m slave s} outputs {Q {function "IQ" arcs {}}}}
     set result [list [error_of {ibt::flop::base ibt_inv_1 tt_025C_1v80 none.spice}] \
         [error_of {ibt::flop::base ibt_case_flop tt_025C_1v80 none.spice}] \
         [error_of {ibt::flop::base ibt_case_flop2 tt_025C_1v80 none.spice}] \
@@ -113,15 +114,23 @@ test flopchar-3.1 {a span's energy is its supply charge times VDD, less its leak
     list [format %.6g [ibt::flop::energy $plan -2e-13 10 2 0.01 1]] [format %.6g [ibt::flop::energy $plan -2e-13 10 2 0.01 0]]
 } {0.34378 0.35998}
 
-# a measured dict of a flop with every table at one value
+# A measured dict of a flop with every table at one value, and each
+# constraint's table with its middle entry at a value of its own
 proc flat_measured {plan} {
     set rows [lrepeat 7 [lrepeat 7 0.2]]
     set tables [dict create delay $rows slew $rows energy $rows]
     set leakage {}
     foreach state [dict get $plan leakage] { lappend leakage $state 1.0 }
+    set constraints {}
+    foreach {kind middle} {setup_rise 0.011 setup_fall 0.012 hold_rise 0.013 hold_fall -0.014 recovery 0.015 removal 0.016} {
+        dict set constraints $kind [list {0.1 0.1 0.1} [list 0.1 $middle 0.1] {0.1 0.1 0.1}]
+    }
+    dict set constraints width_high 0.21
+    dict set constraints width_low 0.22
+    dict set constraints width_clear 0.23
     dict create clock [dict create rise $tables fall $tables] clear [dict create fall $tables] \
         charges {CLK {rise 0.002 fall 0.002} D {rise 0.0015 fall 0.0015} RESET_B {rise 0.003 fall 0.003}} \
-        inputs {D {rise 0.001 fall 0.002} RESET_B {rise 0.003}} leakage $leakage
+        inputs {D {rise 0.001 fall 0.002} RESET_B {rise 0.003}} leakage $leakage constraints $constraints
 }
 
 test flopchar-4.1 {a flop's Liberty group has its state, a clock pin, and a rising-edge and a clear arc, and reads back} {
@@ -131,23 +140,34 @@ test flopchar-4.1 {a flop's Liberty group has its state, a clock pin, and a risi
     set ff [lindex [ibt::library::groups $cell ff] 0]
     set q [lindex [ibt::library::groups $cell pin Q] 0]
     set clk [lindex [ibt::library::groups $cell pin CLK] 0]
+    set d [lindex [ibt::library::groups $cell pin D] 0]
+    set r [lindex [ibt::library::groups $cell pin RESET_B] 0]
     list [ibt::library::attribute $ff clear] [ibt::library::attribute $clk clock] \
         [lmap t [ibt::library::groups $q timing] {ibt::library::attribute $t timing_type}] \
-        [llength [ibt::library::groups $cell leakage_power]]
-} {!RESET_B true {rising_edge clear} 12}
+        [llength [ibt::library::groups $cell leakage_power]] \
+        [lmap t [ibt::library::groups $d timing] {ibt::library::attribute $t timing_type}] \
+        [lmap t [ibt::library::groups $r timing] {ibt::library::attribute $t timing_type}] \
+        [ibt::library::attribute $clk min_pulse_width_high] [ibt::library::attribute $clk min_pulse_width_low] \
+        [ibt::library::attribute $r min_pulse_width_low]
+} {!RESET_B true {rising_edge clear} 12 {setup_rising hold_rising} {recovery_rising removal_rising} 0.21 0.22 0.23}
 
-test flopchar-4.2 {an input without a charge is refused} {
+test flopchar-4.2 {an input without a charge, a constraint without a table and a missing pulse width are refused} {
     set measured [flat_measured $plan]
     dict unset measured charges D
-    error_of {ibt::flop::liberty $plan $measured 39.96}
-} {input D has no capacitance from any run}
+    set nohold [flat_measured $plan]
+    dict unset nohold constraints hold_fall
+    set nowidth [flat_measured $plan]
+    dict unset nowidth constraints width_clear
+    list [error_of {ibt::flop::liberty $plan $measured 39.96}] [error_of {ibt::flop::liberty $plan $nohold 39.96}] \
+        [error_of {ibt::flop::liberty $plan $nowidth 39.96}]
+} {{input D has no capacitance from any run} {the constraint hold_fall of D has no table} {the pulse width width_clear of RESET_B has no value}}
 
 test flopchar-4.3 {the flop's Verilog model clears and clocks, with the clock's and the clear's paths at the middle point} {
     set text "library (\"case\") {\n[ibt::flop::liberty $plan [flat_measured $plan] 39.96]\n}\n"
     set path [case_file flop.lib $text]
     set model [ibt::verilog::model [ibt::library::read $path] ibt_dfrtp_1]
-    lmap line [split $model \n] {expr {[regexp {always|<=|=>} $line] ? [string trim $line] : [continue]}}
-} {{always @(posedge CLK or negedge RESET_B)} {Q <= 1'b0;} {Q <= D;} {(posedge CLK => (Q +: D)) = (0.2, 0.2);} {(negedge RESET_B => (Q +: 1'b0)) = (0.2, 0.2);}}
+    lmap line [split $model \n] {expr {[regexp {always|<=|=>|\$} $line] ? [string trim $line] : [continue]}}
+} {{always @(posedge CLK or negedge RESET_B)} {Q <= 1'b0;} {Q <= D;} {(posedge CLK => (Q +: D)) = (0.2, 0.2);} {(negedge RESET_B => (Q +: 1'b0)) = (0.2, 0.2);} {$setuphold(posedge CLK, posedge D, 0.011, 0.013);} {$setuphold(posedge CLK, negedge D, 0.012, -0.014);} {$recrem(posedge RESET_B, posedge CLK, 0.015, 0.016);} {$width(posedge CLK, 0.21);} {$width(negedge CLK, 0.22);} {$width(negedge RESET_B, 0.23);}}
 
 test flopchar-5.1 {a flop's deck prints every name that its tables read, and no other, in its search and at a corner} {
     set result {}
@@ -159,6 +179,29 @@ test flopchar-5.1 {a flop's deck prints every name that its tables read, and no 
         lappend result [llength $expected] [expr {$printed eq $expected}]
     }
     set result
-} {5 1 2622 1}
+} {5 1 2793 1}
+
+test flopchar-6.1 {each edge constraint's bisection starts from the one before it, and each kind's first and each width from its own bracket} {
+    set jobs [dict get $plan constraints]
+    set firsts [lmap j $jobs {expr {[dict get $j first] ? [dict get $j name] : [continue]}}]
+    set second [lindex $jobs 1]
+    list [llength $firsts] [lindex $firsts 0] [lindex $firsts end] [dict get $second previous] [dict get $second a] [dict get $second c]
+} {9 k_setup_rise_0_0 k_width_clear_0_0 k_setup_rise_0_0 1 0}
+
+test flopchar-6.2 {a constraint table's rows follow the clock's slew and its columns the pin's, and a bisection that did not end is refused} {
+    set results {}
+    foreach job [dict get $plan constraints] {
+        set n [dict get $job name]
+        # a value that tells the clock's slew c from the pin's a
+        dict set results $n [expr {(10 * [dict get $job c] + [dict get $job a]) * 1e-12}]
+        dict set results ${n}_stage 3
+        dict set results ${n}_runs 8
+    }
+    set tables [ibt::flop::constraint_tables $plan $results]
+    set broken [dict replace $results k_removal_2_1_stage 4]
+    list [lmap row [dict get $tables setup_rise] {lmap v $row {format %.3g [expr {$v * 1000}]}}] \
+        [format %.3g [dict get $tables width_low]] [error_of {ibt::flop::constraint_tables $plan $broken}] \
+        [ibt::flop::bisection_runs $plan $results]
+} {{{0 1 2} {10 11 12} {20 21 22}} 0 {the bisection of k_removal_2_1 ended at stage 4 after 8 runs, not at its resolution} 474}
 
 cleanupTests

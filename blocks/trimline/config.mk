@@ -20,7 +20,7 @@ export PLACE_DENSITY = 0.40
 # remove_buffers would take out ibt_buf_2, which the netlist asks for
 export REMOVE_ABC_BUFFERS = 0
 # the floorplan's repair_timing may neither swap pins, clone gates, remove
-# buffers nor swap threshold voltages; with no clock it has nothing to repair
+# buffers nor swap threshold voltages
 export SKIP_PIN_SWAP = 1
 export SKIP_GATE_CLONING = 1
 export SKIP_BUFFER_REMOVAL = 1

@@ -1,12 +1,15 @@
 // trimline: a coarse-and-fine delay line of Ibtrim cells
-module trimline (IN, EN, SEL, TRIM0, TRIM1, TRIM2, OUT);
+module trimline (IN, EN, SEL, TRIM0, TRIM1, TRIM2, CLK, RESET_B, OUT, SAMPLE);
   input IN;
   input EN;
   input SEL;
   input TRIM0;
   input TRIM1;
   input TRIM2;
+  input CLK;
+  input RESET_B;
   output OUT;
+  output SAMPLE;
 
   wire gated;
   wire s1, s2, s3, s4, s5, s6, s7, s8;
@@ -39,4 +42,7 @@ module trimline (IN, EN, SEL, TRIM0, TRIM1, TRIM2, OUT);
   ibt_mux2i_1 u_pick (.A0(s4), .A1(t4), .S(SEL), .Y(picked));
   ibt_inv_4 u_drive (.A(picked), .Y(driven));
   ibt_buf_2 u_out (.A(driven), .X(OUT));
+
+  // sample the output on the rising edge of CLK, cleared while RESET_B is low
+  ibt_dfrtp_1 u_sample (.CLK(CLK), .D(OUT), .RESET_B(RESET_B), .Q(SAMPLE));
 endmodule

@@ -96,14 +96,14 @@ On the trimline block `check_antennas -verbose` on the `6_final.odb` of `make bl
 
 ## The trimline block
 
-trimline is a small coarse-and-fine delay line. An ibt_nand2_1 gates IN with EN, and eight ibt_inv_1 stages and four ibt_dlyt3_1 stages follow. The first two trimmed stages take their code from the input ports TRIM2, TRIM1 and TRIM0. The third runs at code 5 and the fourth at code 2, each from an ibt_tie_1 of its own, so that the routed block uses every row cell. An ibt_mux2i_1 picks the tap after four inverter stages or the one after the trimmed stages by SEL, and an ibt_inv_4 and an ibt_buf_2 drive OUT. The core is set by `CORE_UTILIZATION = 15`, which makes it about 42 um square so that it holds one met4 and one met5 strap of each supply.
+trimline is a small coarse-and-fine delay line. An ibt_nand2_1 gates IN with EN, and eight ibt_inv_1 stages and four ibt_dlyt3_1 stages follow. The first two trimmed stages take their code from the input ports TRIM2, TRIM1 and TRIM0. The third runs at code 5 and the fourth at code 2, each from an ibt_tie_1 of its own, so that the routed block uses every row cell. An ibt_mux2i_1 picks the tap after four inverter stages or the one after the trimmed stages by SEL, and an ibt_inv_4 and an ibt_buf_2 drive OUT. An ibt_dfrtp_1 samples OUT on the rising edge of the new port CLK into the output SAMPLE, and the new port RESET_B clears it; with it the routed block uses every row cell. The SDC puts a 10 ns clock on CLK. The core is set by `CORE_UTILIZATION = 15`, which makes it about 42 um square so that it holds one met4 and one met5 strap of each supply.
 
 | Figure | Value |
 |---|---|
-| Die area | 2062.98 um2 |
-| Core area | 1630.37 um2 (40.80 um by 39.96 um, 12 rows of 85 sites) |
-| Cells with taps | 279.72 um2, 17.2% of the core |
-| Routed wire length | 166 um (met1 47 um, met2 82 um, met3 36 um) |
+| Die area | 2354.19 um2 |
+| Core area | 1745.45 um2 (43.68 um by 39.96 um, 12 rows of 91 sites) |
+| Cells with taps | 330.87 um2, 19.0% of the core |
+| Routed wire length | 226 um (met1 78 um, met2 82 um, met3 65 um) |
 
 | Cell | Instances |
 |---|---|
@@ -114,13 +114,16 @@ trimline is a small coarse-and-fine delay line. An ibt_nand2_1 gates IN with EN,
 | ibt_mux2i_1 | 1 |
 | ibt_inv_4 | 1 |
 | ibt_buf_2 | 1 |
-| ibt_tap_1 | 14 |
-| ibt_fill_1 | 845 |
+| ibt_dfrtp_1 | 1 |
+| ibt_tap_1 | 21 |
+| ibt_fill_1 | 885 |
+
+Clock tree synthesis adds nothing: with one sink on CLK, its log says `Net "CLK" has 1 sinks. Skipping...` and `TritonCTS found 0 clock nets`, so the instance count stays that of the netlist.
 
 The flow is told that ibt_tie_1 is the tie cell (`TIEHI_CELL_AND_PORT` and `TIELO_CELL_AND_PORT` in the platform's `config.mk`), but tie repair stays off (`SKIP_REPAIR_TIE_FANOUT = 1`). `repair_tie_fanout` gives every tied pin a tie cell of its own, and the netlist's two tie cells feed six trim pins. A floorplan run of this tree with `SKIP_REPAIR_TIE_FANOUT=0` (not kept) logged `Inserted 3 tie ibt_tie_1 instances` once for LO and once for HI, which would change the instance count that the block is held to.
 
-`make block` at the commit that weighted the trim loads of ibt_dlyt3_1 again (with all eight cores of this machine, after `make views`) gave these `count:` and `block:` lines, and the flow took 49 s. Its 19 logs hold no `ODB-0176` or `ODB-0034` line. The two-core CI runs of the closing note give the stage's time on two cores. The `make block` run at 60ba9e3 (8 threads), before the wells were defined, left 1051 such lines in its logs, 13 of `ODB-0176` and 1038 of `ODB-0034`.
+`make block` at the commit that added the sampling ibt_dfrtp_1 (on four cores of this machine, `taskset -c 4-7 make block`) gave these `count:` and `block:` lines, and the flow took 68 s. Its 19 logs hold no `ODB-0176` or `ODB-0034` line. The two-core CI runs of the closing note give the stage's time on two cores. The `make block` run at 60ba9e3 (8 threads), before the wells were defined, left 1051 such lines in its logs, 13 of `ODB-0176` and 1038 of `ODB-0034`.
 
-The cell area is the sum over the masters other than ibt_fill_1 of the instance count times the LEF width times 3.33 um, which is 84.00 um times 3.33 um, or 279.72 um2. The core area is 12 rows of 85 sites of 0.48 um times 3.33 um, or 1630.368 um2. `tests/block.test` computes both from the final DEF and the committed LEF and compares them with the summary within 0.01 um2.
+The cell area is the sum over the masters other than ibt_fill_1 of the instance count times the LEF width times 3.33 um, which is 99.36 um times 3.33 um, or 330.8688 um2. The core area is 12 rows of 91 sites of 0.48 um times 3.33 um, or 1745.4528 um2. `tests/block.test` computes both from the final DEF and the committed LEF and compares them with the summary within 0.01 um2.
 
 The figures are the `count:` and `block:` lines of that `make block` run, and the wire length on each layer comes from its `5_2_route` log. `signoff run signoff/ibtrim.toml` judges the routed odb and GDS under `[routed]`: the block's DRC in Magic and in the kit's KLayout deck, its LVS in Netgen, and that it uses every row cell as now drawn.

@@ -65,6 +65,7 @@ Each deck reads of the kit's models only what the cells use. `tech/models.tcl` t
 | ibt_mux2i_1 | Y = !(S ? A1 : A0) | A0 to Y and A1 to Y in two side states each, S to Y under two `when` | 30 | 302 |
 | ibt_dlyt3_1 | Y = !A, delay set by T2 T1 T0 | A to Y under eight `when`, one for each trim code | 40 | 432 |
 | ibt_tie_1 | HI = 1, LO = 0 | none | 0 | 1 |
+| ibt_dfrtp_1 | Q takes D at CLK's rising edge, cleared while RESET_B is low | CLK to Q, RESET_B to Q in four side states, 57 constraint bisections | 5 | 257, and the bisections' runs |
 
 The search runs five transients for each arc and side state at tt. A corner's run count holds 49 transients for each arc and side state, one leakage operating point for each input state, and one capacitance transient for each input that starts no arc (T0, T1 and T2 of ibt_dlyt3_1) in each state of the other inputs. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
 
@@ -96,7 +97,24 @@ The energies follow the spans of the runs. A rising clock edge's energy, which t
 
 The step and the breakpoints follow the logic cells': the largest step is a fiftieth of the expected output transition, or 2 ps under 150 ps, and breakpoints cut the ramps of the measured edge's pin. The driver refuses a run whose output edge ends less than three of its own transitions before its span, whose coarse step fits fewer than ten times into that edge, and a clear run whose Q is not low at its end.
 
-The Liberty group holds the `ff` state (next_state D, clocked_on CLK, clear !RESET_B), CLK as the clock, a `rising_edge` arc (non_unate) and a `clear` arc (positive_unate, cell_fall only) on Q, and the leakage of the twelve states. `char/verilog.tcl` writes the model with the clocked assignment and the clear, and the paths `(posedge CLK => (Q +: D))` and `(negedge RESET_B => (Q +: 1'b0))` at the middle point. Setup, hold, recovery, removal and the least pulse widths are not characterised yet; `signoff`'s liberty check names setup and hold of D as missing, and that item stands in `signoff/pending`.
+The Liberty group holds the `ff` state (next_state D, clocked_on CLK, clear !RESET_B), CLK as the clock, a `rising_edge` arc (non_unate) and a `clear` arc (positive_unate, cell_fall only) on Q, and the leakage of the twelve states. `char/verilog.tcl` writes the model with the clocked assignment and the clear, and the paths `(posedge CLK => (Q +: D))` and `(negedge RESET_B => (Q +: 1'b0))` at the middle point. 
+The constraints are bisections inside the same session (`char/flop_constraints.tcl`), at the least load:
+
+| Kind | Constrained edge | The run | Passes where |
+|---|---|---|---|
+| setup, D rising | D rises x before CLK | Q starts low | Q has crossed half its swing 1.1 times the nominal clock-to-Q delay after CLK's 50% and ends above 90% of VDD |
+| setup, D falling | D falls x before CLK | a clock pulse first sets Q | Q has crossed half 1.1 times the nominal delay after CLK and ends under 10% |
+| hold, D rising | D rises x after CLK | Q set, then D low, so CLK takes 0 | as the setup of D falling |
+| hold, D falling | D falls x after CLK | Q low, D high, so CLK takes 1 | as the setup of D rising |
+| recovery | RESET_B rises x before CLK | D high, Q cleared | as the setup of D rising |
+| removal | RESET_B rises x after CLK | D high, Q cleared | Q stays under 10% of VDD for 1 ns after CLK's 50%, and the master's and the slave's latch nodes (m2 and s1) are then above 90%, their cleared values |
+| CLK high | CLK high x wide | D high, Q cleared | Q rises as for the setup |
+| CLK low | CLK low x wide, then up | a clock edge sets Q, D drops while CLK is high | Q falls as for the setup of D falling |
+| RESET_B low | RESET_B low x wide | a clock edge sets Q | Q falls 1.1 times the nominal RESET_B to Q delay after the clear's 50% and ends low |
+
+x runs from 50% to 50% of the two edges. The earlier of the two edges comes first, 0.5 ns after the clear's release or the data's drop and half its ramp, so that a run is as long as its own x asks. A push-out kind first runs once with x at its far limit, 0.5 ns plus the constrained pin's ramp and half the clock's, to take the nominal delay, at the lowest slew of the constrained pin for each clock slew. Each bisection starts from the neighbouring point's result (one pin slew lower, or at the lowest pin slew one clock slew lower) with a bracket of 32 ps either side, or from zero with 0.5 ns at a kind's first point; the bracket grows inside the far limits until its high end passes and its low end fails, and then halves to 1 ps. The result is the least passing x. A bisection that takes more than 30 runs, or finds no passing or no failing x inside the limits, is refused by the driver. Constraint runs take a largest step of 4 ps: at the middle slews at tt every kind took the same value with 2 ps and 4 ps, in half the time, while 8 ps moved the high clock pulse by 0.9 ps (trial runs, not kept). Setup, hold, recovery and removal are 3 by 3 tables in the clock's slew (rows) and the constrained pin's slew (columns), at the slews 0.01, 0.122 and 1.5 ns; the pulse widths are one value each, at the fastest slew, whose ramps fit inside the narrowest pulse, and go into the Liberty as `min_pulse_width_high` and `min_pulse_width_low`. The Verilog model carries `$setuphold`, `$recrem` and `$width` with the middle entries of the typical Liberty. `tests/flop.test` case flop-2.1 runs the extracted flop at each committed constraint of the typical Liberty plus and minus 2 ps: it must work above and fail below. `signoff`'s arcs check runs the cell at each setup, hold, recovery, removal and pulse width at one grid point and 30% short of it, and its liberty check finds each `specify` check within its table's range.
+
+`make views` at the commit that added the constraints, with six cores, gave for ibt_dfrtp_1 257 runs and 57 bisections a corner; the bisections took 619 runs at tt and 662 at ss, and the sessions took 188.6 s and 220.8 s. At tt and the middle slews the flop's setup is 7.7 ps with D rising and 86.7 ps with D falling, its hold 91.9 ps and -21.9 ps, its recovery -45.8 ps and its removal 82.5 ps, and the least pulse widths are 149.1 ps for CLK high, 255.7 ps for CLK low and 172.8 ps for RESET_B low.
 
 ## Checks against a second simulation
 
