@@ -78,16 +78,17 @@ trim-order:
 
 # Read the kit cells' device types beside the extraction of the hd cells,
 # simulate each logic cell beside its hd cell with one deck a cell side by
-# side, and write the datasheets from the committed views
+# side, and write the datasheets of every characterised cell from the
+# committed views; a flop has no same-bench run
 datasheets:
 	@start=$$(date +%s); \
-	tclsh datasheet/devices.tcl $(LOGIC_CELLS) & devices=$$!; \
+	tclsh datasheet/devices.tcl $(CHAR_CELLS) & devices=$$!; \
 	tclsh datasheet/bench.tcl extract $(LOGIC_CELLS); extracted=$$?; \
 	wait $$devices || exit 1; [ $$extracted -eq 0 ] || exit 1; \
 	printf '%s\n' $(SHEET_ORDER) | xargs -P $$(nproc) -I{} tclsh datasheet/bench.tcl run {} || exit 1; \
 	rm -f build/datasheets/*.md; \
-	tclsh datasheet/datasheet.tcl build/datasheets $(LOGIC_CELLS) || exit 1; \
-	echo "datasheets: $(words $(LOGIC_CELLS)) pages in $$(( $$(date +%s) - start )) s"
+	tclsh datasheet/datasheet.tcl build/datasheets $(CHAR_CELLS) || exit 1; \
+	echo "datasheets: $(words $(CHAR_CELLS)) pages in $$(( $$(date +%s) - start )) s"
 
 # write the ORFS platform ibt130 from the committed views and the drawn GDS
 platform:

@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach step {arcs logic liberty library} {
     source [file join $root char $step.tcl]
 }
-foreach step {kit devices read interpolate figures views page timing trim summary} {
+foreach step {kit devices read interpolate figures views page timing trim summary flop} {
     source [file join $root datasheet $step.tcl]
 }
 
@@ -49,12 +49,27 @@ proc ibt::sheet::page {root build cell} {
     return [list "[join $sections \n\n]\n" $figures]
 }
 
+# A flop's page, and its index figures: its area and leakage, and no mean
+# delay or energy, which its page gives by arc and constraint instead
+proc ibt::sheet::flop_sheet {root cell} {
+    set views [views $root $cell]
+    lassign [size_section $root $cell] - area hd_area hs_area
+    set leak [lmap view {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80} {
+        attribute [lindex [dict get $views $view] 2] cell_leakage_power
+    }]
+    list [flop_page $root $cell] [list area $area $hd_area $hs_area delay - - - energy - - - leakage {*}$leak]
+}
+
 # write every page and the index into a folder
 proc ibt::sheet::write {root build folder cells} {
     file mkdir $folder
     set rows {}
     foreach cell $cells {
-        lassign [page $root $build $cell] text figures
+        if {[dict exists [ibt::arcs::cell $cell] flop]} {
+            lassign [flop_sheet $root $cell] text figures
+        } else {
+            lassign [page $root $build $cell] text figures
+        }
         set channel [open [file join $folder $cell.md] w]
         puts -nonewline $channel $text
         close $channel

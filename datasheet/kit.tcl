@@ -10,6 +10,7 @@ namespace eval ibt::kit {
         ibt_mux2i_1 {hd sky130_fd_sc_hd__mux2i_1 hs sky130_fd_sc_hs__mux2i_1}
         ibt_dlyt3_1 {hd sky130_fd_sc_hd__inv_1   hs sky130_fd_sc_hs__inv_1}
         ibt_tie_1   {hd sky130_fd_sc_hd__conb_1  hs sky130_fd_sc_hs__conb_1}
+        ibt_dfrtp_1 {hd sky130_fd_sc_hd__dfrtp_1 hs sky130_fd_sc_hs__dfrtp_1}
     }
 }
 

@@ -696,3 +696,21 @@ router.
        pins' internal power give.
      - ``signoff``'s arcs check on ibt_dfrtp_1 and ``tests/flopchar.test``
        case flopchar-3.1 (the energy of a span by hand).
+   * - 51
+     - The first constraint runs of ibt_dfrtp_1 allowed the constrained edge
+       0.5 ns either side of the clock's 50% point. With a data ramp of
+       2.5 ns the nominal run then still moved D at the clock's edge and Q
+       did not rise at ss, and with the clock's ramp of 2.5 ns the removal
+       at ss lay past the limit, so the driver refused both bisections. The
+       runs also put the clock's edge at a fixed time late enough for the
+       farthest edge, and the flop's sessions took 346 s at tt on two cores.
+     - high
+     - The limit is 0.5 ns plus the constrained pin's ramp and half the
+       clock's. The earlier of the two edges comes first, 0.5 ns after the
+       clear's release or the data's drop, so a run is as long as its own
+       distance asks; the nominal delay is run once for each clock slew, and
+       the constraint runs take a largest step of 4 ps, which gave the same
+       value of every kind as 2 ps at the middle slews. The tt session then
+       took 188.6 s with six runs side by side.
+     - ``tests/flopchar.test`` cases flopchar-6.1 and 6.2, ``tests/flop.test``
+       case flop-2.1, and the ``char:`` lines of ``make lib``.

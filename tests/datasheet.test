@@ -332,4 +332,23 @@ test datasheet-4.4 {a trimmed stage's Liberty that lacks a code is refused by na
     error_of {ibt::sheet::trim_section $views}
 } {the Liberty of case_trim at tt_025C_1v80 has no arc for trim code 7}
 
+test datasheet-6.1 {the flop's page shows the typical Liberty's middle setup of D rising and its CLK high pulse} {
+    set text [ibt::sheet::flop_page $::root ibt_dfrtp_1]
+    set cell [ibt::sheet::cell $typical ibt_dfrtp_1]
+    set setup [ibt::sheet::table_at [ibt::sheet::timing_of $cell D CLK setup_rising] rise_constraint 0.122474 0.122474 $typical]
+    set high [ibt::library::attribute [lindex [ibt::library::groups $cell pin CLK] 0] min_pulse_width_high]
+    set setup_row [lsearch -inline [split $text \n] "| setup, D rising | *"]
+    set high_row [lsearch -inline [split $text \n] "| CLK high | *"]
+    list [expr {[lindex [split $setup_row |] 2] == [ibt::sheet::ps $setup]}] [expr {[lindex [split $high_row |] 2] == [ibt::sheet::ps $high]}]
+} {1 1}
+
+test datasheet-6.2 {a kit's pulse width table that starts at another slew is refused, and a missing pin gives a dash} {
+    set text {cell ("k") { pin ("CLK") { timing () { timing_type : "min_pulse_width"; rise_constraint ("t") { index_1 ("0.02, 0.5"); values ("0.3, 0.4"); } } } }}
+    lassign [ibt::library::statements [ibt::library::tokens $text] 0] statements
+    set group [lindex $statements 0]
+    list [error_of {ibt::sheet::width_of $group CLK min_pulse_width_high rise_constraint 0.01 0 case.lib}] \
+        [ibt::sheet::width_of $group D min_pulse_width_high rise_constraint 0.01 0 case.lib] \
+        [ibt::sheet::width_of $group CLK min_pulse_width_high rise_constraint 0.02 0 case.lib]
+} {{the rise_constraint table of the pulse width of CLK in case.lib starts at 0.02 ns, not at 0.01 ns} - 0.3}
+
 cleanupTests

@@ -37,7 +37,7 @@ The gates stand in twelve columns, from the left: the output inverter (s1, at 0.
 
 The rules fit the columns in 19 sites. The router finds no plan at 19 to 24 sites, and plans the cell at 25, with the 6 sites to spare shared among the eleven gaps. The source names `sites 25`, so the router starts there (see Refusals). The sky130hs platform's dfrtp_1 takes 23 sites of 0.48 um at the same height, without the drawn margin of a contacted region (0.32 um) and of the gate pads. On met1 run ckb (3.4 um to 11.0 um) and ck (4.1 um to 9.0 um) to the four transmission gates, RESET_B (1.1 um to 6.5 um) between the two NAND2, m1 (5.4 um to 8.6 um) from the input gate to the master's NAND2 and feedback gate, s1 (0.6 um to 3.6 um) from the slave's gates to the output inverter, Q (0.1 um to 2.3 um) to the slave's NAND2, and m2 from the master's NAND2 to its feedback inverter. The figures come from the plan of `make draw CELL=ibt_dfrtp_1` at the commit that added the cell, and `make render CELL=ibt_dfrtp_1` renders it into `build/render/`.
 
-`tests/flop.test` runs the flop as `signoff extract` gives it, at tt (1.8 V, 25 C) and ss (1.6 V, 100 C): Q takes D at each rising edge, stays low while RESET_B is low across a rising edge in either clock phase, and keeps its value while D moves between edges. `signoff`'s logic check compares it with its Verilog model at both corners, and its arcs check its clock and clear arcs, capacitances, energies, leakage and constraints (`doc/characterisation.md`, the flop). The trimline block samples its output with it (`doc/block.md`). Its datasheet page is not written yet (pending row `release1:datasheet:ibt_dfrtp_1`).
+`tests/flop.test` runs the flop as `signoff extract` gives it, at tt (1.8 V, 25 C) and ss (1.6 V, 100 C): Q takes D at each rising edge, stays low while RESET_B is low across a rising edge in either clock phase, and keeps its value while D moves between edges. `signoff`'s logic check compares it with its Verilog model at both corners, and its arcs check its clock and clear arcs, capacitances, energies, leakage and constraints (`doc/characterisation.md`, the flop). The trimline block samples its output with it (`doc/block.md`), and its datasheet page, `doc/datasheets/ibt_dfrtp_1.md`, sets its arcs, constraints and pulse widths beside sky130_fd_sc_hd__dfrtp_1 and the sky130hs dfrtp_1.
 
 ### ibt_tie_1
 

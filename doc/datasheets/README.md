@@ -12,6 +12,7 @@ Each page gives one logic cell beside its nearest cell of the kit's hd library a
 | [ibt_mux2i_1](ibt_mux2i_1.md) | 12.7872 | 1.28 | 1.00 | 162.9 | 0.82 | 1.12 | 14.02 | 2.22 | 0.75 | 0.3963 | 67.27 | 1.18 |
 | [ibt_dlyt3_1](ibt_dlyt3_1.md) | 43.1568 | 11.50 | 9.00 | 136.0 | 1.40 | 1.75 | 40.17 | 14.62 | 6.01 | 0.3549 | 66.64 | 2.27 |
 | [ibt_tie_1](ibt_tie_1.md) | 4.7952 | 1.28 | 1.00 | - | - | - | - | - | - | -2.498e-08 | - | - |
+| [ibt_dfrtp_1](ibt_dfrtp_1.md) | 39.9600 | 1.60 | 1.09 | - | - | - | - | - | - | 0.4626 | 39.70 | 0.75 |
 
 ## Device types
 
@@ -25,9 +26,11 @@ Ibtrim uses sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 only. The compar
 | sky130_fd_sc_hd__nand2_1 | kit CDL | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
 | sky130_fd_sc_hd__mux2i_1 | kit CDL | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt |
 | sky130_fd_sc_hd__conb_1 | kit CDL | sky130_fd_pr__res_generic_po |
+| sky130_fd_sc_hd__dfrtp_1 | kit CDL | sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt, sky130_fd_pr__special_nfet_01v8 |
 | sky130_fd_sc_hs__inv_1 | Magic extraction of the GDS | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
 | sky130_fd_sc_hs__inv_4 | Magic extraction of the GDS | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
 | sky130_fd_sc_hs__buf_2 | Magic extraction of the GDS | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
 | sky130_fd_sc_hs__nand2_1 | Magic extraction of the GDS | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
 | sky130_fd_sc_hs__mux2i_1 | Magic extraction of the GDS | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
 | sky130_fd_sc_hs__conb_1 | Magic extraction of the GDS | sky130_fd_pr__res_generic_po |
+| sky130_fd_sc_hs__dfrtp_1 | Magic extraction of the GDS | sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8 |
