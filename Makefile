@@ -16,7 +16,7 @@ LONGEST := ibt_dlyt3_1 ibt_dfrtp_1 ibt_mux2i_1 ibt_nand2_1
 CHAR_ORDER := $(LONGEST) $(filter-out $(LONGEST),$(CHAR_CELLS))
 SHEET_ORDER := $(filter $(LOGIC_CELLS),$(CHAR_ORDER))
 
-.PHONY: all draw drawn render checks contacts margins lib trim-order datasheets platform block views test unit signoff clean
+.PHONY: all draw drawn render checks contacts margins lib fit trim-order datasheets platform block views test unit signoff clean
 
 all: draw
 
@@ -71,6 +71,17 @@ lib:
 	for corner in $(CORNERS); do tclsh char/merge.tcl $$corner $(CHAR_CELLS) || exit 1; done; \
 	tclsh char/verilog.tcl build/lib/ibtrim__tt_025C_1v80.lib build/verilog $(CHAR_CELLS) || exit 1; \
 	echo "lib: $(words $(CHAR_CELLS)) cells at $(words $(CORNERS)) corners in $$(( $$(date +%s) - start )) s"
+
+# Fit g and p of each logic cell's inputs to delays against fanout, one
+# ngspice session a cell and corner side by side on the extracted netlists
+# that make lib wrote, and write the report build/effort/fit.md
+FIT_CELLS := ibt_dlyt3_1 ibt_mux2i_1 ibt_nand2_1 ibt_inv_4 ibt_buf_2 ibt_inv_1
+fit:
+	@start=$$(date +%s); \
+	for cell in $(FIT_CELLS); do for corner in $(CORNERS); do echo "$$cell $$corner"; done; done | \
+		xargs -P $$(nproc) -L 1 tclsh effort/fit.tcl run || exit 1; \
+	tclsh effort/fit.tcl report "$(CORNERS)" $(FIT_CELLS) || exit 1; \
+	echo "fit: $(words $(FIT_CELLS)) cells at $(words $(CORNERS)) corners in $$(( $$(date +%s) - start )) s"
 
 # check that the committed tables of the trimmed stage rise with its trim code at every point
 trim-order:

@@ -11,7 +11,7 @@ if {[llength $argv]} {
 }
 
 # the suites that take longest start first, to keep the cores busy to the end
-set longest {functions.test place.test char.test checks.test trim.test bench.test faults.test n042.test}
+set longest {functions.test place.test char.test checks.test trim.test effort.test bench.test faults.test n042.test flop.test}
 set first [lmap name $longest {expr {[file join $here $name] in $files ? [file join $here $name] : [continue]}}]
 set queue [concat $first [lmap file $files {expr {$file in $first ? [continue] : $file}}]]
 

@@ -25,6 +25,9 @@ stage drawn make drawn || status=1
 # characterise the logic cells and write the Liberty files and models
 stage lib make lib || status=1
 
+# fit g and p of each logic cell's inputs to its delays against fanout
+stage fit make fit || status=1
+
 # simulate each logic cell beside its hd cell and write the datasheets
 stage datasheets make datasheets || status=1
 

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $::root effort effort.tcl]
+source [file join $::root effort fit.tcl]
 
 # A path's figures as text at the precision that the reference prints them:
 # exact fractions as a/b or whole numbers, doubles to the given digits, and
@@ -84,5 +85,56 @@ test effort-3.4 {fractions: lowest terms, a decimal taken exactly, an exact root
         [ibt::fraction::text [ibt::fraction::root {125 8} 3]] [format %.4f [ibt::fraction::root {126 1} 3]] \
         [error_of {ibt::fraction::parse 1/0}]
 } {-5/2 48/5 5/2 5.0133 {a fraction with a zero denominator}}
+
+test effort-4.1 {a least-squares line through points on a line is that line with no residual, and too few or equal x are refused} {
+    lassign [ibt::fit::line {1 2 3 4} {5 7 9 11}] a c residual
+    list $a $c $residual [error_of {ibt::fit::line {1} {2}}] [error_of {ibt::fit::line {2 2} {1 3}}] [error_of {ibt::fit::line {1 2} {1}}]
+} {2.0 3.0 0.0 {a line needs two or more points with one value each, not 1 and 1} {a line needs two different x} {a line needs two or more points with one value each, not 2 and 1}}
+
+# lines files of the reference inverter and of one more cell in a scratch build
+proc fit_case {name residual} {
+    set build [file dirname [scratch_path $name/x]]
+    file delete -force $build
+    foreach cell {ibt_inv_1 ibt_nand2_1} slope {10.0 12.0} {
+        set lines [dict create]
+        foreach label [expr {$cell eq "ibt_inv_1" ? "A" : "A B"}] {
+            foreach edge {rise fall mean} {
+                dict set lines $label $edge [list $slope 20.0 [expr {$cell eq "ibt_inv_1" ? 0.001 : $residual}]]
+            }
+        }
+        ibt::files::write [file join $build effort $cell tt_025C_1v80 lines.txt] $lines\n
+    }
+    return $build
+}
+
+test effort-4.2 {a residual just past 5% of the mean delay is listed, one just under is not, and g and p are taken against the inverter} {
+    lassign [ibt::fit::report [fit_case over 0.0501] {ibt_inv_1 ibt_nand2_1} tt_025C_1v80 0.05] rows - over
+    lassign [ibt::fit::report [fit_case under 0.0499] {ibt_inv_1 ibt_nand2_1} tt_025C_1v80 0.05] - - under
+    list [lrange [lindex $rows end] 0 6] $over $under
+} {{ibt_nand2_1 B 4/3 2 1.20 1.00 5.0} {{ibt_nand2_1 A at tt_025C_1v80: 5.0%} {ibt_nand2_1 B at tt_025C_1v80: 5.0%}} {}}
+
+test effort-4.3 {a cell with no fit at a corner is refused} {
+    error_of {ibt::fit::report [fit_case missing 0.01] {ibt_inv_1 ibt_mux2i_1} tt_025C_1v80 0.05}
+} {no fit of ibt_mux2i_1 at tt_025C_1v80; run it first}
+
+# The fitted g of NAND2's input A at tt against a hand calculation from two
+# of the simulated delays: the slope from fanout 1 to fanout 8 of the mean of
+# both edges, over that of the inverter. The two netlists come from signoff
+# extract into this suite's scratch folder.
+test effort-4.4 {the fitted g of ibt_nand2_1's A agrees with the ratio of two-point slopes of its delays and the inverter's within 2%} {
+    set build [file dirname [scratch_path sweep/x]]
+    file delete -force $build
+    exec signoff extract [file join $::root signoff ibtrim.toml] ibt_inv_1 ibt_nand2_1 --to [file join $build extracted] 2>@1
+    foreach cell {ibt_inv_1 ibt_nand2_1} {
+        ibt::fit::run $build $cell tt_025C_1v80
+    }
+    set inv [ibt::files::read [file join $build effort ibt_inv_1 tt_025C_1v80 lines.txt]]
+    set nand [ibt::files::read [file join $build effort ibt_nand2_1 tt_025C_1v80 lines.txt]]
+    set slope {{delays} {expr {([lindex $delays end] - [lindex $delays 0]) / 7.0}}}
+    set hand [expr {[apply $slope [dict get $nand A mean_delays]] / [apply $slope [dict get $inv A mean_delays]]}]
+    set fitted [lindex [dict get [ibt::fit::efforts $nand [dict get $inv A]] A mean] 0]
+    puts "  g of ibt_nand2_1 A at tt: fitted [format %.4f $fitted], by hand [format %.4f $hand]"
+    expr {abs($fitted - $hand) < 0.02 * $hand}
+} 1
 
 cleanupTests

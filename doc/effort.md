@@ -31,4 +31,38 @@ Each example also runs on a copy of its inputs with one load or branch changed (
 
 ## The g and p fit
 
-The fit of g and p for each input of each logic cell from ngspice sweeps (`effort/fit.tcl`) is not written yet; pending row `release2:effort:fit`.
+`effort/fit.tcl` (`make fit`, a stage of `make test` after `make lib`) fits g and p for each input of each logic cell to ngspice's delays against fanout, on the extracted netlists of `make lib`, in one ngspice session a cell and corner with one thread. For each input and each fanout h from 1 to 8 a chain of its own is loaded, run and removed in turn: a copy of the cell takes a 0.1 ns ramp on the input and drives the measured copy, so that its edge is realistic, and the measured copy drives h copies on the same input. The side inputs hold the input sensitive: B = 1 for NAND2's A and A = 1 for its B; S = 0 with A1 = 0 for the mux's A0, S = 1 with A0 = 0 for A1, A0 = 1 with A1 = 0 for S; ibt_dlyt3_1's A at code 0 and at code 7. The delay runs from the measured copy's input crossing half the swing to its output's, at both output edges.
+
+d = tau (g h + p) is fitted by least squares to the mean of the two edges, and to each edge alone: the slope over ibt_inv_1's slope at the same corner is g, and the intercept over tau is p, given here in multiples of ibt_inv_1's own p_inv. The residual is the root mean square of the fit's misses over the input's mean delay; an input whose residual passes 5% would be listed in `signoff/pending`, and none does. ibt_buf_2 and ibt_dlyt3_1 are not single gates of the catalogue, and the catalogue of page 7 gives no figure for a mux's select input, so those rows show a dash there. The figures are shown beside the catalogue and not judged against it.
+
+`tests/effort.test` case effort-4.4 compares the fitted g of NAND2's A at tt with a hand calculation from two simulated delays of each cell, the slope from fanout 1 to fanout 8, within 2%; in the run made for this page they were 1.1822 and 1.1819. Cases effort-4.1 to 4.3 test the line fit, a residual either side of 5%, and a missing fit.
+
+The figures below come from `make fit` at the commit that added the fit (six cores of this machine, 73 s; `build/effort/fit.md`). At tt, ibt_inv_1's tau is 10.5 ps and p_inv 2.0 tau.
+
+| Cell | Input | Catalogue g | Catalogue p | g tt_025C_1v80 | p tt_025C_1v80 | Residual tt_025C_1v80 (%) | g ss_100C_1v60 | p ss_100C_1v60 | Residual ss_100C_1v60 (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| ibt_dlyt3_1 | A_code0 | - | - | 1.00 | 3.00 | 0.2 | 1.02 | 3.05 | 0.2 |
+| ibt_dlyt3_1 | A_code7 | - | - | 1.12 | 7.20 | 0.2 | 1.16 | 7.01 | 0.3 |
+| ibt_mux2i_1 | A0 | 2 | 4 | 1.98 | 2.81 | 0.1 | 2.04 | 2.92 | 0.2 |
+| ibt_mux2i_1 | A1 | 2 | 4 | 1.93 | 3.66 | 0.3 | 2.03 | 3.88 | 0.4 |
+| ibt_mux2i_1 | S | - | - | 3.48 | 5.59 | 0.1 | 3.61 | 5.95 | 0.5 |
+| ibt_nand2_1 | A | 4/3 | 2 | 1.18 | 1.61 | 0.1 | 1.26 | 1.65 | 0.2 |
+| ibt_nand2_1 | B | 4/3 | 2 | 1.22 | 1.33 | 0.2 | 1.30 | 1.40 | 0.2 |
+| ibt_inv_4 | A | 1 | 1 | 0.96 | 0.84 | 0.1 | 0.96 | 0.82 | 0.2 |
+| ibt_buf_2 | A | - | - | 0.46 | 4.17 | 0.7 | 0.49 | 4.22 | 0.7 |
+| ibt_inv_1 | A | 1 | 1 | 1.00 | 1.00 | 0.2 | 1.00 | 1.00 | 0.3 |
+
+Each edge alone:
+
+| Cell | Input | g rise tt_025C_1v80 | p rise tt_025C_1v80 | Residual (%) | g fall tt_025C_1v80 | p fall tt_025C_1v80 | Residual (%) | g rise ss_100C_1v60 | p rise ss_100C_1v60 | Residual (%) | g fall ss_100C_1v60 | p fall ss_100C_1v60 | Residual (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ibt_dlyt3_1 | A_code0 | 0.96 | 3.28 | 0.1 | 1.08 | 2.76 | 0.5 | 1.00 | 3.33 | 0.0 | 1.06 | 2.83 | 0.4 |
+| ibt_dlyt3_1 | A_code7 | 1.00 | 8.44 | 0.1 | 1.35 | 6.12 | 0.4 | 1.05 | 7.91 | 0.1 | 1.33 | 6.27 | 0.4 |
+| ibt_mux2i_1 | A0 | 2.14 | 3.26 | 0.4 | 1.69 | 2.41 | 0.8 | 2.19 | 3.37 | 0.1 | 1.83 | 2.55 | 0.6 |
+| ibt_mux2i_1 | A1 | 2.01 | 3.53 | 0.1 | 1.76 | 3.78 | 0.8 | 2.14 | 3.63 | 0.1 | 1.87 | 4.09 | 0.6 |
+| ibt_mux2i_1 | S | 3.82 | 6.11 | 0.0 | 2.86 | 5.13 | 0.4 | 4.00 | 6.91 | 0.0 | 3.03 | 5.16 | 1.2 |
+| ibt_nand2_1 | A | 1.03 | 1.83 | 0.3 | 1.46 | 1.42 | 0.3 | 1.04 | 1.90 | 0.1 | 1.60 | 1.45 | 0.2 |
+| ibt_nand2_1 | B | 1.06 | 1.40 | 0.2 | 1.51 | 1.26 | 0.4 | 1.08 | 1.53 | 0.2 | 1.65 | 1.29 | 0.2 |
+| ibt_inv_4 | A | 0.97 | 0.81 | 0.4 | 0.95 | 0.86 | 0.9 | 0.96 | 0.80 | 0.1 | 0.95 | 0.83 | 0.7 |
+| ibt_buf_2 | A | 0.38 | 3.96 | 0.5 | 0.60 | 4.35 | 0.8 | 0.43 | 4.41 | 0.6 | 0.58 | 4.07 | 0.7 |
+| ibt_inv_1 | A | 1.00 | 1.00 | 0.4 | 1.00 | 1.00 | 0.9 | 1.00 | 1.00 | 0.1 | 1.00 | 1.00 | 0.7 |
