@@ -27,6 +27,15 @@ namespace eval ibt::sheet {
     variable width_slew 0.01
 }
 
+# The figure of every view of a flop's page, in the order of its columns:
+# Ibtrim, hd and hs at tt, then Ibtrim and hd at ss. The lambda takes the
+# view's name, its cell, its Liberty path and its cell group.
+proc ibt::sheet::over_views {views lambda} {
+    lmap view {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80 ours_ss_100C_1v60 hd_ss_100C_1v60} {
+        apply $lambda $view {*}[dict get $views $view]
+    }
+}
+
 # the timing group of a pin of a Liberty cell group from a related pin with a
 # timing type, or "" where it has none
 proc ibt::sheet::timing_of {group pin related type} {
@@ -56,16 +65,13 @@ proc ibt::sheet::flop_timing {views} {
     variable flop_arcs
     variable slew
     variable loads
-    set order {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80 ours_ss_100C_1v60 hd_ss_100C_1v60}
     set rows {}
     foreach {related type edges} $flop_arcs {
         foreach edge $edges {
             foreach load $loads {
                 foreach kind [list cell_$edge ${edge}_transition] label {Delay Transition} {
-                    set values [lmap view $order {
-                        lassign [dict get $views $view] name path group
-                        table_at [timing_of $group Q $related $type] $kind $slew $load $path
-                    }]
+                    set values [over_views $views [list {view cell path group} \
+                        "ibt::sheet::table_at \[ibt::sheet::timing_of \$group Q $related $type\] $kind $slew $load \$path"]]
                     lassign $values tt hd hs ss hd_ss
                     lappend rows [list "$related to Q" "$edge, $label" $load [dash_or ps $tt] [dash_or ps $hd] [ratio $tt $hd] \
                         [dash_or ps $hs] [ratio $tt $hs] [dash_or ps $ss] [dash_or ps $hd_ss] [ratio $ss $hd_ss]]
@@ -82,13 +88,10 @@ proc ibt::sheet::flop_timing {views} {
 proc ibt::sheet::flop_constraints {views} {
     variable flop_constraints
     variable constraint_slew
-    set order {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80 ours_ss_100C_1v60 hd_ss_100C_1v60}
     set rows {}
     foreach {pin type kind name} $flop_constraints {
-        set values [lmap view $order {
-            lassign [dict get $views $view] cell path group
-            table_at [timing_of $group $pin CLK $type] $kind $constraint_slew $constraint_slew $path
-        }]
+        set values [over_views $views [list {view cell path group} \
+            "ibt::sheet::table_at \[ibt::sheet::timing_of \$group $pin CLK $type\] $kind $constraint_slew $constraint_slew \$path"]]
         lassign $values tt hd hs ss hd_ss
         lappend rows [list $name [dash_or ps $tt] [dash_or ps $hd] [dash_or ps $hs] [dash_or ps $ss] [dash_or ps $hd_ss]]
     }
@@ -129,13 +132,10 @@ proc ibt::sheet::width_of {group pin attribute edge slew own where} {
 proc ibt::sheet::flop_widths {views} {
     variable flop_widths
     variable width_slew
-    set order {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80 ours_ss_100C_1v60 hd_ss_100C_1v60}
     set rows {}
     foreach {pin attribute edge name} $flop_widths {
-        set values [lmap view $order {
-            lassign [dict get $views $view] cell path group
-            width_of $group $pin $attribute $edge $width_slew [string match ours_* $view] $path
-        }]
+        set values [over_views $views [list {view cell path group} \
+            "ibt::sheet::width_of \$group $pin $attribute $edge $width_slew \[string match ours_* \$view\] \$path"]]
         lassign $values tt hd hs ss hd_ss
         lappend rows [list $name [dash_or ps $tt] [dash_or ps $hd] [ratio $tt $hd] [dash_or ps $hs] [ratio $tt $hs] \
             [dash_or ps $ss] [dash_or ps $hd_ss] [ratio $ss $hd_ss]]
@@ -148,8 +148,7 @@ proc ibt::sheet::flop_widths {views} {
 
 # the mean leakage (nW) of every view, its cell_leakage_power
 proc ibt::sheet::flop_leakage {views} {
-    set order {ours_tt_025C_1v80 hd_tt_025C_1v80 hs_tt_025C_1v80 ours_ss_100C_1v60 hd_ss_100C_1v60}
-    set values [lmap view $order {attribute [lindex [dict get $views $view] 2] cell_leakage_power}]
+    set values [over_views $views {{view cell path group} {ibt::sheet::attribute $group cell_leakage_power}}]
     set text "## Leakage\n\nThe mean leakage power in nW of each Liberty's states, its cell_leakage_power.\n\n"
     append text [table {Figure "Ibtrim tt" "hd tt" Ratio "hs tt" Ratio "Ibtrim ss" "hd ss" Ratio} \
         [list [leakage_row Mean $values]]]
