@@ -12,7 +12,7 @@ FLOP_CELLS := ibt_dfrtp_1
 CHAR_CELLS := $(LOGIC_CELLS) $(FLOP_CELLS)
 CORNERS := tt_025C_1v80 ss_100C_1v60
 # the same cells with the longest characterisations first, to keep the cores busy
-LONGEST := ibt_dlyt3_1 ibt_dfrtp_1 ibt_mux2i_1 ibt_nand2_1
+LONGEST := ibt_dfrtp_1 ibt_dlyt3_1 ibt_mux2i_1 ibt_nand2_1
 CHAR_ORDER := $(LONGEST) $(filter-out $(LONGEST),$(CHAR_CELLS))
 SHEET_ORDER := $(filter $(LOGIC_CELLS),$(CHAR_ORDER))
 

@@ -27,7 +27,15 @@ proc ibt::flop::jobs {plan} {
     set slews [ibt::grid::slews]
     set output [dict get $plan flop output]
     set index [dict get $plan loads $output]
-    set sides [ibt::logic::states [list [dict get $plan flop clock] [dict get $plan flop data]]]
+    # With the clock high the master is closed, so the data's level is no
+    # side state there: in the runs of every state at the commit that
+    # weighed them, the clock high with the data high gave each delay the
+    # same as with the data low, to the last digit, at both corners.
+    set clock [dict get $plan flop clock]
+    set data [dict get $plan flop data]
+    set sides [lmap state [ibt::logic::states [list $clock $data]] {
+        expr {[dict get $state $clock] && [dict get $state $data] ? [continue] : $state}
+    }]
     set jobs {}
     foreach kind {clock clear} {
         set states [expr {$kind eq "clock" ? [list {}] : $sides}]

@@ -164,7 +164,8 @@ proc ibt::flop::judge {plan job n nominal reference} {
 # the nominal clock-to-output delay with the constrained edge far from the
 # clock's, at the lowest slew of the constrained pin. The bracket starts at the neighbouring point's result, or at zero,
 # and grows, inside the far limits, until its high end passes and its low
-# end fails; then it halves to the resolution. The result NAME is the least
+# end fails, which a low end that an earlier run of the growth failed at
+# needs no run to show; then it halves to the resolution. The result NAME is the least
 # passing value (s), and NAME_stage is 3 where the bisection ended as it
 # should, 4 where it ran out of runs or found no passing or no failing value
 # inside the limits.
@@ -203,16 +204,16 @@ proc ibt::flop::bisect_lines {plan job} {
     lappend lines "setplot const" "let ${n}_lo = $start - [format %ge-9 $half]" "let ${n}_hi = $start + [format %ge-9 $half]" \
         "let ${n}_lo = ${n}_lo * (${n}_lo ge $low) + $low * (${n}_lo lt $low)" \
         "let ${n}_hi = ${n}_hi * (${n}_hi le $high) + $high * (${n}_hi gt $high)" \
-        "let ${n}_span = [format %ge-9 [expr {2 * $half}]]" "let ${n}_stage = 0" "let ${n}_runs = 0" \
+        "let ${n}_span = [format %ge-9 [expr {2 * $half}]]" "let ${n}_stage = 0" "let ${n}_runs = 0" "let ${n}_failed = 0" \
         "while ${n}_stage lt 3" \
         "setplot const" \
         "let ${n}_x = ${n}_hi * (${n}_stage eq 0) + ${n}_lo * (${n}_stage eq 1) + (${n}_lo + ${n}_hi) / 2 * (${n}_stage eq 2)" \
         {*}[trial $plan $job $n 0] \
         "setplot const" "let ${n}_runs = ${n}_runs + 1" \
         "if ${n}_stage eq 0" \
-        "if ${n}_pass eq 1" "let ${n}_stage = 1" "else" \
+        "if ${n}_pass eq 1" "let ${n}_stage = 1 + ${n}_failed" "else" \
         "if ${n}_hi ge $high" "let ${n}_stage = 4" "else" \
-        "let ${n}_lo = ${n}_hi" "let ${n}_hi = ${n}_hi + ${n}_span" "let ${n}_span = 2 * ${n}_span" \
+        "let ${n}_lo = ${n}_hi" "let ${n}_failed = 1" "let ${n}_hi = ${n}_hi + ${n}_span" "let ${n}_span = 2 * ${n}_span" \
         "let ${n}_hi = ${n}_hi * (${n}_hi le $high) + $high * (${n}_hi gt $high)" "end" "end" \
         "else" "if ${n}_stage eq 1" \
         "if ${n}_pass eq 1" \

@@ -680,9 +680,12 @@ router.
        the master, so ``signoff``'s arcs check found RESET_B to Q 7.6%
        slower at tt and 11.6% slower at ss, from CLK high and D low.
      - high
-     - The clear arc runs in each of the four side states of CLK and D,
-       and each point takes the slowest, as an arc of a logic cell with no
-       ``when`` does.
+     - The clear arc runs in the side states of CLK and D, and each point
+       takes the slowest, as an arc of a logic cell with no ``when`` does.
+       With CLK high the master is closed, so D's level is no side state
+       there: in the runs of all four states at commit 75ffe14 the two with
+       CLK high gave the same delays to the last digit, so the arc runs in
+       three.
      - ``tests/flopchar.test`` case flopchar-1.1 and ``signoff``'s arcs
        check on ibt_dfrtp_1.
    * - 50
@@ -706,11 +709,13 @@ router.
        farthest edge, and the flop's sessions took 346 s at tt on two cores.
      - high
      - The limit is 0.5 ns plus the constrained pin's ramp and half the
-       clock's. The earlier of the two edges comes first, 0.5 ns after the
+       clock's. The earlier of the two edges comes first, 0.8 ns after the
        clear's release or the data's drop, so a run is as long as its own
        distance asks; the nominal delay is run once for each clock slew, and
        the constraint runs take a largest step of 4 ps, which gave the same
        value of every kind as 2 ps at the middle slews. The tt session then
-       took 188.6 s with six runs side by side.
+       took 188.6 s with six runs side by side. On two cores the stage
+       still takes 496 s to 507 s, over its 8 minutes; pending row
+       ``release1:char:flop_budget``.
      - ``tests/flopchar.test`` cases flopchar-6.1 and 6.2, ``tests/flop.test``
        case flop-2.1, and the ``char:`` lines of ``make lib``.

@@ -20,14 +20,14 @@ proc job_named {plan name} {
     error "no job $name"
 }
 
-test flopchar-1.1 {a flop runs a clock arc at each slew and load, a clear arc there in each side state, and leaks in twelve states} {
+test flopchar-1.1 {a flop runs a clock arc at each slew and load, a clear arc there in each side state but the clock high with the data high, and leaks in twelve states} {
     set jobs [dict get $plan jobs]
     set cleared [lmap s [dict get $plan leakage] {expr {[dict get $s RESET_B] ? [continue] : [dict get $s Q]}}]
     list [llength $jobs] [llength [lsearch -all -regexp [lmap j $jobs {dict get $j name}] {^c}]] \
         [dict get [lindex $jobs end] name] [llength [dict get $plan leakage]] [lsort -unique $cleared] \
         [ibt::flop::count $plan] [ibt::flop::count [ibt::flop::search_plan ibt_dfrtp_1 none.spice]] \
         [llength [dict get $plan constraints]]
-} {245 49 r3_6_6 12 0 257 5 57}
+} {196 49 r2_6_6 12 0 208 5 57}
 
 test flopchar-1.2 {a cell that is no flop, a flop with a role missing and a role off its pins are refused} {
     dict set ibt::arcs::cells ibt_case_flop {inputs {CK D R} flop {clock CK data D output Q} outputs {Q {function "IQ" arcs {}}}}
@@ -50,7 +50,7 @@ test flopchar-2.1 {a clock run's edges come in order, each clock half holds its 
     }
     # the clear's edge comes 1.0 + 6 x 1.5 ns after the setting clock edge at 0.2 ns,
     # and its low half holds its 2.5 ns ramp, 1.0 ns and six expected transitions
-    set t [ibt::flop::job_times $plan [job_named $plan r3_6_6]]
+    set t [ibt::flop::job_times $plan [job_named $plan r2_6_6]]
     lappend result [format %.4g [dict get $t t1]] [format %.4g [expr {[dict get $t f1] - [dict get $t t1]}]]
 } {1 1 1 1 10.2 12.5}
 
@@ -179,7 +179,7 @@ test flopchar-5.1 {a flop's deck prints every name that its tables read, and no 
         lappend result [llength $expected] [expr {$printed eq $expected}]
     }
     set result
-} {5 1 2793 1}
+} {5 1 2352 1}
 
 test flopchar-6.1 {each edge constraint's bisection starts from the one before it, and each kind's first and each width from its own bracket} {
     set jobs [dict get $plan constraints]

@@ -65,7 +65,7 @@ Each deck reads of the kit's models only what the cells use. `tech/models.tcl` t
 | ibt_mux2i_1 | Y = !(S ? A1 : A0) | A0 to Y and A1 to Y in two side states each, S to Y under two `when` | 30 | 302 |
 | ibt_dlyt3_1 | Y = !A, delay set by T2 T1 T0 | A to Y under eight `when`, one for each trim code | 40 | 432 |
 | ibt_tie_1 | HI = 1, LO = 0 | none | 0 | 1 |
-| ibt_dfrtp_1 | Q takes D at CLK's rising edge, cleared while RESET_B is low | CLK to Q, RESET_B to Q in four side states, 57 constraint bisections | 5 | 257, and the bisections' runs |
+| ibt_dfrtp_1 | Q takes D at CLK's rising edge, cleared while RESET_B is low | CLK to Q, RESET_B to Q in three side states, 57 constraint bisections | 5 | 208, and the bisections' runs |
 
 The search runs five transients for each arc and side state at tt. A corner's run count holds 49 transients for each arc and side state, one leakage operating point for each input state, and one capacitance transient for each input that starts no arc (T0, T1 and T2 of ibt_dlyt3_1) in each state of the other inputs. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
 
@@ -90,7 +90,7 @@ ibt_dfrtp_1 names its clock, data, clear and output pins in `char/arcs.tcl` (`fl
 
 - Search: the CLK to Q run at the fastest clock slew, at 0.05 pF and 0.3 pF and three secant steps, as for a logic cell's arcs.
 - Clock arc, at each clock slew and load: D is high, CLK rises (Q rises), falls, D falls halfway through the clock's low level, CLK rises again (Q falls), falls, and D rises. CLK stays high for its ramp, the least settling time (1.0 ns at tt, 1.5 ns at ss) and six expected output transitions, and low for its ramp and the least settling time.
-- Clear arc, at each clear slew and load, in each of the four side states of CLK and D: a clock edge with D high sets Q, CLK and D take the side state, RESET_B falls (Q falls) and rises again, and Q must stay low to the end. Each point takes the slowest side state, as an arc of a logic cell with no `when` does; `signoff`'s arcs check named CLK high with D low as the slowest, 7.6% slower at tt than the one state that a first trial ran.
+- Clear arc, at each clear slew and load, in the side states of CLK and D: a clock edge with D high sets Q, CLK and D take the side state, RESET_B falls (Q falls) and rises again, and Q must stay low to the end. Each point takes the slowest side state, as an arc of a logic cell with no `when` does; `signoff`'s arcs check named CLK high with D low as the slowest, 7.6% slower at tt than the one state that a first trial ran. With CLK high the master is closed, so D's level is no side state there, and the arc runs in three states: CLK low with D low and with D high, and CLK high with D low. In the runs of all four states at commit 75ffe14, CLK high with D high gave every delay the same as CLK high with D low to the last digit at both corners, and CLK high was the slowest at all 49 points, at least 3.9% slower than either state with CLK low.
 - Leakage: one run for each of the twelve states of CLK, D, RESET_B and Q that the flop can hold, which sets the state and reads the supply current 2 ns after the last input moved. Each run must end with Q at its state's level.
 
 The energies follow the spans of the runs. A rising clock edge's energy, which the Q pin's internal power from CLK gives, runs from the edge to the clock's fall; `signoff` takes it so, and a first trial that ran on to the data's edge gave 134.5 fJ for rise plus fall at tt, the fastest slew and the least load, where `signoff` measured 82.08 fJ. The clock's fall (the CLK pin's fall_power, the mean of its two falls) and each data edge (the D pin's internal power) have spans of their own, taken at the middle point, and so does the clear's release (the RESET_B pin's rise_power). The clear's fall, with Q's, is the Q pin's fall_power from RESET_B. Pin capacitances are the charge over swing of each pin's edges at the middle point.
@@ -112,9 +112,9 @@ The constraints are bisections inside the same session (`char/flop_constraints.t
 | CLK low | CLK low x wide, then up | a clock edge sets Q, D drops while CLK is high | Q falls as for the setup of D falling |
 | RESET_B low | RESET_B low x wide | a clock edge sets Q | Q falls 1.1 times the nominal RESET_B to Q delay after the clear's 50% and ends low |
 
-x runs from 50% to 50% of the two edges. The earlier of the two edges comes first, 0.5 ns after the clear's release or the data's drop and half its ramp, so that a run is as long as its own x asks. A push-out kind first runs once with x at its far limit, 0.5 ns plus the constrained pin's ramp and half the clock's, to take the nominal delay, at the lowest slew of the constrained pin for each clock slew. Each bisection starts from the neighbouring point's result (one pin slew lower, or at the lowest pin slew one clock slew lower) with a bracket of 32 ps either side, or from zero with 0.5 ns at a kind's first point; the bracket grows inside the far limits until its high end passes and its low end fails, and then halves to 1 ps. The result is the least passing x. A bisection that takes more than 30 runs, or finds no passing or no failing x inside the limits, is refused by the driver. Constraint runs take a largest step of 4 ps: at the middle slews at tt every kind took the same value with 2 ps and 4 ps, in half the time, while 8 ps moved the high clock pulse by 0.9 ps (trial runs, not kept). Setup, hold, recovery and removal are 3 by 3 tables in the clock's slew (rows) and the constrained pin's slew (columns), at the slews 0.01, 0.122 and 1.5 ns; the pulse widths are one value each, at the fastest slew, whose ramps fit inside the narrowest pulse, and go into the Liberty as `min_pulse_width_high` and `min_pulse_width_low`. The Verilog model carries `$setuphold`, `$recrem` and `$width` with the middle entries of the typical Liberty. `tests/flop.test` case flop-2.1 runs the extracted flop at each committed constraint of the typical Liberty plus and minus 2 ps: it must work above and fail below. `signoff`'s arcs check runs the cell at each setup, hold, recovery, removal and pulse width at one grid point and 30% short of it, and its liberty check finds each `specify` check within its table's range.
+x runs from 50% to 50% of the two edges. The earlier of the two edges comes first, 0.8 ns after the clear's release or the data's drop and half its ramp, so that a run is as long as its own x asks; at ss the hold of D rising moved by up to 90 ps with 0.3 ns there and by up to 3 ps with 0.5 ns, against 0.8 ns and 1.2 ns, which agree. A push-out kind first runs once with x at its far limit, 0.5 ns plus the constrained pin's ramp and half the clock's, to take the nominal delay, at the lowest slew of the constrained pin for each clock slew. Each bisection starts from the neighbouring point's result (one pin slew lower, or at the lowest pin slew one clock slew lower) with a bracket of 32 ps either side, or from zero with 0.5 ns at a kind's first point; the bracket grows inside the far limits until its high end passes and its low end fails (a low end at which the growth already failed needs no run), and then halves to 1 ps. The result is the least passing x. A bisection that takes more than 30 runs, or finds no passing or no failing x inside the limits, is refused by the driver. Constraint runs take a largest step of 4 ps: at the middle slews at tt every kind took the same value with 2 ps and 4 ps, in half the time, while 8 ps moved the high clock pulse by 0.9 ps (trial runs, not kept). Setup, hold, recovery and removal are 3 by 3 tables in the clock's slew (rows) and the constrained pin's slew (columns), at the slews 0.01, 0.122 and 1.5 ns; the pulse widths are one value each, at the fastest slew, whose ramps fit inside the narrowest pulse, and go into the Liberty as `min_pulse_width_high` and `min_pulse_width_low`. The Verilog model carries `$setuphold`, `$recrem` and `$width` with the middle entries of the typical Liberty. `tests/flop.test` case flop-2.1 runs the extracted flop at each committed constraint of the typical Liberty plus and minus 2 ps: it must work above and fail below. `signoff`'s arcs check runs the cell at each setup, hold, recovery, removal and pulse width at one grid point and 30% short of it, and its liberty check finds each `specify` check within its table's range.
 
-`make views` at the commit that added the constraints, with six cores, gave for ibt_dfrtp_1 257 runs and 57 bisections a corner; the bisections took 619 runs at tt and 662 at ss, and the sessions took 188.6 s and 220.8 s. At tt and the middle slews the flop's setup is 7.7 ps with D rising and 86.7 ps with D falling, its hold 91.9 ps and -21.9 ps, its recovery -45.8 ps and its removal 82.5 ps, and the least pulse widths are 149.1 ps for CLK high, 255.7 ps for CLK low and 172.8 ps for RESET_B low.
+`make views` at the commit that added the constraints, with six cores, gave for ibt_dfrtp_1 257 runs and 57 bisections a corner; the bisections took 619 runs at tt and 662 at ss, and the sessions took 188.6 s and 220.8 s. With the clear arc in three side states and no run for a low end that the growth already failed at, `make lib` on cores 0 and 1 of the otherwise idle machine (with a lead-in of 0.3 ns, since found too short) gave 208 runs and 57 bisections a corner, which took 597 runs at tt and 635 at ss; the sessions took 234.0 s and 280.4 s, ibt_dlyt3_1's 156.3 s and 185.5 s, and the stage 507 s, over its 8 minutes (pending row `release1:char:flop_budget`). At tt and the middle slews the flop's setup is 7.7 ps with D rising and 86.7 ps with D falling, its hold 91.9 ps and -21.9 ps, its recovery -45.8 ps and its removal 82.5 ps, and the least pulse widths are 149.1 ps for CLK high, 255.7 ps for CLK low and 172.8 ps for RESET_B low.
 
 ## Checks against a second simulation
 

@@ -89,8 +89,8 @@ Setup, hold, recovery and removal in ps against the rising edge of CLK, at a tra
 | Constraint | Ibtrim tt | hd tt | hs tt | Ibtrim ss | hd ss |
 |---|---|---|---|---|---|
 | setup, D rising | 7.7 | 65.8 | 140.5 | 35.7 | 137.1 |
-| setup, D falling | 86.7 | 130.2 | 154.7 | 116.8 | 284.4 |
-| hold, D rising | 91.9 | -40.3 | -51.5 | 138.2 | -80.3 |
+| setup, D falling | 86.7 | 130.2 | 154.7 | 116.3 | 284.4 |
+| hold, D rising | 91.9 | -40.3 | -51.5 | 139.2 | -80.3 |
 | hold, D falling | -21.9 | -59.6 | -95.9 | -14.7 | -104.0 |
 | recovery of RESET_B | -45.8 | -234.3 | 143.4 | -33.5 | -460.7 |
 | removal of RESET_B | 82.5 | 362.7 | -49.2 | 97.1 | 689.4 |
