@@ -160,19 +160,41 @@ proc ibt::flop::judge {plan job n nominal reference} {
     return $lines
 }
 
-# The lines of one constraint's bisection. A push-out kind first measures
-# the nominal clock-to-output delay with the constrained edge far from the
-# clock's, at the lowest slew of the constrained pin. The bracket starts at the neighbouring point's result, or at zero,
-# and grows, inside the far limits, until its high end passes and its low
-# end fails, which a low end that an earlier run of the growth failed at
-# needs no run to show; then it halves to the resolution. The result NAME is the least
-# passing value (s), and NAME_stage is 3 where the bisection ended as it
-# should, 4 where it ran out of runs or found no passing or no failing value
-# inside the limits.
-proc ibt::flop::bisect_lines {plan job} {
+# The first bracket of a constraint's bisection {start half least}: its
+# middle (an ngspice expression in s), its half-width and the least value
+# that it may reach (ns). A pulse width's bracket spans all its values.
+proc ibt::flop::bracket {job limit} {
     variable far
     variable bracket
     variable first_bracket
+    variable plane_bracket
+    if {[string match width_* [dict get $job kind]]} {
+        # a pulse is at least two ramps of the fastest slew wide
+        set least [expr {2 * [dict get $job slew] / 0.6}]
+        return [list [format %ge-9 [expr {($far + $least) / 2}]] [expr {($far - $least) / 2}] $least]
+    }
+    if {[llength [dict get $job plane]]} {
+        lassign [dict get $job plane] lower_a lower_c lower_both
+        return [list "(${lower_a}_value + ${lower_c}_value - ${lower_both}_value)" $plane_bracket [expr {-$limit}]]
+    }
+    if {[dict get $job first]} {
+        return [list 0 $first_bracket [expr {-$limit}]]
+    }
+    return [list "[dict get $job previous]_value" $bracket [expr {-$limit}]]
+}
+
+# The lines of one constraint's bisection. A push-out kind first measures
+# the nominal clock-to-output delay with the constrained edge far from the
+# clock's, at the lowest slew of the constrained pin. The bracket starts at
+# the neighbouring point's result, at the plane through three neighbours'
+# results, or at zero, and grows, inside the far limits, until its high end
+# passes and its low end fails, which a low end that an earlier run of the
+# growth failed at needs no run to show; then it halves to the resolution.
+# The result NAME is the least passing value (s), and NAME_stage is 3 where
+# the bisection ended as it should, 4 where it ran out of runs or found no
+# passing or no failing value inside the limits.
+proc ibt::flop::bisect_lines {plan job} {
+    variable far
     variable resolution
     variable most_runs
     set n [dict get $job name]
@@ -190,15 +212,7 @@ proc ibt::flop::bisect_lines {plan job} {
             lappend lines "setplot const" "let ${n}_nominal = k_[dict get $job kind]_0_[dict get $job c]_nominal"
         }
     }
-    set half [expr {[dict get $job first] ? $first_bracket : $bracket}]
-    set start [expr {[dict get $job first] ? 0 : "[dict get $job previous]_value"}]
-    set least [expr {-$limit}]
-    if {[string match width_* [dict get $job kind]]} {
-        # a pulse is at least two ramps of the fastest slew wide
-        set least [expr {2 * [dict get $job slew] / 0.6}]
-        set half [expr {($far - $least) / 2}]
-        set start [format %ge-9 [expr {($far + $least) / 2}]]
-    }
+    lassign [bracket $job $limit] start half least
     set low [format %ge-9 $least]
     set high [format %ge-9 $limit]
     lappend lines "setplot const" "let ${n}_lo = $start - [format %ge-9 $half]" "let ${n}_hi = $start + [format %ge-9 $half]" \

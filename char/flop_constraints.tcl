@@ -22,23 +22,33 @@ namespace eval ibt::flop {
     # the far side of a constrained edge, where it sets the nominal
     # clock-to-output delay (ns), the
     # push-out that the delay may reach, the resolution of a bisection (ns),
-    # the half-width of its first bracket from the neighbouring point's
-    # result (ns), or from zero at the first point, and the most runs a
-    # bisection may take
+    # the half-width of its first bracket (ns): from the neighbouring
+    # point's result, from zero at the first point, or from the plane
+    # through three neighbours' results where a point has them, and the
+    # most runs a bisection may take. A bracket that misses its value grows
+    # until it holds it. On the values of the 8 ps runs below, these brackets
+    # take 919 runs for the twelve tables where a bracket of 32 ps from one
+    # neighbour, 0.5 ns at the first point, takes 1,117 (a count of the
+    # bisection's own steps in a script, not kept)
     variable far 0.5
     variable pushout 1.1
     variable resolution 0.001
     variable bracket 0.032
-    variable first_bracket 0.5
+    variable first_bracket 0.032
+    variable plane_bracket 0.004
     variable most_runs 30
     # how long the output must stay cleared after a removal run's clock
     # edge, which is also how long a removal run goes on after its last
     # edge, and how long any other run goes on (ns)
     # The largest time step of a constraint run (s). At the middle slews at
     # tt every kind took the same value with 2 ps and with 4 ps in half the
-    # time, and with 8 ps the high clock pulse moved by 0.9 ps (trial runs,
-    # not kept).
-    variable step 4e-12
+    # time (trial runs, not kept). Against 4 ps, every one of the 57
+    # constraints and pulse widths of commit 833e181 moved by at most 1 ps,
+    # the resolution, with 8 ps at tt and ss, in 66 s and 76 s where 4 ps
+    # took 101 s and 128 s; with 10 ps and 12 ps one moved by 2 ps at tt,
+    # and with 20 ps four moved by 2 to 3 ps (trial runs of the constraint
+    # lines alone, not kept).
+    variable step 8e-12
     variable cleared_for 1.0
     variable settle_after 0.6
     # the clock pulse that sets the output to 1 where a kind starts from 1,
@@ -70,8 +80,10 @@ proc ibt::flop::slews_3 {} {
 
 # The constraint jobs of a flop: for each kind of edge, each slew a of the
 # constrained pin and each slew c of the clock, in the order in which each
-# bisection starts from the one before it; for each pulse width, one job at
-# the fastest slew, whose ramps fit inside the narrowest pulse
+# bisection starts from the one before it, or from the plane through the
+# three points before it in both slews where it has them; for each pulse
+# width, one job at the fastest slew, whose ramps fit inside the narrowest
+# pulse
 proc ibt::flop::constraint_jobs {plan} {
     variable constraints
     set slews [slews_3]
@@ -83,9 +95,12 @@ proc ibt::flop::constraint_jobs {plan} {
             for {set a 0} {$a < $size} {incr a} {
                 # the neighbour: one pin slew lower, or at the lowest one clock slew lower
                 set previous [expr {$a ? "k_${kind}_[expr {$a - 1}]_$c" : ($c ? "k_${kind}_${a}_[expr {$c - 1}]" : "")}]
+                # the plane: the point one lower in each slew, less the one lower in both
+                set plane [expr {$a && $c ? [list k_${kind}_[expr {$a - 1}]_$c k_${kind}_${a}_[expr {$c - 1}] \
+                    k_${kind}_[expr {$a - 1}]_[expr {$c - 1}]] : {}}]
                 lappend jobs [dict create name k_${kind}_${a}_$c kind $kind spec $spec a $a c $c \
                     pin [dict get $plan flop [dict get $spec pin]] slew [lindex $slews $a] clock_slew [lindex $slews $c] \
-                    first $first previous $previous]
+                    first $first previous $previous plane $plane]
                 set first 0
             }
         }

@@ -715,7 +715,10 @@ router.
        the constraint runs take a largest step of 4 ps, which gave the same
        value of every kind as 2 ps at the middle slews. The tt session then
        took 188.6 s with six runs side by side. On two cores the stage
-       still takes 496 s to 507 s, over its 8 minutes; pending row
-       ``release1:char:flop_budget``.
-     - ``tests/flopchar.test`` cases flopchar-6.1 and 6.2, ``tests/flop.test``
+       still took 496 s to 507 s, over its 8 minutes. The constraint runs
+       now take 8 ps, which moved none of the 57 values by more than the
+       1 ps resolution at either corner against 4 ps, and a bisection with
+       three neighbours starts from their plane with 4 ps either side; the
+       stage then took 438 s in a make lib on two cores.
+     - ``tests/flopchar.test`` cases flopchar-6.1 to 6.3, ``tests/flop.test``
        case flop-2.1, and the ``char:`` lines of ``make lib``.

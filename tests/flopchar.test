@@ -188,6 +188,16 @@ test flopchar-6.1 {each edge constraint's bisection starts from the one before i
     list [llength $firsts] [lindex $firsts 0] [lindex $firsts end] [dict get $second previous] [dict get $second a] [dict get $second c]
 } {9 k_setup_rise_0_0 k_width_clear_0_0 k_setup_rise_0_0 1 0}
 
+test flopchar-6.3 {a point with three neighbours starts its bracket at their plane, one with one neighbour at its result, the first at zero, and a pulse width spans two 0.01 ns ramps to 0.5 ns} {
+    # the pulse: least 2 * 0.01 / 0.6 = 0.0333 ns, middle (0.5 + 0.0333) / 2, half (0.5 - 0.0333) / 2
+    set limit 1.0
+    lmap name {k_hold_fall_2_1 k_hold_fall_2_0 k_hold_fall_0_0 k_width_low_0_0} {
+        set job [lsearch -inline -index 1 [lmap j [dict get $plan constraints] {list $j [dict get $j name]}] $name]
+        lassign [ibt::flop::bracket [lindex $job 0] $limit] start half least
+        list $start [format %.3g $half] [format %.3g $least]
+    }
+} {{{(k_hold_fall_1_1_value + k_hold_fall_2_0_value - k_hold_fall_1_0_value)} 0.004 -1} {k_hold_fall_1_0_value 0.032 -1} {0 0.032 -1} {0.266667e-9 0.233 0.0333}}
+
 test flopchar-6.2 {a constraint table's rows follow the clock's slew and its columns the pin's, and a bisection that did not end is refused} {
     set results {}
     foreach job [dict get $plan constraints] {

@@ -112,9 +112,9 @@ The constraints are bisections inside the same session (`char/flop_constraints.t
 | CLK low | CLK low x wide, then up | a clock edge sets Q, D drops while CLK is high | Q falls as for the setup of D falling |
 | RESET_B low | RESET_B low x wide | a clock edge sets Q | Q falls 1.1 times the nominal RESET_B to Q delay after the clear's 50% and ends low |
 
-x runs from 50% to 50% of the two edges. The earlier of the two edges comes first, 0.8 ns after the clear's release or the data's drop and half its ramp, so that a run is as long as its own x asks; at ss the hold of D rising moved by up to 90 ps with 0.3 ns there and by up to 3 ps with 0.5 ns, against 0.8 ns and 1.2 ns, which agree. A push-out kind first runs once with x at its far limit, 0.5 ns plus the constrained pin's ramp and half the clock's, to take the nominal delay, at the lowest slew of the constrained pin for each clock slew. Each bisection starts from the neighbouring point's result (one pin slew lower, or at the lowest pin slew one clock slew lower) with a bracket of 32 ps either side, or from zero with 0.5 ns at a kind's first point; the bracket grows inside the far limits until its high end passes and its low end fails (a low end at which the growth already failed needs no run), and then halves to 1 ps. The result is the least passing x. A bisection that takes more than 30 runs, or finds no passing or no failing x inside the limits, is refused by the driver. Constraint runs take a largest step of 4 ps: at the middle slews at tt every kind took the same value with 2 ps and 4 ps, in half the time, while 8 ps moved the high clock pulse by 0.9 ps (trial runs, not kept). Setup, hold, recovery and removal are 3 by 3 tables in the clock's slew (rows) and the constrained pin's slew (columns), at the slews 0.01, 0.122 and 1.5 ns; the pulse widths are one value each, at the fastest slew, whose ramps fit inside the narrowest pulse, and go into the Liberty as `min_pulse_width_high` and `min_pulse_width_low`. The Verilog model carries `$setuphold`, `$recrem` and `$width` with the middle entries of the typical Liberty. `tests/flop.test` case flop-2.1 runs the extracted flop at each committed constraint of the typical Liberty plus and minus 2 ps: it must work above and fail below. `signoff`'s arcs check runs the cell at each setup, hold, recovery, removal and pulse width at one grid point and 30% short of it, and its liberty check finds each `specify` check within its table's range.
+x runs from 50% to 50% of the two edges. The earlier of the two edges comes first, 0.8 ns after the clear's release or the data's drop and half its ramp, so that a run is as long as its own x asks; at ss the hold of D rising moved by up to 90 ps with 0.3 ns there and by up to 3 ps with 0.5 ns, against 0.8 ns and 1.2 ns, which agree. A push-out kind first runs once with x at its far limit, 0.5 ns plus the constrained pin's ramp and half the clock's, to take the nominal delay, at the lowest slew of the constrained pin for each clock slew. Each bisection starts from the plane through three neighbouring points' results where a point has them (one pin slew lower, one clock slew lower, and one lower in both) with a bracket of 4 ps either side, from the neighbouring point's result (one pin slew lower, or at the lowest pin slew one clock slew lower) with 32 ps, or from zero with 32 ps at a kind's first point; the bracket grows inside the far limits until its high end passes and its low end fails (a low end at which the growth already failed needs no run), and then halves to 1 ps. The result is the least passing x. A bisection that takes more than 30 runs, or finds no passing or no failing x inside the limits, is refused by the driver. Constraint runs take a largest step of 8 ps. At the middle slews at tt every kind took the same value with 2 ps and 4 ps, in half the time (trial runs, not kept). The constraint lines of commit 833e181's two flop decks, run alone with 4, 8, 10, 12 and 20 ps, moved none of the 57 values at either corner by more than 1 ps, the resolution, with 8 ps, in 66 s at tt and 76 s at ss where 4 ps took 101 s and 128 s; with 10 and 12 ps one value moved by 2 ps at tt, and with 20 ps four moved by 2 to 3 ps (trial runs, not kept). On the values of those runs, a script that repeats the bisection's steps counts 919 runs for the twelve tables with the brackets above, where the brackets of 32 ps from one neighbour and 0.5 ns at the first point took 1,117. Setup, hold, recovery and removal are 3 by 3 tables in the clock's slew (rows) and the constrained pin's slew (columns), at the slews 0.01, 0.122 and 1.5 ns; the pulse widths are one value each, at the fastest slew, whose ramps fit inside the narrowest pulse, and go into the Liberty as `min_pulse_width_high` and `min_pulse_width_low`. The Verilog model carries `$setuphold`, `$recrem` and `$width` with the middle entries of the typical Liberty. `tests/flop.test` case flop-2.1 runs the extracted flop at each committed constraint of the typical Liberty plus and minus 2 ps: it must work above and fail below. `signoff`'s arcs check runs the cell at each setup, hold, recovery, removal and pulse width at one grid point and 30% short of it, and its liberty check finds each `specify` check within its table's range.
 
-`make views` at the commit that added the constraints, with six cores, gave for ibt_dfrtp_1 257 runs and 57 bisections a corner; the bisections took 619 runs at tt and 662 at ss, and the sessions took 188.6 s and 220.8 s. With the clear arc in three side states and no run for a low end that the growth already failed at, `make lib` on cores 0 and 1 of the otherwise idle machine (with a lead-in of 0.3 ns, since found too short) gave 208 runs and 57 bisections a corner, which took 597 runs at tt and 635 at ss; the sessions took 234.0 s and 280.4 s, ibt_dlyt3_1's 156.3 s and 185.5 s, and the stage 507 s, over its 8 minutes (pending row `release1:char:flop_budget`). At tt and the middle slews the flop's setup is 7.7 ps with D rising and 86.7 ps with D falling, its hold 91.9 ps and -21.9 ps, its recovery -45.8 ps and its removal 82.5 ps, and the least pulse widths are 149.1 ps for CLK high, 255.7 ps for CLK low and 172.8 ps for RESET_B low.
+`make views` at the commit that added the constraints, with six cores, gave for ibt_dfrtp_1 257 runs and 57 bisections a corner; the bisections took 619 runs at tt and 662 at ss, and the sessions took 188.6 s and 220.8 s. With the clear arc in three side states and no run for a low end that the growth already failed at, `make lib` on cores 0 and 1 of the otherwise idle machine (with a lead-in of 0.3 ns, since found too short) gave 208 runs and 57 bisections a corner, which took 597 runs at tt and 635 at ss; the sessions took 234.0 s and 280.4 s, ibt_dlyt3_1's 156.3 s and 185.5 s, and the stage 507 s, over its 8 minutes; the CI run of commit 833e181 (lead-in 0.8 ns) took 507 s too. With the step of 8 ps and the plane's brackets, `make lib` on cores 2 and 3 (while a CI run used cores 0 and 1) gave 518 bisection runs at tt and 527 at ss, flop sessions of 171.7 s and 209.3 s, ibt_dlyt3_1's of 156.1 s and 185.0 s, and the stage 438 s. Against the tables of 833e181 the 57 constraints and widths moved by at most 1.64 ps at tt and 0.96 ps at ss, and every other table of the library is unchanged (char/compare.tcl). At tt and the middle slews the flop's setup is 7.5 ps with D rising and 86.5 ps with D falling, its hold 91.5 ps and -21.5 ps, its recovery -46.5 ps and its removal 83.0 ps, and the least pulse widths are 150.0 ps for CLK high, 255.7 ps for CLK low and 172.8 ps for RESET_B low.
 
 ## Checks against a second simulation
 

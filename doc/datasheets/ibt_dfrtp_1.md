@@ -88,12 +88,12 @@ Setup, hold, recovery and removal in ps against the rising edge of CLK, at a tra
 
 | Constraint | Ibtrim tt | hd tt | hs tt | Ibtrim ss | hd ss |
 |---|---|---|---|---|---|
-| setup, D rising | 7.7 | 65.8 | 140.5 | 35.7 | 137.1 |
-| setup, D falling | 86.7 | 130.2 | 154.7 | 116.3 | 284.4 |
-| hold, D rising | 91.9 | -40.3 | -51.5 | 139.2 | -80.3 |
-| hold, D falling | -21.9 | -59.6 | -95.9 | -14.7 | -104.0 |
-| recovery of RESET_B | -45.8 | -234.3 | 143.4 | -33.5 | -460.7 |
-| removal of RESET_B | 82.5 | 362.7 | -49.2 | 97.1 | 689.4 |
+| setup, D rising | 7.5 | 65.8 | 140.5 | 35.0 | 137.1 |
+| setup, D falling | 86.5 | 130.2 | 154.7 | 117.0 | 284.4 |
+| hold, D rising | 91.5 | -40.3 | -51.5 | 138.5 | -80.3 |
+| hold, D falling | -21.5 | -59.6 | -95.9 | -15.0 | -104.0 |
+| recovery of RESET_B | -46.5 | -234.3 | 143.4 | -33.5 | -460.7 |
+| removal of RESET_B | 83.0 | 362.7 | -49.2 | 97.0 | 689.4 |
 
 ## Pulse widths
 
@@ -101,7 +101,7 @@ The least pulse widths in ps at a transition of 0.01 ns: Ibtrim's `min_pulse_wid
 
 | Pulse | Ibtrim tt | hd tt | Ratio | hs tt | Ratio | Ibtrim ss | hd ss | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| CLK high | 149.1 | 154.4 | 0.97 | - | - | 247.5 | 325.8 | 0.76 |
+| CLK high | 150.0 | 154.4 | 0.97 | - | - | 247.5 | 325.8 | 0.76 |
 | CLK low | 255.7 | 210.4 | 1.22 | - | - | 376.0 | 464.2 | 0.81 |
 | RESET_B low | 172.8 | 180.8 | 0.96 | 1016.7 | 0.17 | 268.5 | 371.9 | 0.72 |
 
