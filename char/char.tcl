@@ -29,37 +29,54 @@ proc read_loads {path} {
     return $loads
 }
 
-# whether a cell is a flop, whose runs, tables and Liberty group are its own
-proc flop {cell} {
-    dict exists [ibt::arcs::cell $cell] flop
+# The procedures of a cell's kind: a flop has its own runs, tables and
+# Liberty group, and every other cell is a logic cell
+proc steps_of {cell} {
+    if {[dict exists [ibt::arcs::cell $cell] flop]} {
+        return {search ibt::flop::search_plan plan ibt::flop::plan count ibt::flop::count text ibt::flop::text
+            expected ibt::flop::expected check_search ibt::flop::check_search group flop_group}
+    }
+    return {search ibt::plan::search plan ibt::plan::make count ibt::plan::count text ibt::deck::text
+        expected ibt::tables::expected check_search ibt::tables::check_search group logic_group}
+}
+
+# the Liberty group of a logic cell from its results
+proc logic_group {plan results area} {
+    ibt::liberty::cell $plan [ibt::tables::arcs $plan $results] $area
+}
+
+# the Liberty group of a flop from its results, with its constraints
+proc flop_group {plan results area} {
+    set measured [ibt::flop::tables $plan $results]
+    dict set measured constraints [ibt::flop::constraint_tables $plan $results]
+    ibt::flop::liberty $plan $measured $area
 }
 
 # write a deck and run it in one ngspice session; the run's results and seconds
 proc simulate {folder cell plan} {
+    set steps [steps_of $cell]
     set deck [file join $folder $cell.sp]
     set models [ibt::models::lines [dict get $plan process]]
-    set flop [dict exists $plan flop]
     set channel [open $deck w]
-    puts -nonewline $channel [expr {$flop ? [ibt::flop::text $plan $models] : [ibt::deck::text $plan $models]}]
+    puts -nonewline $channel [[dict get $steps text] $plan $models]
     close $channel
-    ibt::run::ngspice $folder $deck [expr {$flop ? [ibt::flop::expected $plan] : [ibt::tables::expected $plan]}]
+    ibt::run::ngspice $folder $deck [[dict get $steps expected] $plan]
 }
 
 # Search each output's greatest load at the typical corner in a session of
 # its own, and write the load index that both corners then take, so that
 # the corners can run side by side
 proc search {root build cell} {
+    set steps [steps_of $cell]
     set folder [file dirname [loads_path $build $cell]]
     file delete -force $folder
     file mkdir $folder
-    set netlist [file join $build extracted $cell.spice]
-    set flop [flop $cell]
-    set plan [expr {$flop ? [ibt::flop::search_plan $cell $netlist] : [ibt::plan::search $cell $netlist]}]
-    set count [expr {$flop ? [ibt::flop::count $plan] : [ibt::plan::count $plan]}]
+    set plan [[dict get $steps search] $cell [file join $build extracted $cell.spice]]
+    set count [[dict get $steps count] $plan]
     puts "char: $cell search: $count transients"
     if {$count} {
         set run [simulate $folder $cell $plan]
-        [expr {$flop ? "ibt::flop::check_search" : "ibt::tables::check_search"}] $plan [dict get $run results]
+        [dict get $steps check_search] $plan [dict get $run results]
         set plan [ibt::tables::resolve $plan [dict get $run results]]
         puts "char: $cell search: $count in [format %.1f [dict get $run seconds]] s"
     }
@@ -67,17 +84,16 @@ proc search {root build cell} {
 }
 
 proc characterise {root build cell corner} {
+    set steps [steps_of $cell]
     set folder [file join $build char $cell $corner]
     file delete -force $folder
     file mkdir $folder
     set loads [read_loads [loads_path $build $cell]]
-    set netlist [file join $build extracted $cell.spice]
-    set flop [flop $cell]
-    set plan [expr {$flop ? [ibt::flop::plan $cell $corner $netlist $loads] : [ibt::plan::make $cell $corner $netlist $loads]}]
+    set plan [[dict get $steps plan] $cell $corner [file join $build extracted $cell.spice] $loads]
 
     # write the deck and run every transient of the corner in one session
-    set count [expr {$flop ? [ibt::flop::count $plan] : [ibt::plan::count $plan]}]
-    set bisections [expr {$flop ? [llength [dict get $plan constraints]] : 0}]
+    set count [[dict get $steps count] $plan]
+    set bisections [expr {[dict exists $plan constraints] ? [llength [dict get $plan constraints]] : 0}]
     puts "char: $cell $corner: $count transients and operating points[expr {$bisections ? " and $bisections bisections" : ""}]"
     set run [simulate $folder $cell $plan]
     set results [dict get $run results]
@@ -89,14 +105,7 @@ proc characterise {root build cell corner} {
 
     # the tables, and the cell's Liberty group
     set area [ibt::liberty::area [file join $root lef $cell.lef] $cell]
-    if {$flop} {
-        set measured [ibt::flop::tables $plan $results]
-        dict set measured constraints [ibt::flop::constraint_tables $plan $results]
-        set group [ibt::flop::liberty $plan $measured $area]
-    } else {
-        set group [ibt::liberty::cell $plan [ibt::tables::arcs $plan $results] $area]
-    }
-    ibt::files::write [file join $folder $cell.lib] $group\n
+    ibt::files::write [file join $folder $cell.lib] [[dict get $steps group] $plan $results $area]\n
     set seconds [dict get $run seconds]
     puts "char: $cell $corner: $count in [format %.1f $seconds] s, [format %.3f [expr {$seconds / $count}]] s each"
 }

@@ -698,7 +698,7 @@ router.
        and each data edge have spans of their own, which the CLK and D
        pins' internal power give.
      - ``signoff``'s arcs check on ibt_dfrtp_1 and ``tests/flopchar.test``
-       case flopchar-3.1 (the energy of a span by hand).
+       case flopchar-3.1 (the energy of a span against its arithmetic written out in the case).
    * - 51
      - The first constraint runs of ibt_dfrtp_1 allowed the constrained edge
        0.5 ns either side of the clock's 50% point. With a data ramp of

@@ -133,7 +133,7 @@ test effort-4.4 {the fitted g of ibt_nand2_1's A agrees with the ratio of two-po
     set slope {{delays} {expr {([lindex $delays end] - [lindex $delays 0]) / 7.0}}}
     set hand [expr {[apply $slope [dict get $nand A mean_delays]] / [apply $slope [dict get $inv A mean_delays]]}]
     set fitted [lindex [dict get [ibt::fit::efforts $nand [dict get $inv A]] A mean] 0]
-    puts "  g of ibt_nand2_1 A at tt: fitted [format %.4f $fitted], by hand [format %.4f $hand]"
+    puts "  g of ibt_nand2_1 A at tt: fitted [format %.4f $fitted], from two delays [format %.4f $hand]"
     expr {abs($fitted - $hand) < 0.02 * $hand}
 } 1
 

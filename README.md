@@ -55,7 +55,7 @@ The committed LEF must equal a fresh build, and `signoff`'s `rebuilt` check fail
 | `layout/` | The drawing library `draw.tcl` with one file for each step (`source.tcl` reads a cell source, `columns.tcl` pairs the n and p rows into columns, with split and one-row columns, `place.tcl` places gates and diffusion, `frame.tcl` draws rails, wells, tap and fill, `pads.tcl` and `halves.tcl` make the gate poly and the pads of shared, split and one-row columns, `grid.tcl` builds the routing grid of a placement, `sites.tcl` makes the pad sites, pin bars and terminals, `conflicts.tcl` finds which resources conflict, `search.tcl` finds a net's routes, `negotiate.tcl` routes every net again in rounds with negotiated congestion, `wires.tcl` turns the routes into shapes, fills a net's notches and checks the spacing, `route.tcl` runs those steps on one placement, `plan.tcl` plans a whole cell, trying other spreads of its gates where one fails, from the least width in sites that the source may name, `paint.tcl` paints in Magic, `write.tcl` writes the views), the Magic driver `drawcell.tcl`, the KLayout picture `render.py`, and one source `cells/CELL.tcl` a cell |
 | `checks/` | The own checks: the contact deck `contacts.drc`, the margin deck `margins.drc`, their rule-file reader `rules.rb` and the runner `run.tcl` |
 | `char/` | Characterisation: the cells' functions and arcs (`arcs.tcl`), the driver `char.tcl` with one file for each step (`plan.tcl` lists the transients, `flop_plan.tcl`, `flop.tcl` with `flop_deck.tcl`, `flop_tables.tcl` and `flop_liberty.tcl` do the same steps for a flop, and `flop_constraints.tcl` with `flop_bisect.tcl` bisect its setup, hold, recovery, removal and pulse widths, `deck.tcl` writes the ngspice deck, `search.tcl` its search for each output's greatest load, `run.tcl` runs it and reads the results, `tables.tcl` makes the tables, `liberty.tcl` writes a cell's Liberty group), `merge.tcl` for a corner's Liberty file, `verilog.tcl` for the models and `compare.tcl`, which compares two Liberty files table by table |
-| `effort/` | The method of logical effort (`effort.tcl`) on exact fractions (`fraction.tcl`) and the fit of g and p (`fit.tcl`), described in `doc/effort.md` |
+| `effort/` | The method of logical effort (`effort.tcl`) on exact fractions (`fraction.tcl`) and the fit of g and p (`fit.tcl`, its report in `fit_report.tcl`), described in `doc/effort.md` |
 | `datasheet/` | The datasheets: the kit cell map `kit.tcl`, the same-bench run `bench.tcl` with its deck `bench_deck.tcl`, the kit cells' device types `devices.tcl`, and the page writer `datasheet.tcl` with one file for each step (`read.tcl` reads Liberty cells, LEF sizes and CDL transistors, `interpolate.tcl` looks tables up between grid points, `figures.tcl` and `views.tcl` gather a cell's figures, `page.tcl`, `timing.tcl` and `summary.tcl` write the sections and the index, `flop.tcl` a flop's page) |
 | `cdl/`, `verilog/`, `lef/`, `lib/` | Schematics, Verilog models, LEF abstracts and Liberty files |
 | `blocks/` | The platform's own files (`platform/config.mk`, `pdn.tcl`, `tapcell.tcl`), the trimline block (`trimline/`), the cell count `count.tcl` (OpenROAD) with `tally.tcl`, the antenna check `antennas.tcl` (OpenROAD) with `antenna_report.tcl`, the log check `warnings.tcl`, and `summary.tcl` |
