@@ -8,7 +8,10 @@ vt0 t0 0 {vdd * (code - 2 * floor(code / 2))}
 vt1 t1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vt2 t2 0 {vdd * floor(code / 4)}
 
-* a 0.1 ns ramp up at 1 ns and down at 4 ns into the first stage
+* a 0.1 ns ramp up at 1 ns and down at 4 ns into the first stage; each run
+* ends at 5 ns, where the middle stage's slowest fall (code 7 at ss) has
+* crossed half the swing by about 4.5 ns. Against runs to 7 ns every delay
+* printed the same, in 24 s of `signoff sim` on two cores against 38 s.
 vin in 0 pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0)
 
 * the line: the first stage shapes the edge, the third loads the middle one
@@ -25,7 +28,7 @@ set falls = ""
 foreach k 0 1 2 3 4 5 6 7
     alterparam code = $k
     reset
-    tran 1p 7n
+    tran 1p 5n
     let half = v(vdd)[0] / 2
     meas tran rise trig v(n1) val=$&half fall=1 targ v(n2) val=$&half rise=1
     meas tran fall trig v(n1) val=$&half rise=1 targ v(n2) val=$&half fall=1

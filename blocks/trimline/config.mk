@@ -42,3 +42,8 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # antenna repair adds diodes, and Ibtrim has no diode cell
 export SKIP_ANTENNA_REPAIR = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+# The global routing step finds every pin's access points and keeps them in
+# its database; detailed routing reads them there instead of finding them a
+# second time (12 s of the block's 66 s on two cores). The other arguments are
+# the ones that the flow gives detailed_route when this variable is unset.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

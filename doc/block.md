@@ -53,7 +53,9 @@ The block exists to route every cell as the netlist places it, so the steps of t
 | `SKIP_CTS_REPAIR_TIMING`, `SKIP_INCREMENTAL_REPAIR` | 1 | timing repair after clock tree synthesis and after global routing sizes and adds cells |
 | `SKIP_ANTENNA_REPAIR`, `SKIP_ANTENNA_REPAIR_POST_DRT` | 1 | antenna repair adds diodes, and Ibtrim has no diode cell |
 
-`repair_design` and clock tree synthesis have no such variable. The SDC gives them nothing to do: the block has no clock, the inputs are driven by an ibt_buf_2 and the output carries 5 fF, which every cell's Liberty limits allow.
+`repair_design` and clock tree synthesis have no such variable. The SDC gives them nothing to do: the block's one clock has a single sink (below), the inputs are driven by an ibt_buf_2 and the outputs carry 5 fF, which every cell's Liberty limits allow.
+
+The global routing step finds the access points of every pin (`pin_access`) and keeps them in its database, and `DETAILED_ROUTE_ARGS` adds `-no_pin_access` to the arguments that the flow gives `detailed_route` when the variable is unset (`-or_seed`, `-droute_end_iter 64`, `-verbose 1`, `-drc_report_iter_step 5`), so detailed routing reads them there instead of finding them again. In `taskset -c 2,3 make block` the detailed routing step then took 1.4 s where it took 14 s, the stage 60 s where it took 66 s, and the `block:` line and the wire length on each layer stayed the same.
 
 ## Checks of the routed block
 

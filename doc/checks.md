@@ -105,7 +105,7 @@ In one run of `tclsh tests/all.tcl checks.test`, the contact deck found 30 nodes
 
 ## The swap_trim faults
 
-`tests/faults/swap_trim.patch` exchanges the finger counts of loads 0 and 1 in `layout/cells/ibt_dlyt3_1.tcl`: load 0 gets two fingers of transmission gate and capacitor, load 1 one. Two entries of `signoff/ibtrim.toml` plant it and build with `make draw CELL=ibt_dlyt3_1`. swap_trim_lvs must fail `signoff`'s lvs, and swap_trim_monotonic its row dlyt3_monotonic_rise. The patched list plans at 32 sites. In `signoff run signoff/ibtrim.toml --only faults` on the commit that wrote them, lvs named the six devices whose widths differ, and the bench found the step from code 1 to code 2 at -11.25 ps at ss, where the row asks at least 4 ps. `signoff` extracted and simulated the patched cell although it fails LVS, so no stand-in bench was needed (design review, finding 13).
+`tests/faults/swap_trim.patch` exchanges the finger counts of loads 0 and 1 in `layout/cells/ibt_dlyt3_1.tcl`: load 0 gets two fingers of transmission gate and capacitor, load 1 one. Two entries of `signoff/ibtrim.toml` plant it and build with `make draw CELL=ibt_dlyt3_1`. swap_trim_lvs must fail `signoff`'s lvs, and swap_trim_monotonic its row dlyt3_monotonic_rise. The patched list plans at 32 sites and nowhere from 27 to 31, so the patch also changes the source's `sites` line to 32: the router then tries one placement, and drew the patched cell in 15 s on one core where its search from 27 sites took 62 s, with the same GDS but for the date in its header. In `signoff run signoff/ibtrim.toml --only faults` on the commit that wrote them, lvs named the six devices whose widths differ, and the bench found the step from code 1 to code 2 at -11.25 ps at ss, where the row asks at least 4 ps. `signoff` extracted and simulated the patched cell although it fails LVS, so no stand-in bench was needed (design review, finding 13).
 
 `tests/faults/swap_trim_when.patch` exchanges the `when` lines of the code 5 and code 6 groups of ibt_dlyt3_1 in the committed typical Liberty, with no build. `make trim-order` must then fail. In the same `signoff` run it failed and printed 'code 5 to 6 steps', and on a copy of the committed Liberty with that patch applied (by `patch -p1`, run again on the Liberty of commit 42d7386) `char/trim_order.tcl` gave 98 failing steps at tt, the least -2.10 times its limit, and none at ss. The patch keeps one line of context on each side, the `related_pin` and `sdf_cond` lines, so a Liberty rebuilt with other figures still takes it.
 
