@@ -12,8 +12,15 @@ namespace eval ibt::arcs {
     # (trial runs of the cell with its loads weighted again, not kept). A
     # cell with a floating node names how many expected output transitions
     # its windows leave after that (transitions), where the deck's count is
-    # too few. A flop names its clock, data, clear and output pins and the
-    # latch nodes of its master and slave, which a clear sets high (flop).
+    # too few. A cell whose delays depend on how long an input has been held
+    # names both start levels of its arcs (starts {0 1}): a node of
+    # ibt_mux2i_1's stacks floats while the input is high and loses its
+    # charge over microseconds, so the rise after a settled input is up to
+    # 13% slower than after one window. The other logic cells, run from both
+    # starts at both corners (trial runs, not kept), moved no delay or slew
+    # by more than 0.1%. A flop names its clock, data, clear and output pins
+    # and the latch nodes of its master and slave, which a clear sets high
+    # (flop).
     variable cells {
         ibt_inv_1 {
             inputs {A}
@@ -34,6 +41,7 @@ namespace eval ibt::arcs {
         ibt_mux2i_1 {
             inputs {A0 A1 S}
             transitions 8
+            starts {0 1}
             outputs {Y {function "!((A0&!S)|(A1&S))" arcs {
                 {A0 negative_unate ""}
                 {A1 negative_unate ""}

@@ -175,15 +175,18 @@ proc ibt::deck::ticks {ramp first second} {
     return $lines
 }
 
-# alter lines that drive the related pin up and down at the given times
-# (ngspice text) and hold each side pin to the end
-proc ibt::deck::drive {plan related state rising risen falling fallen end} {
+# Alter lines that move the related pin from its start level (0 or 1) to
+# the other one and back at the given times (ngspice text), and hold each
+# side pin to the end
+proc ibt::deck::drive {plan related state start first firstend second secondend end} {
     set vdd [dict get $plan vdd]
+    set from [expr {$start ? $vdd : 0}]
+    set to [expr {$start ? 0 : $vdd}]
     set lines {}
     foreach pin [dict get $plan inputs] {
         set node [string tolower $pin]
         if {$pin eq $related} {
-            set points "0 0 $rising 0 $risen $vdd $falling $vdd $fallen 0"
+            set points "0 $from $first $from $firstend $to $second $to $secondend $from"
         } else {
             set level [expr {[dict get $state $pin] ? $vdd : 0}]
             set points "0 $level $end $level"
@@ -204,17 +207,31 @@ proc ibt::deck::edges {sense} {
     expr {$sense eq "positive_unate" ? {rise fall} : {fall rise}}
 }
 
+# The edges of a grid job's transient in their order, as {input output}
+# each: from a low start the related pin rises first, from a high one it
+# falls first
+proc ibt::deck::order {job} {
+    lassign [edges [dict get $job sense]] after_rise after_fall
+    if {[dict get $job start]} {
+        return [list [list fall $after_fall] [list rise $after_rise]]
+    }
+    return [list [list rise $after_rise] [list fall $after_fall]]
+}
+
 # meas lines for the delay, slew and end (at 80% of the swing) of both output
-# edges, named NAME_d1 NAME_s1 NAME_e1 NAME_d2 NAME_s2 NAME_e2
-proc ibt::deck::timing {plan name related output sense} {
+# edges of a grid job, in its order, named NAME_d1 NAME_s1 NAME_e1 NAME_d2
+# NAME_s2 NAME_e2
+proc ibt::deck::timing {plan job} {
     set vdd [dict get $plan vdd]
     set half [format %.6g [expr {$vdd / 2}]]
     set low [format %.6g [expr {0.2 * $vdd}]]
     set high [format %.6g [expr {0.8 * $vdd}]]
-    set in [string tolower $related]
-    set out [string tolower $output]
+    set name [dict get $job name]
+    set in [string tolower [dict get $job related]]
+    set out [string tolower [dict get $job output]]
     set lines {}
-    foreach k {1 2} edge [edges $sense] input {rise fall} {
+    foreach k {1 2} edges [order $job] {
+        lassign $edges input edge
         lappend lines "meas tran ${name}_d$k trig v($in) val=$half $input=1 targ v($out) val=$half $edge=1"
         set from [expr {$edge eq "rise" ? $low : $high}]
         set to [expr {$edge eq "rise" ? $high : $low}]
@@ -235,17 +252,18 @@ proc ibt::deck::job {plan job} {
     set related [dict get $job related]
     set t [job_times $plan $job]
     dict with t {}
-    lassign [lmap time [list $t1 [expr {$t1 + $ramp}] $t2 [expr {$t2 + $ramp}] $stop] {ns $time}] rising risen falling fallen end
-    set lines [list "* $name: $related to [dict get $job output] in [dict get $job state]"]
+    lassign [lmap time [list $t1 [expr {$t1 + $ramp}] $t2 [expr {$t2 + $ramp}] $stop] {ns $time}] first firstend second secondend end
+    set start [expr {[dict get $job start] ? "high" : "low"}]
+    set lines [list "* $name: $related to [dict get $job output] in [dict get $job state], from $related $start"]
     lappend lines {*}[step [transition $job [expected $plan $job]]] {*}[ticks $ramp [format %ge-9 $t1] [format %ge-9 $t2]]
-    lappend lines {*}[drive $plan $related [dict get $job state] $rising $risen $falling $fallen $end]
+    lappend lines {*}[drive $plan $related [dict get $job state] [dict get $job start] $first $firstend $second $secondend $end]
     lappend lines "alter cl_[string tolower [dict get $job output]] = [farads [dict get $job load]]" [tran $end]
-    lappend lines {*}[timing $plan $name $related [dict get $job output] [dict get $job sense]]
+    lappend lines {*}[timing $plan $job]
     set in [string tolower $related]
-    lappend lines "meas tran ${name}_q1 integ i(vpwr) from=$rising to=$falling" \
-        "meas tran ${name}_q2 integ i(vpwr) from=$falling to=$end" \
-        "meas tran ${name}_c1 integ i(vin_$in) from=$rising to=$falling" \
-        "meas tran ${name}_c2 integ i(vin_$in) from=$falling to=$end" "let ${name}_m = span_m"
+    lappend lines "meas tran ${name}_q1 integ i(vpwr) from=$first to=$second" \
+        "meas tran ${name}_q2 integ i(vpwr) from=$second to=$end" \
+        "meas tran ${name}_c1 integ i(vin_$in) from=$first to=$second" \
+        "meas tran ${name}_c2 integ i(vin_$in) from=$second to=$end" "let ${name}_m = span_m"
     foreach key $keys {
         lappend lines "echo \"ibt ${name}_$key = \$&${name}_$key\""
     }
@@ -285,7 +303,7 @@ proc ibt::deck::pin_job {plan job} {
     set lines [list "* $name: input charge of $pin in [dict get $job state]" "setplot const" \
         "let span_m = $least_step" "let span_fine = 1"]
     lappend lines {*}[ticks $ramp [format %ge-9 $t1] [format %ge-9 $t2]]
-    lappend lines {*}[drive $plan $pin [dict get $job state] $rising $risen $falling $fallen $end] [tran $end]
+    lappend lines {*}[drive $plan $pin [dict get $job state] 0 $rising $risen $falling $fallen $end] [tran $end]
     set in [string tolower $pin]
     lappend lines "meas tran ${name}_c1 integ i(vin_$in) from=$rising to=$falling" \
         "meas tran ${name}_c2 integ i(vin_$in) from=$falling to=$end"

@@ -38,8 +38,11 @@ proc ibt::plan::arcs {cell} {
     return $result
 }
 
-# one transient for each arc, side state, input slew and load: the related pin
-# rises and then falls, and both output edges are measured
+# One transient for each arc, side state, start, input slew and load: from
+# a low start the related pin rises and then falls, from a high start it
+# falls and then rises, and both output edges are measured. A start level
+# is held from the operating point, so each first edge follows an input
+# held for as long as it can be, and each second edge one held for a window.
 proc ibt::plan::jobs {cell loads} {
     set slews [ibt::grid::slews]
     set jobs {}
@@ -47,12 +50,14 @@ proc ibt::plan::jobs {cell loads} {
     foreach arc [arcs $cell] {
         set s 0
         foreach state [dict get $arc states] {
-            for {set i 0} {$i < [llength $slews]} {incr i} {
-                set index [dict get $loads [dict get $arc output]]
-                for {set j 0} {$j < [llength $index]} {incr j} {
-                    lappend jobs [dict create name a${a}s${s}i${i}j${j} arc $a state $state \
-                        output [dict get $arc output] related [dict get $arc related] sense [dict get $arc sense] \
-                        slew [lindex $slews $i] load [lindex $index $j] i $i j $j]
+            foreach start [starts $cell] {
+                for {set i 0} {$i < [llength $slews]} {incr i} {
+                    set index [dict get $loads [dict get $arc output]]
+                    for {set j 0} {$j < [llength $index]} {incr j} {
+                        lappend jobs [dict create name a${a}s${s}i${i}j${j}[expr {$start ? "h" : ""}] arc $a state $state \
+                            output [dict get $arc output] related [dict get $arc related] sense [dict get $arc sense] \
+                            start $start slew [lindex $slews $i] load [lindex $index $j] i $i j $j]
+                    }
                 }
             }
             incr s
@@ -60,6 +65,20 @@ proc ibt::plan::jobs {cell loads} {
         incr a
     }
     return $jobs
+}
+
+# the levels, 0 or 1 or both, from which a cell's arcs start
+proc ibt::plan::starts {cell} {
+    set description [ibt::arcs::cell $cell]
+    if {![dict exists $description starts]} {
+        return 0
+    }
+    set starts [dict get $description starts]
+    if {![llength $starts] || [llength [lsort -unique $starts]] != [llength $starts]
+            || [llength [lmap start $starts {expr {$start in {0 1} ? [continue] : $start}}]]} {
+        error "$cell: starts '$starts' must name 0, 1 or both once"
+    }
+    return $starts
 }
 
 # The capacitance runs of the inputs that start no arc, such as the trim

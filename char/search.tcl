@@ -21,10 +21,11 @@ proc ibt::deck::search_run {plan arc state name k} {
         "let ${name}_t2 = [format %ge-9 [expr {$start + $ramp}]] + $settle" \
         "let ${name}_t3 = ${name}_t2 + [format %ge-9 $ramp]" "let ${name}_end = 2 * ${name}_t2 - [format %ge-9 $start]"]
     lappend lines {*}[step $transition] {*}[ticks $ramp [format %ge-9 $start] ${name}_t2]
-    lappend lines {*}[drive $plan [dict get $arc related] $state [ns $start] [ns [expr {$start + $ramp}]] \
+    lappend lines {*}[drive $plan [dict get $arc related] $state 0 [ns $start] [ns [expr {$start + $ramp}]] \
         "\$&${name}_t2" "\$&${name}_t3" "\$&${name}_end"] "alter cl_[string tolower $output] = \$&${name}_load" \
         [tran "\$&${name}_end"]
-    lappend lines {*}[timing $plan $name [dict get $arc related] $output [dict get $arc sense]]
+    lappend lines {*}[timing $plan [dict create name $name related [dict get $arc related] output $output \
+        sense [dict get $arc sense] start 0]]
     # keep the slower slew as a vector of the const plot, which later runs see
     lappend lines "let $name = ${name}_s1 * (${name}_s1 ge ${name}_s2) + ${name}_s2 * (${name}_s1 lt ${name}_s2)" \
         "set $name = \"\$&$name\"" "setplot const" "let ${name}_slew = \$$name"

@@ -118,14 +118,16 @@ proc ibt::tables::point {plan results job leakage} {
     set window [expr {([dict get $t t2] - [dict get $t t1]) * 1e-9}]
     set load [expr {[dict get $job load] * 1e-12}]
     set result {}
-    foreach k {1 2} edge [ibt::deck::edges [dict get $job sense]] level {1 0} {
+    foreach k {1 2} edges [ibt::deck::order $job] {
+        lassign $edges input edge
+        set level [expr {$input eq "rise"}]
         set after [dict merge [dict get $job state] [dict create [dict get $job related] $level]]
         set leak [expr {[leak_of $leakage $after] * 1e-9 * $window}]
         set energy [expr {-$vdd * [dict get $results ${name}_q$k] - $leak - 0.5 * $load * $vdd * $vdd}]
         dict set result $edge [dict create delay [expr {[dict get $results ${name}_d$k] * 1e9}] \
             slew [expr {[dict get $results ${name}_s$k] * 1e9}] energy [expr {$energy * 1e12}] \
             charge [expr {abs([dict get $results ${name}_c$k]) / $vdd * 1e12}] \
-            input [expr {$level ? "rise" : "fall"}]]
+            input $input]
     }
     return $result
 }
@@ -142,7 +144,8 @@ proc ibt::tables::resolve {plan results} {
 }
 
 # Each arc's tables for each output edge, 7 by 7 in slew and load: at every
-# point the slowest side state gives the delay, and its slew and energy go with it.
+# point the slowest run over the side states and start levels gives the
+# delay, and its slew and energy go with it.
 proc ibt::tables::arcs {plan results} {
     set leakage [leakage $plan $results]
     set size $ibt::grid::size

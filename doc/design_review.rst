@@ -722,3 +722,9 @@ router.
        stage then took 438 s in a make lib on two cores.
      - ``tests/flopchar.test`` cases flopchar-6.1 to 6.3, ``tests/flop.test``
        case flop-2.1, and the ``char:`` lines of ``make lib``.
+   * - 52
+     - ibt_mux2i_1's Liberty gave its S and A1 rises after a held input up
+       to 13% fast, because a floating stack node loses its charge.
+     - high
+     - Its arcs also start from the input held high at the operating point.
+     - ``tests/history.test``

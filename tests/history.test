@@ -1,7 +1,7 @@
 # Held inputs: the Liberty against edges of a settled input
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach step {arcs logic grid plan deck run library} {
+foreach step {arcs logic grid plan deck run tables library} {
     source [file join $::root char $step.tcl]
 }
 source [file join $::root tech models.tcl]
@@ -177,6 +177,98 @@ test history-1.4 {a run starts with its input high at the operating point and fa
     set plan {vdd 1.8 inputs {A0 A1 S}}
     lrange [held_run $plan s_s0 S {A0 0 A1 1} 0.06 0.001] 0 2
 } {{alter @vin_a0[pwl] = [ 0 0 1n 0 ]} {alter @vin_a1[pwl] = [ 0 1.8 1n 1.8 ]} {alter @vin_s[pwl] = [ 0 1.8 0.3n 1.8 0.4n 0 ]}}
+
+# a case inverter that starts its arcs from the levels given
+proc starting_inverter {starts} {
+    dict set ::ibt::arcs::cells ibt_case_held [dict create starts $starts inputs {A} \
+        outputs {Y {function "!A" arcs {{A negative_unate ""}}}}]
+    return ibt_case_held
+}
+set held_loads {Y {0.0005 0.001363 0.003716 0.01013 0.02762 0.07530 0.2053}}
+
+# the job of a plan with this name
+proc named_job {plan name} {
+    foreach job [dict get $plan jobs] {
+        if {[dict get $job name] eq $name} {
+            return $job
+        }
+    }
+    error "no job $name"
+}
+
+test history-3.1 {ibt_mux2i_1 runs every arc, state and point from both starts, ibt_nand2_1 from a low start alone} {
+    set mux [ibt::plan::make ibt_mux2i_1 tt_025C_1v80 none.spice [dict create Y [dict get $held_loads Y]]]
+    set nand [ibt::plan::make ibt_nand2_1 tt_025C_1v80 none.spice [dict create Y [dict get $held_loads Y]]]
+    set starts {}
+    foreach job [dict get $mux jobs] {
+        dict incr starts [dict get $job start]
+    }
+    list [llength [dict get $mux jobs]] $starts [dict get [named_job $mux a2s0i3j3h] start] \
+        [lsort -unique [lmap job [dict get $nand jobs] {dict get $job start}]]
+} {588 {0 294 1 294} 1 0}
+
+test history-3.2 {starts that repeat a level, name another or none are refused} {
+    lmap starts {{0 0} {0 2} {}} {error_of {ibt::plan::starts [starting_inverter $starts]}}
+} {{ibt_case_held: starts '0 0' must name 0, 1 or both once} {ibt_case_held: starts '0 2' must name 0, 1 or both once} {ibt_case_held: starts '' must name 0, 1 or both once}}
+
+test history-3.3 {a high start drives the pin down and then up at the low start's times, and measures the fall first} {
+    set plan [ibt::plan::make [starting_inverter {0 1}] tt_025C_1v80 none.spice $held_loads]
+    set low [ibt::deck::job $plan [named_job $plan a0s0i2j3]]
+    set high [ibt::deck::job $plan [named_job $plan a0s0i2j3h]]
+    list [lsearch -inline -glob $low "alter @vin_a*"] [lsearch -inline -glob $high "alter @vin_a*"] \
+        [lsearch -inline -glob $high "meas tran a0s0i2j3h_d1 *"] [lsearch -inline -glob $high "meas tran a0s0i2j3h_d2 *"]
+} {{alter @vin_a[pwl] = [ 0 0 0.1n 0 0.188555n 1.8 1.13264n 1.8 1.22119n 0 ]} {alter @vin_a[pwl] = [ 0 1.8 0.1n 1.8 0.188555n 0 1.13264n 0 1.22119n 1.8 ]} {meas tran a0s0i2j3h_d1 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1} {meas tran a0s0i2j3h_d2 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1}}
+
+# Results of a point's two jobs in which every figure of the low start's
+# edge k is VALUE_k, and the high start gives the same figures with its
+# edges in its own order and the input fall's delay raised by up
+proc mirrored_results {plan i j up} {
+    set results [dict create leak0 -1e-12 leak1 -2e-12]
+    foreach suffix {"" h} {
+        set name a0s0i${i}j$j$suffix
+        set t [ibt::deck::job_times $plan [named_job $plan $name]]
+        set window [expr {([dict get $t t2] - [dict get $t t1]) * 1e-9}]
+        set figures {1 {d 2e-11 s 3e-11 q -4e-14 c -5e-15} 2 {d 6e-11 s 7e-11 q -8e-14 c 9e-15}}
+        foreach k {1 2} {
+            set from [expr {$suffix eq "" ? $k : 3 - $k}]
+            dict for {key value} [dict get $figures $from] {
+                dict set results ${name}_$key$k $value
+            }
+            dict set results ${name}_e$k [expr {([dict get $t t1] * 1e-9 + ($k - 1) * $window) + 1e-10}]
+        }
+        dict set results ${name}_m 2e-12
+    }
+    dict set results a0s0i${i}j${j}h_d1 [expr {6e-11 + $up}]
+    return $results
+}
+
+test history-3.4 {a high start's edges map to the same input edges, charges and leakage as a low start's} {
+    set plan [ibt::plan::make [starting_inverter {0 1}] tt_025C_1v80 none.spice $held_loads]
+    set results [mirrored_results $plan 2 3 0]
+    set leakage [ibt::tables::leakage $plan $results]
+    set low [ibt::tables::point $plan $results [named_job $plan a0s0i2j3] $leakage]
+    set high [ibt::tables::point $plan $results [named_job $plan a0s0i2j3h] $leakage]
+    list [expr {[lsort -stride 2 $low] eq [lsort -stride 2 $high]}] [dict get $high rise input] [format %.4g [dict get $high rise delay]]
+} {1 fall 0.06}
+
+# the rise delay (ps) that an arc's tables give at point i, j from results
+proc rise_at {plan results i j} {
+    set tables [ibt::tables::arcs $plan $results]
+    format %.4g [expr {[lindex [dict get [lindex [dict get $tables arcs] 0] rise delay] $i $j] * 1e3}]
+}
+
+test history-3.5 {at each point the tables take the slower start, whichever it is} {
+    set plan [ibt::plan::make [starting_inverter {0 1}] tt_025C_1v80 none.spice $held_loads]
+    set slower {}
+    set faster {}
+    for {set i 0} {$i < 7} {incr i} {
+        for {set j 0} {$j < 7} {incr j} {
+            set slower [dict merge $slower [mirrored_results $plan $i $j 5e-12]]
+            set faster [dict merge $faster [mirrored_results $plan $i $j -5e-12]]
+        }
+    }
+    list [rise_at $plan $slower 2 3] [rise_at $plan $faster 2 3]
+} {65 60}
 
 # A rise that follows a held input must be no faster than the Liberty's: a
 # node of the stacks that floats while the input is high loses its charge,

@@ -35,7 +35,7 @@ Delay, output slew and internal energy are 7 by 7 tables in input slew and outpu
 
 An output that no input switches (HI and LO of ibt_tie_1) has no load search, no max_capacitance and no arc. Its Liberty pin gives its constant function, and a cell with no input gives only `cell_leakage_power`, as the kit's own tie cell does.
 
-Each transient drives the related pin up and then down, and both output edges are measured. An arc with no `when` is run in every side-input state that lets its pin switch the output, and at every grid point the slowest state's delay is written, with the slew and energy of that state. ibt_mux2i_1's A0 and A1 arcs are run with the other data input at 0 and at 1. Its S arc is split by `when` into `A0&!A1` (positive unate) and `!A0&A1` (negative unate), so S is always measured while A0 and A1 differ.
+Each transient drives the related pin up and then down, and both output edges are measured. The pin stands low from the operating point, so the rising edge follows an input held low for as long as it can be, and the falling edge one held high for a window. A node of ibt_mux2i_1's stacks floats while its input is high and loses its charge over microseconds, so its S (`!A0&A1`) and A1 rises after a settled input are slower than after one window, by up to 13.2% in delay and 14.1% in slew (`char/compare.tcl` on the tables of both kinds of run, `make lib` on two cores). That cell therefore names both start levels in `char/arcs.tcl` (`starts {0 1}`), and each of its points also runs from the pin high at the operating point, falling and then rising. The other logic cells, run from both starts at both corners, moved no delay or slew by more than 0.1% (trial runs, not kept), so they run from the low start alone. An arc with no `when` is run in every side-input state that lets its pin switch the output, and at every grid point the slowest run over the states and starts gives the delay, with the slew and energy of that run. ibt_mux2i_1's A0 and A1 arcs are run with the other data input at 0 and at 1. Its S arc is split by `when` into `A0&!A1` (positive unate) and `!A0&A1` (negative unate), so S is always measured while A0 and A1 differ.
 
 | Figure | How it is taken |
 |---|---|
@@ -62,12 +62,12 @@ Each deck reads of the kit's models only what the cells use. `tech/models.tcl` t
 | ibt_inv_4 | Y = !A | A to Y | 5 | 51 |
 | ibt_buf_2 | X = A | A to X | 5 | 51 |
 | ibt_nand2_1 | Y = !(A & B) | A to Y, B to Y | 10 | 102 |
-| ibt_mux2i_1 | Y = !(S ? A1 : A0) | A0 to Y and A1 to Y in two side states each, S to Y under two `when` | 30 | 302 |
+| ibt_mux2i_1 | Y = !(S ? A1 : A0) | A0 to Y and A1 to Y in two side states each, S to Y under two `when`, each from both starts | 30 | 596 |
 | ibt_dlyt3_1 | Y = !A, delay set by T2 T1 T0 | A to Y under eight `when`, one for each trim code | 40 | 432 |
 | ibt_tie_1 | HI = 1, LO = 0 | none | 0 | 1 |
 | ibt_dfrtp_1 | Q takes D at CLK's rising edge, cleared while RESET_B is low | CLK to Q, RESET_B to Q in three side states, 57 constraint bisections | 5 | 208, and the bisections' runs |
 
-The search runs five transients for each arc and side state at tt. A corner's run count holds 49 transients for each arc and side state, one leakage operating point for each input state, and one capacitance transient for each input that starts no arc (T0, T1 and T2 of ibt_dlyt3_1) in each state of the other inputs. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
+The search runs five transients for each arc and side state at tt. A corner's run count holds 49 transients for each arc, side state and start, one leakage operating point for each input state, and one capacitance transient for each input that starts no arc (T0, T1 and T2 of ibt_dlyt3_1) in each state of the other inputs. ibt_tap_1 and ibt_fill_1 have no signal pin and are not in the Liberty files, as the kit's own Liberty carries no tap or fill cell.
 
 ## The trimmed stage
 
@@ -119,6 +119,8 @@ x runs from 50% to 50% of the two edges. The earlier of the two edges comes firs
 ## Checks against a second simulation
 
 `tests/char.test` simulates the extracted ibt_inv_1 a second time at tt, on a deck of its own, at slew index 3 and load index 3 (counted from 0, so the middle of the grid). It compares the rise energy, the fall energy and the leakage of each input state with the committed Liberty, and each must agree within 3%. The comparison fails on a copy of the Liberty in which the two energies are exchanged.
+
+`tests/history.test` simulates the extracted ibt_mux2i_1 with its input high at the operating point, falling once at 0.3 ns, for the S arc under `!A0&A1` and the A1 arc in both side states (the slower is taken). At the middle point and at the least slew and load, at both corners, the delay and slew of Y's rise must agree with the committed Liberty within 5% or 2 ps, whichever is larger.
 
 ## Verilog models
 
