@@ -143,4 +143,4 @@ The figures below are the `char:` lines of `make lib` in the two-core CI run of 
 | ibt_tie_1 | 0 | - | 1 | 0.1 s | 1 | 0.1 s |
 | All seven | 95 | 11.2 s | 990 | 177.9 s | 990 | 209.8 s |
 
-That is 2,075 runs in 398.9 s of sessions, 0.192 s a run. In the run of commit e33e4b5, before these two changes, the same cells took 271 s, with 5 to 8 s for each session of a small cell, most of it spent reading the kit's whole model section, and 148.1 s and 161.0 s for ibt_dlyt3_1 as it was drawn then. In the run of commit b2879e5, with ibt_dlyt3_1 redrawn but the windows and models as before, the stage took 248 s and ibt_dlyt3_1 127.9 s at tt and 137.2 s at ss. In the run of d06cc20 its least settling time was 0.9 ns at tt and 1.35 ns at ss, against 0.8 ns and 1.2 ns in b2879e5, and trial runs shared the machine's other cores during it, so the two runs do not tell how much the windows alone saved on that cell.
+That is 2,075 runs in 398.9 s of sessions, 0.192 s a run. In the two-core CI run of commit e3893ac, the first with ibt_mux2i_1 run from both starts, its sessions took 109.8 s at tt and 119.0 s at ss for 596 runs each, and the stage took 605 s, over its 8 minutes (a row of `signoff/pending`). A `make lib` of the commit before, on two other cores of the same machine at the same time, took 536 s, with 46.0 s and 48.9 s for the mux's 302 runs a corner. In the run of commit e33e4b5, before these two changes, the same cells took 271 s, with 5 to 8 s for each session of a small cell, most of it spent reading the kit's whole model section, and 148.1 s and 161.0 s for ibt_dlyt3_1 as it was drawn then. In the run of commit b2879e5, with ibt_dlyt3_1 redrawn but the windows and models as before, the stage took 248 s and ibt_dlyt3_1 127.9 s at tt and 137.2 s at ss. In the run of d06cc20 its least settling time was 0.9 ns at tt and 1.35 ns at ss, against 0.8 ns and 1.2 ns in b2879e5, and trial runs shared the machine's other cores during it, so the two runs do not tell how much the windows alone saved on that cell.
