@@ -219,9 +219,9 @@ test history-3.3 {a high start drives the pin down and then up at the low start'
         [lsearch -inline -glob $high "meas tran a0s0i2j3h_d1 *"] [lsearch -inline -glob $high "meas tran a0s0i2j3h_d2 *"]
 } {{alter @vin_a[pwl] = [ 0 0 0.1n 0 0.188555n 1.8 1.13264n 1.8 1.22119n 0 ]} {alter @vin_a[pwl] = [ 0 1.8 0.1n 1.8 0.188555n 0 1.13264n 0 1.22119n 1.8 ]} {meas tran a0s0i2j3h_d1 trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1} {meas tran a0s0i2j3h_d2 trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1}}
 
-# Results of a point's two jobs in which every figure of the low start's
-# edge k is VALUE_k, and the high start gives the same figures with its
-# edges in its own order and the input fall's delay raised by up
+# Results of a point's two jobs: the high start gives the low start's
+# figures of each input edge in its own order, with the delay after the
+# input's fall raised by up (s)
 proc mirrored_results {plan i j up} {
     set results [dict create leak0 -1e-12 leak1 -2e-12]
     foreach suffix {"" h} {
@@ -270,13 +270,12 @@ test history-3.5 {at each point the tables take the slower start, whichever it i
     list [rise_at $plan $slower 2 3] [rise_at $plan $faster 2 3]
 } {65 60}
 
-# A rise that follows a held input must be no faster than the Liberty's: a
-# node of the stacks that floats while the input is high loses its charge,
-# so the first edge after a long hold is the slowest.
+# A rise that follows a held input must agree with the Liberty: a node of
+# the stacks that floats while the input is high loses its charge, so the
+# first edge after a long hold is the slowest.
 foreach corner $mux_corners {
     test history-2.[lsearch $mux_corners $corner] "ibt_mux2i_1's S and A1 rises after a settled input agree with the Liberty at $corner" {
-        listed_miss release1:char:mux2i_held [held_misses $corner [file join $::root lib ibtrim__$corner.lib] \
-            [file join $::root build extracted ibt_mux2i_1.spice]] {}
+        held_misses $corner [file join $::root lib ibtrim__$corner.lib] [file join $::root build extracted ibt_mux2i_1.spice]
     } {}
 }
 
